@@ -1,0 +1,41 @@
+dda gain cells: dc transfer of each cell in the core, high range
+.include bench/board.spice
+
+vsupply vdd 0 {vdd}
+vlevel level 0 {vdd}
+xrange level range board_range
+
+* differential gate drive about the core's own vg
+vdiff vd 0 0
+edrive1p g1p vg vd 0 0.5
+edrive1n g1n vg vd 0 -0.5
+edrive2p g2p vg vd 0 0.5
+edrive2n g2n vg vd 0 -0.5
+edrive3p g3p vg vd 0 0.5
+edrive3n g3n vg vd 0 -0.5
+edrive4p g4p vg vd 0 0.5
+edrive4n g4n vg vd 0 -0.5
+
+* drain taps held at the supply, as the chokes hold them
+vdrain1p d1p 0 {vdd}
+vdrain1n d1n 0 {vdd}
+vdrain2p d2p 0 {vdd}
+vdrain2n d2n 0 {vdd}
+vdrain3p d3p 0 {vdd}
+vdrain3n d3n 0 {vdd}
+vdrain4p d4p 0 {vdd}
+vdrain4n d4n 0 {vdd}
+
+xcore g1p g1n g2p g2n g3p g3n g4p g4n d1p d1n d2p d2n d3p d3n d4p d4n vg range vdd 0 dda_core
+
+.control
+save i(vdrain1p) i(vdrain1n) i(vdrain2p) i(vdrain2n) i(vdrain3p) i(vdrain3n) i(vdrain4p) i(vdrain4n)
+save @m.xcore.xcell1.xmain_ap.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell1.xmain_an.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell1.xmain_bp.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell1.xmain_bn.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell1.xcomp_ap.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell1.xcomp_an.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell1.xcomp_bp.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell1.xcomp_bn.msky130_fd_pr__nfet_01v8[id]
+dc vdiff -0.3 0.3 1m
+
+* cell 1 split into its pairs: main p drains to dp, compensator p to dn
+let imain = @m.xcore.xcell1.xmain_ap.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xcell1.xmain_bp.msky130_fd_pr__nfet_01v8[id] - @m.xcore.xcell1.xmain_an.msky130_fd_pr__nfet_01v8[id] - @m.xcore.xcell1.xmain_bn.msky130_fd_pr__nfet_01v8[id]
+let icomp = @m.xcore.xcell1.xcomp_an.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xcell1.xcomp_bn.msky130_fd_pr__nfet_01v8[id] - @m.xcore.xcell1.xcomp_ap.msky130_fd_pr__nfet_01v8[id] - @m.xcore.xcell1.xcomp_bp.msky130_fd_pr__nfet_01v8[id]
+write cell.raw i(vdrain1p) i(vdrain1n) i(vdrain2p) i(vdrain2n) i(vdrain3p) i(vdrain3n) i(vdrain4p) i(vdrain4n) imain icomp
+.endc
+.end
