@@ -3,7 +3,7 @@ CORNER ?= tt
 BENCHES := sp tran power startup cell noise settle bias gatecap device
 PYTHON ?= python3
 
-.PHONY: all typical test pytest signoff tables cell-sizing $(BENCHES) clean
+.PHONY: all typical test pytest signoff tables sizing-check cell-sizing $(BENCHES) clean
 
 all: typical
 
@@ -27,10 +27,14 @@ signoff:
 	  signoff run $$config || exit 1; \
 	done
 
+# sizing tables and the cell search, outside signoff
 tables:
 	$(PYTHON) -m model.sizing tables
 
-cell-sizing:
+sizing-check: tables
+	$(PYTHON) -m model.sizing check
+
+cell-sizing: tables
 	$(PYTHON) -m model.sizing cell
 
 clean:

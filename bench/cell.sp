@@ -5,8 +5,10 @@ vsupply vdd 0 {vdd}
 vlevel level 0 {vdd}
 xrange level range board_range
 
-* differential gate drive about the core's own vg
-vdiff vd 0 0
+* differential gate drive about the core's own vg, a quasi-static ramp of -0.3 to 0.3 V
+* the bias needs gmin stepping at every point of a .dc sweep under ngbehavior=hsa, so the transfer
+* is taken from a 60 ms ramp instead; 10 V/s moves about 10 pA through 1 pF of gate
+vdiff vd 0 pwl(0 -0.3 60m 0.3)
 edrive1p g1p vg vd 0 0.5
 edrive1n g1n vg vd 0 -0.5
 edrive2p g2p vg vd 0 0.5
@@ -28,14 +30,17 @@ vdrain4n d4n 0 {vdd}
 
 xcore g1p g1n g2p g2n g3p g3n g4p g4n d1p d1n d2p d2n d3p d3n d4p d4n vg range vdd 0 dda_core
 
+* the default reltol of 1e-3 leaves about 1 % error in g_m'' on a transient
+.options reltol=1e-6
+
 .control
-save i(vdrain1p) i(vdrain1n) i(vdrain2p) i(vdrain2n) i(vdrain3p) i(vdrain3n) i(vdrain4p) i(vdrain4n)
+save v(vd) i(vdrain1p) i(vdrain1n) i(vdrain2p) i(vdrain2n) i(vdrain3p) i(vdrain3n) i(vdrain4p) i(vdrain4n)
 save @m.xcore.xcell1.xmain_ap.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell1.xmain_an.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell1.xmain_bp.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell1.xmain_bn.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell1.xcomp_ap.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell1.xcomp_an.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell1.xcomp_bp.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell1.xcomp_bn.msky130_fd_pr__nfet_01v8[id]
-dc vdiff -0.3 0.3 1m
+tran 100u 60m 0 100u
 
 * cell 1 split into its pairs: main p drains to dp, compensator p to dn
 let imain = @m.xcore.xcell1.xmain_ap.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xcell1.xmain_bp.msky130_fd_pr__nfet_01v8[id] - @m.xcore.xcell1.xmain_an.msky130_fd_pr__nfet_01v8[id] - @m.xcore.xcell1.xmain_bn.msky130_fd_pr__nfet_01v8[id]
 let icomp = @m.xcore.xcell1.xcomp_an.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xcell1.xcomp_bn.msky130_fd_pr__nfet_01v8[id] - @m.xcore.xcell1.xcomp_ap.msky130_fd_pr__nfet_01v8[id] - @m.xcore.xcell1.xcomp_bp.msky130_fd_pr__nfet_01v8[id]
-write cell.raw i(vdrain1p) i(vdrain1n) i(vdrain2p) i(vdrain2n) i(vdrain3p) i(vdrain3n) i(vdrain4p) i(vdrain4n) imain icomp
+write cell.raw v(vd) i(vdrain1p) i(vdrain1n) i(vdrain2p) i(vdrain2n) i(vdrain3p) i(vdrain3n) i(vdrain4p) i(vdrain4n) imain icomp
 .endc
 .end

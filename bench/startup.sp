@@ -22,12 +22,12 @@ rload_n loadn 0 50
 .control
 * settle window of 200 us after the ramp, ten time constants of the board's DC blocks
 let tstop = ramp + 200u
-save vsense_vdd#branch vsense_outp#branch vsense_outn#branch @m.xdut.xcore.xbias.xstart.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xbias.xref.msky130_fd_pr__nfet_01v8[id]
+save vsense_vdd#branch vsense_outp#branch vsense_outn#branch @m.xdut.xcore.xbias.xstart.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xbias.xref.msky130_fd_pr__nfet_01v8[id]
 tran 10n $&tstop 0 100n
 let last = length(time) - 1
 let pins = vsense_vdd#branch + vsense_outp#branch + vsense_outn#branch
 let supply_ma = 1000*pins[last]
-let start = abs(@m.xdut.xcore.xbias.xstart.msky130_fd_pr__pfet_01v8[id])
+let start = abs(@m.xdut.xcore.xbias.xstart.msky130_fd_pr__nfet_01v8[id])
 let reference = abs(@m.xdut.xcore.xbias.xref.msky130_fd_pr__nfet_01v8[id])
 * a floor of 1 nA keeps a dead reference from dividing by zero
 let release_pct = 100*start[last]/(reference[last] + 1e-9)

@@ -1,6 +1,8 @@
 import os
 import sys
 
+import numpy as np
+
 from model.rawfile import RawFileError, read_plot, run_post
 from model.twotone import derivatives, iip3_from_transfer
 from model.worst import worst
@@ -10,6 +12,7 @@ TONE_DBM = -20.0
 LOAD_OHM = 100.0
 FIT_HALF_WINDOW = 0.05
 SWEEP_NAMES = ("v-sweep", "v(v-sweep)")
+RAMP_NAME = "v(vd)"
 DEVICE_NAMES = {
     "main": ("i(vmain)", "imain", "i(imain)"),
     "compensator": ("i(vcomp)", "icomp", "i(icomp)"),
@@ -25,9 +28,17 @@ def device_current(plot, role):
 
 def measure(folder):
     plot = read_plot(os.path.join(folder, "cell.raw"))
-    if plot.names[0] not in SWEEP_NAMES or plot.is_complex:
-        raise RawFileError(f"cell.raw: last plot '{plot.plotname}' is not a v-sweep DC sweep")
-    sweep = plot.finite(plot.names[0])
+    if plot.is_complex:
+        raise RawFileError(f"cell.raw: last plot '{plot.plotname}' is complex")
+    if plot.names[0] in SWEEP_NAMES:
+        sweep = plot.finite(plot.names[0])
+    elif plot.names[0] == "time" and RAMP_NAME in plot:
+        # a quasi-static ramp: the drive voltage is the sweep
+        sweep = plot.finite(RAMP_NAME)
+    else:
+        raise RawFileError(f"cell.raw: last plot '{plot.plotname}' is neither a DC sweep nor a ramp in {RAMP_NAME}")
+    if np.any(np.diff(sweep) <= 0):
+        raise RawFileError("cell.raw: sweep is not strictly increasing")
     span = sweep[-1] - sweep[0]
     if span <= 0 or abs(sweep[0] + sweep[-1]) > 1e-6 * span:
         raise RawFileError("cell.raw: sweep is not symmetric about 0 V")

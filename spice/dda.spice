@@ -4,7 +4,7 @@
 .include spice/dda_drain_line.spice
 
 .subckt dda inp inn outp outn range vdd vss
-.param lsection=1.1n wpad=10.8 rgate=8
+.param lsection=1.1n wpad=8.7 rgate=8
 
 xgate inp inn gt1p gt1n gt2p gt2n gt3p gt3n gt4p gt4n vg vss dda_gate_line lsection={lsection}
 

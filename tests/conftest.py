@@ -91,6 +91,11 @@ def cell_folder(tmp_path_factory):
 
 
 @pytest.fixture(scope="session")
+def ramp_cell_folder(tmp_path_factory):
+    return run_ngspice("cell_ramp.sp", tmp_path_factory.mktemp("cell_ramp"))
+
+
+@pytest.fixture(scope="session")
 def reversed_cell_folder(tmp_path_factory):
     return run_ngspice("cell_dc_reversed.sp", tmp_path_factory.mktemp("cell_reversed"))
 

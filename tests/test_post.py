@@ -98,7 +98,7 @@ def closed_form_iip3(g3, g1=25e-3, amplitude=math.sqrt(2e-3)):
     return -20 + 10 * math.log10(fund / (0.75 * abs(g3) * amplitude ** 3))
 
 
-@pytest.mark.parametrize("folder", ["cell_folder", "reversed_cell_folder"])
+@pytest.mark.parametrize("folder", ["cell_folder", "reversed_cell_folder", "ramp_cell_folder"])
 def test_cell_figures(folder, request):
     figures = figures_of(run_post("post_cell", request.getfixturevalue(folder)))
     expected = {f"iip3_cell{cell}_dbm": closed_form_iip3(g3)
