@@ -4,12 +4,18 @@
 .include spice/dda_drain_line.spice
 
 .subckt dda inp inn outp outn range vdd vss
-.param lsection=1.1n wpad=8.7 rgate=8
+* section inductances from the gatecap bench and the ripple at ss_hot and ff_cold: gate taps carry
+* about 0.31 pF of cell, 0.1 pF of spiral ends and 30 fF of wire (52 ohm), drain taps 0.17 pF of
+* cell instead of 0.31 pF (58 ohm)
+.param lgate=1.2n ldrain=1.0n
 
-xgate inp inn gt1p gt1n gt2p gt2n gt3p gt3n gt4p gt4n vg vss dda_gate_line lsection={lsection}
+xgate inp inn gt1p gt1n gt2p gt2n gt3p gt3n gt4p gt4n vg vss dda_gate_line lsection={lgate}
 
 * gate resistance of each cell
-* extraction is capacitance only, so the cell's poly and strap resistance stays here as an estimate
+* extraction is capacitance only, so the cell's poly and strap resistance stays here as an estimate:
+* 48 fingers a side at 48 ohm/sq contacted at both ends (2.8 ohm), one poly contact a finger
+* (3 ohm) and about 2 ohm of strap
+.param rgate=8
 rgate1p gt1p g1p {rgate}
 rgate1n gt1n g1n {rgate}
 rgate2p gt2p g2p {rgate}
@@ -21,11 +27,13 @@ rgate4n gt4n g4n {rgate}
 
 xcore g1p g1n g2p g2n g3p g3n g4p g4n d1p d1n d2p d2n d3p d3n d4p d4n vg range vdd vss dda_core
 
-xdrain d1p d1n d2p d2n d3p d3n d4p d4n outp outn vss dda_drain_line lsection={lsection} wpad={wpad}
+xdrain d1p d1n d2p d2n d3p d3n d4p d4n outp outn vss dda_drain_line lsection={ldrain}
 
 * vg bypass at the gate-termination centre tap
-* the terminations are differential, so this acts on common mode only
-xbyp_vg vg vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* the terminations are differential, so this acts on common mode only. 20 pF here and at the drain
+* line's centre tap keep the common-mode Rollett K above 1 near 50 MHz, where 10 pF and 5 pF left
+* it at 0.4
+xbyp_vg vg vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * estimated wire from each spiral to its core pin, 30 fF a tap
 cwire_g1p gt1p vss 30f
