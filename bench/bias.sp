@@ -18,7 +18,7 @@ xbyp_vbn_a vbn_a 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xbyp_vcas vcas 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * vg bypass and the input dc blocks behind the gate terminations
-xbyp_vg vg 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xbyp_vg vg 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 rterm_p vg block_p 50
 cblock_p block_p source_p 1n
 rsource_p source_p 0 50
