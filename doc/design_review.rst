@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work began, by working concrete cases through it. Each row
-below is one fault that the review could show, with the fix taken into the design and the test or
-run that covers it. A run that has not been made yet is marked as such, and its item stands in
-``signoff/pending``.
+The plan was reviewed before design work began, by working concrete cases through it (rows R1 to
+R10, S1 and S2), and read again later against the specification (row S3). Each row is one fault
+that could be shown, with the fix taken into the design and the test or run that covers it. A run
+that has not been made yet is marked as such, and its item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -32,15 +32,16 @@ run that covers it. A run that has not been made yet is marked as such, and its 
      - Segment B has a current of its own (ib_b) that the range switch steers into its own diode
        or away. vbn_a and vbn_b are never joined.
      - ``range_step`` row at every corner; the power bench prints segment A's tail current in both
-       ranges, held within 1 % by a goal in ``signoff/dda.toml``.
+       ranges, held within 1 % by the project's row ``tail_a_range_shift`` at every corner.
    * - R3
      - The constant-gm bias moves both pairs toward weak inversion when cold, so a g_m'' null set at
        typical drifts to a residual of 20 to 42 % at -40 C and the IIP3 falls toward the limit.
      - threatens iip3
      - The compensator is sized from tables at all four corners for the best worst case on the
        whole cell. The cell bench prints the residual ratio at each corner.
-     - ``cell_balance`` at every corner, with 10 mismatch samples at typical. Not run yet: the
-       model's ``iip3`` row, the 10-sample cell runs at ss_cold and ff_cold, and the crossings run.
+     - ``cell_balance`` with 10 mismatch samples at typical; ``make cell-mismatch`` at ss_cold and
+       ff_cold, recorded in ``records.rst`` (worst +4.3 dBm at ss_cold). Not run yet: the model's
+       ``iip3`` row and the crossings run.
    * - R4
      - A start-up device that never lets go raises every mirrored current by about half and passes
        every row.
@@ -51,18 +52,20 @@ run that covers it. A run that has not been made yet is marked as such, and its 
      - The gate line left out the compensator's capacitance, and the g_m budget did not add up, so
        the gate line came out near 40 ohm and the worst-corner gain near 5.9 dB.
      - costs margin
-     - Section capacitance from the cell's AC capacitance of both pairs plus spiral ends and wire;
-       inductance Z0^2 C; drain line padded to the same C.
-     - ``gatecap`` bench (per-side capacitance at each tap in both ranges); ``sp`` bench at ss_hot
-       and ff_cold.
+     - Section inductance from the cell's AC capacitance of both pairs plus spiral ends and wire
+       (gate line 1.2 nH for about 0.44 pF). The drain line is left unpadded with 1.0 nH, because
+       MIM padding widened the corner tilt (note ``drain-line-padding``).
+     - ``make gatecap`` (per-side capacitance of every tap in both ranges); ``gain_hi`` and
+       ``ripple_hi`` at every corner.
    * - R6
      - The res_high_po terminations follow the resistor corner, so the gain tilts by 0.8 to 0.95 dB
        at ss_hot and ff_cold across the band, and a model with ideal 50 ohm lines is off by over
        1 dB.
      - costs margin
-     - Ladder ripple kept small, a short line with small cell capacitance, and a model that takes
-       the corner's termination, MIM and cell capacitance from its own AC run.
-     - ``ripple_hi`` at every corner. Not run yet: ``model_agreement`` (the model is not built).
+     - Ladder ripple held to 0.09 dB at typical, no MIM padding on the drain line, and a model that
+       takes the corner's termination and cell capacitance from its own AC run.
+     - ``ripple_hi`` at every corner (worst 1.33 dB at ff_cold). Not run yet: ``model_agreement``
+       (the model is not built).
    * - R7
      - Segment B's tails total several pF, which the pull-down and diode take 12 to 33 ns to slew.
      - minor (stretch row)
@@ -94,8 +97,10 @@ run that covers it. A run that has not been made yet is marked as such, and its 
    * - S1
      - A vcas of 1.6 V can't be made from a 1.7 V supply with its source saturated.
      - minor
-     - vcas of 1.45 to 1.5 V at 1.7 V.
-     - ``bias`` bench prints vcas and the tail's Vds at every corner.
+     - vcas follows vg, 1.36 to 1.50 V at 1.7 V, which keeps the main pair at least 0.11 V above
+       its Vdsat and the vcas source saturated. The first window of 1.45 to 1.5 V is not held at
+       ss_cold.
+     - ``make bias`` prints vcas and the tail replica's Vds at every corner (``records.rst``).
    * - S2
      - Capacitance-only extraction never sees the cells' gate resistance, which raised the ripple
        from 0.10 to 0.42 dB at typical in a trial.
