@@ -7,7 +7,7 @@ VENV ?= $(HOME)/.cache/luglinedrive/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all venv typical test pytest signoff tables sizing-check cell-sizing cell-mismatch $(BENCHES) clean
+.PHONY: all venv typical build test pytest signoff tables sizing-check cell-sizing cell-mismatch $(BENCHES) clean
 
 all: typical
 
@@ -26,7 +26,10 @@ typical: venv
 $(BENCHES): venv
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-test: pytest signoff
+# the sizing tables are the only built product; the device check compares them with signoff
+build: sizing-check
+
+test: build pytest signoff
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests

@@ -229,6 +229,12 @@ def first_cut_devices(design):
     print(f"cascode at tt: {design.cascode_width:g} um at {cascode_density:.1f} uA/um, "
           f"Vgs {cascode_vgs:.3f} V before body effect")
 
+    # the bias reference is one main finger at the main density, so g_m tracks 1/R
+    reference_ua = density * FINGER_WIDTH
+    print(f"bias at tt: reference one {FINGER_WIDTH:g} um finger at L = {PAIR_LENGTH} um, "
+          f"{reference_ua:.0f} uA; vbn_a and ib_b {1e3 * DIODE_CURRENT_TT:.2f} mA each into "
+          f"{DIODE_WIDTH:g} um diodes at L = {TAIL_LENGTH} um")
+
 
 def first_cut(design, bias, tails=(6, 8, 10)):
     print(f"first cut of the compensator from the tables: pairs on ideal tails, Vds "

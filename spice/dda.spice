@@ -3,13 +3,14 @@
 .include spice/dda_gate_line.spice
 .include spice/dda_drain_line.spice
 
-.subckt dda inp inn outp outn range vdd vss
-* section inductances from the gatecap bench and the ripple at ss_hot and ff_cold: gate taps carry
-* about 0.31 pF of cell, 0.1 pF of spiral ends and 30 fF of wire (52 ohm), drain taps 0.17 pF of
-* cell instead of 0.31 pF (58 ohm)
-.param lgate=1.2n ldrain=1.0n
+* section inductances from the gatecap bench and the ripple at ss_hot and ff_cold: a gate tap
+* carries about 0.31 pF of cell, 0.1 pF of spiral ends and 30 fF of wire (52 ohm), a drain tap
+* 0.17 pF of cell with the same spiral ends and wire (58 ohm)
+.param dda_lgate=1.2n dda_ldrain=1.0n
 
-xgate inp inn gt1p gt1n gt2p gt2n gt3p gt3n gt4p gt4n vg vss dda_gate_line lsection={lgate}
+.subckt dda inp inn outp outn range vdd vss
+
+xgate inp inn gt1p gt1n gt2p gt2n gt3p gt3n gt4p gt4n vg vss dda_gate_line lsection={dda_lgate}
 
 * gate resistance of each cell
 * extraction is capacitance only, so the cell's poly and strap resistance stays here as an estimate:
@@ -27,7 +28,7 @@ rgate4n gt4n g4n {rgate}
 
 xcore g1p g1n g2p g2n g3p g3n g4p g4n d1p d1n d2p d2n d3p d3n d4p d4n vg range vdd vss dda_core
 
-xdrain d1p d1n d2p d2n d3p d3n d4p d4n outp outn vss dda_drain_line lsection={ldrain}
+xdrain d1p d1n d2p d2n d3p d3n d4p d4n outp outn vss dda_drain_line lsection={dda_ldrain}
 
 * vg bypass at the gate-termination centre tap
 * the terminations are differential, so this acts on common mode only. 20 pF here and at the drain

@@ -71,7 +71,7 @@ Two commands do everything on a machine with the tools below. Both make a Python
 
 ```
 make          # every bench at typical through signoff sim, then the result table of each
-make test     # pytest on the measurement scripts, then signoff run on every configuration in signoff/
+make test     # sizing tables and their device check, pytest, then signoff run on every configuration
 ```
 
 `make BENCH CORNER=ss_hot` runs one bench (sp, tran, power, startup, cell, noise, settle, bias,
