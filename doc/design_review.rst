@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work began, by working concrete cases through it (rows R1 to
 R10, S1 and S2), and read again later against the specification (row S3). Each row is one fault
 that could be shown, with the fix taken into the design and the test or run that covers it. A run
-that has not been made yet is marked as such, and its item stands in ``signoff/pending``.
+that has not been made yet is marked as such, and its item stands in ``signoff/pending``. Figures
+in the failing cases come from the review's hand analysis and trial decks, not from this design.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +41,7 @@ that has not been made yet is marked as such, and its item stands in ``signoff/p
      - The compensator is sized from tables at all four corners for the best worst case on the
        whole cell. The cell bench prints the residual ratio at each corner.
      - ``cell_balance`` with 10 mismatch samples at typical; ``make cell-mismatch`` at ss_cold and
-       ff_cold, recorded in ``records.rst`` (worst +4.3 dBm at ss_cold). Not run yet: the model's
+       ff_cold, recorded in ``records.rst`` (worst +4.3 dBm at ss_cold, schematic). Not run yet: the model's
        ``iip3`` row and the crossings run.
    * - R4
      - A start-up device that never lets go raises every mirrored current by about half and passes
@@ -64,7 +65,7 @@ that has not been made yet is marked as such, and its item stands in ``signoff/p
      - costs margin
      - Ladder ripple held to 0.09 dB at typical, no MIM padding on the drain line, and a model that
        takes the corner's termination and cell capacitance from its own AC run.
-     - ``ripple_hi`` at every corner (worst 1.33 dB at ff_cold). Not run yet: ``model_agreement``
+     - ``ripple_hi`` at every corner (worst 1.33 dB at ff_cold in ``signoff run``, schematic). Not run yet: ``model_agreement``
        (the model is not built).
    * - R7
      - Segment B's tails total several pF, which the pull-down and diode take 12 to 33 ns to slew.

@@ -10,3 +10,5 @@ mirror added a ratio error of 9 %.
 Fix: both devices are cascoded from one gate, a copy of the source resistor sits in the reference
 drain so that both see about 0.3 V, K is 8 and the PMOS mirror is at L = 0.5 um. g_m R now stays
 within +1 and -5 % of its typical value.
+
+Figures from plain ngspice operating points of dda_bias at the locked corners, schematic.

@@ -9,3 +9,5 @@ centre taps, which are nearly open at 60 MHz and reflect almost all of it.
 
 Fix: 20 pF MIM at both centre taps. Common-mode K is now at least 1.9 over 10 MHz to 10 GHz at
 every corner, held by the project's own rows k_cm_hi, k_cm_lo, delta_cm_hi and delta_cm_lo.
+
+Figures from `signoff sim signoff/dda.toml sp` at every corner, schematic, with mu computed from the same raw files.

@@ -14,3 +14,5 @@ noise and transient analyses are unaffected.
 Fix: the cell bench takes the transfer from a 60 ms quasi-static ramp in a transient, which moves
 about 10 pA through a picofarad of gate. One sample now takes about 1.4 s and g_m' is below
 1e-6 mS/V.
+
+Figures from `signoff sim signoff/dda.toml cell` and plain ngspice reruns of its deck, schematic.

@@ -13,3 +13,5 @@ from 2.86 to 2.77 dB, and with no padding to 2.57 dB.
 Fix: the drain line has no padding. Its inductance was cut to 1.0 nH for the cells' own 0.17 pF of
 drain capacitance, and the gate line's raised to 1.2 nH. The ripple is now 0.09 dB at tt, 1.23 dB
 at ss_hot and 1.33 dB at ff_cold.
+
+Figures from `signoff sim signoff/dda.toml sp` at each corner on copies of the project with the line parameters changed, schematic.

@@ -7,3 +7,5 @@ than 250 um.
 Fix: the switches close the diode loop at the gates and carry no DC. In the low range an
 identical dump diode takes ib_b at the same voltage, so the mirror in the bias never moves, and a
 pull-down holds vbn_b at ground.
+
+Figures from plain ngspice operating points of dda_range at ss_cold, schematic.

@@ -7,3 +7,5 @@ device currents came back stale.
 
 Fix: every sizing run writes a netlist with numeric sizes, and the search no longer uses
 `alterparam`.
+
+Figures from sizing runs of `make cell-sizing` at ss, schematic.

@@ -6,3 +6,5 @@ device back on.
 
 Fix: the sense device is 4 um by 0.5 um and the pull-up is 8 um long, which puts the trip point at
 least 0.18 V below the running level at every corner.
+
+Figures from plain ngspice sweeps of the start-up sense at the locked corners, schematic.

@@ -7,3 +7,5 @@ Cause: the tails sit at 0.25 V of Vds while the diode sits at its own Vgs of 0.8
 L = 0.3 um a tail in its knee carries only 86 % of the diode's current density.
 
 Fix: the main tail has 66 fingers, 3.5 mA a segment at tt.
+
+Figures from `make cell-sizing` (bias stand-ins around the schematic cell).
