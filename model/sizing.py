@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -53,12 +54,16 @@ class Corner:
         return f"res_{self.res}__cap_{self.cap}"
 
 
-CORNERS = (
-    Corner("tt", "tt", 1.8, 27.0, "nom", "nom"),
-    Corner("ss_hot", "ss", 1.7, 85.0, "high", "high"),
-    Corner("ss_cold", "ss", 1.7, -40.0, "high", "high"),
-    Corner("ff_cold", "ff", 1.9, -40.0, "low", "low"),
-)
+def locked_corners():
+    # the corners are the locked limits file's own, so sizing and sign-off never disagree
+    with open(ROOT / "signoff" / "dda.limits.toml", "rb") as handle:
+        limits = tomllib.load(handle)
+    return tuple(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                        entry.get("res", "nom"), entry.get("cap", "nom"))
+                 for entry in limits["corner"])
+
+
+CORNERS = locked_corners()
 CORNER = {corner.name: corner for corner in CORNERS}
 
 
