@@ -7,7 +7,7 @@ VENV ?= $(HOME)/.cache/luglinedrive/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all venv typical build test pytest signoff tables sizing-check cell-sizing cell-mismatch $(BENCHES) clean
+.PHONY: all venv typical build test pytest signoff tables sizing-check cell-sizing cell-mismatch crossings $(BENCHES) clean
 
 all: typical
 
@@ -55,6 +55,18 @@ cell-sizing: tables
 cell-mismatch: venv
 	signoff sim $(CONFIG) cell --corner ss_cold --samples 10
 	signoff sim $(CONFIG) cell --corner ff_cold --samples 10
+
+# each block's shortest bench at the crossings of the specification's ranges, recorded in doc/records.rst
+CROSSINGS := ss_cold_lowres ff_hot_lowres ff_hot_highres ss_hot_1v9_lowres ff_cold_highres ff_hot_1v9_lowres
+CROSSING_BENCHES := bias cell sp tran startup power
+CROSSING_VIEW ?= --schematic
+
+crossings: venv
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim bench/crossings.toml $$bench --corner $$corner $(CROSSING_VIEW) > build/crossings/$$bench.$$corner.log || exit 1; \
+	  grep -h "^$$bench \|^row" build/crossings/$$bench.$$corner.log; \
+	done; done
 
 clean:
 	rm -rf build

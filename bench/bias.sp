@@ -70,6 +70,7 @@ let ib_b_hi_v = v(ib_b)
 let vbn_b_hi_v = v(vbn_b)
 let tail_a_hi_ma = -1e3*i(vtail_a)
 let tail_b_hi_ma = -1e3*i(vtail_b)
+let tail_gm_per_id = @m.xtail_am1.msky130_fd_pr__nfet_01v8[gm]/@m.xtail_am1.msky130_fd_pr__nfet_01v8[id]
 echo "iref_ua = $&iref_ua"
 echo "ia_ma = $&ia_ma"
 echo "ib_b_ma = $&ib_b_hi_ma"
@@ -86,6 +87,7 @@ echo "ib_b_hi_ma = $&ib_b_hi_ma"
 echo "ib_b_hi_v = $&ib_b_hi_v"
 echo "tail_a_hi_ma = $&tail_a_hi_ma"
 echo "tail_b_hi_ma = $&tail_b_hi_ma"
+echo "tail_gm_per_id = $&tail_gm_per_id"
 
 * low range
 alter vlevel dc 0

@@ -20,3 +20,11 @@ cblock_n outn loadn 10n
 rsource level range 1k
 cpin range 0 2p
 .ends board_range
+
+* range pin from a driver that can release it, 1 kohm when driving and open otherwise
+.subckt board_range_released level enable range
+sdriver level driven enable 0 driver_switch
+rsource driven range 1k
+cpin range 0 2p
+.model driver_switch sw vt=0.5 vh=0.1 ron=1 roff=1e13
+.ends board_range_released

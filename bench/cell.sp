@@ -35,12 +35,7 @@ xcore g1p g1n g2p g2n g3p g3n g4p g4n d1p d1n d2p d2n d3p d3n d4p d4n vg range v
 
 .control
 save v(vd) i(vdrain1p) i(vdrain1n) i(vdrain2p) i(vdrain2n) i(vdrain3p) i(vdrain3n) i(vdrain4p) i(vdrain4n)
-save @m.xcore.xcell1.xmain_ap.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell1.xmain_an.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell1.xmain_bp.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell1.xmain_bn.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell1.xcomp_ap.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell1.xcomp_an.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell1.xcomp_bp.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell1.xcomp_bn.msky130_fd_pr__nfet_01v8[id]
 tran 100u 60m 0 100u
-
-* cell 1 split into its pairs: main p drains to dp, compensator p to dn
-let imain = @m.xcore.xcell1.xmain_ap.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xcell1.xmain_bp.msky130_fd_pr__nfet_01v8[id] - @m.xcore.xcell1.xmain_an.msky130_fd_pr__nfet_01v8[id] - @m.xcore.xcell1.xmain_bn.msky130_fd_pr__nfet_01v8[id]
-let icomp = @m.xcore.xcell1.xcomp_an.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xcell1.xcomp_bn.msky130_fd_pr__nfet_01v8[id] - @m.xcore.xcell1.xcomp_ap.msky130_fd_pr__nfet_01v8[id] - @m.xcore.xcell1.xcomp_bp.msky130_fd_pr__nfet_01v8[id]
-write cell.raw v(vd) i(vdrain1p) i(vdrain1n) i(vdrain2p) i(vdrain2n) i(vdrain3p) i(vdrain3n) i(vdrain4p) i(vdrain4n) imain icomp
+write cell.raw v(vd) i(vdrain1p) i(vdrain1n) i(vdrain2p) i(vdrain2n) i(vdrain3p) i(vdrain3n) i(vdrain4p) i(vdrain4n)
 .endc
 .end

@@ -1,11 +1,14 @@
-dda supply power and segment a tail current in both ranges
+dda supply power, open range pin and segment a tail gate in both ranges
 .include spice/dda.spice
 .include bench/board.spice
 
 vsupply vdd 0 {vdd}
-* range high to 200 ns, then low
-vlevel level 0 pwl(0 {vdd} 200n {vdd} 201n 0)
-xrange level range board_range
+
+* range pin open to 150 ns, then driven high, then low from 300 ns
+* the released driver sits low, so only the pull-up can hold an open pin high
+venable enable 0 pwl(0 0 150n 0 151n 1)
+vlevel level 0 pwl(0 0 150n 0 151n {vdd} 300n {vdd} 301n 0)
+xrange level enable range board_range_released
 
 rsource_p sp 0 50
 rsource_n sn 0 50
@@ -18,22 +21,29 @@ rload_n loadn 0 50
 .csparam supply_v={vdd}
 
 .control
-save vsupply#branch @m.xdut.xcore.xcell1.xtail_am.msky130_fd_pr__nfet_01v8[id]
-tran 1n 400n
+save vsupply#branch v(range) v(xdut.xcore.vbn_a) v(xdut.xcore.vbn_b)
+tran 1n 450n
 let supply = -vsupply#branch
-let tail = @m.xdut.xcore.xcell1.xtail_am.msky130_fd_pr__nfet_01v8[id]
-meas tran supply_hi avg supply from=150n to=200n
-meas tran tail_hi avg tail from=150n to=200n
-meas tran tail_lo avg tail from=350n to=400n
+meas tran supply_open avg supply from=100n to=150n
+meas tran supply_hi avg supply from=250n to=300n
+meas tran range_open avg v(range) from=100n to=150n
+meas tran vbn_a_hi avg v(xdut.xcore.vbn_a) from=250n to=300n
+meas tran vbn_a_lo avg v(xdut.xcore.vbn_a) from=400n to=450n
+meas tran vbn_b_open avg v(xdut.xcore.vbn_b) from=100n to=150n
+meas tran vbn_b_hi avg v(xdut.xcore.vbn_b) from=250n to=300n
+meas tran vbn_b_lo avg v(xdut.xcore.vbn_b) from=400n to=450n
 let supply_mw = supply_hi*supply_v*1000
 let supply_ma = supply_hi*1000
-let tail_a_hi_ma = tail_hi*1000
-let tail_a_lo_ma = tail_lo*1000
-let tail_a_shift_pct = 100*(tail_lo-tail_hi)/tail_hi
+let open_pin_shift_pct = 100*(supply_open - supply_hi)/supply_hi
+let vbn_a_shift_mv = 1000*(vbn_a_lo - vbn_a_hi)
 echo "supply_mw = $&supply_mw"
 echo "supply_ma = $&supply_ma"
-echo "tail_a_hi_ma = $&tail_a_hi_ma"
-echo "tail_a_lo_ma = $&tail_a_lo_ma"
-echo "tail_a_shift_pct = $&tail_a_shift_pct"
+echo "range_open_v = $&range_open"
+echo "open_pin_shift_pct = $&open_pin_shift_pct"
+echo "vbn_a_hi_v = $&vbn_a_hi"
+echo "vbn_a_shift_mv = $&vbn_a_shift_mv"
+echo "vbn_b_open_v = $&vbn_b_open"
+echo "vbn_b_hi_v = $&vbn_b_hi"
+echo "vbn_b_lo_v = $&vbn_b_lo"
 .endc
 .end

@@ -1,5 +1,10 @@
 .subckt dda_range range vdd vss ib_b vbn_b
 
+* open-pin default
+* an open pin must select the high range, so a weak pfet holds it at vdd. a driver that pulls the
+* pin low through 1 kohm sees a few mV of offset from it.
+xpullup range vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * range buffer
 xinv1_n range_n range vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv1_p range_n range vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
