@@ -7,7 +7,7 @@ VENV ?= $(HOME)/.cache/luglinedrive/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all venv typical build test pytest signoff tables sizing-check cell-sizing cell-mismatch crossings $(BENCHES) clean
+.PHONY: all venv typical build test pytest signoff tables sizing-check cell-sizing cell-mismatch crossings layout compare $(BENCHES) clean
 
 all: typical
 
@@ -67,6 +67,19 @@ crossings: venv
 	  signoff sim bench/crossings.toml $$bench --corner $$corner $(CROSSING_VIEW) > build/crossings/$$bench.$$corner.log || exit 1; \
 	  grep -h "^$$bench \|^row" build/crossings/$$bench.$$corner.log; \
 	done; done
+
+# every row on the schematic and on the extracted core, side by side
+COMPARE_BENCHES := sp tran power startup cell noise settle
+
+compare: venv layout
+	@rm -rf build/compare; mkdir -p build/compare/schematic build/compare/extracted
+	@for bench in $(COMPARE_BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --schematic > build/compare/$$bench.schematic.log || exit 1; \
+	  cp build/signoff/dda.sim.$$bench/spec/values.csv build/compare/schematic/$$bench.csv; \
+	  signoff sim $(CONFIG) $$bench > build/compare/$$bench.extracted.log || exit 1; \
+	  cp build/signoff/dda.sim.$$bench/spec/values.csv build/compare/extracted/$$bench.csv; \
+	done
+	$(PYTHON) -m model.compare build/compare/schematic build/compare/extracted | tee build/compare/table.md
 
 clean:
 	rm -rf build

@@ -86,3 +86,127 @@ the segment A and B tails of four cells, schematic.
 
 vcas follows vg, so at ss_cold it is 1.36 V rather than the 1.45 to 1.5 V first planned. The main
 pair still sits at least 0.11 V above its Vdsat at every corner, which is what vcas must ensure.
+
+Crossings of the specification's ranges
+---------------------------------------
+
+``make crossings`` runs each block's shortest bench once at the crossings of the specification's
+ranges that the four locked corners leave out, through ``bench/crossings.toml`` (the locked rows
+and benches of ``signoff/dda.toml`` with six more corners). This record is from the schematic of
+``dda_core`` (``CROSSING_VIEW=--schematic``, the default), made before the core was drawn. The
+cell bench runs its 10 mismatch samples at every crossing, because the row asks for them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, 1.7 V, -40 C, low R and C
+     - ff, 1.7 V, 85 C, low R and C
+     - ff, 1.7 V, 85 C, high R and C
+     - ss, 1.9 V, 85 C, low R and C
+     - ff, 1.9 V, -40 C, high R and C
+     - ff, 1.9 V, 85 C, low R and C
+   * - reference current (uA)
+     - 119.7
+     - 179.8
+     - 122.0
+     - 166.5
+     - 88.1
+     - 191.4
+   * - vcas (V)
+     - 1.437
+     - 1.584
+     - 1.523
+     - 1.645
+     - 1.327
+     - 1.689
+   * - supply power, high range (mW)
+     - 57.2
+     - 89.1
+     - 60.5
+     - 92.8
+     - 46.2
+     - 107.4
+   * - least gain 0.1 to 3 GHz, high range (dB)
+     - 6.99
+     - 6.55
+     - 6.56
+     - 7.39
+     - 7.05
+     - 6.99
+   * - ripple 0.1 to 3 GHz, high range (dB)
+     - 1.26
+     - 0.95
+     - 1.15
+     - 0.96
+     - 0.80
+     - 0.98
+   * - range step at 1 GHz (dB)
+     - 5.92
+     - 5.75
+     - 5.78
+     - 5.93
+     - 5.86
+     - 5.76
+   * - S11, high / low range (dB)
+     - -20.0 / -15.5
+     - -21.8 / -16.8
+     - -18.0 / -18.1
+     - -21.0 / -16.2
+     - -19.5 / -19.5
+     - -21.7 / -16.8
+   * - Rollett K, high / low range
+     - 189 / 557
+     - 79 / 232
+     - 104 / 314
+     - 187 / 543
+     - 182 / 558
+     - 76 / 224
+   * - common-mode K, high / low range
+     - 1.46 / 2.66
+     - 1.47 / 3.01
+     - 2.81 / 6.31
+     - 1.49 / 2.56
+     - 3.22 / 7.05
+     - 1.81 / 3.19
+   * - transient gain at 1 GHz (dB)
+     - 7.28
+     - 6.76
+     - 7.55
+     - 7.61
+     - 7.73
+     - 7.21
+   * - least current after a supply ramp (mA)
+     - 33.7
+     - 52.4
+     - 35.6
+     - 48.9
+     - 24.3
+     - 56.5
+   * - most start-up current after a ramp (% of iref)
+     - 0.020
+     - 0.010
+     - 0.007
+     - 0.011
+     - 0.013
+     - 0.0004
+   * - worst cell IIP3 of 10 samples (dBm)
+     - 4.24
+     - 5.61
+     - 9.29
+     - 4.89
+     - 6.24
+     - 5.42
+
+Every locked row but one holds at every crossing. The supply power at ff, 1.9 V and 85 C with
+low resistors is 107.4 mW, because the constant-gm bias raises the currents as the resistors fall
+and mobility drops. The specification bounds power at typical only (61.0 mW), so this is the
+maximum that the datasheet gives beside the typical figure. The open range pin and segment A's
+tail gate held their project rows at every crossing (no shift of the supply current with the pin
+open, at most 0.0013 mV on vbn_a).
+
+The lowest cell IIP3 is +4.24 dBm at ss, 1.7 V, -40 C with low resistors, 1.24 dB above the
+limit and within 0.1 dB of the locked ss_cold corner (+4.32 dBm). The fall of the nominal IIP3
+that a review of the first circuit expected where transistors and resistors sit at opposite
+corners is there (the samples' best figure drops from +10.6 dBm at ss_cold to +7.6 dBm), but the
+worst sample does not move, so no bias or sizing change was made for it.
