@@ -7,7 +7,7 @@ VENV ?= $(HOME)/.cache/luglinedrive/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all venv typical build test pytest signoff tables sizing-check cell-sizing cell-mismatch crossings layout compare $(BENCHES) clean
+.PHONY: all venv typical build test pytest signoff tables sizing-check cell-sizing cell-mismatch crossings layout extract compare $(BENCHES) clean
 
 all: typical
 
@@ -26,8 +26,16 @@ typical: venv
 $(BENCHES): venv
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# the sizing tables are the only built product; the device check compares them with signoff
-build: sizing-check
+# the core's layout, and its extraction with the fingers merged, which every configuration simulates
+layout: venv
+	$(PYTHON) layout/dda_core.py
+
+extract: layout
+	signoff extract layout/extract.toml dda_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/dda_core.spice build/extracted/dda_core.merged.spice
+
+# the device check compares the sizing tables with signoff
+build: sizing-check extract
 
 test: build pytest signoff
 
@@ -71,7 +79,7 @@ crossings: venv
 # every row on the schematic and on the extracted core, side by side
 COMPARE_BENCHES := sp tran power startup cell noise settle
 
-compare: venv layout
+compare: venv extract
 	@rm -rf build/compare; mkdir -p build/compare/schematic build/compare/extracted
 	@for bench in $(COMPARE_BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --schematic > build/compare/$$bench.schematic.log || exit 1; \

@@ -9,7 +9,7 @@ vlevel level 0 {vdd}
 rrange level range 1k
 crange range 0 2p
 
-xbias vdd 0 vbn_a ib_b_bias vg vcas dda_bias
+xbias vdd 0 vbn_a ib_b_bias vg vcas start_source ref_top ref_drain dda_bias
 vsense_b ib_b_bias ib_b 0
 xrange range vdd 0 ib_b vbn_b dda_range
 
@@ -54,8 +54,8 @@ op
 let iref_ua = 1e6*@m.xbias.xref.msky130_fd_pr__nfet_01v8[id]
 
 * start-up share from the source legs of xstart, four copies of xrmatch
-let ref_drop = v(xbias.ref_top) - v(xbias.ref_drain)
-let startup_pct = 100*abs(v(xbias.start_source))/(4*ref_drop)
+let ref_drop = v(ref_top) - v(ref_drain)
+let startup_pct = 100*abs(v(start_source))/(4*ref_drop)
 
 let ia_ma = 1e3*@m.xbias.xdiode_a.msky130_fd_pr__nfet_01v8[id]
 let bias_ma = -1e3*i(vsupply)

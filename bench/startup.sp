@@ -22,7 +22,7 @@ rload_n loadn 0 50
 .control
 * settle window of 200 us after the ramp, ten time constants of the board's DC blocks
 let tstop = ramp + 200u
-save vsense_vdd#branch vsense_outp#branch vsense_outn#branch v(xdut.xcore.xbias.start_source) v(xdut.xcore.xbias.ref_top) v(xdut.xcore.xbias.ref_drain)
+save vsense_vdd#branch vsense_outp#branch vsense_outn#branch v(xdut.xcore.start_source) v(xdut.xcore.ref_top) v(xdut.xcore.ref_drain)
 tran 10n $&tstop 0 100n
 let last = length(time) - 1
 let pins = vsense_vdd#branch + vsense_outp#branch + vsense_outn#branch
@@ -30,8 +30,8 @@ let supply_ma = 1000*pins[last]
 
 * start-up current as a share of iref, from the drops on resistors the bias already has
 * start_source sits on four resistors equal to xrmatch, which carries iref
-let start = abs(v(xdut.xcore.xbias.start_source))/4
-let reference = abs(v(xdut.xcore.xbias.ref_top) - v(xdut.xcore.xbias.ref_drain))
+let start = abs(v(xdut.xcore.start_source))/4
+let reference = abs(v(xdut.xcore.ref_top) - v(xdut.xcore.ref_drain))
 * a floor of 1 uV keeps a dead reference from dividing by zero
 let release_pct = 100*start[last]/(reference[last] + 1e-6)
 echo "supply_ma = $&supply_ma"

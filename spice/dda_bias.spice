@@ -1,4 +1,4 @@
-.subckt dda_bias vdd vss vbn_a ib_b vg vcas
+.subckt dda_bias vdd vss vbn_a ib_b vg vcas start_source ref_top ref_drain
 
 * beta multiplier
 xref ref_drain ref_gate vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one 5 um finger of a main device, at its density with 118 uA at tt

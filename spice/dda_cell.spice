@@ -27,15 +27,4 @@ xcas_bn dn vcas xn_b vss sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=
 xtail_bm sm_b vbn_b vss vss sky130_fd_pr__nfet_01v8 w=330 l=0.3 nf=66 ad=47.85 as=49.3 pd=349.14 ps=359.72
 xtail_bc sc_b vbn_b vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.3 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
-* wire estimates
-* gate and drain buses across both segments, about 80 um of metal at 0.12 fF/um
-cwire_gp gp vss 10f
-cwire_gn gn vss 10f
-cwire_dp dp vss 10f
-cwire_dn dn vss 10f
-* compensator drains crossing to the far cascode source, about 40 um each
-cwire_xp_a xp_a vss 5f
-cwire_xn_a xn_a vss 5f
-cwire_xp_b xp_b vss 5f
-cwire_xn_b xn_b vss 5f
 .ends dda_cell

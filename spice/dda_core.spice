@@ -10,10 +10,18 @@ xcell2 g2p g2n d2p d2n vcas vbn_a vbn_b vss dda_cell
 xcell3 g3p g3n d3p d3n vcas vbn_a vbn_b vss dda_cell
 xcell4 g4p g4n d4p d4n vcas vbn_a vbn_b vss dda_cell
 
-xbias vdd vss vbn_a ib_b vg vcas dda_bias
+* start_source, ref_top and ref_drain are brought up to the core for the start-up bench, which
+* then reaches them by one name in the schematic and in the extracted core
+xbias vdd vss vbn_a ib_b vg vcas start_source ref_top ref_drain dda_bias
 xrange range vdd vss ib_b vbn_b dda_range
 
-* bias bypass
-xbyp_vbn_a vbn_a vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xbyp_vcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* bias bypasses, one of each beside every cell
+xbyp_vcas1 vcas vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xbyp_vcas2 vcas vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xbyp_vcas3 vcas vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xbyp_vcas4 vcas vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xbyp_vbn_a1 vbn_a vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xbyp_vbn_a2 vbn_a vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xbyp_vbn_a3 vbn_a vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xbyp_vbn_a4 vbn_a vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 .ends dda_core
