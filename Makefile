@@ -7,7 +7,7 @@ VENV ?= $(HOME)/.cache/luglinedrive/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all venv typical build test pytest signoff tables sizing-check cell-sizing cell-mismatch crossings layout extract compare $(BENCHES) clean
+.PHONY: all venv typical build test pytest signoff tables sizing-check cell-sizing cell-mismatch crossings layout extract compare picture $(BENCHES) clean
 
 all: typical
 
@@ -75,6 +75,13 @@ crossings: venv
 	  signoff sim bench/crossings.toml $$bench --corner $$corner $(CROSSING_VIEW) > build/crossings/$$bench.$$corner.log || exit 1; \
 	  grep -h "^$$bench \|^row" build/crossings/$$bench.$$corner.log; \
 	done; done
+
+# layout pictures for the docs, through klayout's own python ($PYTHON_EXE)
+PICTURE_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+picture: layout
+	$(PICTURE_PYTHON) layout/picture.py build/gds/dda_core.gds doc/dda_core_layout.png 2000
+	$(PICTURE_PYTHON) layout/picture.py build/gds/dda_core.gds doc/dda_cell_tile.png 1400 388 0 588 61
 
 # every row on the schematic and on the extracted core, side by side
 COMPARE_BENCHES := sp tran power startup cell noise settle

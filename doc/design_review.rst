@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work began, by working concrete cases through it (rows R1 to
-R10, S1 and S2), and read again later against the specification (row S3). Each row is one fault
+R10, S1 and S2), and read again later against the specification (row S3). The first circuit was
+then read as netlists and benches and run at the locked corners and the crossings (rows R11 to
+R18). Each row is one fault
 that could be shown, with the fix taken into the design and the test or run that covers it. A run
 that has not been made yet is marked as such, and its item stands in ``signoff/pending``. Figures
 in the failing cases come from the review's hand analysis and trial decks, not from this design.
@@ -112,6 +114,69 @@ in the failing cases come from the review's hand analysis and trial decks, not f
      - The extracted core is judged by one row of its own, so a layout that adds gate capacitance
        could break ripple, S11 or K while the schematic rows still pass.
      - costs margin
-     - Once the core is drawn, its layout key goes into ``signoff/dda.toml``, so every bench there
-       runs on the extracted core at every corner; a schematic run stays for comparison.
-     - Not built yet (the core is not drawn); listed in ``signoff/pending``.
+     - The layout key is in ``signoff/dda.toml``, so every bench there runs on the extracted core
+       at every corner. ``make compare`` repeats every row on the schematic beside it.
+     - Every row of ``signoff run signoff/dda.toml`` on the extracted core; ``make compare``.
+   * - R11
+     - The ripple is 1.33 dB at ff_cold and 1.23 dB at ss_hot against 1.5 dB on the schematic, and
+       extraction adds capacitance at every tap.
+     - threatens ripple_hi
+     - The section inductances were swept on the extracted core. A flat tt curve (0.03 dB) would
+       put ff_cold at 1.47 dB, so the lines stay at 1.2 and 1.0 nH, where ss_hot and ff_cold meet
+       at 1.31 dB and tt falls by 0.14 dB across the band (note ``extracted-line-tuning``).
+     - ``ripple_hi`` at every corner on the extracted core (worst 1.31 dB at ss_hot in
+       ``signoff run``); ``make compare``.
+   * - R12
+     - Where transistors and resistors sit at opposite corners, the compensator's null moves and the
+       nominal cell IIP3 falls, so untrimmed mismatch there could reach the +3 dBm limit.
+     - threatens iip3 and cell_balance
+     - ``make crossings`` runs the cell bench with its 10 samples at six crossings. The lowest
+       sample is +4.24 dBm at ss, 1.7 V, -40 C with low resistors, within 0.1 dB of ss_cold, so no
+       bias or sizing change was made.
+     - Crossings record in ``records.rst`` (schematic); ``core_balance`` in
+       ``signoff/dda_core.toml``. Not run yet: the model's ``iip3`` row.
+   * - R13
+     - The start-up, power and cell benches read @m device currents, which name nothing once the
+       extracted core is simulated.
+     - blocks startup_release
+     - The start-up share is the drop on the start-up source legs against the drop on xrmatch.
+       start_source, ref_top and ref_drain are nets of dda_core, labelled in its top cell (note
+       ``probe-nets-at-core-level``). Segment A's tail is read as the shift of vbn_a. The cell
+       bench reads only its drain-tap sources.
+     - ``startup_release`` and the planted faults ``startup_never_fires`` and
+       ``startup_stuck_on``, both caught on the extracted core.
+   * - R14
+     - Wire-load capacitors inside the drawn core fail LVS and count twice after extraction.
+     - blocks lvs
+     - dda_cell lost its wire estimates. The estimates from each spiral to its core pin stay in
+       dda (30 fF a tap).
+     - ``lvs`` in ``signoff/dda_core.toml``; the schematic column of ``make compare`` has no wire
+       load inside the core.
+   * - R15
+     - A two-tone through the whole amplifier reads 1 to 2 dB below the cell's DC-transfer IIP3,
+       which a model from DC sweeps alone would miss.
+     - threatens model_agreement and iip3
+     - The model must sum the cells with the voltage each sees on the lossy gate line.
+     - Not built yet: the model and the two-tone runs at 1 and 2.5 GHz are listed in
+       ``signoff/pending``.
+   * - R16
+     - The constant-gm bias raises the supply power well above typical at the fast, hot crossing
+       with low resistors.
+     - datasheet
+     - The crossings record gives 107.4 mW at ff, 1.9 V, 85 C with low resistors, against 61.0 mW
+       at tt. The specification bounds power at typical only.
+     - Crossings record in ``records.rst``. Not written yet: the datasheet, which must give the
+       maximum beside the typical figure.
+   * - R17
+     - An open range pin floats and picks a range at random.
+     - minor
+     - A weak pfet (0.42 um / 4 um) in dda_range pulls the pin to vdd, so an open pin selects the
+       high range.
+     - Project row ``range_open``: the power bench releases its range driver, which then sits
+       low, and holds the supply current within 1 % of the high range at every corner.
+   * - R18
+     - The sizing tables, the benches' post scripts and the model share one folder, whose sizing
+       modules import each other.
+     - structure
+     - The split into sizing/, measure/ and model/ comes with the model.
+     - Not done yet; the model is listed in ``signoff/pending``.

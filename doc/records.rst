@@ -7,37 +7,42 @@ Cell mismatch at the extreme corners
 ------------------------------------
 
 ``make cell-mismatch`` runs the cell bench (``signoff sim signoff/dda.toml cell --samples 10``) at
-ss_cold and ff_cold, on the schematic of ``dda_core`` with its own bias. The locked row runs its
-10 samples at typical only. The figure is the worst of the four cells, IIP3 of a two-tone at
--20 dBm per tone through the cell's DC transfer, limit +3 dBm.
+ss_cold and ff_cold. The locked row runs its 10 samples at typical only. The figure is the worst
+of the four cells, IIP3 of a two-tone at -20 dBm per tone through the cell's DC transfer, limit
++3 dBm. The first run was made on the schematic of the first circuit, which still carried wire
+estimates inside the core and printed the compensator's residual from device probes. The second
+is on the extracted core, where device probes name nothing, so the residual is left to
+``make cell-sizing``.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Worst sample (dBm)
-     - Best sample (dBm)
-     - g_m per side (mS)
-     - Residual g_m'' (%)
+     - Worst sample, schematic (dBm)
+     - Worst sample, extracted (dBm)
+     - Best sample, extracted (dBm)
+     - g_m per side, extracted (mS)
    * - tt (the locked row)
      - 8.96
-     - 22.7
-     - 24.4 to 26.7
-     - -34 to -14
+     - 8.71
+     - 22.6
+     - not printed by ``signoff run``
    * - ss_cold
      - 4.32
-     - 10.58
-     - 20.8 to 23.6
-     - -14 to +5
+     - 4.42
+     - 11.49
+     - 21.2 to 24.1
    * - ff_cold
      - 5.87
-     - 8.66
-     - 26.3 to 29.1
-     - -53 to -31
+     - 5.68
+     - 8.38
+     - 26.8 to 29.4
 
-The margin at ss_cold is 1.3 dB, the smallest of the three. Note that the residual at zero input
-does not rank the corners, because at the null the fifth-order term sets the IM3 at this tone
-level.
+The margin at ss_cold is 1.4 dB on the extracted core, the smallest of the three. The schematic
+run gave a residual g_m'' of -34 to -14 % at tt, -14 to +5 % at ss_cold and -53 to -31 % at
+ff_cold. Note that the residual at zero input does not rank the corners, because at the null the
+fifth-order term sets the IM3 at this tone level. The tt figures are from ``signoff run`` of
+``signoff/dda.toml`` (extracted) and of the first circuit (schematic).
 
 Bias at the locked corners
 --------------------------

@@ -85,19 +85,7 @@ def cut_count(span, size, space):
 
 def cut_array(cell, layer, x0, y0, x1, y1, size, space):
     """Fill a box with a centred array of square cuts and return how many were drawn."""
-    columns = cut_count(x1 - x0, size, space)
-    rows = cut_count(y1 - y0, size, space)
-    if not columns or not rows:
-        return 0
-    pitch = size + space
-    left = snap(x0 + (x1 - x0 - (columns * pitch - space)) / 2)
-    bottom = snap(y0 + (y1 - y0 - (rows * pitch - space)) / 2)
-    for i in range(columns):
-        for j in range(rows):
-            x = left + i * pitch
-            y = bottom + j * pitch
-            rect(cell, layer, x, y, x + size, y + size)
-    return columns * rows
+    return cut_array_local(lambda *box: rect(cell, *box), layer, x0, y0, x1, y1, size, space)
 
 
 def via(cell, lower, x0, y0, x1, y1):
@@ -535,28 +523,20 @@ def res_high_po(cell, x, y, w, l):
 class Capacitor:
     top: tuple
     bottom: tuple
-    bottom_met4: tuple | None
     capm: tuple
 
 
-def mim_cap(cell, x, y, w, l, bottom_contact=True):
+def mim_cap(cell, x, y, w, l):
     """sky130_fd_pr__cap_mim_m3_1 with capm lower left at (x, y).
 
-    top is the met4 plate (the device's first pin), bottom the met3 plate. With
-    bottom_contact the met3 plate runs on to the east, where via3s lift it to a met4
-    strip (bottom_met4), as the kit's own generator draws it.
+    top is the met4 plate (the device's first pin), bottom the met3 plate, which the caller
+    joins to its net. Unrelated met3 must stay 1.34 um from capm (Magic's capm.11).
     """
     capm = rect(cell, "capm", x, y, x + w, y + l)
-    east = x + w + 0.2
-    strip = None
-    if bottom_contact:
-        east = x + w + 1.66
-        strip = rect(cell, "met4", x + w + 1.16, y - 0.14, x + w + 1.64, y + l + 0.14)
-        cut_array(cell, "via3", x + w + 1.3, y + 0.1, x + w + 1.5, y + l - 0.1, 0.2, 0.2)
-    bottom = rect(cell, "met3", x - 0.2, y - 0.2, east, y + l + 0.2)
+    bottom = rect(cell, "met3", x - 0.2, y - 0.2, x + w + 0.2, y + l + 0.2)
     top = rect(cell, "met4", x + 0.2, y + 0.2, x + w - 0.2, y + l - 0.2)
     cut_array(cell, "via3", x + 0.3, y + 0.3, x + w - 0.3, y + l - 0.3, 0.2, 0.2)
-    return Capacitor(top, bottom, strip, capm)
+    return Capacitor(top, bottom, capm)
 
 
 # gain cell tile
@@ -1223,7 +1203,8 @@ def range_block(library, name="dda_range", labels=True):
     for row in (buffer_p_row, pull):
         riser(cell, risers, [row.tracks["vdd"]], row.tap.box[0], row.tap.box[2], high=height)
 
-    ports["range"] = Pin("met2", port(cell, "range", "met2", 0, channel["range"].y0, 1.0, channel["range"].y1, label=labels))
+    pin = channel["range"]
+    ports["range"] = Pin("met2", port(cell, "range", "met2", 0, pin.y0, 1.0, pin.y1, label=labels))
     for net in ("vbn_b", "ib_b"):
         track = channel[net]
         ports[net] = Pin("met2", port(cell, net, "met2", width - 1.0, track.y0, width, track.y1, label=labels))
@@ -1309,13 +1290,13 @@ def dda_core(library):
         left = tiles_x + k * TILE_WIDTH
         for net, offset in bypass_x.items():
             x = left + offset
-            capacitor = mim_cap(core, x, BYPASS_Y, BYPASS, BYPASS, bottom_contact=False)
+            capacitor = mim_cap(core, x, BYPASS_Y, BYPASS, BYPASS)
             rect(core, "met3", capacitor.bottom[0], vss_top - 0.5, capacitor.bottom[2], capacitor.bottom[1])
             bus = tile.buses[net]
             half = bus.widths["met2"] / 2
             middle = x + BYPASS / 2
-            wire(core, "met4", middle - 3.0, capacitor.top[1] + 1.0 if bus.y < BYPASS_Y else capacitor.top[3] - 1.0,
-                 middle + 3.0, bus.y)
+            plate_edge = capacitor.top[1] + 1.0 if bus.y < BYPASS_Y else capacitor.top[3] - 1.0
+            wire(core, "met4", middle - 3.0, plate_edge, middle + 3.0, bus.y)
             via_stack(core, middle - 3.0, bus.y - half, middle + 3.0, bus.y + half, "met2", "met4")
 
     # pins: supplies and bias levels at the west, rf taps on the tiles' edges

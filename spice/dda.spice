@@ -3,9 +3,10 @@
 .include spice/dda_gate_line.spice
 .include spice/dda_drain_line.spice
 
-* section inductances from the gatecap bench and the ripple at ss_hot and ff_cold: a gate tap
-* carries about 0.31 pF of cell, 0.1 pF of spiral ends and 30 fF of wire (52 ohm), a drain tap
-* 0.17 pF of cell with the same spiral ends and wire (58 ohm)
+* section inductances from the gatecap bench and the ripple at ss_hot and ff_cold: on the
+* extracted core a gate tap carries about 0.32 pF of cell, 0.1 pF of spiral ends and 30 fF of wire
+* (52 ohm), a drain tap 0.17 pF of cell with the same spiral ends and wire (57 ohm). these values
+* balance the two resistor corners' ripple, and leave tt falling 0.14 dB across the band.
 .param dda_lgate=1.2n dda_ldrain=1.0n
 
 .subckt dda inp inn outp outn range vdd vss

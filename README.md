@@ -26,33 +26,51 @@ at unchanged current density.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/dda.toml` on the schematic of `dda_core`
-(transistors, with estimated wire loads and gate resistance; nothing is extracted yet). Worst is
-over the locked corners tt, ss_hot, ss_cold and ff_cold, and over 10 mismatch samples at tt for the
-cell row. The last run ends in SIGNOFF OPEN: the two rows of the model stand in `signoff/pending`,
-because the model is not built yet.
+The extracted figures come from `signoff run signoff/dda.toml`, which simulates every bench on
+the extracted `dda_core` (Magic's capacitance-only extraction of the drawn core, with its fingers
+merged by `make extract`). The schematic figures come from `make compare`, which repeats every
+bench with `signoff sim --schematic` on the schematic of `dda_core`, which has no wire-load
+estimates inside the core. Both keep the lines, the estimated gate resistance and the wire from
+each spiral to its core pin as schematic parts of `dda`. Worst is over the locked corners tt,
+ss_hot, ss_cold and ff_cold, over the three supply ramps for the start-up rows, and over 10
+mismatch samples at tt for the cell row. The last run ends in SIGNOFF OPEN: the two rows of the
+model stand in `signoff/pending`, because the model is not built yet.
 
-| row | limit | typical | worst | at | source |
+| row | limit | schematic, worst | extracted, typical | extracted, worst | at |
 |---|---|---|---|---|---|
-| transient gain of a 1 GHz tone, high range (dB) | at least 5 | 8.07 | 7.51 | ff_cold | schematic |
-| least gain 0.1 to 3 GHz, high range (dB) | at least 5 | 7.98 | 6.86 | ss_cold | schematic |
-| gain ripple 0.1 to 3 GHz, high range (dB) | at most 1.5 | 0.09 | 1.33 | ff_cold | schematic |
-| range step at 1 GHz (dB) | 5 to 7 | 5.89 | 5.86 | ff_cold | schematic |
-| S11 0.1 to 3 GHz, high / low range (dB) | at most -8 | -24.6 / -20.4 | -18.1 / -15.9 | ss_hot / ff_cold | schematic |
-| Rollett K 10 MHz to 10 GHz, high / low range | above 1 | 143 / 434 | 126 / 373 | ff_cold | schematic |
-| \|delta\| 10 MHz to 10 GHz, high / low range | below 1 | 0.058 / 0.058 | 0.073 / 0.073 | ss_hot | schematic |
-| cell IIP3 at -20 dBm per tone, 10 mismatch samples (dBm) | at least 3 | | 8.96 | tt | schematic |
-| current into the amplifier's pins 200 us after a supply ramp (mA) | at least 10 | | 22.2 | ss_cold, 10 us | schematic |
-| start-up device current after the ramp (% of reference) | at most 1 | | 1.5e-6 | ss_hot, 100 ns | schematic |
-| supply power, high range (mW) | at most 100 | 61.0 | | tt | schematic |
-| model IIP3, high range (dBm) | at least 3 | | not measured | | model not built |
-| model against transistors, gain at 1 GHz (dB) | at most 0.5 | | not measured | | model not built |
-| noise figure at 1 GHz, stretch (dB) | at most 8 | | 7.16 | ss_hot | schematic, from .noise |
-| gain settling after a range edge, stretch (ns) | at most 20 | | 9 | ss_cold | schematic |
+| transient gain of a 1 GHz tone, high range (dB) | at least 5 | 7.52 | 8.06 | 7.50 | ff_cold |
+| least gain 0.1 to 3 GHz, high range (dB) | at least 5 | 6.98 | 7.92 | 6.79 | ss_cold |
+| gain ripple 0.1 to 3 GHz, high range (dB) | at most 1.5 | 1.40 | 0.15 | 1.31 | ss_hot |
+| range step at 1 GHz (dB) | 5 to 7 | 5.86 | 5.91 | 5.87 | ff_cold |
+| S11 0.1 to 3 GHz, high range (dB) | at most -8 | -18.2 | -24.6 | -18.1 | ss_hot |
+| S11 0.1 to 3 GHz, low range (dB) | at most -8 | -15.3 | -22.1 | -16.9 | ff_cold |
+| Rollett K 10 MHz to 10 GHz, high / low range | above 1 | 121 / 359 | 57 / 66 | 57 / 59 | tt / ff_cold |
+| \|delta\| 10 MHz to 10 GHz, high / low range | below 1 | 0.073 / 0.073 | 0.058 / 0.058 | 0.073 / 0.073 | ss_hot |
+| cell IIP3 at -20 dBm per tone, 10 mismatch samples (dBm) | at least 3 | 8.80 | | 8.71 | tt |
+| current into the amplifier's pins 200 us after a supply ramp (mA) | at least 10 | 22.2 | 33.9 | 22.2 | ss_cold, 10 us |
+| start-up device current after the ramp (% of reference) | at most 1 | 0.029 | 0.006 | 0.025 | ff_cold, 100 ns |
+| supply power, high range (mW) | at most 100 | 61.0 | 61.0 | | tt |
+| model IIP3, high range (dBm) | at least 3 | | | not measured | model not built |
+| model against transistors, gain at 1 GHz (dB) | at most 0.5 | | | not measured | model not built |
+| noise figure at 1 GHz, stretch (dB) | at most 8 | 7.15 | 6.62 | 7.18 | ss_hot, from .noise |
+| gain settling after a range edge, stretch (ns) | at most 20 | 9 | 8 | 11 | ss_cold |
 
-The project's own rows beside these (common-mode K and |delta| in both ranges, and segment A's
-tail current across a range change) are met at every corner; `build/signoff/dda/spec/table.md`
-holds the whole table after a run.
+The drawn core alone passes its own configuration, `signoff run signoff/dda_core.toml`: zero DRC
+errors in Magic and in the KLayout deck, an LVS match of 113 devices and 20 ports, and the cell
+row on the extracted core (worst +8.71 dBm over 10 samples at tt). The project's own rows
+(common-mode K and |delta| in both ranges, segment A's tail gate across a range change, and the
+range pin left open) are met at every corner. `build/signoff/dda/spec/table.md` holds the whole
+table after a run and `build/compare/table.md` the comparison.
+
+![layout of dda_core](doc/dda_core_layout.png)
+
+The core is 991 um by 86 um: the bias with the range switch on it at the west end, a riser
+channel, and four gain-cell tiles at the 200 um section pitch, gate taps on the south edge and
+drain taps on the north edge. One tile is shown below, tails at the bottom, then the main and
+compensator pairs, the cascodes and the drain taps, with a MIM bypass of vcas (west) and of
+vbn_a (east) beside it.
+
+![one gain-cell tile](doc/dda_cell_tile.png)
 
 ## Ports
 
@@ -60,7 +78,7 @@ holds the whole table after a run.
 |---|---|---|
 | inp, inn | input | RF input, 100 ohm differential, at vg; the source must be AC-coupled (1 nF each) |
 | outp, outn | output | RF output, 100 ohm differential; supply enters here through off-chip chokes (1 uH, 1 ohm) and the load is AC-coupled (10 nF each) |
-| range | input | static CMOS level: high selects the high range, low the low range; must not float |
+| range | input | static CMOS level: high selects the high range, low the low range; a weak pull-up selects the high range when the pin is open |
 | vdd | supply | 1.7 to 1.9 V |
 | vss | ground | substrate and sources |
 
@@ -71,14 +89,19 @@ Two commands do everything on a machine with the tools below. Both make a Python
 
 ```
 make          # every bench at typical through signoff sim, then the result table of each
-make test     # sizing tables and their device check, pytest, then signoff run on every configuration
+make test     # sizing tables, the core's layout and extraction, pytest, then signoff run on every configuration
 ```
 
-`make BENCH CORNER=ss_hot` runs one bench (sp, tran, power, startup, cell, noise, settle, bias,
-gatecap, device) at one corner. `make tables`, `make sizing-check` and `make cell-sizing` rebuild
-the device tables and the compensator search described in `doc/sizing.md`, and
-`make cell-mismatch` repeats the 10-sample cell run at ss_cold and ff_cold recorded in
-`doc/records.rst`. CI runs `.ci/run`, which installs what it uses and then calls `make test`.
+`make layout` writes `build/gds/dda_core.gds` from `layout/dda_core.py`, and `make extract`
+extracts it and merges its fingers into `build/extracted/dda_core.merged.spice`, the netlist that
+both configurations simulate. `make BENCH CORNER=ss_hot` runs one bench (sp, tran, power,
+startup, cell, noise, settle, bias, gatecap, device) at one corner. `make compare` prints every
+row on the schematic and on the extracted core side by side. `make tables`, `make sizing-check`
+and `make cell-sizing` rebuild the device tables and the compensator search described in
+`doc/sizing.md`. The runs recorded in `doc/records.rst` are `make cell-mismatch` (the 10-sample
+cell run at ss_cold and ff_cold) and `make crossings` (each block's shortest bench at the
+crossings of the specification's ranges). `make picture` redraws the layout pictures in `doc/`
+with KLayout's Python. CI runs `.ci/run`, which installs what it uses and then calls `make test`.
 
 ## Tools
 
@@ -86,8 +109,8 @@ the device tables and the compensator search described in `doc/sizing.md`, and
 |---|---|
 | signoff | the project's sign-off command; only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that what fails stands in `signoff/pending` |
 | ngspice 45 | every simulation, with the sky130A models under `$PDK_ROOT` |
-| Magic, netgen | layout checks of the drawn core (not drawn yet), required by CI |
-| Python 3.11 with venv | measurement scripts and sizing (numpy, pytest from `requirements.txt`) |
+| Magic, netgen, KLayout | extraction, DRC and LVS of the drawn core through signoff, required by CI; KLayout's Python also draws the pictures |
+| Python 3.11 with venv | measurement scripts, sizing and the layout script (numpy, pytest and gdstk from `requirements.txt`) |
 | make, patch | the Makefile, and the planted faults that signoff applies |
 
 ## Layout of the repository
@@ -95,8 +118,9 @@ the device tables and the compensator search described in `doc/sizing.md`, and
 | folder | contents |
 |---|---|
 | spice/ | one block a file: dda_cell, dda_bias, dda_range, dda_ind, dda_gate_line, dda_drain_line, dda_core, dda |
-| bench/ | ngspice testbenches, one for each family of rows, and the board parts around the amplifier |
-| model/ | sizing tables, measurement scripts used as the benches' post scripts |
-| signoff/ | the configuration, the locked limits copy and the pending list |
+| bench/ | ngspice testbenches, one for each family of rows, the board parts around the amplifier and the crossings configuration |
+| layout/ | the gdstk script of the core, the finger merge of its extraction, the extraction configuration and the picture script |
+| model/ | sizing tables, measurement scripts used as the benches' post scripts, the comparison table |
+| signoff/ | the configurations of the amplifier and of the drawn core, the locked limits copies and the pending list |
 | tests/ | pytest cases, own inputs in cases/, planted faults in faults/ |
-| doc/ | design review, sizing, records and design notes |
+| doc/ | design review, sizing, records, design notes and the layout pictures |
