@@ -97,9 +97,11 @@ Crossings of the specification's ranges
 
 ``make crossings`` runs each block's shortest bench once at the crossings of the specification's
 ranges that the four locked corners leave out, through ``bench/crossings.toml`` (the locked rows
-and benches of ``signoff/dda.toml`` with six more corners). This record is from the schematic of
-``dda_core`` (``CROSSING_VIEW=--schematic``, the default), made before the core was drawn. The
-cell bench runs its 10 mismatch samples at every crossing, because the row asks for them.
+and benches of ``signoff/dda.toml`` with six more corners). The first table is from the schematic
+of ``dda_core`` as it stood before the core was drawn, with wire estimates inside it
+(``CROSSING_VIEW=--schematic``, the default). The second is from the extracted core
+(``make crossings CROSSING_VIEW=``). The cell bench runs its 10 mismatch samples at every
+crossing, because the row asks for them.
 
 .. list-table::
    :header-rows: 1
@@ -203,15 +205,93 @@ cell bench runs its 10 mismatch samples at every crossing, because the row asks 
      - 6.24
      - 5.42
 
-Every locked row but one holds at every crossing. The supply power at ff, 1.9 V and 85 C with
-low resistors is 107.4 mW, because the constant-gm bias raises the currents as the resistors fall
-and mobility drops. The specification bounds power at typical only (61.0 mW), so this is the
-maximum that the datasheet gives beside the typical figure. The open range pin and segment A's
-tail gate held their project rows at every crossing (no shift of the supply current with the pin
-open, at most 0.0013 mV on vbn_a).
+On the extracted core the bias, power and start-up figures are those of the schematic to within
+0.01 mA, and the others are:
 
-The lowest cell IIP3 is +4.24 dBm at ss, 1.7 V, -40 C with low resistors, 1.24 dB above the
-limit and within 0.1 dB of the locked ss_cold corner (+4.32 dBm). The fall of the nominal IIP3
-that a review of the first circuit expected where transistors and resistors sit at opposite
-corners is there (the samples' best figure drops from +10.6 dBm at ss_cold to +7.6 dBm), but the
-worst sample does not move, so no bias or sizing change was made for it.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, extracted core
+     - ss, 1.7 V, -40 C, low R and C
+     - ff, 1.7 V, 85 C, low R and C
+     - ff, 1.7 V, 85 C, high R and C
+     - ss, 1.9 V, 85 C, low R and C
+     - ff, 1.9 V, -40 C, high R and C
+     - ff, 1.9 V, 85 C, low R and C
+   * - least gain 0.1 to 3 GHz, high range (dB)
+     - 6.99
+     - 6.55
+     - 6.43
+     - 7.39
+     - 6.97
+     - 6.99
+   * - ripple 0.1 to 3 GHz, high range (dB)
+     - 1.25
+     - 0.88
+     - 1.29
+     - 0.95
+     - 0.87
+     - 0.91
+   * - range step at 1 GHz (dB)
+     - 5.94
+     - 5.76
+     - 5.80
+     - 5.95
+     - 5.89
+     - 5.77
+   * - S11, high / low range (dB)
+     - -21.3 / -16.5
+     - -23.3 / -18.0
+     - -18.0 / -18.1
+     - -22.4 / -17.3
+     - -19.5 / -19.5
+     - -23.3 / -17.9
+   * - Rollett K, high / low range
+     - 64 / 69
+     - 54 / 60
+     - 58 / 70
+     - 61 / 67
+     - 65 / 71
+     - 52 / 57
+   * - common-mode K, high / low range
+     - 1.56 / 2.37
+     - 1.40 / 2.30
+     - 2.93 / 4.65
+     - 1.64 / 2.25
+     - 3.40 / 5.22
+     - 1.73 / 2.52
+   * - transient gain at 1 GHz (dB)
+     - 7.27
+     - 6.74
+     - 7.53
+     - 7.60
+     - 7.71
+     - 7.19
+   * - most start-up current after a ramp (% of iref)
+     - 0.003
+     - 0.001
+     - 0.003
+     - 0.005
+     - 0.004
+     - 0.005
+   * - worst cell IIP3 of 10 samples (dBm)
+     - 4.20
+     - 5.63
+     - 9.22
+     - 4.86
+     - 6.78
+     - 5.42
+
+Every locked row but one holds at every crossing, on the schematic and on the extracted core.
+The supply power at ff, 1.9 V and 85 C with low resistors is 107.4 mW, because the constant-gm
+bias raises the currents as the resistors fall and mobility drops. The specification bounds power
+at typical only (61.0 mW), so this is the maximum that the datasheet must give beside the typical
+figure. The open range pin and segment A's tail gate held their project rows at every crossing
+(no shift of the supply current with the pin open, at most 0.002 mV on vbn_a).
+
+The lowest cell IIP3 is +4.24 dBm at ss, 1.7 V, -40 C with low resistors on the schematic and
++4.20 dBm on the extracted core, 1.2 dB above the limit and within 0.3 dB of the locked ss_cold
+corner (+4.32 and +4.42 dBm). The fall of the nominal IIP3 that a review of the first circuit
+expected where transistors and resistors sit at opposite corners is there (on the schematic the
+samples' best figure drops from +10.6 dBm at ss_cold to +7.6 dBm), but the worst sample does not
+move, so no bias or sizing change was made for it.
