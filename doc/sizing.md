@@ -25,7 +25,7 @@ Every device is nfet_01v8 in fingers of 5 um, with junction areas and perimeters
 | xtail_am | 330 | 66 | 0.3 | 3.5 mA at tt from the 0.5 mA diode |
 | xtail_ac | 40 | 8 | 0.3 | same search as the compensator width |
 
-The tails sit at a Vds of 0.25 V while their diode sits at its own Vgs of 0.81 V, and at L = 0.3 um a tail then carries only 86 % of the diode's current density. The main tail therefore has 66 fingers for 3.5 mA a segment, where the nominal ratio of 6.6 would give 53 fingers and only 2.8 mA. The extra current also holds the net g_m at 25 mS after the compensator's share. The estimated wire loads are 10 fF on each gate and drain bus and 5 fF on each crossing compensator drain (`cwire_*`).
+The tails sit at a Vds of 0.25 V while their diode sits at its own Vgs of 0.81 V, and at L = 0.3 um a tail then carries only 86 % of the diode's current density. The main tail therefore has 66 fingers for 3.5 mA a segment, where the nominal ratio of 6.6 would give 53 fingers and only 2.8 mA. The extra current also holds the net g_m at 25 mS after the compensator's share. The cell's schematic carries no wire loads, because the drawn core's extraction supplies its wiring.
 
 ## Device tables
 
