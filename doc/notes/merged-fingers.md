@@ -1,16 +1,17 @@
 # One device a finger made the extracted benches slow
 
-Magic writes one device for each finger, so the extracted core holds 1,908 transistors where the
-schematic has 96. On signoff's own extraction the sp bench took 33 s and the tran bench 112 s at
-tt, and the whole configuration, with its start-up faults at every corner and ramp, would have
-used most of the 30 minutes that CI aims at.
+Magic writes one device for each finger, so the extracted core holds 1,908 transistors, which
+merge into 96. On signoff's own extraction the sp bench took 33 s and the tran bench 112 s at
+tt. Scaled to every bench at four corners, with the start-up faults at every corner and ramp,
+those timings put a CI run near the 30 minutes that CI aims at (an estimate, not a run).
 
 Fix: `make extract` runs Magic's extraction through `layout/extract.toml` and then
 `layout/merge_fingers.py`, which joins the fingers whose gate, bulk, length, finger width and pair
 of source and drain nets agree into one device with nf fingers. Areas and perimeters add and the
 wiring capacitors pass unchanged, so the merged netlist keeps every junction and wire of the
 layout. Both configurations name it as their extracted netlist, and signoff holds it to the
-schematic by LVS and to Magic's capacitance. The sp and tran benches take 14 s and 15 s.
+schematic by LVS and to Magic's capacitance. The sp and tran benches take 14 s and 15 s, and
+`.ci/run` on a clean clone takes 2.5 minutes.
 
 The merge does not give exactly the figures of the netlist a finger at a time, because the
 models treat a multi-finger device a little differently. At tt the least high-range gain is
