@@ -19,11 +19,11 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 # every bench at one corner, then the results table of each
-typical: venv
+typical: venv extract
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
 	@for bench in $(BENCHES); do cat build/signoff/dda.sim.$$bench/spec/table.md; echo; done
 
-$(BENCHES): venv
+$(BENCHES): venv extract
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the core's layout, and its extraction with the fingers merged, which every configuration simulates
@@ -60,7 +60,7 @@ cell-sizing: tables
 	$(PYTHON) -m model.sizing cell
 
 # cell mismatch at the extreme corners, recorded in doc/records.rst
-cell-mismatch: venv
+cell-mismatch: venv extract
 	signoff sim $(CONFIG) cell --corner ss_cold --samples 10
 	signoff sim $(CONFIG) cell --corner ff_cold --samples 10
 
@@ -69,7 +69,7 @@ CROSSINGS := ss_cold_lowres ff_hot_lowres ff_hot_highres ss_hot_1v9_lowres ff_co
 CROSSING_BENCHES := bias cell sp tran startup power
 CROSSING_VIEW ?= --schematic
 
-crossings: venv
+crossings: venv extract
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  signoff sim bench/crossings.toml $$bench --corner $$corner $(CROSSING_VIEW) > build/crossings/$$bench.$$corner.log || exit 1; \
