@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design work began, by working concrete cases through it (rows R1 to
-R10, S1 and S2), and read again later against the specification (row S3). The first circuit was
+R10, S1, S2, S4 and S5), and read again later against the specification (row S3). The first circuit was
 then read as netlists and benches and run at the locked corners and the crossings (rows R11 to
 R18). Each row is one fault
 that could be shown, with the fix taken into the design and the test or run that covers it. A run
@@ -110,6 +110,20 @@ in the failing cases come from the review's hand analysis and trial decks, not f
      - costs margin
      - The estimate stays a named resistor at each gate tap of the top level.
      - ``sp`` bench (the resistors are in every run).
+   * - S4
+     - The plan placed the vg bypass in two different places.
+     - minor
+     - The bypass sits at the gate-termination centre tap, in dda (``xbyp_vg``), where it acts on
+       common mode only.
+     - ``sp`` bench (common-mode K and |delta| rows in both ranges, every corner, extracted).
+   * - S5
+     - The line budget left out the capacitance of the spirals to substrate, which the kit's own
+       spiral models show at about 54 fF an end.
+     - costs margin
+     - dda_ind carries 50 fF through 20 ohm to substrate at each end, and the section inductances
+       count it.
+     - ``gatecap`` bench (line impedance with the spiral ends); ``gain_hi`` and ``ripple_hi`` at
+       every corner, extracted.
    * - S3
      - The extracted core is judged by one row of its own, so a layout that adds gate capacitance
        could break ripple, S11 or K while the schematic rows still pass.
@@ -121,8 +135,8 @@ in the failing cases come from the review's hand analysis and trial decks, not f
      - The ripple is 1.33 dB at ff_cold and 1.23 dB at ss_hot against 1.5 dB on the schematic, and
        extraction adds capacitance at every tap.
      - threatens ripple_hi
-     - The section inductances were swept on the extracted core. A flat tt curve (0.03 dB) would
-       put ff_cold at 1.47 dB, so the lines stay at 1.2 and 1.0 nH, where ss_hot and ff_cold meet
+     - The section inductances were swept on the extracted core (``signoff sim ... sp --at``). A flat
+       tt curve (0.03 dB) would put ff_cold at 1.47 dB, so the lines stay at 1.2 and 1.0 nH, where ss_hot and ff_cold meet
        at 1.31 dB and tt falls by 0.14 dB across the band (note ``extracted-line-tuning``).
      - ``ripple_hi`` at every corner on the extracted core (worst 1.31 dB at ss_hot in
        ``signoff run``); ``make compare``.
@@ -131,9 +145,9 @@ in the failing cases come from the review's hand analysis and trial decks, not f
        nominal cell IIP3 falls, so untrimmed mismatch there could reach the +3 dBm limit.
      - threatens iip3 and cell_balance
      - ``make crossings`` runs the cell bench with its 10 samples at six crossings. The lowest
-       sample is +4.24 dBm at ss, 1.7 V, -40 C with low resistors, within 0.1 dB of ss_cold, so no
-       bias or sizing change was made.
-     - Crossings record in ``records.rst`` (schematic); ``core_balance`` in
+       sample is +4.24 dBm on the schematic and +4.20 dBm on the extracted core at ss, 1.7 V,
+       -40 C with low resistors, within 0.3 dB of ss_cold, so no bias or sizing change was made.
+     - Crossings record in ``records.rst`` (schematic and extracted); ``core_balance`` in
        ``signoff/dda_core.toml``. Not run yet: the model's ``iip3`` row.
    * - R13
      - The start-up, power and cell benches read @m device currents, which name nothing once the
@@ -163,8 +177,9 @@ in the failing cases come from the review's hand analysis and trial decks, not f
      - The constant-gm bias raises the supply power well above typical at the fast, hot crossing
        with low resistors.
      - datasheet
-     - The crossings record gives 107.4 mW at ff, 1.9 V, 85 C with low resistors, against 61.0 mW
-       at tt. The specification bounds power at typical only.
+     - ``make crossings`` gives 107.4 mW at ff, 1.9 V, 85 C with low resistors, on the schematic and
+       on the extracted core, against 61.0 mW at tt (``signoff run``, extracted). The
+       specification bounds power at typical only.
      - Crossings record in ``records.rst``. Not written yet: the datasheet, which must give the
        maximum beside the typical figure.
    * - R17

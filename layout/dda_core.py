@@ -1222,10 +1222,6 @@ BYPASS_Y = 17.0
 PROBES = ["start_source", "ref_top", "ref_drain"]
 
 
-def wire(cell, layer, x0, y0, x1, y1):
-    return rect(cell, layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
-
-
 def dda_core(library):
     """Place the bias, the range switch and four tiles, join them and label the core's pins."""
     tile = gain_cell(library, labels=False)
@@ -1262,25 +1258,20 @@ def dda_core(library):
             "vbn_a": [bias_pin("vbn_a"), tile_bus("vbn_a")],
             "vbn_b": [switch_pin("vbn_b"), tile_bus("vbn_b")],
             "vcas": [bias_pin("vcas"), tile_bus("vcas")]}
+    placed = []
     for net, boxes in ends.items():
         x = riser_x[net]
-        low = min(box[1] for box in boxes)
-        high = max(box[3] for box in boxes)
-        if net == "vg":
-            low = 0.0
-        rect(core, "met3", x - RISER, low, x + RISER, high)
+        lanes = []
         for box in boxes:
-            if box[0] < x:
-                wire(core, "met2", box[2] - 0.5, box[1], x + RISER, box[3])
-            else:
-                wire(core, "met2", x - RISER, box[1], box[0] + 0.5, box[3])
-            via(core, "met2", x - RISER, box[1], x + RISER, box[3])
+            x0, x1 = (box[2] - 0.5, x + RISER) if box[0] < x else (x - RISER, box[0] + 0.5)
+            lanes.append(lane(core, net, (box[1] + box[3]) / 2, x0, x1, box[3] - box[1]))
+        riser(core, placed, lanes, x - RISER / 2, x + RISER / 2, low=0.0 if net == "vg" else None)
 
     # supplies of the bias and the range switch
     vdd = bias.buses["vdd"]
     vdd_x = snap(switch_x - 6.0)
     rect(core, "met3", vdd_x - 1.0, bias.height - 1.0, vdd_x + 1.0, switch_y + switch.height)
-    wire(core, "met3", vdd_x - 1.0, switch_pin("vdd")[1], switch_x + 1.0, switch_pin("vdd")[3])
+    rect(core, "met3", vdd_x - 1.0, switch_pin("vdd")[1], switch_x + 1.0, switch_pin("vdd")[3])
 
     # mim bypasses beside every tile, bottom plates on the tiles' vss met3
     vss_bus = tile.buses["vss"]
@@ -1296,7 +1287,7 @@ def dda_core(library):
             half = bus.widths["met2"] / 2
             middle = x + BYPASS / 2
             plate_edge = capacitor.top[1] + 1.0 if bus.y < BYPASS_Y else capacitor.top[3] - 1.0
-            wire(core, "met4", middle - 3.0, plate_edge, middle + 3.0, bus.y)
+            rect(core, "met4", middle - 3.0, plate_edge, middle + 3.0, bus.y)
             via_stack(core, middle - 3.0, bus.y - half, middle + 3.0, bus.y + half, "met2", "met4")
 
     # pins: supplies and bias levels at the west, rf taps on the tiles' edges
@@ -1305,9 +1296,9 @@ def dda_core(library):
     east = tiles_x + CELLS * TILE_WIDTH
     port(core, "vss", "met3", east - 1.0, vss_bus.y - vss_bus.widths["met3"] / 2, east,
          vss_bus.y + vss_bus.widths["met3"] / 2)
-    port(core, "vg", "met3", riser_x["vg"] - RISER, 0, riser_x["vg"] + RISER, 1.0)
+    port(core, "vg", "met3", riser_x["vg"] - RISER / 2, 0, riser_x["vg"] + RISER / 2, 1.0)
     range_pin = switch_pin("range")
-    wire(core, "met2", 0, range_pin[1], range_pin[2], range_pin[3])
+    rect(core, "met2", 0, range_pin[1], range_pin[2], range_pin[3])
     port(core, "range", "met2", 0, range_pin[1], 1.0, range_pin[3])
     for k in range(CELLS):
         left = tiles_x + k * TILE_WIDTH

@@ -92,9 +92,10 @@ def main(arguments):
         print("usage: merge_fingers.py EXTRACTED MERGED", file=sys.stderr)
         return 2
     source, target = map(Path, arguments)
-    text = merge(source.read_text())
+    original = source.read_text()
+    text = merge(original)
     target.write_text(text)
-    fingers = sum(1 for _, line in joined_lines(source.read_text()) if MOS.match(line))
+    fingers = sum(1 for _, line in joined_lines(original) if MOS.match(line))
     devices = sum(1 for line in text.splitlines() if MOS.match(line))
     print(f"merge_fingers: {fingers} fingers into {devices} devices, {target}")
     return 0

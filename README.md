@@ -2,13 +2,14 @@
 
 luglinedrive is a fully differential CMOS distributed driver amplifier for the transmit path of a
 wideband software-defined radio, built as hard IP on SKY130 (sky130A). Four gain cells sit between
-a gate and a drain artificial line of 50 ohm a side and give about 8 dB of flat gain from 0.1 to
-3 GHz between 100 ohm differential terminations. Each cell is a cascoded main pair with a
+a gate and a drain artificial line of 50 ohm a side and give 7.9 to 8.1 dB of gain from 0.1 to
+3 GHz between 100 ohm differential terminations at typical (extracted core, `signoff run
+signoff/dda.toml`). Each cell is a cascoded main pair with a
 cross-coupled compensator pair on the same gates, biased at lower gate drive, which cancels most of
 the main pair's third-order transconductance (*Distributed CMOS Bidirectional Amplifiers:
 Broadbanding and Linearization Techniques*, section 5.3). Every cell is built as two equal
-segments, and the static range pin turns off segment B of all cells, which drops the gain by 6 dB
-at unchanged current density.
+segments, and the static range pin turns off segment B of all cells, which drops the gain by about
+6 dB (5.91 dB at 1 GHz in the same run) at unchanged current density.
 
 ```
             inp/inn (AC-coupled off chip, DC = vg)

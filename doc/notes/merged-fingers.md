@@ -5,7 +5,8 @@ merge into 96. On signoff's own extraction the sp bench took 33 s and the tran b
 tt. Scaled to every bench at four corners, with the start-up faults at every corner and ramp,
 those timings put a CI run near the 30 minutes that CI aims at (an estimate, not a run).
 
-Fix: `make extract` runs Magic's extraction through `layout/extract.toml` and then
+Fix: `make extract` runs Magic's extraction through `layout/extract.toml` (a configuration of its
+own, because `signoff extract` refuses one whose extracted netlist does not exist yet) and then
 `layout/merge_fingers.py`, which joins the fingers whose gate, bulk, length, finger width and pair
 of source and drain nets agree into one device with nf fingers. Areas and perimeters add and the
 wiring capacitors pass unchanged, so the merged netlist keeps every junction and wire of the
