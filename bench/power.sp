@@ -27,6 +27,7 @@ let supply = -vsupply#branch
 meas tran supply_open avg supply from=100n to=150n
 meas tran supply_hi avg supply from=250n to=300n
 meas tran range_open avg v(range) from=100n to=150n
+meas tran range_low avg v(range) from=400n to=450n
 meas tran vbn_a_hi avg v(xdut.xcore.vbn_a) from=250n to=300n
 meas tran vbn_a_lo avg v(xdut.xcore.vbn_a) from=400n to=450n
 meas tran vbn_b_open avg v(xdut.xcore.vbn_b) from=100n to=150n
@@ -40,6 +41,7 @@ echo "supply_mw = $&supply_mw"
 echo "supply_ma = $&supply_ma"
 echo "range_open_v = $&range_open"
 echo "open_pin_shift_pct = $&open_pin_shift_pct"
+echo "range_low_v = $&range_low"
 echo "vbn_a_hi_v = $&vbn_a_hi"
 echo "vbn_a_shift_mv = $&vbn_a_shift_mv"
 echo "vbn_b_open_v = $&vbn_b_open"
