@@ -49,7 +49,7 @@ model stand in `signoff/pending`, because the model is not built yet.
 | \|delta\| 10 MHz to 10 GHz, high / low range | below 1 | 0.073 / 0.073 | 0.058 / 0.058 | 0.073 / 0.073 | ss_hot |
 | cell IIP3 at -20 dBm per tone, 10 mismatch samples (dBm) | at least 3 | 8.80 | | 8.71 | tt |
 | current into the amplifier's pins 200 us after a supply ramp (mA) | at least 10 | 22.2 | 33.9 | 22.2 | ss_cold, 10 us |
-| start-up device current after the ramp (% of reference) | at most 1 | 0.029 | 0.006 | 0.025 | ff_cold, 100 ns |
+| start-up device current after the ramp (% of reference) | at most 1 | 0.029 | 0.006 | 0.006 | ff_cold on the schematic, tt extracted, 100 ns |
 | supply power, high range (mW) | at most 100 | 61.0 | 61.0 | | tt |
 | model IIP3, high range (dBm) | at least 3 | | | not measured | model not built |
 | model against transistors, gain at 1 GHz (dB) | at most 0.5 | | | not measured | model not built |
