@@ -51,13 +51,13 @@ signoff: venv
 
 # sizing tables and the cell search, outside signoff
 tables: venv
-	$(PYTHON) -m model.sizing tables
+	$(PYTHON) -m sizing.tables tables
 
 sizing-check: tables
-	$(PYTHON) -m model.sizing check
+	$(PYTHON) -m sizing.tables check
 
 cell-sizing: tables
-	$(PYTHON) -m model.sizing cell
+	$(PYTHON) -m sizing.cell
 
 # cell mismatch at the extreme corners, recorded in doc/records.rst
 cell-mismatch: venv extract
@@ -94,7 +94,7 @@ compare: venv extract
 	  signoff sim $(CONFIG) $$bench > build/compare/$$bench.extracted.log || exit 1; \
 	  cp build/signoff/dda.sim.$$bench/spec/values.csv build/compare/extracted/$$bench.csv; \
 	done
-	$(PYTHON) -m model.compare build/compare/schematic build/compare/extracted | tee build/compare/table.md
+	$(PYTHON) -m measure.compare build/compare/schematic build/compare/extracted | tee build/compare/table.md
 
 clean:
 	rm -rf build

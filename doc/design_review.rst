@@ -193,5 +193,8 @@ in the failing cases come from the review's hand analysis and trial decks, not f
      - The sizing tables, the benches' post scripts and the model share one folder, whose sizing
        modules import each other.
      - structure
-     - The split into sizing/, measure/ and model/ comes with the model.
-     - Not done yet; the model is listed in ``signoff/pending``.
+     - Split into sizing/ (tables, the compensator search), measure/ (raw-file reader, post
+       scripts, comparison) and model/ (the amplifier model). measure/ imports nothing of the
+       project; sizing/ and model/ import measure/ only, and sizing.cell imports sizing.tables,
+       never the other way.
+     - Read from the tree's imports (``grep -rn "^from" sizing measure model``).

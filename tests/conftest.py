@@ -60,7 +60,7 @@ def run_post(module, folder):
     else:
         environment["SIGNOFF_DIR"] = str(folder)
     return subprocess.run(
-        [sys.executable, "-m", f"model.{module}"], cwd=ROOT, env=environment,
+        [sys.executable, "-m", f"measure.{module}"], cwd=ROOT, env=environment,
         capture_output=True, text=True, timeout=120)
 
 

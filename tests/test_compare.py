@@ -1,6 +1,6 @@
 import pytest
 
-from model.compare import CompareError, read_values, side_by_side
+from measure.compare import CompareError, read_values, side_by_side
 
 HEADER = "row,where,value,unit,netlist\n"
 

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from conftest import SERIES_OHM, figures_of, rc_closed_form, run_post
-from model.sparams import rollett
+from measure.sparams import rollett
 
 SCRIPTS = {
     "post_sp": ["sp_hi.raw", "sp_lo.raw"],

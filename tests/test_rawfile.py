@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model.rawfile import RawFileError, read_plot, read_raw
+from measure.rawfile import RawFileError, read_plot, read_raw
 
 PLOTS = ["Transient Analysis", "AC Analysis", "DC transfer characteristic"]
 

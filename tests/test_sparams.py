@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from conftest import rc_closed_form as closed_form
-from model.rawfile import read_plot
-from model.sparams import from_plot, gain_db, mixed_mode, rollett, s11_db
+from measure.rawfile import read_plot
+from measure.sparams import from_plot, gain_db, mixed_mode, rollett, s11_db
 
 
 @pytest.fixture(scope="module")

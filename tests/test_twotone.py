@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from model.twotone import (
+from measure.twotone import (
     TwoToneError, derivatives, iip3_from_spectrum, iip3_from_transfer, tone_amplitude)
 
 SWEEP = np.round(np.arange(-300, 301) * 1e-3, 9)

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from model.worst import worst
+from measure.worst import worst
 
 
 @pytest.mark.parametrize("values", [

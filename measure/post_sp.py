@@ -3,8 +3,8 @@ import sys
 
 import numpy as np
 
-from model.rawfile import RawFileError, read_plot, run_post
-from model.sparams import db, from_plot, mixed_mode, rollett
+from measure.rawfile import RawFileError, read_plot, run_post
+from measure.sparams import db, from_plot, mixed_mode, rollett
 
 TOLERANCE_HZ = 1e3
 BAND = (0.1e9, 3e9)

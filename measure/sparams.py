@@ -1,6 +1,6 @@
 import numpy as np
 
-from model.rawfile import RawFileError
+from measure.rawfile import RawFileError
 
 # single-ended ports 1 inp, 2 inn, 3 outp, 4 outn into [d1, d2, c1, c2]
 _MODE = np.array([

@@ -243,7 +243,7 @@ class Table:
     def __init__(self, kind, length, corner):
         path = TABLES / f"{table_name(kind, length, corner)}.csv"
         if not path.exists():
-            raise SizingError(f"{path} missing, run `python3 -m model.sizing tables`")
+            raise SizingError(f"{path} missing, run `python3 -m sizing.tables tables`")
         data = np.genfromtxt(path, delimiter=",", names=True)
         self.vds_values = np.unique(data["vds_v"])
         self.data = data
@@ -324,15 +324,11 @@ def check_device():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m model.sizing")
-    parser.add_argument("step", choices=("tables", "check", "cell"))
+    parser = argparse.ArgumentParser(prog="python3 -m sizing.tables")
+    parser.add_argument("step", choices=("tables", "check"))
     args = parser.parse_args(argv)
     try:
-        if args.step == "cell":
-            from model.sizing_cell import cell_sizing
-            cell_sizing()
-        else:
-            {"tables": make_tables, "check": check_device}[args.step]()
+        {"tables": make_tables, "check": check_device}[args.step]()
     except SizingError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

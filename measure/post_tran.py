@@ -3,8 +3,8 @@ import sys
 
 import numpy as np
 
-from model.rawfile import RawFileError, read_plot, run_post
-from model.twotone import tone_phasor
+from measure.rawfile import RawFileError, read_plot, run_post
+from measure.twotone import tone_phasor
 
 TONE_HZ = 1e9
 WINDOW_PERIODS = 10

@@ -1,11 +1,12 @@
+import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
-from model.sizing import (CORNERS, FINGER_WIDTH, ROOT, RUNS, SizingError, Table, figures,
+from sizing.tables import (CORNERS, FINGER_WIDTH, ROOT, RUNS, SizingError, Table, figures,
                           junction_text, model_header, mos_line, run_many)
-from model.twotone import derivatives, iip3_from_transfer
+from measure.twotone import derivatives, iip3_from_transfer
 
 CELL_FILE = ROOT / "spice" / "dda_cell.spice"
 
@@ -567,3 +568,16 @@ def cell_sizing():
         results = run_cells(f"stand_in{index}", [text], trial, tail_vds=tail_vds)
         print(f"{label:<24}" + "".join(f"{results[c.name][0]['iip3_dbm']:>10.2f}"
                                        for c in CORNERS))
+
+
+def main():
+    try:
+        cell_sizing()
+    except SizingError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -3,9 +3,9 @@ import sys
 
 import numpy as np
 
-from model.rawfile import RawFileError, read_plot, run_post
-from model.twotone import derivatives, iip3_from_transfer
-from model.worst import worst
+from measure.rawfile import RawFileError, read_plot, run_post
+from measure.twotone import derivatives, iip3_from_transfer
+from measure.worst import worst
 
 CELLS = 4
 TONE_DBM = -20.0

@@ -4,9 +4,9 @@ import sys
 
 import numpy as np
 
-from model.rawfile import RawFileError, read_plot, run_post
-from model.twotone import tone_phasor
-from model.worst import worst
+from measure.rawfile import RawFileError, read_plot, run_post
+from measure.twotone import tone_phasor
+from measure.worst import worst
 
 TONE_HZ = 1e9
 WINDOW_S = 1e-9

@@ -38,7 +38,7 @@ def side_by_side(schematic, extracted):
 
 def main(arguments):
     if len(arguments) != 2:
-        print("usage: python3 -m model.compare SCHEMATIC_FOLDER EXTRACTED_FOLDER", file=sys.stderr)
+        print("usage: python3 -m measure.compare SCHEMATIC_FOLDER EXTRACTED_FOLDER", file=sys.stderr)
         return 2
     merged = []
     for folder in arguments:

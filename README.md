@@ -121,7 +121,9 @@ with KLayout's Python. CI runs `.ci/run`, which installs what it uses and then c
 | spice/ | one block a file: dda_cell, dda_bias, dda_range, dda_ind, dda_gate_line, dda_drain_line, dda_core, dda |
 | bench/ | ngspice testbenches, one for each family of rows, the board parts around the amplifier and the crossings configuration |
 | layout/ | the gdstk script of the core, the finger merge of its extraction, the extraction configuration and the picture script |
-| model/ | sizing tables, measurement scripts used as the benches' post scripts, the comparison table |
+| sizing/ | gm/ID and fT tables and the compensator search (imports measure/) |
+| measure/ | the raw-file reader, the benches' post scripts and the comparison table (imports nothing of the project) |
+| model/ | the amplifier model (imports measure/) |
 | signoff/ | the configurations of the amplifier and of the drawn core, the locked limits copies and the pending list |
 | tests/ | pytest cases, own inputs in cases/, planted faults in faults/ |
 | doc/ | design review, sizing, records, design notes and the layout pictures |

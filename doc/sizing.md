@@ -29,9 +29,9 @@ The tails sit at a Vds of 0.25 V while their diode sits at its own Vgs of 0.81 V
 
 ## Device tables
 
-`python3 -m model.sizing tables` sweeps one device of W = 10 um in 2 fingers in plain ngspice with `ngbehavior=hsa`, at every locked corner: nfet_01v8 at L = 0.15 and 0.3 um and pfet_01v8 at L = 0.5 and 1 um. Vgs runs from 0 to 1.8 V in 10 mV steps at 18 values of Vds, with the source and bulk grounded. Current density, gm/ID and gds come from the operating point. Cgg comes from the imaginary gate current of an AC run at 10 MHz, checked against 100 MHz, and fT is the current gain at 100 MHz times 100 MHz. The tables are written to build/tables/ as one CSV file for each device, length and corner.
+`python3 -m sizing.tables tables` sweeps one device of W = 10 um in 2 fingers in plain ngspice with `ngbehavior=hsa`, at every locked corner: nfet_01v8 at L = 0.15 and 0.3 um and pfet_01v8 at L = 0.5 and 1 um. Vgs runs from 0 to 1.8 V in 10 mV steps at 18 values of Vds, with the source and bulk grounded. Current density, gm/ID and gds come from the operating point. Cgg comes from the imaginary gate current of an AC run at 10 MHz, checked against 100 MHz, and fT is the current gain at 100 MHz times 100 MHz. The tables are written to build/tables/ as one CSV file for each device, length and corner.
 
-`python3 -m model.sizing check` compares one point of the same flow with the signoff bench bench/device.sp (W = 10 um, nf = 2, L = 0.15 um, Vgs 0.85 V, Vds 0.45 V, tt). Both must agree within 1 %.
+`python3 -m sizing.tables check` compares one point of the same flow with the signoff bench bench/device.sp (W = 10 um, nf = 2, L = 0.15 um, Vgs 0.85 V, Vds 0.45 V, tt). Both must agree within 1 %.
 
 | figure | sizing run | `signoff sim signoff/dda.toml device --corner tt` |
 |---|---|---|
@@ -59,7 +59,7 @@ A compensator tail on a diode of its own, fed with a current that follows 1/R al
 
 ## Results
 
-All figures come from `python3 -m model.sizing cell` with the stand-ins above. g_m is the differential transconductance d(I_dp - I_dn)/d(v_gp - v_gn) at zero input, which is also the per-side g_m of the cell. The residual is 100 (g_m''_main + g_m''_comp) / g_m''_main at zero input, from the device currents. Capacitances are per side at 1 GHz, for a differential drive with the other taps at AC ground. The supply current is the total drain current of the cell.
+All figures come from `python3 -m sizing.cell` with the stand-ins above. g_m is the differential transconductance d(I_dp - I_dn)/d(v_gp - v_gn) at zero input, which is also the per-side g_m of the cell. The residual is 100 (g_m''_main + g_m''_comp) / g_m''_main at zero input, from the device currents. Capacitances are per side at 1 GHz, for a differential drive with the other taps at AC ground. The supply current is the total drain current of the cell.
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -96,8 +96,8 @@ Moving one stand-in at a time gives the following IIP3 values (dBm).
 
 | command | reads | writes |
 |---|---|---|
-| `python3 -m model.sizing tables` | PDK models | build/tables/*.csv, runs in build/sizing/tables/ |
-| `python3 -m model.sizing check` | tables, bench/device.sp through signoff | comparison on stdout |
-| `python3 -m model.sizing cell` | tables, spice/dda_cell.spice | report on stdout, runs in build/sizing/ |
+| `python3 -m sizing.tables tables` | PDK models | build/tables/*.csv, runs in build/sizing/tables/ |
+| `python3 -m sizing.tables check` | tables, bench/device.sp through signoff | comparison on stdout |
+| `python3 -m sizing.cell` | tables, spice/dda_cell.spice | report on stdout, runs in build/sizing/ |
 
 Every command runs at most two ngspice processes at a time, each on one thread, and exits non-zero when a run fails or a figure is missing. The cell command takes about a minute and a half on an idle machine.

@@ -9,4 +9,4 @@ error that is small in the current but not in its third derivative.
 Fix: the cell bench and its pytest case set `reltol=1e-6`; the case then matches its closed form
 exactly, and the transistor cell moved by less than 0.01 dB.
 
-Figures from the pytest case tests/cases/cell_ramp.sp through model.post_cell, and from `signoff sim signoff/dda.toml cell` at tt and ff_cold, schematic.
+Figures from the pytest case tests/cases/cell_ramp.sp through measure.post_cell, and from `signoff sim signoff/dda.toml cell` at tt and ff_cold, schematic.
