@@ -1,6 +1,6 @@
 CONFIG := signoff/dda.toml
 CORNER ?= tt
-BENCHES := sp tran power startup cell noise settle bias gatecap device
+BENCHES := sp tran power startup cell noise settle model bias gatecap device
 
 # python packages live in a venv outside the tree, so that signoff's fault copies stay small
 VENV ?= $(HOME)/.cache/luglinedrive/venv

@@ -1,0 +1,184 @@
+import csv
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure.rawfile import RawFileError, read_plot
+from model.amplifier import Amplifier, AmplifierError, grid_index
+from model.cell import Cell, CellError, fit_transfer, iip3_dbm
+from model.network import NetworkError
+from model.parts import ROOT, PartsError, read_lines
+
+DECKS = ("bench/model_core.sp", "bench/model_amp.sp")
+RANGES = ("hi", "lo")
+CELLS = 4
+DRIVE = 0.5                  # ac volts a side in the admittance runs
+TONE_DBM = -20.0
+TONE_SPACING = 0.1e9
+IIP3_BAND = (0.5e9, 2.5e9)
+GAIN_BAND = (0.1e9, 3.0e9)
+STEP = 1.0e9                 # gain comparison and noise figure
+FIRST_WINDOW = 0.05          # V, for the fit before the swing is known
+NGSPICE_MINUTES = 10
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; the model runs as a signoff command bench")
+    return value
+
+
+def run_decks(folder, header, netlist):
+    (folder / ".spiceinit").write_text(
+        "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+        f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+    for deck in DECKS:
+        text = (ROOT / deck).read_text()
+        for token, path in (("$SIGNOFF_HEADER", header), ("$SIGNOFF_NETLIST", netlist)):
+            if token not in text:
+                raise BenchError(f"{deck} does not include {token}")
+            text = text.replace(token, path)
+        name = Path(deck).stem
+        (folder / f"{name}.sp").write_text(text)
+        try:
+            result = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=folder,
+                                    capture_output=True, text=True, timeout=60 * NGSPICE_MINUTES)
+        except (OSError, subprocess.TimeoutExpired) as error:
+            raise BenchError(f"ngspice on {deck}: {error}")
+        log = (folder / f"{name}.log").read_text(errors="replace")
+        errors = [line for line in log.splitlines() if line.lower().startswith("error")]
+        if result.returncode != 0 or errors:
+            raise BenchError(f"ngspice on {deck} failed: " + "; ".join(errors[:3] or [result.stderr.strip()]))
+
+
+def read_cells(folder, swing=None):
+    """Cells of both ranges from their ramp, admittance and noise runs."""
+    cells = {}
+    for range_name in RANGES:
+        ramp = read_plot(folder / f"ramp_{range_name}.raw")
+        gate = read_plot(folder / f"gate_{range_name}.raw")
+        drain = read_plot(folder / f"drain_{range_name}.raw")
+        u = ramp.finite("v(vd)")
+        cells[range_name] = []
+        for k in range(1, CELLS + 1):
+            # ngspice counts a source's current from its + node through it, so the drain current is -i
+            current = ramp.finite(f"i(vdrain{k}n)") - ramp.finite(f"i(vdrain{k}p)")
+            noise = read_plot(folder / f"noise_{range_name}{k}.raw")
+            window = FIRST_WINDOW if swing is None else swing[range_name][k - 1]
+            cells[range_name].append(Cell(
+                coefficients=fit_transfer(u, current, window),
+                gate=-gate[f"i(vgate{k}p)"] / DRIVE,
+                drain=-drain[f"i(vdrain{k}p)"] / DRIVE,
+                noise=float(np.abs(noise["onoise_spectrum"][0]) ** 2)))
+    return cells
+
+
+def frequency_grid(folder):
+    plot = read_plot(folder / "gate_hi.raw")
+    return np.real(plot["frequency"])
+
+
+def terminations(folder):
+    plot = read_plot(folder / "term.raw")
+    return 1.0 / -plot["i(vterm_gate)"], 1.0 / -plot["i(vterm_drain)"]
+
+
+def transistor_gain_db(folder, range_name):
+    plot = read_plot(folder / f"amp_{range_name}.raw")
+    return 20.0 * np.log10(np.abs(2.0 * (plot["v(loadp)"] - plot["v(loadn)"])))
+
+
+def tone_pairs(frequency):
+    step = grid_index(frequency, frequency[0] + TONE_SPACING)
+    return [(i, i + step) for i, f in enumerate(frequency) if IIP3_BAND[0] - 1 <= f <= IIP3_BAND[1] + 1]
+
+
+def model(folder, kelvin):
+    lines = read_lines()
+    frequency = frequency_grid(folder)
+    gate_termination, drain_termination = terminations(folder)
+    pairs = tone_pairs(frequency)
+    band = (frequency >= GAIN_BAND[0] - 1) & (frequency <= GAIN_BAND[1] + 1)
+    step = grid_index(frequency, STEP)
+
+    # fit each cell over its own two-tone swing, which the gate line alone sets
+    first = read_cells(folder)
+    swing = {r: Amplifier(frequency, lines, first[r], gate_termination, drain_termination, kelvin)
+             .tone_swing(pairs, TONE_DBM) for r in RANGES}
+    cells = read_cells(folder, swing)
+
+    figures, curves = {}, {"frequency_ghz": frequency / 1e9}
+    for r in RANGES:
+        amplifier = Amplifier(frequency, lines, cells[r], gate_termination, drain_termination, kelvin)
+        gain = amplifier.gain_db()
+        s11 = amplifier.s11_db()
+        transistor = transistor_gain_db(folder, r)
+        iip3 = np.full(frequency.size, np.nan)
+        for i, j in pairs:
+            tones = amplifier.two_tone(i, j, TONE_DBM)
+            iip3[i] = iip3_dbm(TONE_DBM, tones["fundamental"], tones["im3"])
+        measured = np.isfinite(iip3)
+
+        figures[f"gain_1g_{r}_db"] = gain[step]
+        figures[f"transistor_gain_1g_{r}_db"] = transistor[step]
+        figures[f"gain_difference_{r}_db"] = gain[step] - transistor[step]
+        figures[f"gain_min_{r}_db"] = gain[band].min()
+        figures[f"ripple_{r}_db"] = gain[band].max() - gain[band].min()
+        figures[f"s11_max_{r}_db"] = s11[band].max()
+        figures[f"nf_{r}_db"] = amplifier.noise_figure_db(step)
+        figures[f"iip3_min_{r}_dbm"] = iip3[measured].min()
+        figures[f"iip3_1g_{r}_dbm"] = iip3[grid_index(frequency, 1.0e9)]
+        figures[f"iip3_2g5_{r}_dbm"] = iip3[grid_index(frequency, 2.5e9)]
+        figures[f"swing_{r}_mv"] = 1e3 * swing[r].max()
+        figures[f"gm_{r}_ms"] = 1e3 * np.mean([c.gm for c in cells[r]])
+        figures[f"gm2_{r}_ms_per_v2"] = 1e3 * np.mean([c.gm2 for c in cells[r]])
+        figures[f"gm4_{r}_ms_per_v4"] = 1e3 * np.mean([c.gm4 for c in cells[r]])
+        curves.update({f"gain_{r}_db": gain, f"transistor_gain_{r}_db": transistor,
+                       f"s11_{r}_db": s11, f"iip3_{r}_dbm": iip3})
+
+    # the locked rows
+    figures["iip3_min_dbm"] = figures["iip3_min_hi_dbm"]
+    figures["gain_error_db"] = abs(figures["gain_difference_hi_db"])
+    return figures, curves
+
+
+def write_curves(path, curves):
+    names = list(curves)
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(names)
+        for row in zip(*(curves[name] for name in names)):
+            writer.writerow(["" if not np.isfinite(v) else f"{v:.6g}" for v in row])
+
+
+def main():
+    try:
+        folder = Path(environment("SIGNOFF_DIR"))
+        header = environment("SIGNOFF_HEADER")
+        netlist = environment("SIGNOFF_NETLIST")
+        kelvin = float(environment("SIGNOFF_TEMP")) + 273.15
+        run_decks(folder, header, netlist)
+        figures, curves = model(folder, kelvin)
+        for name, value in figures.items():
+            if not np.isfinite(value):
+                raise BenchError(f"{name} is {value}")
+        write_curves(folder / "model_curves.csv", curves)
+    except (BenchError, RawFileError, CellError, AmplifierError, NetworkError, PartsError,
+            OSError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
