@@ -19,13 +19,10 @@ def grid_index(frequency, target):
     return index
 
 
+# one side of the amplifier: the vg node and the drain termination's centre tap are virtual
+# grounds for the differential signal, so a side with its terminations to ground gives every
+# differential figure
 class Amplifier:
-    """Differential half circuit of the distributed amplifier.
-
-    Each side is a ladder: half section, N - 1 full sections and a half section of spirals, with
-    a cell at each of the N taps. Differential quantities follow from one side, because the vg
-    node and the drain termination's centre tap are virtual grounds.
-    """
 
     def __init__(self, frequency, lines, cells, gate_termination, drain_termination, kelvin):
         self.frequency = np.asarray(frequency, dtype=float)
@@ -93,14 +90,14 @@ class Amplifier:
         return network
 
     # transfers a side
+    # v_gate,k / E for a source EMF E behind the port, (cells, grid)
     def gate_transfer(self):
-        """v_gate,k / E for a source EMF E behind the port resistance, shape (cells, grid)."""
         norton = 1.0 / self.lines.port_ohms
         return np.array([norton * self.gate_driven.transimpedance(self.gate_node(k), "source")
                          for k in range(1, len(self.cells) + 1)])
 
+    # v_load / i_k for a current i_k into drain tap k, (cells, grid)
     def drain_transimpedance(self):
-        """v_load / i_k for a current i_k into drain tap k, shape (cells, grid)."""
         return np.array([self.drain.transimpedance("load", f"d{k}")
                          for k in range(1, len(self.cells) + 1)])
 
@@ -121,8 +118,8 @@ class Amplifier:
         port = self.lines.port_ohms
         return 20.0 * np.log10(np.abs((z_in - port) / (z_in + port)))
 
+    # against the source at 290 K, as the noise bench
     def noise_figure_db(self, index):
-        """Noise figure at one grid point, against the source at 290 K."""
         lines = self.lines
         z = self.drain_transimpedance()[:, index]
         gm = np.array([cell.gm for cell in self.cells])
@@ -146,8 +143,8 @@ class Amplifier:
         source = abs(self.voltage_gain()[index]) ** 2 * 4.0 * BOLTZMANN * REFERENCE_KELVIN * lines.port_ohms
         return 10.0 * math.log10(1.0 + added / source)
 
+    # output amplitudes a side of two tones at grid points index_1 < index_2, and of their IM3
     def two_tone(self, index_1, index_2, tone_dbm):
-        """Output phasors a side of two tones at grid points index_1 < index_2, and their IM3."""
         spacing = index_2 - index_1
         lower, upper = index_1 - spacing, index_2 + spacing
         if lower < 0 or upper >= self.frequency.size:
@@ -171,8 +168,8 @@ class Amplifier:
             "peak_swing": np.abs(u1) + np.abs(u2),
         }
 
+    # largest two-tone peak of each cell's differential gate voltage over the tone pairs
     def tone_swing(self, indices, tone_dbm):
-        """Largest two-tone peak of each cell's differential gate voltage over tone pairs."""
         emf = tone_amplitude(tone_dbm)
         a = np.abs(self.gate_transfer())
         return np.max([2.0 * emf * (a[:, i] + a[:, j]) for i, j in indices], axis=0)

@@ -60,7 +60,6 @@ def run_decks(folder, header, netlist):
 
 
 def read_cells(folder, swing=None):
-    """Cells of both ranges from their ramp, admittance and noise runs."""
     cells = {}
     for range_name in RANGES:
         ramp = read_plot(folder / f"ramp_{range_name}.raw")

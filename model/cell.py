@@ -11,12 +11,8 @@ class CellError(ValueError):
     pass
 
 
+# i = sum c[n] u^n over +-half_window of a DC sweep, u and i differential
 def fit_transfer(u, i, half_window):
-    """Least-squares polynomial of the differential drain current over +-half_window.
-
-    u is the differential gate voltage and i the differential drain current of a DC sweep.
-    Returns c[0..5] of i = sum c[n] u^n.
-    """
     u = np.asarray(u, dtype=float)
     i = np.asarray(i, dtype=float)
     if u.ndim != 1 or u.shape != i.shape:
@@ -36,8 +32,6 @@ def fit_transfer(u, i, half_window):
 
 @dataclass
 class Cell:
-    """One gain cell: its transfer polynomial, tap admittances a side and drain noise."""
-
     coefficients: np.ndarray    # i_diff = sum c[n] u_diff^n, A and V
     gate: np.ndarray            # gate-tap admittance a side over the grid, S
     drain: np.ndarray           # drain-tap admittance a side over the grid, S
@@ -73,19 +67,15 @@ class Cell:
     def gm4(self):
         return 120.0 * self.coefficients[5]
 
+    # differential current at 2 f1 - f2 for gate phasors u1 at f1 and u2 at f2; a memoryless
+    # cell makes it from its odd terms only, and the fifth order scales it by both tones' power
     def im3(self, u1, u2):
-        """Differential current phasor at 2 f1 - f2 for gate phasors u1 at f1 and u2 at f2.
-
-        A memoryless cell makes third-order products from its odd terms only; the fifth-order
-        term adds the same product scaled by both tones' power.
-        """
         c3, c5 = self.coefficients[3], self.coefficients[5]
         product = u1 * u1 * np.conj(u2)
         return product * (0.75 * c3 + c5 * (1.25 * abs(u1) ** 2 + 1.875 * abs(u2) ** 2))
 
 
 def iip3_dbm(tone_dbm, fundamental, im3):
-    """Input intercept from one tone level's output amplitudes."""
     if not (fundamental > 0 and im3 > 0):
         raise CellError("fundamental or IM3 is zero, IIP3 undefined")
     return tone_dbm + 10.0 * math.log10(fundamental / im3)

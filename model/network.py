@@ -8,9 +8,8 @@ class NetworkError(ValueError):
     pass
 
 
+# nodal admittance matrix of two-terminal branches over a frequency grid
 class Network:
-    """Nodal admittance matrix of two-terminal branches over a frequency grid."""
-
     def __init__(self, frequency):
         self.frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
         if self.frequency.ndim != 1 or np.any(self.frequency <= 0):

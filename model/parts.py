@@ -29,8 +29,6 @@ def find(path, pattern):
 
 @dataclass(frozen=True)
 class Lines:
-    """Passive parts of the lines and the board, a side."""
-
     gate_section: float          # H
     drain_section: float         # H
     coil_q: float                # at q_frequency
