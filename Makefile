@@ -7,7 +7,7 @@ VENV ?= $(HOME)/.cache/luglinedrive/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all venv typical build test pytest signoff tables sizing-check cell-sizing cell-mismatch crossings layout extract compare picture $(BENCHES) clean
+.PHONY: all venv typical build test pytest signoff tables sizing-check cell-sizing cell-mismatch crossings layout extract compare picture diagram plots datasheet-table $(BENCHES) clean
 
 all: typical
 
@@ -95,6 +95,18 @@ compare: venv extract
 	  cp build/signoff/dda.sim.$$bench/spec/values.csv build/compare/extracted/$$bench.csv; \
 	done
 	$(PYTHON) -m measure.compare build/compare/schematic build/compare/extracted | tee build/compare/table.md
+
+# datasheet figures: the block diagram, and the curves of the sp bench at every locked corner
+diagram: venv
+	$(PYTHON) -m measure.block_diagram doc/dda_block_diagram.png
+
+plots: venv extract diagram
+	signoff sim $(CONFIG) sp
+	$(PYTHON) -m measure.plots --config $(CONFIG) --sp build/signoff/dda.sim.sp --out doc
+
+# the datasheet's electrical table, from the last signoff run of the amplifier
+datasheet-table: venv
+	$(PYTHON) -m measure.datasheet_table --config $(CONFIG) --run build/signoff/dda --sheet doc/datasheet.md
 
 clean:
 	rm -rf build

@@ -1,0 +1,239 @@
+# luglinedrive distributed driver amplifier
+
+luglinedrive (`dda`) is a fully differential CMOS distributed driver amplifier for the transmit
+path of a wideband software-defined radio. It is hard IP on SKY130 (sky130A) for a 1.7 to 1.9 V
+supply and -40 to 85 C. It gives flat gain from 0.1 to 3 GHz between 100 ohm differential
+terminations, in two gain ranges about 6 dB apart that a static pin selects.
+
+Four gain cells sit between a gate and a drain artificial line. Each line is a lumped LC ladder of
+50 ohm a side with four full sections and a half section at each end, and it absorbs the cells'
+capacitance into its own. The gate line ends in a res_high_po termination to vg, the gate bias,
+which is bypassed by 20 pF at the termination's centre tap. The drain line has a back termination
+of the same kind to a centre tap that is bypassed by 20 pF and carries no DC. The cells' currents
+add in phase on the drain line and leave at outp and outn, where the supply enters through
+off-chip chokes.
+
+Each cell is a cascoded main pair with a cross-coupled compensator pair on the same gates. The
+compensator runs at a lower gate drive, so it subtracts a little of the main pair's g_m and
+cancels most of its third-order transconductance (*Distributed CMOS Bidirectional Amplifiers:
+Broadbanding and Linearization Techniques*, section 5.3). Every cell is built as two equal
+segments. The range pin turns segment B of all cells off, which halves g_m at unchanged current
+density, so the cancellation holds in both ranges. A constant-gm bias with its own start-up
+circuit makes the tail, cascode and gate levels, so g_m follows 1/R of res_high_po over the
+corners.
+
+The drawn core (`dda_core`) contains the four cells, the bias and the range switch. The spirals,
+the line terminations and their bypasses stay schematic parts of `dda`.
+
+![block diagram of dda](dda_block_diagram.png)
+
+*Block diagram, drawn by `make diagram` (`measure/block_diagram.py`) from the structure of the
+netlists (schematic). One line stands for both sides of each differential pair.*
+
+## Features
+
+- Distributed amplifier of four cross-coupled compensator gain cells, fully differential
+- 100 ohm differential input and output, matched in both gain ranges
+- Two gain ranges about 6 dB apart at equal current density, from one static CMOS pin that
+  selects the high range when it is left open
+- Constant-gm bias with start-up from every supply ramp, no external reference
+- Stable with Rollett K above 1 from 10 MHz to 10 GHz in both ranges, differential and common mode
+- Single supply of 1.7 to 1.9 V, -40 to 85 C
+- Drawn core of 991 um by 86 um on SKY130, with the spirals placed outside it
+
+## Pins
+
+### Amplifier (dda)
+
+| Pin | Direction | Description |
+|---|---|---|
+| inp, inn | input | RF input, 100 ohm differential. The pins sit at vg, so the source must be AC-coupled. |
+| outp, outn | output | RF output, 100 ohm differential. The supply of the cells enters here through off-chip chokes, so the load must be AC-coupled. |
+| range | input | Static CMOS level. High selects the high range and low the low range. A weak on-chip pull-up selects the high range when the pin is open. |
+| vdd | supply | 1.7 to 1.9 V, for the bias and the range switch, and through the chokes for the cells |
+| vss | ground | Sources and substrate |
+
+### Drawn core (dda_core)
+
+| Pin | Layer | Edge | Description |
+|---|---|---|---|
+| g1p, g1n to g4p, g4n | met4 | south | Gate taps of cells 1 to 4, reached from the gate line through the estimated gate resistance (8 ohm) |
+| d1p, d1n to d4p, d4n | met4 | north | Drain taps of cells 1 to 4, on the drain line |
+| vg | met3 | south | Gate bias from the bias block, to the centre tap of the gate termination |
+| range | met2 | west | Range pin, with its pull-up in the core |
+| vdd | met3 | west | Supply of the bias and the range switch |
+| vss | met3 | west and east | Ground and substrate |
+
+The bias nets start_source, ref_top and ref_drain and the tail gates vbn_a and vbn_b are labelled
+in the core's top cell so that the testbenches can probe them on the extracted netlist. They are
+not pins. The bypasses of vcas and vbn_a are inside the core.
+
+## Application circuit
+
+```
+               1 nF                                            10 nF
+   in+  o------||------ inp                       outp --+------||------o  out+
+                                                         |
+                                                      1 uH, 1 ohm
+                                                         |
+                                                        vdd
+                              dda
+               1 nF                                            10 nF
+   in-  o------||------ inn                       outn --+------||------o  out-
+                                                         |
+                                                      1 uH, 1 ohm
+                                                         |
+                                                        vdd
+
+   range drive  o---[1 kohm]--- range          vdd --- 1.7 to 1.9 V          vss --- ground
+```
+
+| Part | Value | Placement |
+|---|---|---|
+| input DC blocks | 1 nF | in series with inp and inn |
+| bias-tee chokes | 1 uH with 1 ohm of series resistance | from vdd to outp and to outn |
+| output DC blocks | 10 nF | in series with outp and outn, to the load |
+| range drive | 1 kohm | in series with the range pin |
+
+The source and the load are 100 ohm differential (50 ohm a side). The inputs rest at vg and charge
+their DC blocks through the gate termination after power-up, so the start-up figures are read
+200 us after a supply ramp. The range pin is meant to be driven to vdd or to ground
+through the 1 kohm resistor. The on-chip pull-up is a weak pfet (0.42 um by 4 um) to vdd, so an
+open pin selects the high range. Driven low through 1 kohm, the pin sits 2.0 to 4.2 mV above
+ground at the locked corners (range_low_v of the power testbench, extracted, `signoff run
+signoff/dda.toml`). The amplifier's testbenches use these parts, with 2 pF of pad and board
+capacitance on the range pin.
+
+## Operating conditions
+
+The electrical characteristics and the typical curves are taken at the four corners that the
+sign-off locks. The specification covers 1.7 to 1.9 V and -40 to 85 C.
+
+| Corner | Transistors | vdd (V) | Temperature (C) | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | typical | 1.8 | 27 | typical |
+| ss_hot | slow | 1.7 | 85 | high |
+| ss_cold | slow | 1.7 | -40 | high |
+| ff_cold | fast | 1.9 | -40 | low |
+
+## Electrical characteristics
+
+The table below is written by `make datasheet-table` from the last `signoff run
+signoff/dda.toml`, in which every testbench simulates the extracted core (Magic's
+capacitance-only extraction with merged fingers) inside the schematic lines and terminations.
+Rows whose limit is marked "project" are the project's own rows beside the specification's.
+Rows from the amplifier model are marked "model" in the source column.
+
+<!-- generated by measure/datasheet_table.py from signoff run signoff/dda.toml; edit the script, not the table -->
+Generated by measure/datasheet_table.py from `signoff run signoff/dda.toml`, which ended in SIGNOFF OPEN. Min and max are taken over the locked corners (tt, ss_hot, ss_cold, ff_cold) and over the samples and sweeps that a row names. Typical is the value at tt, or the worst at tt where a row names samples or sweeps.
+
+| Parameter | Conditions | Min | Typ (tt) | Max | Unit | Limit | Source |
+|---|---|---|---|---|---|---|---|
+| Transient gain | 1 GHz tone of -20 dBm, high range, tt only | 8.06 | 8.06 | 8.06 | dB | at least 5 | extracted, signoff run signoff/dda.toml |
+| Transient gain | 1 GHz tone of -20 dBm, high range | 7.50 | 8.06 | 8.13 | dB | at least 5 | extracted, signoff run signoff/dda.toml |
+| Differential gain, least | 0.1 to 3 GHz, high range | 6.79 | 7.92 | 7.92 | dB | at least 5 | extracted, signoff run signoff/dda.toml |
+| Gain ripple | 0.1 to 3 GHz, high range | 0.146 | 0.146 | 1.31 | dB | at most 1.5 | extracted, signoff run signoff/dda.toml |
+| Range step | high minus low range, 1 GHz | 5.87 | 5.91 | 5.94 | dB | 5 to 7 | extracted, signoff run signoff/dda.toml |
+| Input IP3, least | 0.5 to 2.5 GHz, high range, two tones of -20 dBm | not measured | not measured | not measured | dBm | at least 3 | model, signoff run signoff/dda.toml |
+| Input IP3 of the worst cell | two tones of -20 dBm through the cell's DC transfer, high range, worst of 10 mismatch samples at tt | 8.71 | 8.71 | 22.6 | dBm | at least 3 | extracted, signoff run signoff/dda.toml |
+| Differential S11, most | 0.1 to 3 GHz, high range | -24.6 | -24.6 | -18.1 | dB | at most -8 | extracted, signoff run signoff/dda.toml |
+| Differential S11, most | 0.1 to 3 GHz, low range | -22.1 | -22.1 | -16.9 | dB | at most -8 | extracted, signoff run signoff/dda.toml |
+| Rollett K, least | 10 MHz to 10 GHz, high range | 57.2 | 57.2 | 67.0 |  | at least 1 | extracted, signoff run signoff/dda.toml |
+| \|delta\|, most | 10 MHz to 10 GHz, high range | 0.0553 | 0.0582 | 0.0733 |  | at most 1 | extracted, signoff run signoff/dda.toml |
+| Rollett K, least | 10 MHz to 10 GHz, low range | 58.9 | 65.7 | 83.4 |  | at least 1 | extracted, signoff run signoff/dda.toml |
+| \|delta\|, most | 10 MHz to 10 GHz, low range | 0.0555 | 0.0584 | 0.0735 |  | at most 1 | extracted, signoff run signoff/dda.toml |
+| Current after start-up | into vdd, outp and outn, 200 us after a supply ramp, worst over tramp 100n, 10u, 1m | 22.2 | 33.9 | 36.3 | mA | at least 10 | extracted, signoff run signoff/dda.toml |
+| Start-up device current | share of the reference current, after a supply ramp, worst over tramp 100n, 10u, 1m | 2.72e-08 | 0.00612 | 0.00612 | % | at most 1 | extracted, signoff run signoff/dda.toml |
+| Supply power | high range, tt only | 61.0 | 61.0 | 61.0 | mW | at most 100 | extracted, signoff run signoff/dda.toml |
+| Model gain error | model minus transistors, magnitude, 1 GHz, high range | not measured | not measured | not measured | dB | at most 0.5 | model, signoff run signoff/dda.toml |
+| Noise figure | 1 GHz, high range, estimated from .noise | 5.78 | 6.62 | 7.18 | dB | at most 8 (stretch) | extracted, signoff run signoff/dda.toml |
+| Gain settling after a range edge | to within 1 dB, 1 GHz tone | 7.00 | 8.00 | 11.0 | ns | at most 20 (stretch) | extracted, signoff run signoff/dda.toml |
+| Shift of vbn_a with the range | low minus high range | 0.000100 | 0.000400 | 0.00120 | mV | -0.5 to 0.5 (project) | extracted, signoff run signoff/dda.toml |
+| Supply current shift, range pin open | against the pin driven high | 0 | 0 | 0 | % | -1 to 1 (project) | extracted, signoff run signoff/dda.toml |
+| Common-mode Rollett K, least | 10 MHz to 10 GHz, high range | 1.89 | 2.15 | 3.25 |  | at least 1 (project) | extracted, signoff run signoff/dda.toml |
+| Common-mode \|delta\|, most | 10 MHz to 10 GHz, high range | 0.957 | 0.963 | 0.965 |  | at most 1 (project) | extracted, signoff run signoff/dda.toml |
+| Common-mode Rollett K, least | 10 MHz to 10 GHz, low range | 2.69 | 3.18 | 5.24 |  | at least 1 (project) | extracted, signoff run signoff/dda.toml |
+| Common-mode \|delta\|, most | 10 MHz to 10 GHz, low range | 0.962 | 0.965 | 0.966 |  | at most 1 (project) | extracted, signoff run signoff/dda.toml |
+
+Not measured in this run:
+
+- iip3: there is no [[bench]] named model yet (pending: the model bench is not built yet, so no model IIP3 exists)
+- model_agreement: there is no [[bench]] named model yet (pending: the model bench is not built yet, so nothing is compared)
+
+<!-- end of the table generated by measure/datasheet_table.py -->
+
+## Supply power
+
+The specification bounds the supply power at typical only, in the high range. The constant-gm
+bias raises the currents where the resistors are low and the temperature is high, so the most
+power over the specification's ranges is drawn at the fast, hot, high-supply crossing. That
+crossing lies outside the four locked corners.
+
+| Condition | Supply power, high range (mW) | Source |
+|---|---|---|
+| tt, 1.8 V, 27 C | 61.0 | extracted, `signoff run signoff/dda.toml` |
+| ff, 1.9 V, 85 C, low resistors and capacitors | 107.4 | extracted, `make crossings CROSSING_VIEW=` |
+
+The schematic gives the same 107.4 mW at that crossing (`make crossings`). The crossings run is
+kept in the Records document, section Crossings of the specification's ranges.
+
+## Linearity
+
+The cell IIP3 row of the table is taken at typical from a two-tone of -20 dBm per tone through
+each cell's measured DC transfer, for the worst cell and the worst of 10 mismatch samples. The same figure at the extreme corners comes from `make cell-mismatch` on the extracted
+core (Records, section Cell mismatch at the extreme corners).
+
+| Corner | Worst of 10 samples, extracted (dBm) | Best of 10 samples, extracted (dBm) |
+|---|---|---|
+| ss_cold | 4.42 | 11.49 |
+| ff_cold | 5.68 | 8.38 |
+
+The lowest sample over the crossings of the specification's ranges is +4.20 dBm, at ss, 1.7 V,
+-40 C with low resistors and capacitors (extracted, `make crossings CROSSING_VIEW=`). The model's
+IIP3 from 0.5 to 2.5 GHz and the two-tone records at 1.0 and 1.1 GHz are added with the model.
+
+## Typical curves
+
+![differential gain in both ranges at every locked corner](dda_gain.png)
+
+*Differential gain |Sdd21| in the high range (solid) and the low range (dashed) at the four
+locked corners, with the 0.1 to 3 GHz band shaded. Extracted core, `signoff sim signoff/dda.toml
+sp`, drawn by `make plots`.*
+
+![differential S11 in both ranges at every locked corner](dda_s11.png)
+
+*Differential input match |Sdd11| in the high range (solid) and the low range (dashed) at the four
+locked corners, with the 0.1 to 3 GHz band shaded. Extracted core, `signoff sim signoff/dda.toml
+sp`, drawn by `make plots`.*
+
+## Layout
+
+![layout of dda_core](dda_core_layout.png)
+
+*The drawn core, `build/gds/dda_core.gds` from `make layout`, pictured by `make picture`.*
+
+The core is 991 um by 86 um. The bias, with the range switch on it, sits at the west end, followed
+by a riser channel and four gain-cell tiles at the 200 um section pitch of the lines, so the
+spirals can be placed between the taps. The gate taps are on the south edge and the drain taps on
+the north edge, each p and n pair symmetric about its tile's axis.
+
+![one gain-cell tile](dda_cell_tile.png)
+
+*One gain-cell tile of the same layout, pictured by `make picture`.*
+
+Inside a tile the tails are at the bottom, followed by the interdigitated main and compensator
+pairs, the cascodes and the drain taps. A MIM bypass of vcas (west) and of vbn_a (east) sits beside
+each tile. `signoff run signoff/dda_core.toml` reports no DRC violation, an LVS match of 113
+devices and 20 ports, and the cell IIP3 row on the extracted core alone.
+
+## Not included
+
+- ESD protection. No pin has an ESD device, and none is simulated.
+- Spirals. The line inductors are not drawn. Each is modelled by `spice/dda_ind.spice` as an
+  inductor with a series loss for a Q of 10 at 2 GHz and 50 fF through 20 ohm to the substrate at
+  each end, after the kit's own spiral models.
+- Line terminations and their bypasses. The res_high_po terminations of both lines, the 20 pF
+  bypasses at vg and at the drain centre tap, the gate resistance estimate at each gate tap and
+  30 fF of wire from each spiral to its core pin are schematic parts of `dda` and are not in the
+  drawn core.
+- Pads and bond wires. The RF pins are simulated without pad or bond-wire parasitics.
