@@ -80,7 +80,8 @@ def test_not_measured_rows_are_printed(case):
     assert power[2:5] == ["not measured"] * 3
     assert "tt only" in power[1]
     text = (case / "sheet.md").read_text()
-    assert "- power: there is no [[bench]] named power yet (pending: the power bench is not written yet)" in text
+    assert "- power: there is no [[bench]] named power yet (pending: the power bench is not written yet)" in " ".join(
+        line.strip() for line in text.splitlines())
 
 
 def test_model_not_built(case):
