@@ -1,0 +1,72 @@
+# Amplifier model
+
+The model in `model/` computes the gain, ripple, S11, noise figure and input IP3 of the whole
+amplifier in both ranges from a handful of runs of the extracted core at one corner. It is run by
+the command bench `model` of `signoff/dda.toml`, which simulates the decks `bench/model_core.sp`
+and `bench/model_amp.sp` through the corner's `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and so
+always reads the netlist that signoff checks against the schematic.
+
+## Inputs from the core
+
+| quantity | run | use |
+|---|---|---|
+| differential drain current of each cell against its differential gate voltage | 60 ms quasi-static ramp of -0.3 to 0.3 V on all gates about vg, drains held at vdd, `reltol=1e-6` | polynomial i = c0 + c1 u + ... + c5 u^5, fitted over the cell's own two-tone peak swing |
+| gate-tap and drain-tap admittance a side | AC run of 0.1 to 3 GHz in 50 MHz steps, 0.5 V a side on all gates (drains held), then on all drains (gates held) | shunt admittance at each tap, real and imaginary part |
+| differential drain-current noise of each cell | `.noise` at 1 GHz with the gates held | noise current at each drain tap |
+| gate and drain termination, four res_high_po legs a side | AC run at each line's DC level | termination impedance of the corner |
+
+The ramp takes the place of a `.dc` sweep because the bias needs gmin stepping at every point of a
+sweep under `ngbehavior=hsa` (note dc-sweep-gmin-stepping). The coefficients are named after the
+transconductance and its derivatives at zero input: g_m = c1, g_m' = 2 c2, g_m'' = 6 c3,
+g_m''' = 24 c4 and g_m'''' = 120 c5. The fifth-order term is kept because the compensator nulls
+most of the third: at typical and -20 dBm per tone, c5 u^5 is about 0.6 times c3 u^3 at the peak
+of the swing (`signoff sim signoff/dda.toml model --corner tt`).
+
+The passive parts are read from the netlists by `model/parts.py`: the section inductances
+(`dda_lgate`, `dda_ldrain`) with the loss of `spice/dda_ind.spice` (Q = 10 at 2 GHz) and its
+50 fF and 20 ohm to substrate at each end, the 8 ohm gate resistance and the 30 fF of wire at each
+tap from `spice/dda.spice`, and the board's DC blocks and chokes from `bench/board.spice`.
+
+## Equations
+
+The vg node and the drain termination's centre tap are virtual grounds for a differential signal,
+so one side of the amplifier, with its terminations to ground and a 50 ohm port, gives every
+differential figure. Each line is solved by nodal analysis at every grid frequency
+(`model/network.py`). The gate line gives the gate voltage of cell k for a source EMF E a side,
+a_k = v_g,k / E. The drain line gives the load voltage for a current into drain tap k,
+z_k = v_load / i_k. A cell's drain current a side is half its differential current, and the
+differential gate voltage is u_k = 2 v_g,k, so
+
+    S21 = 2 v_load / E = -2 sum_k z_k c1_k a_k
+
+S11 comes from the input impedance of the gate line at the port. The noise figure at 1 GHz adds
+the Nyquist current of every lossy branch (4 k T Re Y at the corner's temperature: spiral loss,
+substrate, gate resistance, terminations) through its transfer to the load, and each cell's drain
+noise through z_k, against the source's 4 k (290 K) 50 ohm, as the noise bench does.
+
+For two tones of -20 dBm available power each, at f1 and f2 = f1 + 100 MHz, the differential gate
+phasors of cell k are U1 = 2 E a_k(f1) and U2 = 2 E a_k(f2), with E = 44.7 mV. The cell's
+differential current at 2 f1 - f2 is
+
+    I_IM3,k = U1^2 conj(U2) (3/4 c3 + c5 (5/4 |U1|^2 + 15/8 |U2|^2))
+
+and each cell's product reaches the load through z_k at its own frequency, so the products add
+with the phases that the two lines give them. The upper product at 2 f2 - f1 follows by exchanging
+the tones. The input IP3 is P_tone + 10 log10(|V_fund| / |V_IM3|), with the fundamental taken
+from the linear term and the larger of the two products. It is computed for f1 from 0.5 to
+2.5 GHz in 100 MHz steps, and iip3_min is the least value in the high range.
+
+## What the model leaves out
+
+Each cell's g_m is its DC value, so the phase lag of the cascode node and of the compensator's
+crossing is left out. The transistor gain falls faster with frequency than the model's. The
+cell's even-order terms and the drain line's swing at the cascodes are not in the IM3, and the
+fit's polynomial is least-squares over the swing, not weighted by the two-tone's amplitude
+distribution. The gate and drain tap admittances are taken with every cell driven in phase, so
+coupling between cells through the core is not represented.
+
+## Agreement
+
+The bench prints the model's high-range gain at 1 GHz minus that of a transistor AC run of the
+whole amplifier on the same grid (`model.gain_error_db`, limit 0.5 dB). The comparison of the
+model's IIP3 with transistor two-tones of the whole amplifier is in `doc/records.rst`.
