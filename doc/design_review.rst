@@ -180,7 +180,7 @@ in the failing cases come from the review's hand analysis and trial decks, not f
      - ``make crossings`` gives 107.4 mW at ff, 1.9 V, 85 C with low resistors, on the schematic and
        on the extracted core, against 61.0 mW at tt (``signoff run``, extracted). The
        specification bounds power at typical only.
-     - Crossings record in ``records.rst``. Not written yet: the datasheet, which must give the
+     - Crossings record in ``records.rst``; the datasheet's section Supply power gives the
        maximum beside the typical figure.
    * - R17
      - An open range pin floats and picks a range at random.

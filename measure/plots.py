@@ -1,5 +1,6 @@
 import argparse
 import csv
+import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -84,7 +85,64 @@ def sp_charts(folder, corners, run, view):
     return [gain, match]
 
 
-def draw(chart, folder):
+def model_curves(folder, corner):
+    path = Path(folder) / "spec" / "model" / corner / "model_curves.csv"
+    try:
+        with open(path, newline="") as handle:
+            records = list(csv.DictReader(handle))
+    except OSError as error:
+        raise PlotError(f"cannot read {path}: {error.strerror}") from None
+    if not records:
+        raise PlotError(f"{path} is empty")
+
+    def column(name):
+        if name not in records[0]:
+            raise PlotError(f"{path} has no column {name}")
+        return np.array([float(r[name]) if r[name] else np.nan for r in records])
+    return column
+
+
+def two_tone_points(log):
+    # lines of `make twotone-corners`: twotone CORNER tone_ghz=F: iip3_dbm=X, ...
+    points = {}
+    try:
+        lines = Path(log).read_text().splitlines()
+    except OSError as error:
+        raise PlotError(f"cannot read {log}: {error.strerror}") from None
+    for line in lines:
+        match = re.match(r"twotone (\S+) tone_ghz=([0-9.]+): (.*)$", line)
+        if not match:
+            continue
+        figures = dict(item.split("=", 1) for item in match.group(3).split(", "))
+        if "iip3_dbm" not in figures:
+            raise PlotError(f"{log}: no iip3_dbm in '{line}'")
+        points.setdefault(match.group(1), []).append((float(match.group(2)) * 1e9, float(figures["iip3_dbm"])))
+    if not points:
+        raise PlotError(f"{log} holds no two-tone result")
+    return points
+
+
+def iip3_chart(model_folder, two_tone_log, corners, view):
+    points = two_tone_points(two_tone_log)
+    chart = Chart("dda_iip3", "High-range input IP3, two tones 100 MHz apart at -20 dBm each\n"
+                  f"lines: model (signoff sim ... model), dots: transistor two-tone (make twotone-corners), {view}",
+                  "IIP3 (dBm)", band=(0.5e9, 2.5e9))
+    for index, corner in enumerate(corners):
+        color = CORNER_COLORS[index % len(CORNER_COLORS)]
+        column = model_curves(model_folder, corner)
+        frequency = column("frequency_ghz") * 1e9
+        iip3 = column("iip3_hi_dbm")
+        inside = np.isfinite(iip3)
+        chart.curves.append(Curve(f"{corner}, model", frequency[inside], iip3[inside], color))
+        if corner not in points:
+            raise PlotError(f"{two_tone_log} has no two-tone at {corner}")
+        tones = sorted(points[corner])
+        chart.curves.append(Curve(f"{corner}, two-tone", np.array([f for f, _ in tones]),
+                                  np.array([v for _, v in tones]), color, "o"))
+    return chart
+
+
+def draw(chart, folder, log_axis=True):
     figure = Figure(figsize=SIZE_INCHES, dpi=DPI)
     axes = figure.subplots()
     low, high = chart.band
@@ -94,7 +152,8 @@ def draw(chart, folder):
         axes.plot(curve.frequency / 1e9, curve.values, curve.style, color=curve.color,
                   linewidth=1.0, label=curve.label)
 
-    axes.set_xscale("log")
+    if log_axis:
+        axes.set_xscale("log")
     axes.xaxis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel(chart.ylabel)
@@ -115,6 +174,8 @@ def main(arguments):
     parser = argparse.ArgumentParser(prog="python3 -m measure.plots")
     parser.add_argument("--config", default="signoff/dda.toml")
     parser.add_argument("--sp", default="build/signoff/dda.sim.sp", help="folder of signoff sim CONFIG sp")
+    parser.add_argument("--model", help="folder of signoff sim CONFIG model, for the IIP3 chart")
+    parser.add_argument("--two-tone", help="log of make twotone-corners, for the IIP3 chart")
     parser.add_argument("--out", default="doc")
     options = parser.parse_args(arguments)
 
@@ -125,6 +186,12 @@ def main(arguments):
         charts = sp_charts(options.sp, corners, f"signoff sim {options.config} sp", view)
         for chart in charts:
             path, size = draw(chart, options.out)
+            print(f"{path}: {size} bytes")
+        if options.model or options.two_tone:
+            if not (options.model and options.two_tone):
+                raise PlotError("the IIP3 chart needs both --model and --two-tone")
+            chart = iip3_chart(options.model, options.two_tone, corners, sim_view(options.model, config, corners))
+            path, size = draw(chart, options.out, log_axis=False)
             print(f"{path}: {size} bytes")
     except (ConfigError, PlotError, RawFileError, ValueError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)

@@ -71,3 +71,41 @@ def test_view_in_the_titles(sim):
     values = sim / "sim" / "spec" / "values.csv"
     values.write_text(values.read_text().replace("configured", "schematic"))
     assert sim_view("sim", config, CORNERS) == "schematic"
+
+
+def model_run(sim):
+    folder = sim / "model"
+    rows = ["row,where,value,unit,netlist"]
+    for corner in CORNERS:
+        target = folder / "spec" / "model" / corner
+        target.mkdir(parents=True)
+        lines = ["frequency_ghz,gain_hi_db,iip3_hi_dbm"]
+        for step in range(1, 31):
+            iip3 = "" if not 5 <= step <= 25 else f"{10 - 0.1 * step:.3g}"
+            lines.append(f"{0.1 * step:.3g},8.0,{iip3}")
+        (target / "model_curves.csv").write_text("\n".join(lines) + "\n")
+        rows.append(f"iip3,{corner},7.5,dBm,configured")
+    (folder / "spec" / "values.csv").write_text("\n".join(rows) + "\n")
+    log = sim / "twotone.log"
+    log.write_text("".join(f"twotone {corner} tone_ghz={f}: iip3_dbm=8.1, im3_dbc=-56\n"
+                           for corner in CORNERS for f in ("1.0", "2.5")))
+    return ["--model", "model", "--two-tone", "twotone.log"]
+
+
+def test_iip3_chart(sim):
+    assert main(["--config", "config.toml", "--sp", "sim", "--out", "doc"] + model_run(sim)) == 0
+    assert (sim / "doc" / "dda_iip3.png").stat().st_size < MAX_BYTES
+
+
+def test_iip3_chart_needs_every_corner_of_the_two_tone(sim, capsys):
+    arguments = model_run(sim)
+    log = sim / "twotone.log"
+    log.write_text("".join(line + "\n" for line in log.read_text().splitlines() if "ff_cold" not in line))
+    assert main(["--config", "config.toml", "--sp", "sim", "--out", "doc"] + arguments) == 1
+    assert "no two-tone at ff_cold" in capsys.readouterr().err
+
+
+def test_iip3_chart_needs_both_inputs(sim, capsys):
+    model_run(sim)
+    assert main(["--config", "config.toml", "--sp", "sim", "--out", "doc", "--model", "model"]) == 1
+    assert "needs both" in capsys.readouterr().err
