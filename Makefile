@@ -7,7 +7,7 @@ VENV ?= $(HOME)/.cache/luglinedrive/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all venv typical build test pytest signoff tables sizing-check cell-sizing cell-mismatch crossings layout extract compare picture diagram plots datasheet-table $(BENCHES) clean
+.PHONY: all venv typical build test pytest signoff tables sizing-check cell-sizing cell-mismatch crossings layout extract compare picture twotone twotone-corners diagram plots datasheet-table $(BENCHES) clean
 
 all: typical
 
@@ -75,6 +75,27 @@ crossings: venv extract
 	  signoff sim bench/crossings.toml $$bench --corner $$corner $(CROSSING_VIEW) > build/crossings/$$bench.$$corner.log || exit 1; \
 	  grep -h "^$$bench \|^row" build/crossings/$$bench.$$corner.log; \
 	done; done
+
+# two-tone of the whole amplifier, recorded in doc/records.rst
+# TWOTONE_AT sets deck parameters, for example TWOTONE_AT="tone_ghz=2.5 step_ps=0.5"
+TWOTONE_AT ?=
+TWOTONE_JOBS ?= 2
+empty :=
+space := $(empty) $(empty)
+TWOTONE_RUN := $(subst $(space),_,$(strip $(CORNER) $(subst =,_,$(TWOTONE_AT))))
+
+twotone: venv extract
+	@mkdir -p build/twotone
+	signoff sim $(CONFIG) twotone --corner $(CORNER) $(foreach at,$(TWOTONE_AT),--at $(at)) \
+	  --out build/twotone/$(TWOTONE_RUN) > build/twotone/$(TWOTONE_RUN).log || { cat build/twotone/$(TWOTONE_RUN).log; exit 1; }
+	@grep "^twotone " build/twotone/$(TWOTONE_RUN).log
+
+# every locked corner, at 1.0 and 2.5 GHz
+twotone-corners: venv extract
+	@mkdir -p build/twotone
+	signoff sim $(CONFIG) twotone -j $(TWOTONE_JOBS) --at tone_ghz=1.0,2.5 \
+	  --out build/twotone/corners > build/twotone/corners.log || { cat build/twotone/corners.log; exit 1; }
+	@grep "^twotone " build/twotone/corners.log
 
 # layout pictures for the docs, through klayout's own python ($PYTHON_EXE)
 PICTURE_PYTHON ?= $(or $(PYTHON_EXE),python3)

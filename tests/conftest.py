@@ -108,5 +108,10 @@ def settle_folder(tmp_path_factory):
 
 
 @pytest.fixture(scope="session")
+def twotone_folder(tmp_path_factory):
+    return run_ngspice("twotone_cubic.sp", tmp_path_factory.mktemp("twotone"))
+
+
+@pytest.fixture(scope="session")
 def raw_folder(tmp_path_factory):
     return run_ngspice("raw_formats.sp", tmp_path_factory.mktemp("raw"))

@@ -12,6 +12,7 @@ SCRIPTS = {
     "post_tran": ["tran.raw"],
     "post_cell": ["cell.raw"],
     "post_settle": ["settle.raw", "settle_edges.txt"],
+    "post_twotone": ["twotone.raw", "twotone_low.raw", "twotone_tone.txt"],
 }
 
 
@@ -149,13 +150,76 @@ def test_settle_bad_edges(settle_folder, tmp_path, edges):
     assert result.stderr
 
 
+def cubic_two_tone(p_tone_dbm, g1=1.25, g3=-0.2):
+    # tones of 44.72 mV and 14.14 mV a side, as the case deck writes them
+    amplitude = 2 * (44.72e-3 if p_tone_dbm == -20 else 14.14e-3)
+    fund = g1 * amplitude + 2.25 * g3 * amplitude ** 3
+    im3 = 0.75 * abs(g3) * amplitude ** 3
+    power = 10 * math.log10(amplitude ** 2 / 800 / 1e-3)
+    return {
+        "iip3_dbm": power + 10 * math.log10(fund / im3),
+        "im3_dbc": 20 * math.log10(im3 / fund),
+        "gain_db": 20 * math.log10(2 * fund / amplitude),
+        "tone_dbm": power,
+    }
+
+
+def test_twotone_figures(twotone_folder):
+    figures = figures_of(run_post("post_twotone", twotone_folder))
+    high, low = cubic_two_tone(-20), cubic_two_tone(-30)
+    expected = {
+        **high,
+        "iip3_low_dbm": low["iip3_dbm"],
+        "im3_low_dbc": low["im3_dbc"],
+        "tone_low_dbm": low["tone_dbm"],
+        "im3_slope": 3.0,
+    }
+    assert list(figures) == [*expected, "iip3_spread_db"]
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, abs=0.01), name
+    assert 0 <= figures["iip3_spread_db"] < 0.01
+
+
+def test_twotone_short_record(twotone_folder, tmp_path):
+    copy_inputs(twotone_folder, tmp_path, ["twotone_short.raw", "twotone_low.raw", "twotone_tone.txt"],
+                {"twotone_short.raw": "twotone.raw"})
+    result = run_post("post_twotone", tmp_path)
+    assert result.returncode != 0
+    assert "shorter than 30 ns" in result.stderr
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("tone, message", [
+    ("tone_hz = 1.1e9\n", "source tones differ"),
+    ("tone_hz = 1.05e9\n", "not a multiple"),
+    ("tone_hz = 1 GHz\n", "bad frequency"),
+    ("tone_hz = 1e9\ntone_hz = 1e9\n", "expected one line"),
+])
+def test_twotone_wrong_tone(twotone_folder, tmp_path, tone, message):
+    copy_inputs(twotone_folder, tmp_path, ["twotone.raw", "twotone_low.raw"])
+    (tmp_path / "twotone_tone.txt").write_text(tone)
+    result = run_post("post_twotone", tmp_path)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert result.stdout == ""
+
+
+def test_twotone_levels_swapped(twotone_folder, tmp_path):
+    copy_inputs(twotone_folder, tmp_path, ["twotone.raw", "twotone_low.raw", "twotone_tone.txt"],
+                {"twotone.raw": "twotone_low.raw", "twotone_low.raw": "twotone.raw"})
+    result = run_post("post_twotone", tmp_path)
+    assert result.returncode != 0
+    assert "is not below" in result.stderr
+
+
 @pytest.fixture
-def good_folders(sp_folder, tran_folder, cell_folder, settle_folder):
+def good_folders(sp_folder, tran_folder, cell_folder, settle_folder, twotone_folder):
     return {
         "post_sp": sp_folder,
         "post_tran": tran_folder,
         "post_cell": cell_folder,
         "post_settle": settle_folder,
+        "post_twotone": twotone_folder,
     }
 
 
