@@ -80,8 +80,9 @@ in the failing cases come from the review's hand analysis and trial decks, not f
      - blocks the specification
      - IIP3 is stated at -20 dBm per tone. The cell bench passes a two-tone of that level through
        each cell's measured DC transfer.
-     - ``cell_balance`` row; pytest case of a two-tone with known IM3. Not run yet: the two-tone on
-       the extracted core at typical and the model's ``iip3``.
+     - ``cell_balance`` row; pytest cases of a two-tone with known IM3; ``make twotone`` on the
+       extracted core at typical (Records, Two-tone of the whole amplifier). Not run yet: the
+       model's ``iip3``.
    * - R9
      - Plain ngspice without ngbehavior=hsa bins multi-finger devices by their total width, and
        @m[cgg] leaves out the overlap, so sizing tables read 12 % low and fT 1.65 times high.
@@ -171,7 +172,8 @@ in the failing cases come from the review's hand analysis and trial decks, not f
        which a model from DC sweeps alone would miss.
      - threatens model_agreement and iip3
      - The model must sum the cells with the voltage each sees on the lossy gate line.
-     - Not built yet: the model and the two-tone runs at 1 and 2.5 GHz are listed in
+     - ``make twotone-corners`` gives the transistor two-tone at 1.0 and 2.5 GHz at every locked
+       corner (Records, Two-tone of the whole amplifier). Not built yet: the model, listed in
        ``signoff/pending``.
    * - R16
      - The constant-gm bias raises the supply power well above typical at the fast, hot crossing

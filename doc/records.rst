@@ -295,3 +295,153 @@ corner (+4.32 and +4.42 dBm). The fall of the nominal IIP3 that a review of the 
 expected where transistors and resistors sit at opposite corners is there (on the schematic the
 samples' best figure drops from +10.6 dBm at ss_cold to +7.6 dBm), but the worst sample does not
 move, so no bias or sizing change was made for it.
+
+Two-tone of the whole amplifier
+-------------------------------
+
+``make twotone`` runs the two-tone bench (``signoff sim signoff/dda.toml twotone --corner tt``)
+on the extracted core at typical, with tones at 1.0 and 1.1 GHz. ``make twotone-corners`` runs it
+at the four locked corners with the lower tone at 1.0 GHz and at 2.5 GHz
+(``signoff sim signoff/dda.toml twotone -j 2 --at tone_ghz=1.0,2.5``). The bench drives the whole
+amplifier in the high range through the board parts of the transient bench. Two tones 100 MHz
+apart, each of -20 dBm available power from a 100 ohm differential source (44.72 mV peak EMF a
+side), feed 50 ohm loads a side, and the run is repeated at -30 dBm per tone. The post script
+takes the tones and the IM3 products of v(outp) - v(outn) over the last 10 ns of a 30 ns record,
+one period of the tone spacing. The tone power is taken from the source EMF over the same window,
+and the IIP3 is referred to it. The bench has no row, so it gates nothing, and
+``signoff run signoff/dda.toml`` lists it among the benches that no row uses and does not run it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lower tone (GHz)
+     - IIP3 at -20 dBm (dBm)
+     - IM3 at -20 dBm (dBc)
+     - Tone gain (dB)
+     - IIP3 at -30 dBm (dBm)
+     - IM3 slope, -30 to -20 dBm (dB/dB)
+   * - tt
+     - 1.0
+     - 9.23
+     - -58.46
+     - 8.08
+     - 6.84
+     - 2.53
+   * - tt
+     - 2.5
+     - 8.99
+     - -57.97
+     - 7.96
+     - 7.84
+     - 2.77
+   * - ss_hot
+     - 1.0
+     - 9.63
+     - -59.26
+     - 8.10
+     - 9.00
+     - 2.87
+   * - ss_hot
+     - 2.5
+     - 7.73
+     - -55.46
+     - 7.24
+     - 8.21
+     - 3.09
+   * - ss_cold
+     - 1.0
+     - 5.74
+     - -51.49
+     - 7.61
+     - 7.54
+     - 3.36
+   * - ss_cold
+     - 2.5
+     - 4.41
+     - -48.82
+     - 6.91
+     - 5.85
+     - 3.28
+   * - ff_cold
+     - 1.0
+     - 5.97
+     - -51.93
+     - 7.57
+     - 4.64
+     - 2.74
+   * - ff_cold
+     - 2.5
+     - 6.51
+     - -53.01
+     - 8.38
+     - 4.98
+     - 2.70
+
+The lowest IIP3 at -20 dBm per tone is +4.41 dBm, at ss_cold with the tones at 2.5 and 2.6 GHz.
+At typical the tone gain at 1.0 GHz, 8.08 dB, is within 0.02 dB of the single-tone gain of the
+transient bench (8.06 dB, ``signoff sim signoff/dda.toml tran --corner tt``). The output IM3 falls
+at 2.53 to 3.36 dB/dB between the two levels rather than at 3 dB/dB, because the compensator
+cancels most of the third-order term and the fifth order carries a share of the IM3 at -20 dBm
+that it has lost at -30 dBm. The IIP3 therefore moves with the tone level, by -2.4 to +1.8 dB
+from -20 to -30 dBm, and it is stated at -20 dBm per tone, as in the specification.
+
+The IM3 lies 49 to 59 dB under the tones at -20 dBm and 69 to 78 dB under them at -30 dBm, so the
+bench limits the time step to 1 ps and sets reltol to 1e-5 and vntol to 1 nV. The tones start in
+opposite cosine phase, so the pair rises from zero as its own beat envelope and leaves no charge
+in the DC blocks or the output chokes. The bench prints the spread of the IIP3 over windows that
+end 1 to 10 ns before the end of the record, which a settled record repeats exactly. It is at
+most 0.005 dB in every run. The step, reltol and a third tone level were varied through the
+bench's parameters with ``make twotone TWOTONE_AT=...`` (``step_ps``, ``tolerance`` and
+``low_dbm``), at typical and at the corners with the lowest figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tt, 1.0 GHz (dBm)
+     - tt, 2.5 GHz (dBm)
+     - ss_cold, 2.5 GHz (dBm)
+     - ff_cold, 1.0 GHz (dBm)
+   * - IIP3 at -20 dBm, 1 ps step
+     - 9.228
+     - 8.987
+     - 4.412
+     - 5.966
+   * - IIP3 at -20 dBm, 0.5 ps step (``step_ps=0.5``)
+     - 9.228
+     - 8.987
+     - 4.412
+     - not run
+   * - IIP3 at -30 dBm, 1 ps step
+     - 6.841
+     - 7.843
+     - 5.851
+     - 4.639
+   * - IIP3 at -30 dBm, 0.5 ps step (``step_ps=0.5``)
+     - 6.842
+     - 7.842
+     - 5.849
+     - not run
+   * - IIP3 at -30 dBm, reltol 1e-6 (``tolerance=1e-6``)
+     - 6.841
+     - 7.842
+     - not run
+     - not run
+   * - IIP3 at -40 dBm (``low_dbm=-40``)
+     - 6.640
+     - 7.699
+     - 5.913
+     - 4.524
+
+Every run is on the extracted core. Halving the step moves the IIP3 by at most 0.002 dB, and a
+reltol of 1e-6 by at most 0.001 dB, at both levels. The IIP3 changes by 1.1 to 2.4 dB from -20 to
+-30 dBm per tone but by only 0.06 to 0.20 dB from -30 to -40 dBm, 8 to 23 times less. A
+fifth-order share of the IM3 falls with the square of the tone amplitude, by a factor of 10 for
+10 dB, while a numerical floor would make the change grow at the lower level, so the -30 dBm run
+is clear of the floor.
+
+One run of the bench at both levels takes 34 to 40 s with the 1 ps step and 68 to 76 s with
+0.5 ps, from the times of each run's files. ``make twotone`` took 58 s with the extraction, and
+``make twotone-corners`` took 3 min for its eight runs, two at a time. Every run printed all its
+figures and none failed. The logs are in ``build/twotone/``.
