@@ -117,13 +117,16 @@ compare: venv extract
 	done
 	$(PYTHON) -m measure.compare build/compare/schematic build/compare/extracted | tee build/compare/table.md
 
-# datasheet figures: the block diagram, and the curves of the sp bench at every locked corner
+# datasheet figures: the block diagram, the curves of the sp bench and of the model at every
+# locked corner, and the two-tone points
 diagram: venv
 	$(PYTHON) -m measure.block_diagram doc/dda_block_diagram.png
 
-plots: venv extract diagram
+plots: venv extract diagram twotone-corners
 	signoff sim $(CONFIG) sp
-	$(PYTHON) -m measure.plots --config $(CONFIG) --sp build/signoff/dda.sim.sp --out doc
+	signoff sim $(CONFIG) model
+	$(PYTHON) -m measure.plots --config $(CONFIG) --sp build/signoff/dda.sim.sp \
+	  --model build/signoff/dda.sim.model --two-tone build/twotone/corners.log --out doc
 
 # the datasheet's electrical table, from the last signoff run of the amplifier
 datasheet-table: venv

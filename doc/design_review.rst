@@ -81,8 +81,8 @@ in the failing cases come from the review's hand analysis and trial decks, not f
      - IIP3 is stated at -20 dBm per tone. The cell bench passes a two-tone of that level through
        each cell's measured DC transfer.
      - ``cell_balance`` row; pytest cases of a two-tone with known IM3; ``make twotone`` on the
-       extracted core at typical (Records, Two-tone of the whole amplifier). Not run yet: the
-       model's ``iip3``.
+       extracted core at typical (Records, Two-tone of the whole amplifier); the model's ``iip3``
+       row at every corner.
    * - R9
      - Plain ngspice without ngbehavior=hsa bins multi-finger devices by their total width, and
        @m[cgg] leaves out the overlap, so sizing tables read 12 % low and fT 1.65 times high.
@@ -171,10 +171,13 @@ in the failing cases come from the review's hand analysis and trial decks, not f
      - A two-tone through the whole amplifier reads 1 to 2 dB below the cell's DC-transfer IIP3,
        which a model from DC sweeps alone would miss.
      - threatens model_agreement and iip3
-     - The model must sum the cells with the voltage each sees on the lossy gate line.
+     - The model sums the cells with the voltage each sees on the lossy gate line and the drain
+       line's transfer from each tap (``model/amplifier.py``).
      - ``make twotone-corners`` gives the transistor two-tone at 1.0 and 2.5 GHz at every locked
-       corner (Records, Two-tone of the whole amplifier). Not built yet: the model, listed in
-       ``signoff/pending``.
+       corner (Records, Two-tone of the whole amplifier, with the model beside it). The model
+       still reads 0.45 to 13.4 dB high, most at ss_hot where its DC null is deepest, which a
+       DC transfer cannot follow. ``iip3`` (model) and the two-tone both stay above +3 dBm, and
+       the datasheet gives both.
    * - R16
      - The constant-gm bias raises the supply power well above typical at the fast, hot crossing
        with low resistors.

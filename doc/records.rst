@@ -445,3 +445,72 @@ One run of the bench at both levels takes 34 to 40 s with the 1 ps step and 68 t
 0.5 ps, from the times of each run's files. ``make twotone`` took 58 s with the extraction, and
 ``make twotone-corners`` took 3 min for its eight runs, two at a time. Every run printed all its
 figures and none failed. The logs are in ``build/twotone/``.
+
+Model against the two-tone
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The amplifier model's high-range IIP3 at the same corner, tone level and tones comes from
+``signoff sim signoff/dda.toml model`` (figures ``model.iip3_1g_hi_dbm`` and
+``model.iip3_2g5_hi_dbm``), on the same extracted core. The two-tone column repeats the table
+above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lower tone (GHz)
+     - Two-tone, transistors (dBm)
+     - Model (dBm)
+     - Model minus two-tone (dB)
+   * - tt
+     - 1.0
+     - 9.23
+     - 11.44
+     - +2.21
+   * - tt
+     - 2.5
+     - 8.99
+     - 11.36
+     - +2.37
+   * - ss_hot
+     - 1.0
+     - 9.63
+     - 16.75
+     - +7.12
+   * - ss_hot
+     - 2.5
+     - 7.73
+     - 21.15
+     - +13.42
+   * - ss_cold
+     - 1.0
+     - 5.74
+     - 6.53
+     - +0.79
+   * - ss_cold
+     - 2.5
+     - 4.41
+     - 7.61
+     - +3.20
+   * - ff_cold
+     - 1.0
+     - 5.97
+     - 7.08
+     - +1.11
+   * - ff_cold
+     - 2.5
+     - 6.51
+     - 6.96
+     - +0.45
+
+The model reads high at every corner and frequency, by 0.45 to 13.4 dB. Its fifth-order
+polynomial reproduces a two-tone passed through the same cell's DC transfer to within 0.01 dB
+(typical, cell 1, checked on the model bench's own ramp), so the difference is not in the fit but
+in what a DC transfer leaves out. The likely part, which no run here has isolated, is the
+common-source nodes of the main and compensator pairs: they carry the second-order products at
+the tone spacing and at twice the tone frequency, and their capacitance makes the third-order
+product that these mix back to depend on frequency. The difference is largest where the DC null
+is deepest. At ss_hot the model's c3 and c5 terms nearly
+cancel over the two-tone swing, while the transistors keep an IM3 of -59 to -55 dBc. The model's
+least IIP3, +6.27 dBm at ss_cold, and the transistors' least, +4.41 dBm at ss_cold with tones at
+2.5 and 2.6 GHz, both meet the +3 dBm limit. The datasheet gives both figures.

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from measure.rawfile import RawFileError, read_plot, run_post
+from measure.rawfile import RawFileError, read_transient, run_post
 from measure.twotone import iip3_from_spectrum, tone_phasor
 
 SPACING_HZ = 100e6
@@ -36,20 +36,6 @@ def read_tone(path):
         raise RawFileError(
             f"{os.path.basename(path)}: {tone_hz:.6g} Hz is not a multiple of the 100 MHz spacing")
     return tone_hz
-
-
-def read_record(path):
-    name = os.path.basename(path)
-    plot = read_plot(path)
-    if plot.names[0] != "time" or plot.is_complex:
-        raise RawFileError(f"{name}: last plot '{plot.plotname}' is not a transient")
-    time = plot.finite("time")
-    if time[-1] - time[0] < MIN_RECORD_S * (1 - 1e-9):
-        raise RawFileError(
-            f"{name}: record of {(time[-1] - time[0]) * 1e9:.3g} ns is shorter than 30 ns")
-    output = plot.finite("v(outp)") - plot.finite("v(outn)")
-    source = plot.finite("v(srcp)") - plot.finite("v(srcn)")
-    return time, output, source
 
 
 def window(time, values, end):
@@ -84,8 +70,8 @@ def two_tone(time, output, source, tone_hz, end):
 
 def measure(folder):
     tone_hz = read_tone(os.path.join(folder, "twotone_tone.txt"))
-    time, output, source = read_record(os.path.join(folder, "twotone.raw"))
-    low_time, low_output, low_source = read_record(os.path.join(folder, "twotone_low.raw"))
+    time, output, source = read_transient(os.path.join(folder, "twotone.raw"), MIN_RECORD_S)
+    low_time, low_output, low_source = read_transient(os.path.join(folder, "twotone_low.raw"), MIN_RECORD_S)
 
     end = time[-1]
     high = two_tone(time, output, source, tone_hz, end)

@@ -196,6 +196,21 @@ def read_plot(path, plotname=None):
     return matches[-1]
 
 
+def read_transient(path, min_record_s):
+    # differential output and source of a transient bench's record
+    name = os.path.basename(path)
+    plot = read_plot(path)
+    if plot.names[0] != "time" or plot.is_complex:
+        raise RawFileError(f"{name}: last plot '{plot.plotname}' is not a transient")
+    time = plot.finite("time")
+    if time[-1] - time[0] < min_record_s * (1 - 1e-9):
+        raise RawFileError(
+            f"{name}: record of {(time[-1] - time[0]) * 1e9:.3g} ns is shorter than {min_record_s * 1e9:.3g} ns")
+    output = plot.finite("v(outp)") - plot.finite("v(outn)")
+    source = plot.finite("v(srcp)") - plot.finite("v(srcn)")
+    return time, output, source
+
+
 def bench_folder():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:

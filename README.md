@@ -34,8 +34,9 @@ bench with `signoff sim --schematic` on the schematic of `dda_core`, which has n
 estimates inside the core. Both keep the lines, the estimated gate resistance and the wire from
 each spiral to its core pin as schematic parts of `dda`. Worst is over the locked corners tt,
 ss_hot, ss_cold and ff_cold, over the three supply ramps for the start-up rows, and over 10
-mismatch samples at tt for the cell row. The last run ends in SIGNOFF OPEN: the two rows of the
-model stand in `signoff/pending`, because the model is not built yet.
+mismatch samples at tt for the cell row. The model rows come from the amplifier model of
+`model/` (see `doc/model.md`), which the command bench `model` runs on the extracted core at every
+corner; it has no schematic column.
 
 | row | limit | schematic, worst | extracted, typical | extracted, worst | at |
 |---|---|---|---|---|---|
@@ -51,10 +52,15 @@ model stand in `signoff/pending`, because the model is not built yet.
 | current into the amplifier's pins 200 us after a supply ramp (mA) | at least 10 | 22.2 | 33.9 | 22.2 | ss_cold, 10 us |
 | start-up device current after the ramp (% of reference) | at most 1 | 0.029 | 0.006 | 0.006 | ff_cold on the schematic, tt extracted, 100 ns |
 | supply power, high range (mW) | at most 100 | 61.0 | 61.0 | | tt |
-| model IIP3, high range (dBm) | at least 3 | | | not measured | model not built |
-| model against transistors, gain at 1 GHz (dB) | at most 0.5 | | | not measured | model not built |
+| model IIP3 0.5 to 2.5 GHz, high range (dBm) | at least 3 | | 11.36 | 6.27 | ss_cold |
+| model against transistors, gain at 1 GHz (dB) | at most 0.5 | | 0.03 | 0.04 | ss_cold |
 | noise figure at 1 GHz, stretch (dB) | at most 8 | 7.15 | 6.62 | 7.18 | ss_hot, from .noise |
 | gain settling after a range edge, stretch (ns) | at most 20 | 9 | 8 | 11 | ss_cold |
+
+The transistor two-tone of the whole amplifier at -20 dBm per tone (`make twotone-corners`,
+extracted) gives +9.23 dBm at typical at 1.0 GHz and +4.41 dBm at worst, at ss_cold with tones at
+2.5 and 2.6 GHz. The model reads 0.45 to 13.4 dB above it (Records, Two-tone of the whole
+amplifier), so the datasheet gives both.
 
 The drawn core alone passes its own configuration, `signoff run signoff/dda_core.toml`: zero DRC
 errors in Magic and in the KLayout deck, an LVS match of 113 devices and 20 ports, and the cell
@@ -96,13 +102,16 @@ make test     # sizing tables, the core's layout and extraction, pytest, then si
 `make layout` writes `build/gds/dda_core.gds` from `layout/dda_core.py`, and `make extract`
 extracts it and merges its fingers into `build/extracted/dda_core.merged.spice`, the netlist that
 both configurations simulate. `make BENCH CORNER=ss_hot` runs one bench (sp, tran, power,
-startup, cell, noise, settle, bias, gatecap, device) at one corner. `make compare` prints every
+startup, cell, noise, settle, model, bias, gatecap, device) at one corner. `make compare` prints every
 row on the schematic and on the extracted core side by side. `make tables`, `make sizing-check`
 and `make cell-sizing` rebuild the device tables and the compensator search described in
 `doc/sizing.md`. The runs recorded in `doc/records.rst` are `make cell-mismatch` (the 10-sample
-cell run at ss_cold and ff_cold) and `make crossings` (each block's shortest bench at the
-crossings of the specification's ranges). `make picture` redraws the layout pictures in `doc/`
-with KLayout's Python. CI runs `.ci/run`, which installs what it uses and then calls `make test`.
+cell run at ss_cold and ff_cold), `make crossings` (each block's shortest bench at the
+crossings of the specification's ranges), and `make twotone` and `make twotone-corners` (the
+transistor two-tone of the whole amplifier at typical, and at every corner at 1.0 and 2.5 GHz).
+`make picture` redraws the layout pictures in `doc/` with KLayout's Python, `make plots` the
+datasheet's curves and `make diagram` its block diagram, and `make datasheet-table` writes the
+datasheet's electrical table from the last `signoff run signoff/dda.toml`. CI runs `.ci/run`, which installs what it uses and then calls `make test`.
 
 ## Tools
 
@@ -111,7 +120,7 @@ with KLayout's Python. CI runs `.ci/run`, which installs what it uses and then c
 | signoff | the project's sign-off command; only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that what fails stands in `signoff/pending` |
 | ngspice 45 | every simulation, with the sky130A models under `$PDK_ROOT` |
 | Magic, netgen, KLayout | extraction, DRC and LVS of the drawn core through signoff, required by CI; KLayout's Python also draws the pictures |
-| Python 3.11 with venv | measurement scripts, sizing and the layout script (numpy, pytest and gdstk from `requirements.txt`) |
+| Python 3.11 with venv | the model, measurement scripts, sizing, plots and the layout script (numpy, pytest, gdstk and matplotlib from `requirements.txt`) |
 | make, patch | the Makefile, and the planted faults that signoff applies |
 
 ## Layout of the repository
@@ -122,8 +131,8 @@ with KLayout's Python. CI runs `.ci/run`, which installs what it uses and then c
 | bench/ | ngspice testbenches, one for each family of rows, the board parts around the amplifier and the crossings configuration |
 | layout/ | the gdstk script of the core, the finger merge of its extraction, the extraction configuration and the picture script |
 | sizing/ | gm/ID and fT tables and the compensator search (imports measure/) |
-| measure/ | the raw-file reader, the benches' post scripts and the comparison table (imports nothing of the project) |
-| model/ | the amplifier model (imports measure/) |
+| measure/ | the raw-file reader, the benches' post scripts, the comparison table, the datasheet's plots and table (imports nothing of the project) |
+| model/ | the amplifier model and its command bench (imports measure/) |
 | signoff/ | the configurations of the amplifier and of the drawn core, the locked limits copies and the pending list |
 | tests/ | pytest cases, own inputs in cases/, planted faults in faults/ |
-| doc/ | design review, sizing, records, design notes and the layout pictures |
+| doc/ | datasheet, model, design review, sizing, records, design notes, the datasheet's plots and the layout pictures |

@@ -68,5 +68,14 @@ coupling between cells through the core is not represented.
 ## Agreement
 
 The bench prints the model's high-range gain at 1 GHz minus that of a transistor AC run of the
-whole amplifier on the same grid (`model.gain_error_db`, limit 0.5 dB). The comparison of the
-model's IIP3 with transistor two-tones of the whole amplifier is in `doc/records.rst`.
+whole amplifier on the same grid (`model.gain_error_db`, limit 0.5 dB). In
+`signoff sim signoff/dda.toml model` on the extracted core the difference is 0.03 to 0.04 dB in
+the high range and 0.02 to 0.12 dB in the low range over the locked corners. Away from 1 GHz the
+model reads higher, by 0.17 dB at 3 GHz at typical, because it leaves out the phase of g_m. Its
+noise figure at 1 GHz is within 0.02 dB of the noise bench at every corner, and its S11 within
+0.15 dB of the sp bench.
+
+The model's IIP3 reads 0.45 to 13.4 dB above transistor two-tones of the whole amplifier at the
+same corner and frequency (Records, Two-tone of the whole amplifier), most at ss_hot, where the
+DC null is deepest. The fifth-order fit itself matches a two-tone through the DC transfer within
+0.01 dB, so the difference is in what the DC transfer leaves out, not in the fit.
