@@ -116,7 +116,7 @@ in the failing cases come from the review's hand analysis and trial decks, not f
      - minor
      - The bypass sits at the gate-termination centre tap, in dda (``xbyp_vg``), where it acts on
        common mode only.
-     - ``sp`` bench (common-mode K and |delta| rows in both ranges, every corner, extracted).
+     - ``sp`` bench (common-mode K and ``|delta|`` rows in both ranges, every corner, extracted).
    * - S5
      - The line budget left out the capacitance of the spirals to substrate, which the kit's own
        spiral models show at about 54 fF an end.

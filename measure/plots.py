@@ -9,7 +9,7 @@ import numpy as np
 from matplotlib.figure import Figure
 from matplotlib.ticker import FuncFormatter
 
-from measure.config import ConfigError, corner_names, read_config
+from measure.config import ConfigError, corner_names, read_config, spec_rows
 from measure.post_sp import BAND, load
 from measure.rawfile import RawFileError, read_plot
 from measure.sparams import from_plot, gain_db, mixed_mode, s11_db
@@ -19,6 +19,7 @@ RANGES = [("high", "sp_hi.raw", "-"), ("low", "sp_lo.raw", "--")]
 SIZE_INCHES = (6.4, 3.9)
 DPI = 100
 MAX_BYTES = 100_000
+IIP3_FIGURE = "model.iip3_min_dbm"
 
 
 class PlotError(ValueError):
@@ -41,6 +42,7 @@ class Chart:
     ylabel: str
     curves: list = field(default_factory=list)
     band: tuple = BAND
+    limit: float = None
 
 
 def sim_view(folder, config, corners):
@@ -122,11 +124,18 @@ def two_tone_points(log):
     return points
 
 
-def iip3_chart(model_folder, two_tone_log, corners, view):
+def iip3_limit(config):
+    for row in spec_rows(config):
+        if row["figure"] == IIP3_FIGURE and "min" in row:
+            return float(row["min"])
+    raise PlotError(f"no row of the configuration bounds {IIP3_FIGURE} from below")
+
+
+def iip3_chart(model_folder, two_tone_log, corners, view, limit):
     points = two_tone_points(two_tone_log)
     chart = Chart("dda_iip3", "High-range input IP3, two tones 100 MHz apart at -20 dBm each\n"
-                  f"lines: model (signoff sim ... model), dots: transistor two-tone (make twotone-corners), {view}",
-                  "IIP3 (dBm)", band=(0.5e9, 2.5e9))
+                  f"lines: model, dots: transistor two-tone, {view}",
+                  "IIP3 (dBm)", band=(0.5e9, 2.5e9), limit=limit)
     for index, corner in enumerate(corners):
         color = CORNER_COLORS[index % len(CORNER_COLORS)]
         column = model_curves(model_folder, corner)
@@ -148,6 +157,8 @@ def draw(chart, folder, log_axis=True):
     low, high = chart.band
     axes.axvspan(low / 1e9, high / 1e9, color="0.92", zorder=0,
                  label=f"{low / 1e9:g} to {high / 1e9:g} GHz")
+    if chart.limit is not None:
+        axes.axhline(chart.limit, color="0.3", linestyle=":", linewidth=1.0, label=f"limit {chart.limit:g}")
     for curve in chart.curves:
         axes.plot(curve.frequency / 1e9, curve.values, curve.style, color=curve.color,
                   linewidth=1.0, label=curve.label)
@@ -190,7 +201,8 @@ def main(arguments):
         if options.model or options.two_tone:
             if not (options.model and options.two_tone):
                 raise PlotError("the IIP3 chart needs both --model and --two-tone")
-            chart = iip3_chart(options.model, options.two_tone, corners, sim_view(options.model, config, corners))
+            chart = iip3_chart(options.model, options.two_tone, corners, sim_view(options.model, config, corners),
+                               iip3_limit(config))
             path, size = draw(chart, options.out, log_axis=False)
             print(f"{path}: {size} bytes")
     except (ConfigError, PlotError, RawFileError, ValueError, OSError) as error:
