@@ -172,12 +172,15 @@ in the failing cases come from the review's hand analysis and trial decks, not f
        which a model from DC sweeps alone would miss.
      - threatens model_agreement and iip3
      - The model sums the cells with the voltage each sees on the lossy gate line and the drain
-       line's transfer from each tap (``model/amplifier.py``).
+       line's transfer from each tap (``model/amplifier.py``), with each cell's IM3 from its own
+       two-tone at the tone frequency.
      - ``make twotone-corners`` gives the transistor two-tone at 1.0 and 2.5 GHz at every locked
-       corner (Records, Two-tone of the whole amplifier, with the model beside it). The model
-       still reads 0.45 to 13.4 dB high, most at ss_hot where its DC null is deepest, which a
-       DC transfer cannot follow. ``iip3`` (model) and the two-tone both stay above +3 dBm, and
-       the datasheet gives both.
+       corner (Records, Two-tone of the whole amplifier, with the model beside it). With the IM3
+       of the DC transfer alone the model read 0.45 to 13.4 dB high, most at ss_hot, because the
+       cells' own IIP3 falls with frequency (``celltone`` bench). The model now takes each cell's
+       IM3 from the cells' two-tone at 0.5 to 2.5 GHz and is within 0.3 dB of the transistors at
+       tt, ss_hot and ss_cold, 0.9 to 1.4 dB high at ff_cold. ``iip3`` (model) and the
+       two-tone both stay above +3 dBm, and the datasheet gives both.
    * - R16
      - The constant-gm bias raises the supply power well above typical at the fast, hot crossing
        with low resistors.

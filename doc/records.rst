@@ -450,9 +450,10 @@ Model against the two-tone
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The amplifier model's high-range IIP3 at the same corner, tone level and tones comes from
-``signoff sim signoff/dda.toml model`` (figures ``model.iip3_1g_hi_dbm`` and
-``model.iip3_2g5_hi_dbm``), on the same extracted core. The two-tone column repeats the table
-above.
+``signoff sim signoff/dda.toml model`` on the same extracted core: ``model.iip3_1g_hi_dbm`` and
+``model.iip3_2g5_hi_dbm`` take each cell's IM3 from its own two-tone at the lower tone's frequency,
+and ``model.iip3_dc_1g_hi_dbm`` and ``model.iip3_dc_2g5_hi_dbm`` from its DC transfer alone. The
+two-tone column repeats the table above.
 
 .. list-table::
    :header-rows: 1
@@ -462,55 +463,104 @@ above.
      - Two-tone, transistors (dBm)
      - Model (dBm)
      - Model minus two-tone (dB)
+     - Model, DC form (dBm)
+     - DC form minus two-tone (dB)
    * - tt
      - 1.0
      - 9.23
+     - 9.51
+     - +0.28
      - 11.44
      - +2.21
    * - tt
      - 2.5
      - 8.99
+     - 8.77
+     - -0.22
      - 11.36
      - +2.37
    * - ss_hot
      - 1.0
      - 9.63
+     - 9.55
+     - -0.08
      - 16.75
      - +7.12
    * - ss_hot
      - 2.5
      - 7.73
+     - 7.77
+     - +0.04
      - 21.15
      - +13.42
    * - ss_cold
      - 1.0
      - 5.74
+     - 5.50
+     - -0.24
      - 6.53
      - +0.79
    * - ss_cold
      - 2.5
      - 4.41
+     - 4.50
+     - +0.09
      - 7.61
      - +3.20
    * - ff_cold
      - 1.0
      - 5.97
+     - 7.34
+     - +1.37
      - 7.08
      - +1.11
    * - ff_cold
      - 2.5
      - 6.51
+     - 7.37
+     - +0.86
      - 6.96
      - +0.45
 
-The model reads high at every corner and frequency, by 0.45 to 13.4 dB. Its fifth-order
+The DC form reads high at every corner and frequency, by 0.45 to 13.4 dB. Its fifth-order
 polynomial reproduces a two-tone passed through the same cell's DC transfer to within 0.01 dB
 (typical, cell 1, checked on the model bench's own ramp), so the difference is not in the fit but
-in what a DC transfer leaves out. The likely part, which no run here has isolated, is the
-common-source nodes of the main and compensator pairs: they carry the second-order products at
-the tone spacing and at twice the tone frequency, and their capacitance makes the third-order
-product that these mix back to depend on frequency. The difference is largest where the DC null
-is deepest. At ss_hot the model's c3 and c5 terms nearly
-cancel over the two-tone swing, while the transistors keep an IM3 of -59 to -55 dBc. The model's
-least IIP3, +6.27 dBm at ss_cold, and the transistors' least, +4.41 dBm at ss_cold with tones at
-2.5 and 2.6 GHz, both meet the +3 dBm limit. The datasheet gives both figures.
+in the cells' frequency dependence. The ``celltone`` bench shows it on the cells alone, with ideal
+gate drive and the drains held, on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, tone level
+     - 10 MHz (dBm)
+     - 100 MHz (dBm)
+     - 1.0 GHz (dBm)
+     - 2.5 GHz (dBm)
+   * - tt, 46.4 mV a tone
+     - 11.90
+     - 11.01
+     - 9.45
+     - 8.89
+   * - ss_hot, 49 mV a tone
+     - 15.48
+     - not run
+     - 9.90
+     - 7.59
+
+The runs are ``signoff sim signoff/dda.toml celltone --corner tt --at tone_ghz=0.01,0.1,1.0``,
+the same with ``--at tone_ghz=2.5``, and ``--corner ss_hot --at tone_ghz=0.01,1.0,2.5 --at
+tone_mv=49``; the lower tone's frequency is given, with the upper one 10 % above it. At 10 MHz
+the cells give the DC form's figure, and at 1 and 2.5 GHz they are within 0.3 dB of the whole
+amplifier's two-tone at tt and ss_hot, so the frequency dependence sits in the cells and the
+lines add little. The model therefore takes each cell's IM3 from a two-tone of the cells with
+tones 100 MHz apart at 0.5, 1.0, 1.5, 2.0 and 2.5 GHz (``bench/model_tones.sp``), and agrees with
+the whole amplifier within 0.3 dB at tt, ss_hot and ss_cold.
+
+At ff_cold the model still reads 0.9 to 1.4 dB high. One trial with 25 ohm between each drain
+tap and vdd in the cells' two-tone at ff_cold (a scratch change of ``bench/model_tones.sp``,
+not kept) moved the model to +7.03 and +7.08 dBm at 1.0 and 2.5 GHz, so the drain swing accounts
+for about 0.3 dB of it. The rest has not been isolated. The common-mode products at the tone
+spacing, which the chokes and the bypassed centre taps return to the cells in the amplifier and
+the ideal sources of the cells' two-tone hold off, are the part not yet checked. Both the model's
+least IIP3, +4.50 dBm at ss_cold with tones at 2.5 and 2.6 GHz, and the transistors' least,
++4.41 dBm at the same point, meet the +3 dBm limit.

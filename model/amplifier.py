@@ -143,8 +143,9 @@ class Amplifier:
         source = abs(self.voltage_gain()[index]) ** 2 * 4.0 * BOLTZMANN * REFERENCE_KELVIN * lines.port_ohms
         return 10.0 * math.log10(1.0 + added / source)
 
-    # output amplitudes a side of two tones at grid points index_1 < index_2, and of their IM3
-    def two_tone(self, index_1, index_2, tone_dbm):
+    # output amplitudes a side of two tones at grid points index_1 < index_2, and of their IM3,
+    # from each cell's two-tone kernel (memory) or from its DC transfer alone
+    def two_tone(self, index_1, index_2, tone_dbm, memory=True):
         spacing = index_2 - index_1
         lower, upper = index_1 - spacing, index_2 + spacing
         if lower < 0 or upper >= self.frequency.size:
@@ -160,8 +161,13 @@ class Amplifier:
         # a side's drain current is half the differential one, leaving the tap
         fundamental_1 = sum(z[k, index_1] * (-cell.gm * u1[k] / 2) for k, cell in enumerate(self.cells))
         fundamental_2 = sum(z[k, index_2] * (-cell.gm * u2[k] / 2) for k, cell in enumerate(self.cells))
-        im3_lower = sum(z[k, lower] * (-cell.im3(u1[k], u2[k]) / 2) for k, cell in enumerate(self.cells))
-        im3_upper = sum(z[k, upper] * (-cell.im3(u2[k], u1[k]) / 2) for k, cell in enumerate(self.cells))
+        if memory:
+            products = [(cell.im3_at(index_1, u1[k], u2[k]), cell.im3_at(index_1, u2[k], u1[k], upper=True))
+                        for k, cell in enumerate(self.cells)]
+        else:
+            products = [(cell.im3(u1[k], u2[k]), cell.im3(u2[k], u1[k])) for k, cell in enumerate(self.cells)]
+        im3_lower = sum(z[k, lower] * (-products[k][0] / 2) for k in range(len(self.cells)))
+        im3_upper = sum(z[k, upper] * (-products[k][1] / 2) for k in range(len(self.cells)))
         return {
             "fundamental": 0.5 * (abs(fundamental_1) + abs(fundamental_2)),
             "im3": max(abs(im3_lower), abs(im3_upper)),

@@ -7,12 +7,17 @@ from pathlib import Path
 import numpy as np
 
 from measure.rawfile import RawFileError, read_plot
+from measure.twotone import tone_phasor
 from model.amplifier import Amplifier, AmplifierError, grid_index
-from model.cell import Cell, CellError, fit_transfer, iip3_dbm
+from model.cell import Cell, CellError, fit_transfer, iip3_dbm, kernel
 from model.network import NetworkError
 from model.parts import ROOT, PartsError, read_lines
 
-DECKS = ("bench/model_core.sp", "bench/model_amp.sp")
+LINEAR_DECKS = ("bench/model_core.sp", "bench/model_amp.sp")
+TONE_DECK = "bench/model_tones.sp"
+TONE_FREQUENCIES = (0.5e9, 1.0e9, 1.5e9, 2.0e9, 2.5e9)   # lower tones of the cells' two-tone runs
+TONE_WINDOW = 10e-9          # one period of the tone spacing, at the end of the record
+WINDOW_POINTS = 4000
 RANGES = ("hi", "lo")
 CELLS = 4
 DRIVE = 0.5                  # ac volts a side in the admittance runs
@@ -36,11 +41,11 @@ def environment(name):
     return value
 
 
-def run_decks(folder, header, netlist):
+def run_decks(folder, header, netlist, decks):
     (folder / ".spiceinit").write_text(
         "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
         f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
-    for deck in DECKS:
+    for deck in decks:
         text = (ROOT / deck).read_text()
         for token, path in (("$SIGNOFF_HEADER", header), ("$SIGNOFF_NETLIST", netlist)):
             if token not in text:
@@ -80,6 +85,38 @@ def read_cells(folder, swing=None):
     return cells
 
 
+def phasor(time, values, frequency):
+    periods = int(round(frequency * TONE_WINDOW))
+    return tone_phasor(time, values, frequency, time[-1] - TONE_WINDOW, periods,
+                       points_per_period=WINDOW_POINTS // periods)
+
+
+# each cell's kernels at every tone pair, interpolated between its two-tone runs
+def read_kernels(folder, frequency, pairs, range_name):
+    measured = [[] for _ in range(CELLS)]
+    for tone in TONE_FREQUENCIES:
+        plot = read_plot(folder / f"tones_{range_name}_{tone / 1e9:.1f}.raw")
+        time = plot.finite("time")
+        drive = plot.finite("v(gp)") - plot.finite("v(gn)")
+        u1 = phasor(time, drive, tone)
+        u2 = phasor(time, drive, tone + TONE_SPACING)
+        for k in range(1, CELLS + 1):
+            current = plot.finite(f"i(vdrain{k}n)") - plot.finite(f"i(vdrain{k}p)")
+            lower = phasor(time, current, tone - TONE_SPACING)
+            upper = phasor(time, current, tone + 2 * TONE_SPACING)
+            measured[k - 1].append(kernel(u1, u2, lower, upper))
+
+    tones = np.array(TONE_FREQUENCIES)
+    kernels = []
+    for cell in measured:
+        table = np.array(cell)
+        kernels.append({i: tuple(np.interp(frequency[i], tones, table[:, side].real)
+                                 + 1j * np.interp(frequency[i], tones, table[:, side].imag)
+                                 for side in (0, 1))
+                        for i, _ in pairs})
+    return kernels
+
+
 def frequency_grid(folder):
     plot = read_plot(folder / "gate_hi.raw")
     return np.real(plot["frequency"])
@@ -100,7 +137,7 @@ def tone_pairs(frequency):
     return [(i, i + step) for i, f in enumerate(frequency) if IIP3_BAND[0] - 1 <= f <= IIP3_BAND[1] + 1]
 
 
-def model(folder, kelvin):
+def model(folder, kelvin, run=None):
     lines = read_lines()
     frequency = frequency_grid(folder)
     gate_termination, drain_termination = terminations(folder)
@@ -114,6 +151,15 @@ def model(folder, kelvin):
              .tone_swing(pairs, TONE_DBM) for r in RANGES}
     cells = read_cells(folder, swing)
 
+    # the cells' two-tone at the level of the largest tone that a cell sees on the lines
+    if run is not None:
+        (folder / "tone_level.spice").write_text(
+            "".join(f".param tone_mv_{r}={1e3 * swing[r].max() / 2:.4f}\n" for r in RANGES))
+        run([TONE_DECK])
+    for r in RANGES:
+        for cell, cell_kernel in zip(cells[r], read_kernels(folder, frequency, pairs, r)):
+            cell.kernel = cell_kernel
+
     figures, curves = {}, {"frequency_ghz": frequency / 1e9}
     for r in RANGES:
         amplifier = Amplifier(frequency, lines, cells[r], gate_termination, drain_termination, kelvin)
@@ -121,9 +167,12 @@ def model(folder, kelvin):
         s11 = amplifier.s11_db()
         transistor = transistor_gain_db(folder, r)
         iip3 = np.full(frequency.size, np.nan)
+        iip3_dc = np.full(frequency.size, np.nan)
         for i, j in pairs:
             tones = amplifier.two_tone(i, j, TONE_DBM)
             iip3[i] = iip3_dbm(TONE_DBM, tones["fundamental"], tones["im3"])
+            tones = amplifier.two_tone(i, j, TONE_DBM, memory=False)
+            iip3_dc[i] = iip3_dbm(TONE_DBM, tones["fundamental"], tones["im3"])
         measured = np.isfinite(iip3)
 
         figures[f"gain_1g_{r}_db"] = gain[step]
@@ -136,12 +185,15 @@ def model(folder, kelvin):
         figures[f"iip3_min_{r}_dbm"] = iip3[measured].min()
         figures[f"iip3_1g_{r}_dbm"] = iip3[grid_index(frequency, 1.0e9)]
         figures[f"iip3_2g5_{r}_dbm"] = iip3[grid_index(frequency, 2.5e9)]
+        figures[f"iip3_dc_min_{r}_dbm"] = iip3_dc[measured].min()
+        figures[f"iip3_dc_1g_{r}_dbm"] = iip3_dc[grid_index(frequency, 1.0e9)]
+        figures[f"iip3_dc_2g5_{r}_dbm"] = iip3_dc[grid_index(frequency, 2.5e9)]
         figures[f"swing_{r}_mv"] = 1e3 * swing[r].max()
         figures[f"gm_{r}_ms"] = 1e3 * np.mean([c.gm for c in cells[r]])
         figures[f"gm2_{r}_ms_per_v2"] = 1e3 * np.mean([c.gm2 for c in cells[r]])
         figures[f"gm4_{r}_ms_per_v4"] = 1e3 * np.mean([c.gm4 for c in cells[r]])
         curves.update({f"gain_{r}_db": gain, f"transistor_gain_{r}_db": transistor,
-                       f"s11_{r}_db": s11, f"iip3_{r}_dbm": iip3})
+                       f"s11_{r}_db": s11, f"iip3_{r}_dbm": iip3, f"iip3_dc_{r}_dbm": iip3_dc})
 
     # the locked rows
     figures["iip3_min_dbm"] = figures["iip3_min_hi_dbm"]
@@ -164,8 +216,8 @@ def main():
         header = environment("SIGNOFF_HEADER")
         netlist = environment("SIGNOFF_NETLIST")
         kelvin = float(environment("SIGNOFF_TEMP")) + 273.15
-        run_decks(folder, header, netlist)
-        figures, curves = model(folder, kelvin)
+        run_decks(folder, header, netlist, LINEAR_DECKS)
+        figures, curves = model(folder, kelvin, run=lambda decks: run_decks(folder, header, netlist, decks))
         for name, value in figures.items():
             if not np.isfinite(value):
                 raise BenchError(f"{name} is {value}")

@@ -36,6 +36,7 @@ class Cell:
     gate: np.ndarray            # gate-tap admittance a side over the grid, S
     drain: np.ndarray           # drain-tap admittance a side over the grid, S
     noise: float                # differential drain-current noise at the noise frequency, A^2/Hz
+    kernel: dict = None         # lower tone's grid index -> (K_lower, K_upper) at the tone level, A/V^3
 
     def __post_init__(self):
         self.coefficients = np.asarray(self.coefficients, dtype=float)
@@ -73,6 +74,21 @@ class Cell:
         c3, c5 = self.coefficients[3], self.coefficients[5]
         product = u1 * u1 * np.conj(u2)
         return product * (0.75 * c3 + c5 * (1.25 * abs(u1) ** 2 + 1.875 * abs(u2) ** 2))
+
+
+    # the same product from the cell's own two-tone at the lower tone's frequency, whose
+    # third-order kernel K = I_IM3 / (U1^2 conj(U2)) holds what the DC transfer cannot
+    def im3_at(self, index, u1, u2, upper=False):
+        if not self.kernel or index not in self.kernel:
+            raise CellError(f"no two-tone kernel of the cell at grid point {index}")
+        return self.kernel[index][1 if upper else 0] * u1 * u1 * np.conj(u2)
+
+
+# third-order kernels of one two-tone, I_lower / (U1^2 U2*) and I_upper / (U2^2 U1*)
+def kernel(u1, u2, lower, upper):
+    if not (abs(u1) > 0 and abs(u2) > 0):
+        raise CellError("a two-tone with a zero tone has no kernel")
+    return lower / (u1 * u1 * np.conj(u2)), upper / (u2 * u2 * np.conj(u1))
 
 
 def iip3_dbm(tone_dbm, fundamental, im3):

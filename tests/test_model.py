@@ -10,7 +10,7 @@ import pytest
 from conftest import ROOT
 from measure.twotone import tone_amplitude
 from model.amplifier import Amplifier, AmplifierError, grid_index
-from model.cell import Cell, CellError, fit_transfer, iip3_dbm
+from model.cell import Cell, CellError, fit_transfer, iip3_dbm, kernel
 from model.parts import Lines, PartsError, read_lines, spice_value
 
 Z0 = 50.0
@@ -56,7 +56,7 @@ def test_cubic_cell_gives_its_closed_form_iip3():
     frequency = np.array([1e7, 2e7, 3e7, 4e7])
     gm, c3 = 0.025, -0.4
     result = amplifier(frequency, [linear_cell(frequency, gm, c3=c3)])
-    tones = result.two_tone(1, 2, TONE_DBM)
+    tones = result.two_tone(1, 2, TONE_DBM, memory=False)
 
     # on a matched lossless line the differential gate voltage is the source's own amplitude
     intercept_volts = math.sqrt(4 * gm / (3 * abs(c3)))
@@ -173,3 +173,22 @@ def test_lines_with_a_loss_lower_the_gain():
     lossless = amplifier(frequency, cells)
     lossy = Amplifier(frequency, replace(lossless_lines(), coil_q=10.0), cells, Z0, Z0, kelvin=300.0)
     assert lossy.gain_db()[0] < lossless.gain_db()[0]
+
+
+def test_kernels_of_a_memoryless_cell_give_its_dc_iip3():
+    frequency = np.array([1e7, 2e7, 3e7, 4e7])
+    cell = linear_cell(frequency, 0.025, c3=0.03, c5=-2.2)
+    swing = 2 * tone_amplitude(TONE_DBM)
+    u1, u2 = swing / 2, swing / 2 * np.exp(0.3j)
+    cell.kernel = {1: kernel(u1, u2, cell.im3(u1, u2), cell.im3(u2, u1))}
+    result = amplifier(frequency, [cell])
+    with_kernel = result.two_tone(1, 2, TONE_DBM)
+    dc_only = result.two_tone(1, 2, TONE_DBM, memory=False)
+    assert with_kernel["im3"] == pytest.approx(dc_only["im3"], rel=1e-3)
+
+
+def test_two_tone_refuses_a_cell_without_its_kernel():
+    frequency = np.array([1e7, 2e7, 3e7, 4e7])
+    result = amplifier(frequency, [linear_cell(frequency, 0.025, c3=-0.4)])
+    with pytest.raises(CellError, match="no two-tone kernel"):
+        result.two_tone(1, 2, TONE_DBM)

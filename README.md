@@ -52,15 +52,15 @@ corner; it has no schematic column.
 | current into the amplifier's pins 200 us after a supply ramp (mA) | at least 10 | 22.2 | 33.9 | 22.2 | ss_cold, 10 us |
 | start-up device current after the ramp (% of reference) | at most 1 | 0.029 | 0.006 | 0.006 | ff_cold on the schematic, tt extracted, 100 ns |
 | supply power, high range (mW) | at most 100 | 61.0 | 61.0 | | tt |
-| model IIP3 0.5 to 2.5 GHz, high range (dBm) | at least 3 | | 11.36 | 6.27 | ss_cold |
+| model IIP3 0.5 to 2.5 GHz, high range (dBm) | at least 3 | | 8.77 | 4.50 | ss_cold |
 | model against transistors, gain at 1 GHz (dB) | at most 0.5 | | 0.03 | 0.04 | ss_cold |
 | noise figure at 1 GHz, stretch (dB) | at most 8 | 7.15 | 6.62 | 7.18 | ss_hot, from .noise |
 | gain settling after a range edge, stretch (ns) | at most 20 | 9 | 8 | 11 | ss_cold |
 
 The transistor two-tone of the whole amplifier at -20 dBm per tone (`make twotone-corners`,
 extracted) gives +9.23 dBm at typical at 1.0 GHz and +4.41 dBm at worst, at ss_cold with tones at
-2.5 and 2.6 GHz. The model reads 0.45 to 13.4 dB above it (Records, Two-tone of the whole
-amplifier), so the datasheet gives both.
+2.5 and 2.6 GHz. The model is within 0.3 dB of it at tt, ss_hot and ss_cold and reads 0.9 to
+1.4 dB high at ff_cold (Records, Two-tone of the whole amplifier), and the datasheet gives both.
 
 The drawn core alone passes its own configuration, `signoff run signoff/dda_core.toml`: zero DRC
 errors in Magic and in the KLayout deck, an LVS match of 113 devices and 20 ports, and the cell

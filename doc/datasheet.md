@@ -187,23 +187,23 @@ kept in the Records document, section Crossings of the specification's ranges.
 ## Linearity
 
 The input IP3 is stated for two tones 100 MHz apart of -20 dBm available power each, in the high
-range. Three figures are given, and the transistor two-tone of the whole amplifier is the lowest.
+range.
 
-| Corner | Two-tone, 1.0 GHz (dBm) | Two-tone, 2.5 GHz (dBm) | Model, least of 0.5 to 2.5 GHz (dBm) | Model, 1.0 / 2.5 GHz (dBm) |
+| Corner | Two-tone, 1.0 GHz (dBm) | Two-tone, 2.5 GHz (dBm) | Model, 1.0 / 2.5 GHz (dBm) | Model, least of 0.5 to 2.5 GHz (dBm) |
 |---|---|---|---|---|
-| tt | 9.23 | 8.99 | 11.36 | 11.44 / 11.36 |
-| ss_hot | 9.63 | 7.73 | 16.00 | 16.75 / 21.15 |
-| ss_cold | 5.74 | 4.41 | 6.27 | 6.53 / 7.61 |
-| ff_cold | 5.97 | 6.51 | 6.96 | 7.08 / 6.96 |
+| tt | 9.23 | 8.99 | 9.51 / 8.77 | 8.77 |
+| ss_hot | 9.63 | 7.73 | 9.55 / 7.77 | 7.77 |
+| ss_cold | 5.74 | 4.41 | 5.50 / 4.50 | 4.50 |
+| ff_cold | 5.97 | 6.51 | 7.34 / 7.37 | 7.30 |
 
 The two-tone columns are transistor runs of the whole amplifier on the extracted core
 (`make twotone-corners`, Records, section Two-tone of the whole amplifier). The model columns come
 from the amplifier model on the same extracted core (`signoff sim signoff/dda.toml model`), whose
-least value is the specification's IIP3 row. The model takes each cell's transfer from DC sweeps
-and reads 0.45 to 13.4 dB above the two-tone, most at ss_hot, where the DC null is deepest. The
-lowest figure, +4.41 dBm at ss_cold with tones at 2.5 and 2.6 GHz, is the one to design a system
-with. The IM3 does not grow at exactly 3 dB/dB, because the compensator leaves the fifth order a
-share of it: from -20 to -30 dBm per tone the IIP3 moves by -2.4 to +1.8 dB.
+least value is the specification's IIP3 row. The model agrees with the two-tone within 0.3 dB at
+tt, ss_hot and ss_cold and reads 0.9 to 1.4 dB high at ff_cold. The lowest figure, +4.41 dBm at
+ss_cold with tones at 2.5 and 2.6 GHz, is the one to design a system with. The IM3 does not grow
+at exactly 3 dB/dB, because the compensator leaves the fifth order a share of it: from -20 to
+-30 dBm per tone the IIP3 moves by -2.4 to +1.8 dB.
 
 The cell IIP3 row of the table is taken at typical from a two-tone of -20 dBm per tone through
 each cell's measured DC transfer, for the worst cell and the worst of 10 mismatch samples. The
