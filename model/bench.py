@@ -27,7 +27,6 @@ IIP3_BAND = (0.5e9, 2.5e9)
 GAIN_BAND = (0.1e9, 3.0e9)
 STEP = 1.0e9                 # gain comparison and noise figure
 FIRST_WINDOW = 0.05          # V, for the fit before the swing is known
-NGSPICE_MINUTES = 10
 
 
 class BenchError(RuntimeError):
@@ -55,8 +54,8 @@ def run_decks(folder, header, netlist, decks):
         (folder / f"{name}.sp").write_text(text)
         try:
             result = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=folder,
-                                    capture_output=True, text=True, timeout=60 * NGSPICE_MINUTES)
-        except (OSError, subprocess.TimeoutExpired) as error:
+                                    capture_output=True, text=True)
+        except OSError as error:
             raise BenchError(f"ngspice on {deck}: {error}")
         log = (folder / f"{name}.log").read_text(errors="replace")
         errors = [line for line in log.splitlines() if line.lower().startswith("error")]

@@ -64,14 +64,21 @@ def test_model_rows(case):
     assert find(rows, "Input IP3, least")[2:] == ["4.25", "6.50", "6.50", "dBm", "at least 3", SOURCE]
     assert find(rows, "Model gain error")[2:] == ["0.125", "0.125", "0.375", "dB", "at most 0.5", SOURCE]
 
-    # unjudged figures of the model bench follow the rows, judged ones are not repeated
-    assert find(rows, "model.iip3_1g_dbm")[2:] == ["4.50", "7.50", "7.50", "dBm", "none (not judged)", SOURCE]
-    assert find(rows, "model.iip3_2p5g_dbm")[2:5] == ["5.25", "6.75", "6.75"]
-    assert find(rows, "model.gain_model_1g_db")[5] == "dB"
+    # unjudged figures of the model bench follow the rows in their datasheet wording, judged
+    # ones are not repeated, and the transistor run of the bench is marked as such
+    iip3_1g = find(rows, "Input IP3", "tones at 1.0 and 1.1 GHz")
+    assert iip3_1g[2:] == ["4.50", "7.50", "7.50", "dBm", "none (not judged)", SOURCE]
+    assert find(rows, "Input IP3", "tones at 2.5 and 2.6 GHz")[2:5] == ["5.25", "6.75", "6.75"]
+    assert find(rows, "Differential gain", "1 GHz, high range")[5] == "dB"
+    transistors = find(rows, "Differential gain", "transistor AC run")
+    assert transistors[7].startswith("extracted, transistors in the model bench")
     names = [row[0] for row in rows]
-    assert "model.iip3_min_dbm" not in names
-    assert "model.gain_error_db" not in names
-    assert names[-3:] == ["model.gain_model_1g_db", "model.iip3_1g_dbm", "model.iip3_2p5g_dbm"]
+    assert not any(name.startswith("model.") for name in names)
+
+    # a figure with no datasheet wording is named under the table, not dropped
+    text = " ".join(line.strip() for line in (case / "sheet.md").read_text().splitlines())
+    assert "Not in this table:" in text
+    assert "model.gm_hi_ms" in text
 
 
 def test_not_measured_rows_are_printed(case):
@@ -174,5 +181,5 @@ def test_markers(case, capsys):
 
 def test_nan_from_the_model(case, capsys):
     log = case / "run" / "spec" / "model" / "ss_hot" / "command.log"
-    log.write_text(log.read_text().replace("iip3_1g_dbm = 4.5", "iip3_1g_dbm = nan"))
-    refused(case, capsys, "iip3_1g_dbm is nan")
+    log.write_text(log.read_text().replace("iip3_1g_hi_dbm = 4.5", "iip3_1g_hi_dbm = nan"))
+    refused(case, capsys, "iip3_1g_hi_dbm is nan")

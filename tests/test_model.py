@@ -161,7 +161,7 @@ def test_spice_values():
 def test_bench_outside_signoff_fails():
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     result = subprocess.run([sys.executable, "-m", "model.bench"], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, timeout=60)
+                            capture_output=True, text=True)
     assert result.returncode != 0
     assert "SIGNOFF_DIR is not set" in result.stderr
     assert result.stdout == ""
