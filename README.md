@@ -27,7 +27,10 @@ segments, and the static range pin turns off segment B of all cells, which drops
 
 ## Results
 
-The extracted figures come from `signoff run signoff/dda.toml`, which simulates every bench on
+`signoff run signoff/dda.toml` and `signoff run signoff/dda_core.toml` both end in SIGNOFF PASS,
+with every locked row met at every corner and all four planted faults caught, and
+`signoff/pending` is empty. The extracted figures come from `signoff run signoff/dda.toml`, which
+simulates every bench on
 the extracted `dda_core` (Magic's capacitance-only extraction of the drawn core, with its fingers
 merged by `make extract`). The schematic figures come from `make compare`, which repeats every
 bench with `signoff sim --schematic` on the schematic of `dda_core`, which has no wire-load
