@@ -523,9 +523,9 @@ two-tone column repeats the table above.
      - +0.45
 
 The DC form reads high at every corner and frequency, by 0.45 to 13.4 dB. Its fifth-order
-polynomial reproduces a two-tone passed through the same cell's DC transfer to within 0.01 dB
-(typical, cell 1, checked on the model bench's own ramp), so the difference is not in the fit but
-in the cells' frequency dependence. The ``celltone`` bench shows it on the cells alone, with ideal
+polynomial gives cell 1's IIP3 within 0.01 dB of a two-tone through the sampled DC transfer at the
+cell's own tone level (``model.fit_error_hi_db``, -0.01 dB at tt), so the difference is not in the
+fit but in the cells' frequency dependence. The ``celltone`` bench shows it on the cells alone, with ideal
 gate drive and the drains held, on the extracted core:
 
 .. list-table::
@@ -538,21 +538,22 @@ gate drive and the drains held, on the extracted core:
      - 2.5 GHz (dBm)
    * - tt, 46.4 mV a tone
      - 11.90
-     - 11.01
-     - 9.45
-     - 8.89
+     - 11.00
+     - 9.44
+     - 8.92
    * - ss_hot, 49 mV a tone
      - 15.48
      - not run
-     - 9.90
-     - 7.59
+     - 9.93
+     - 7.64
 
-The runs are ``signoff sim signoff/dda.toml celltone --corner tt --at tone_ghz=0.01,0.1,1.0``,
-the same with ``--at tone_ghz=2.5``, and ``--corner ss_hot --at tone_ghz=0.01,1.0,2.5 --at
-tone_mv=49``; the lower tone's frequency is given, with the upper one 10 % above it. At 10 MHz
-the cells give the DC form's figure, and at 1 and 2.5 GHz they are within 0.3 dB of the whole
-amplifier's two-tone at tt and ss_hot, so the frequency dependence sits in the cells and the
-lines add little. The model therefore takes each cell's IM3 from a two-tone of the cells with
+The runs are ``signoff sim signoff/dda.toml celltone --corner tt --at tone_ghz=0.01,0.1,1.0,2.5``
+and ``--corner ss_hot --at tone_ghz=0.01,1.0,2.5 --at tone_mv=49``. The lower tone's frequency
+is given, with the upper one 10 % above it, and the IIP3 is read over the last period of the
+tone spacing. From 10 MHz to
+1 GHz the cells' IIP3 falls by 2.5 dB at tt and by 5.5 dB at ss_hot. At 1 and 2.5 GHz the cells
+alone are within 0.3 dB of the whole amplifier's two-tone at tt and ss_hot, so the frequency
+dependence sits in the cells and the lines add little. The model therefore takes each cell's IM3 from a two-tone of the cells with
 tones 100 MHz apart at 0.5, 1.0, 1.5, 2.0 and 2.5 GHz (``bench/model_tones.sp``), and agrees with
 the whole amplifier within 0.3 dB at tt, ss_hot and ss_cold.
 

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from measure.rawfile import RawFileError, read_transient, run_post
+from measure.rawfile import RawFileError, read_frequency, read_transient, run_post
 from measure.twotone import iip3_from_spectrum, tone_phasor
 
 SPACING_HZ = 100e6
@@ -15,23 +15,7 @@ SOURCE_BALANCE_DB = 0.1
 
 
 def read_tone(path):
-    try:
-        with open(path) as handle:
-            lines = [line for line in handle.read().splitlines() if line.strip()]
-    except OSError as error:
-        raise RawFileError(f"cannot read {path}: {error.strerror}") from None
-
-    if len(lines) != 1:
-        raise RawFileError(f"{os.path.basename(path)}: expected one line, found {len(lines)}")
-    name, equals, value = lines[0].partition("=")
-    if not equals or name.strip() != "tone_hz":
-        raise RawFileError(f"{os.path.basename(path)}: unexpected line '{lines[0][:60]}'")
-    try:
-        tone_hz = float(value)
-    except ValueError:
-        raise RawFileError(f"{os.path.basename(path)}: bad frequency in '{lines[0][:60]}'") from None
-    if not (math.isfinite(tone_hz) and tone_hz > 0):
-        raise RawFileError(f"{os.path.basename(path)}: bad frequency in '{lines[0][:60]}'")
+    tone_hz = read_frequency(path)
     if abs(tone_hz / SPACING_HZ - round(tone_hz / SPACING_HZ)) > 1e-6:
         raise RawFileError(
             f"{os.path.basename(path)}: {tone_hz:.6g} Hz is not a multiple of the 100 MHz spacing")

@@ -196,13 +196,39 @@ def read_plot(path, plotname=None):
     return matches[-1]
 
 
+def read_frequency(path, name="tone_hz"):
+    # the one "name = value" line that a deck echoes for its post script
+    base = os.path.basename(path)
+    try:
+        with open(path) as handle:
+            lines = [line for line in handle.read().splitlines() if line.strip()]
+    except OSError as error:
+        raise RawFileError(f"cannot read {path}: {error.strerror}") from None
+    if len(lines) != 1:
+        raise RawFileError(f"{base}: expected one line, found {len(lines)}")
+    key, equals, value = lines[0].partition("=")
+    if not equals or key.strip() != name:
+        raise RawFileError(f"{base}: unexpected line '{lines[0][:60]}'")
+    try:
+        frequency = float(value)
+    except ValueError:
+        raise RawFileError(f"{base}: bad frequency in '{lines[0][:60]}'") from None
+    if not (np.isfinite(frequency) and frequency > 0):
+        raise RawFileError(f"{base}: bad frequency in '{lines[0][:60]}'")
+    return frequency
+
+
+def read_time_plot(path):
+    plot = read_plot(path)
+    if plot.names[0] != "time" or plot.is_complex:
+        raise RawFileError(f"{os.path.basename(path)}: last plot '{plot.plotname}' is not a transient")
+    return plot, plot.finite("time")
+
+
 def read_transient(path, min_record_s):
     # differential output and source of a transient bench's record
     name = os.path.basename(path)
-    plot = read_plot(path)
-    if plot.names[0] != "time" or plot.is_complex:
-        raise RawFileError(f"{name}: last plot '{plot.plotname}' is not a transient")
-    time = plot.finite("time")
+    plot, time = read_time_plot(path)
     if time[-1] - time[0] < min_record_s * (1 - 1e-9):
         raise RawFileError(
             f"{name}: record of {(time[-1] - time[0]) * 1e9:.3g} ns is shorter than {min_record_s * 1e9:.3g} ns")

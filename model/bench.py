@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from measure.rawfile import RawFileError, read_plot
-from measure.twotone import tone_phasor
+from measure.twotone import iip3_from_transfer, tone_phasor
 from model.amplifier import Amplifier, AmplifierError, grid_index
 from model.cell import Cell, CellError, fit_transfer, iip3_dbm, kernel
 from model.network import NetworkError
@@ -22,6 +22,7 @@ RANGES = ("hi", "lo")
 CELLS = 4
 DRIVE = 0.5                  # ac volts a side in the admittance runs
 TONE_DBM = -20.0
+SOURCE_OHM = 100.0
 TONE_SPACING = 0.1e9
 IIP3_BAND = (0.5e9, 2.5e9)
 GAIN_BAND = (0.1e9, 3.0e9)
@@ -63,17 +64,20 @@ def run_decks(folder, header, netlist, decks):
             raise BenchError(f"ngspice on {deck} failed: " + "; ".join(errors[:3] or [result.stderr.strip()]))
 
 
+def transfer(folder, range_name, k):
+    # ngspice counts a source's current from its + node through it, so the drain current is -i
+    ramp = read_plot(folder / f"ramp_{range_name}.raw")
+    return ramp.finite("v(vd)"), ramp.finite(f"i(vdrain{k}n)") - ramp.finite(f"i(vdrain{k}p)")
+
+
 def read_cells(folder, swing=None):
     cells = {}
     for range_name in RANGES:
-        ramp = read_plot(folder / f"ramp_{range_name}.raw")
         gate = read_plot(folder / f"gate_{range_name}.raw")
         drain = read_plot(folder / f"drain_{range_name}.raw")
-        u = ramp.finite("v(vd)")
         cells[range_name] = []
         for k in range(1, CELLS + 1):
-            # ngspice counts a source's current from its + node through it, so the drain current is -i
-            current = ramp.finite(f"i(vdrain{k}n)") - ramp.finite(f"i(vdrain{k}p)")
+            u, current = transfer(folder, range_name, k)
             noise = read_plot(folder / f"noise_{range_name}{k}.raw")
             window = FIRST_WINDOW if swing is None else swing[range_name][k - 1]
             cells[range_name].append(Cell(
@@ -114,6 +118,16 @@ def read_kernels(folder, frequency, pairs, range_name):
                                  for side in (0, 1))
                         for i, _ in pairs})
     return kernels
+
+
+# cell 1's DC-form IIP3 from its polynomial minus a two-tone through its sampled DC transfer, at
+# its own tone level: what the fit alone costs
+def fit_error(folder, range_name, cell, amplitude):
+    u, current = transfer(folder, range_name, 1)
+    tone_dbm = 10.0 * np.log10(amplitude ** 2 / (2.0 * SOURCE_OHM) / 1e-3)
+    sampled = iip3_from_transfer(u, current, tone_dbm, SOURCE_OHM)["iip3_dbm"]
+    fitted = iip3_dbm(tone_dbm, cell.gm * amplitude, abs(cell.im3(amplitude, amplitude)))
+    return fitted - sampled
 
 
 def frequency_grid(folder):
@@ -188,6 +202,7 @@ def model(folder, kelvin, run=None):
         figures[f"iip3_dc_1g_{r}_dbm"] = iip3_dc[grid_index(frequency, 1.0e9)]
         figures[f"iip3_dc_2g5_{r}_dbm"] = iip3_dc[grid_index(frequency, 2.5e9)]
         figures[f"swing_{r}_mv"] = 1e3 * swing[r].max()
+        figures[f"fit_error_{r}_db"] = fit_error(folder, r, cells[r][0], swing[r][0] / 2)
         figures[f"gm_{r}_ms"] = 1e3 * np.mean([c.gm for c in cells[r]])
         figures[f"gm2_{r}_ms_per_v2"] = 1e3 * np.mean([c.gm2 for c in cells[r]])
         figures[f"gm4_{r}_ms_per_v4"] = 1e3 * np.mean([c.gm4 for c in cells[r]])

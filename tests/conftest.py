@@ -113,5 +113,10 @@ def twotone_folder(tmp_path_factory):
 
 
 @pytest.fixture(scope="session")
+def celltone_folder(tmp_path_factory):
+    return run_ngspice("celltone_cubic.sp", tmp_path_factory.mktemp("celltone"))
+
+
+@pytest.fixture(scope="session")
 def raw_folder(tmp_path_factory):
     return run_ngspice("raw_formats.sp", tmp_path_factory.mktemp("raw"))

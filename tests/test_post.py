@@ -13,6 +13,7 @@ SCRIPTS = {
     "post_cell": ["cell.raw"],
     "post_settle": ["settle.raw", "settle_edges.txt"],
     "post_twotone": ["twotone.raw", "twotone_low.raw", "twotone_tone.txt"],
+    "post_celltone": ["celltone.raw", "celltone_tone.txt"],
 }
 
 
@@ -212,9 +213,30 @@ def test_twotone_levels_swapped(twotone_folder, tmp_path):
     assert "is not below" in result.stderr
 
 
+def test_celltone_figures(celltone_folder):
+    # a cubic cell's tones come out at c1 A + 9/4 c3 A^3 and its IM3 at 3/4 |c3| A^3
+    figures = figures_of(run_post("post_celltone", celltone_folder))
+    amplitude, c1, c3 = 46.4e-3, 0.025, -0.4
+    fund = c1 * amplitude + 2.25 * c3 * amplitude ** 3
+    im3 = 0.75 * abs(c3) * amplitude ** 3
+    power = 10 * math.log10(amplitude ** 2 / 200 / 1e-3)
+    assert figures["iip3_dbm"] == pytest.approx(power + 10 * math.log10(fund / im3), abs=0.01)
+    assert figures["tone_mv"] == pytest.approx(46.4, rel=1e-3)
+
+
+def test_celltone_wrong_tone(celltone_folder, tmp_path):
+    copy_inputs(celltone_folder, tmp_path, ["celltone.raw"])
+    (tmp_path / "celltone_tone.txt").write_text("tone_hz = 1 GHz\n")
+    result = run_post("post_celltone", tmp_path)
+    assert result.returncode != 0
+    assert "bad frequency" in result.stderr
+    assert result.stdout == ""
+
+
 @pytest.fixture
-def good_folders(sp_folder, tran_folder, cell_folder, settle_folder, twotone_folder):
+def good_folders(sp_folder, tran_folder, cell_folder, settle_folder, twotone_folder, celltone_folder):
     return {
+        "post_celltone": celltone_folder,
         "post_sp": sp_folder,
         "post_tran": tran_folder,
         "post_cell": cell_folder,

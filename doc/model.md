@@ -53,9 +53,9 @@ alone would give the cell's differential current at 2 f1 - f2 as
 
 The cells' IIP3 falls with frequency, which a memoryless form cannot show. The bench `celltone`
 (`signoff sim signoff/dda.toml celltone --corner tt --at tone_ghz=0.01,0.1,1.0,2.5`, extracted,
-46.4 mV a tone) gives +11.90, +11.01, +9.45 and +8.89 dBm for the cells alone with the lower tone
+46.4 mV a tone) gives +11.90, +11.00, +9.44 and +8.92 dBm for the cells alone with the lower tone
 at 10 MHz, 100 MHz, 1 GHz and 2.5 GHz, and at ss_hot (`--corner ss_hot --at tone_ghz=0.01,1.0,2.5
---at tone_mv=49`) +15.48 dBm at 10 MHz against +9.90 and +7.59 dBm at 1 and 2.5 GHz. The model therefore takes the IM3 from the cells' own
+--at tone_mv=49`) +15.48 dBm at 10 MHz against +9.93 and +7.64 dBm at 1 and 2.5 GHz. The model therefore takes the IM3 from the cells' own
 two-tone:
 
     I_IM3,k = K_k(f1) U1^2 conj(U2),    K_k = I_IM3 / (U1^2 conj(U2)) of the cell's two-tone
@@ -91,5 +91,6 @@ noise figure at 1 GHz is within 0.02 dB of the noise bench at every corner, and 
 Against transistor two-tones of the whole amplifier at the same corner and frequency (Records,
 Two-tone of the whole amplifier), the model's IIP3 is within 0.3 dB at tt, ss_hot and ss_cold and
 reads 0.9 to 1.4 dB high at ff_cold. The DC form alone reads 0.45 to 13.4 dB high, most at ss_hot,
-where the DC null is deepest. Its fifth-order fit matches a two-tone through the DC transfer
-within 0.01 dB, so that difference is in what a DC transfer leaves out, not in the fit.
+where the DC null is deepest. Its fifth-order fit matches a two-tone through the sampled DC
+transfer within 0.01 dB (`model.fit_error_hi_db` at tt), so that difference is in what a DC
+transfer leaves out, not in the fit.

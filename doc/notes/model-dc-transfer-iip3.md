@@ -5,9 +5,9 @@ two-tones of the whole amplifier on the extracted core it read 0.45 to 13.4 dB h
 tt and +7.1 to +13.4 dB at ss_hot, where the compensator's DC null is deepest.
 
 Cause: the cells' own IIP3 falls with frequency. With ideal gate drive and the drains held, the
-cells give +11.90 dBm at 10 MHz and +9.45 dBm at 1 GHz at tt, and +15.48 dBm against +9.90 dBm at
+cells give +11.90 dBm at 10 MHz and +9.44 dBm at 1 GHz at tt, and +15.48 dBm against +9.93 dBm at
 ss_hot (`celltone` bench, extracted). The fit was not at fault: it matches a two-tone through the
-same DC transfer within 0.01 dB.
+sampled DC transfer within 0.01 dB (`model.fit_error_hi_db` at tt).
 
 Fix: the model bench runs a two-tone of the cells at 0.5, 1.0, 1.5, 2.0 and 2.5 GHz
 (`bench/model_tones.sp`) and takes each cell's third-order kernel from it, interpolated between
