@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work began, by working concrete cases through it (rows R1 to
 R10, S1, S2, S4 and S5), and read again later against the specification (row S3). The first circuit was
 then read as netlists and benches and run at the locked corners and the crossings (rows R11 to
-R18). Each row is one fault
-that could be shown, with the fix taken into the design and the test or run that covers it. A run
+R18), and the drawn core was run with more mismatch samples than the locked rows use (row R19).
+Each row is one fault that could be shown, with the fix taken into the design and the test or run
+that covers it, except R19, which is open. A run
 that has not been made yet is marked as such, and its item stands in ``signoff/pending``. Figures
 in the failing cases come from the review's hand analysis and trial decks, not from this design.
 
@@ -149,7 +150,10 @@ in the failing cases come from the review's hand analysis and trial decks, not f
        sample is +4.24 dBm on the schematic and +4.20 dBm on the extracted core at ss, 1.7 V,
        -40 C with low resistors, within 0.3 dB of ss_cold, so no bias or sizing change was made.
      - Crossings record in ``records.rst`` (schematic and extracted); ``core_balance`` in
-       ``signoff/dda_core.toml``. Not run yet: the model's ``iip3`` row.
+       ``signoff/dda_core.toml``; the model's ``iip3`` row at every corner. Open: with 100
+       samples at ss_cold (``signoff sim signoff/dda.toml cell --corner ss_cold --samples 100
+       --seed 2``, extracted) one running sample reads +1.74 dBm, under the limit, so the
+       10-sample rows do not bound the yield; listed in ``signoff/pending``.
    * - R13
      - The start-up, power and cell benches read @m device currents, which name nothing once the
        extracted core is simulated.
@@ -206,3 +210,15 @@ in the failing cases come from the review's hand analysis and trial decks, not f
        project; sizing/ and model/ import measure/ only, and sizing.cell imports sizing.tables,
        never the other way.
      - Read from the tree's imports (``grep -rn "^from" sizing measure model``).
+   * - R19
+     - At ss_cold with mismatch and a 1 ms supply ramp the beta multiplier can stay nearly off:
+       ref_gate sits behind xref_cas, whose gate collapses with the loop, so leakage of xpref
+       lifts ref_gate past the sense's trip point before xstart conducts. 11 of 200 draws stayed
+       at 1.7 to 8.4 uA (start-up bench, ``--corner ss_cold --samples 100 --seed 2`` and
+       ``--seed 3``, ``--at tramp=1m``, extracted); none at ss_hot or ff_cold with seed 2.
+     - blocks the product
+     - Not fixed. The sense must follow the loop current (a mirror copy into a weak pull-down,
+       or the drop on xrmatch), or the kick must also lift casc_gate, with the trip margins and a
+       100-sample 1 ms ramp checked again at every corner (note start-up-starved-cascode).
+     - Found by the start-up bench with mismatch samples, which the locked ``startup`` row does
+       not use; listed in ``signoff/pending``.
