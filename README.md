@@ -28,8 +28,10 @@ segments, and the static range pin turns off segment B of all cells, which drops
 ## Results
 
 `signoff run signoff/dda.toml` and `signoff run signoff/dda_core.toml` both end in SIGNOFF PASS,
-with every locked row met at every corner and all four planted faults caught, and
-`signoff/pending` is empty. The extracted figures come from `signoff run signoff/dda.toml`, which
+with every locked row met at every corner and all four planted faults caught. `signoff/pending`
+holds two open items found with more mismatch samples than the locked rows use, both at ss_cold:
+the bias can stay off after a 1 ms supply ramp in about 5 % of draws (design review R19), and one
+cell sample in 100 falls under the cell IIP3 limit (R12). The extracted figures come from `signoff run signoff/dda.toml`, which
 simulates every bench on
 the extracted `dda_core` (Magic's capacitance-only extraction of the drawn core, with its fingers
 merged by `make extract`). The schematic figures come from `make compare`, which repeats every

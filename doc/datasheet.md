@@ -279,6 +279,16 @@ pairs, the cascodes and the drain taps. A MIM bypass of vcas (west) and of vbn_a
 each tile. `signoff run signoff/dda_core.toml` ends in SIGNOFF PASS, with no DRC violation, an LVS
 match of 113 devices and 20 ports, and its own cell IIP3 row met on the extracted core alone.
 
+## Known limitations
+
+- Start-up under mismatch. At ss_cold with a supply ramp of 1 ms, the bias stays nearly off in
+  11 of 200 mismatch draws of the extracted core (1.7 to 8.4 uA of supply current, start-up
+  testbench with `--samples 100 --seed 2` and `--seed 3`). Every draw started with 100 ns and
+  10 us ramps, and at ss_hot and ff_cold. The start-up circuit is not yet changed for it.
+- Cell IIP3 under mismatch. At ss_cold, one running sample in 100 reads a cell IIP3 of
+  +1.74 dBm (cell testbench with `--samples 100 --seed 2`, extracted), under the +3 dBm of the
+  specification's cell row, which is judged on 10 samples at typical.
+
 ## Not included
 
 - ESD protection. No pin has an ESD device, and none is simulated.
