@@ -86,11 +86,11 @@ whole amplifier on the same grid (`model.gain_error_db`, limit 0.5 dB). In
 the high range and 0.02 to 0.12 dB in the low range over the locked corners. Away from 1 GHz the
 model reads higher, by 0.17 dB at 3 GHz at typical, because it leaves out the phase of g_m. Its
 noise figure at 1 GHz is within 0.02 dB of the noise bench at every corner, and its S11 within
-0.15 dB of the sp bench.
+0.2 dB of the sp bench.
 
 Against transistor two-tones of the whole amplifier at the same corner and frequency (Records,
 Two-tone of the whole amplifier), the model's IIP3 is within 0.3 dB at tt, ss_hot and ss_cold and
 reads 0.9 to 1.4 dB high at ff_cold. The DC form alone reads 0.45 to 13.4 dB high, most at ss_hot,
 where the DC null is deepest. Its fifth-order fit matches a two-tone through the sampled DC
-transfer within 0.01 dB (`model.fit_error_hi_db` at tt), so that difference is in what a DC
-transfer leaves out, not in the fit.
+transfer within 0.04 dB at every corner (`model.fit_error_hi_db`, -0.01 dB at tt), so that
+difference is in what a DC transfer leaves out, not in the fit.
