@@ -84,7 +84,7 @@ The bench prints the model's high-range gain at 1 GHz minus that of a transistor
 whole amplifier on the same grid (`model.gain_error_db`, limit 0.5 dB). In
 `signoff sim signoff/dda.toml model` on the extracted core the difference is 0.03 to 0.04 dB in
 the high range and 0.02 to 0.12 dB in the low range over the locked corners. Away from 1 GHz the
-model reads higher, by 0.17 dB at 3 GHz at typical, because it leaves out the phase of g_m. Its
+model reads higher, by 0.19 dB at 3 GHz at typical, because it leaves out the phase of g_m. Its
 noise figure at 1 GHz is within 0.02 dB of the noise bench at every corner, and its S11 within
 0.2 dB of the sp bench.
 
