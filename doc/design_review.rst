@@ -44,8 +44,9 @@ in the failing cases come from the review's hand analysis and trial decks, not f
      - The compensator is sized from tables at all four corners for the best worst case on the
        whole cell. The cell bench prints the residual ratio at each corner.
      - ``cell_balance`` with 10 mismatch samples at typical; ``make cell-mismatch`` at ss_cold and
-       ff_cold, recorded in ``records.rst`` (worst +4.3 dBm at ss_cold, schematic). Not run yet: the model's
-       ``iip3`` row and the crossings run.
+       ff_cold, recorded in ``records.rst`` (worst +4.42 dBm at ss_cold, extracted; +4.3 dBm on
+       the schematic); the model's ``iip3`` row at every corner (least +4.50 dBm at ss_cold,
+       ``signoff run``, extracted core); the crossings run (row R12).
    * - R4
      - A start-up device that never lets go raises every mirrored current by about half and passes
        every row.
@@ -68,8 +69,9 @@ in the failing cases come from the review's hand analysis and trial decks, not f
      - costs margin
      - Ladder ripple held to 0.09 dB at typical, no MIM padding on the drain line, and a model that
        takes the corner's termination and cell capacitance from its own AC run.
-     - ``ripple_hi`` at every corner (worst 1.33 dB at ff_cold in ``signoff run``, schematic). Not run yet: ``model_agreement``
-       (the model is not built).
+     - ``ripple_hi`` at every corner (worst 1.31 dB at ss_hot in ``signoff run``, extracted;
+       1.33 dB at ff_cold on the schematic); ``model_agreement`` at every corner (0.029 to
+       0.038 dB, ``signoff run``, model against the extracted core).
    * - R7
      - Segment B's tails total several pF, which the pull-down and diode take 12 to 33 ns to slew.
      - minor (stretch row)

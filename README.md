@@ -29,10 +29,13 @@ segments, and the static range pin turns off segment B of all cells, which drops
 
 `signoff run signoff/dda.toml` and `signoff run signoff/dda_core.toml` both end in SIGNOFF PASS,
 with every locked row met at every corner and all four planted faults caught. `signoff/pending`
-holds two open items found with more mismatch samples than the locked rows use, both at ss_cold:
-the bias can stay off after a 1 ms supply ramp in about 5 % of draws (design review R19), and one
-cell sample in 100 falls under the cell IIP3 limit (R12). The extracted figures come from `signoff run signoff/dda.toml`, which
-simulates every bench on
+holds two open items found with more mismatch samples than the locked rows use, both at ss_cold
+on the extracted core: the bias can stay off after a 1 ms supply ramp in 11 of 200 draws
+(`signoff sim signoff/dda.toml startup --corner ss_cold --samples 100 --seed 2` and `--seed 3`
+with `--at tramp=1m`, design review R19), and one cell sample in 100 falls under the cell IIP3
+limit (`signoff sim signoff/dda.toml cell --corner ss_cold --samples 100 --seed 2`, R12).
+
+The extracted figures come from `signoff run signoff/dda.toml`, which simulates every bench on
 the extracted `dda_core` (Magic's capacitance-only extraction of the drawn core, with its fingers
 merged by `make extract`). The schematic figures come from `make compare`, which repeats every
 bench with `signoff sim --schematic` on the schematic of `dda_core`, which has no wire-load

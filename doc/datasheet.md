@@ -223,7 +223,7 @@ least value is the specification's IIP3 row. The model agrees with the two-tone 
 tt, ss_hot and ss_cold and reads 0.9 to 1.4 dB high at ff_cold. The lowest figure, +4.41 dBm at
 ss_cold with tones at 2.5 and 2.6 GHz, is the one to design a system with. The IM3 does not grow
 at exactly 3 dB/dB, because the compensator leaves the fifth order a share of it: from -20 to
--30 dBm per tone the IIP3 moves by -2.4 to +1.8 dB.
+-30 dBm per tone the IIP3 moves by -2.4 to +1.8 dB in the same transistor two-tones.
 
 The cell IIP3 row of the table is taken at typical from a two-tone of -20 dBm per tone through
 each cell's measured DC transfer, for the worst cell and the worst of 10 mismatch samples. The

@@ -12,7 +12,8 @@ of source and drain nets agree into one device with nf fingers. Areas and perime
 wiring capacitors pass unchanged, so the merged netlist keeps every junction and wire of the
 layout. Both configurations name it as their extracted netlist, and signoff holds it to the
 schematic by LVS and to Magic's capacitance. The sp and tran benches take 14 s and 15 s, and
-`.ci/run` on a clean clone takes 2.5 minutes.
+`.ci/run` on a clean clone took 2.5 minutes (4 min 37 s once the model bench, which runs about a
+minute at each corner, was added).
 
 The merge does not give exactly the figures of the netlist a finger at a time, because the
 models treat a multi-finger device a little differently. At tt the least high-range gain is
