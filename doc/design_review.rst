@@ -70,7 +70,7 @@ in the failing cases come from the review's hand analysis and trial decks, not f
      - Ladder ripple held to 0.09 dB at typical, no MIM padding on the drain line, and a model that
        takes the corner's termination and cell capacitance from its own AC run.
      - ``ripple_hi`` at every corner (worst 1.31 dB at ss_hot in ``signoff run``, extracted;
-       1.33 dB at ff_cold on the schematic); ``model_agreement`` at every corner (0.029 to
+       1.40 dB at ff_cold on the schematic, ``make compare``); ``model_agreement`` at every corner (0.029 to
        0.038 dB, ``signoff run``, model against the extracted core).
    * - R7
      - Segment B's tails total several pF, which the pull-down and diode take 12 to 33 ns to slew.
