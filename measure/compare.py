@@ -1,6 +1,7 @@
-import csv
 import sys
 from pathlib import Path
+
+from measure.values import ValuesError, read_values_csv
 
 
 class CompareError(ValueError):
@@ -8,13 +9,11 @@ class CompareError(ValueError):
 
 
 def read_values(path):
-    values = {}
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
-            raise CompareError(f"{path}: not a signoff values.csv")
-        for record in reader:
-            values[(record["row"], record["where"])] = (record["value"], record["unit"])
+    try:
+        records = read_values_csv(path)
+    except ValuesError as error:
+        raise CompareError(str(error)) from None
+    values = {(record["row"], record["where"]): (record["value"], record["unit"]) for _, record in records}
     if not values:
         raise CompareError(f"{path}: no values")
     return values

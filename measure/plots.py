@@ -13,6 +13,7 @@ from measure.config import ConfigError, corner_names, read_config, spec_rows
 from measure.post_sp import BAND, load
 from measure.rawfile import RawFileError, read_plot
 from measure.sparams import from_plot, gain_db, mixed_mode, s11_db
+from measure.values import ValuesError, read_values_csv
 
 CORNER_COLORS = ["tab:blue", "tab:red", "tab:green", "tab:orange", "tab:purple", "tab:brown"]
 RANGES = [("high", "sp_hi.raw", "-"), ("low", "sp_lo.raw", "--")]
@@ -49,12 +50,11 @@ def sim_view(folder, config, corners):
     # the bench's values.csv says which netlist the run simulated
     path = Path(folder) / "spec" / "values.csv"
     try:
-        with open(path, newline="") as handle:
-            records = list(csv.DictReader(handle))
-    except OSError as error:
-        raise PlotError(f"cannot read {path}: {error.strerror}") from None
-    if not records or "netlist" not in records[0] or "where" not in records[0]:
-        raise PlotError(f"{path}: not a signoff values.csv")
+        records = [record for _, record in read_values_csv(path)]
+    except ValuesError as error:
+        raise PlotError(str(error)) from None
+    if not records:
+        raise PlotError(f"{path}: no values")
 
     missing = [name for name in corners if not any(record["where"].split()[0] == name for record in records)]
     if missing:
