@@ -64,27 +64,25 @@ def run_decks(folder, header, netlist, decks):
             raise BenchError(f"ngspice on {deck} failed: " + "; ".join(errors[:3] or [result.stderr.strip()]))
 
 
-def transfer(folder, range_name, k):
+def transfers(folder, range_name):
     # ngspice counts a source's current from its + node through it, so the drain current is -i
     ramp = read_plot(folder / f"ramp_{range_name}.raw")
-    return ramp.finite("v(vd)"), ramp.finite(f"i(vdrain{k}n)") - ramp.finite(f"i(vdrain{k}p)")
+    u = ramp.finite("v(vd)")
+    return [(u, ramp.finite(f"i(vdrain{k}n)") - ramp.finite(f"i(vdrain{k}p)")) for k in range(1, CELLS + 1)]
 
 
-def read_cells(folder, swing=None):
-    cells = {}
-    for range_name in RANGES:
-        gate = read_plot(folder / f"gate_{range_name}.raw")
-        drain = read_plot(folder / f"drain_{range_name}.raw")
-        cells[range_name] = []
-        for k in range(1, CELLS + 1):
-            u, current = transfer(folder, range_name, k)
-            noise = read_plot(folder / f"noise_{range_name}{k}.raw")
-            window = FIRST_WINDOW if swing is None else swing[range_name][k - 1]
-            cells[range_name].append(Cell(
-                coefficients=fit_transfer(u, current, window),
-                gate=-gate[f"i(vgate{k}p)"] / DRIVE,
-                drain=-drain[f"i(vdrain{k}p)"] / DRIVE,
-                noise=float(np.abs(noise["onoise_spectrum"][0]) ** 2)))
+# cells of one range, fitted over FIRST_WINDOW until the swing on the lines is known
+def read_cells(folder, range_name, sweeps):
+    gate = read_plot(folder / f"gate_{range_name}.raw")
+    drain = read_plot(folder / f"drain_{range_name}.raw")
+    cells = []
+    for k, (u, current) in enumerate(sweeps, start=1):
+        noise = read_plot(folder / f"noise_{range_name}{k}.raw")
+        cells.append(Cell(
+            coefficients=fit_transfer(u, current, FIRST_WINDOW),
+            gate=-gate[f"i(vgate{k}p)"] / DRIVE,
+            drain=-drain[f"i(vdrain{k}p)"] / DRIVE,
+            noise=float(np.abs(noise["onoise_spectrum"][0]) ** 2)))
     return cells
 
 
@@ -122,8 +120,7 @@ def read_kernels(folder, frequency, pairs, range_name):
 
 # cell 1's DC-form IIP3 from its polynomial minus a two-tone through its sampled DC transfer, at
 # its own tone level: what the fit alone costs
-def fit_error(folder, range_name, cell, amplitude):
-    u, current = transfer(folder, range_name, 1)
+def fit_error(u, current, cell, amplitude):
     tone_dbm = 10.0 * np.log10(amplitude ** 2 / (2.0 * SOURCE_OHM) / 1e-3)
     sampled = iip3_from_transfer(u, current, tone_dbm, SOURCE_OHM)["iip3_dbm"]
     fitted = iip3_dbm(tone_dbm, cell.gm * amplitude, abs(cell.im3(amplitude, amplitude)))
@@ -150,32 +147,38 @@ def tone_pairs(frequency):
     return [(i, i + step) for i, f in enumerate(frequency) if IIP3_BAND[0] - 1 <= f <= IIP3_BAND[1] + 1]
 
 
-def model(folder, kelvin, run=None):
+# the linear runs: both ranges' amplifiers, each cell fitted over its own two-tone swing, and the
+# tone level of the cells' two-tone deck
+def prepare(folder, kelvin):
     lines = read_lines()
     frequency = frequency_grid(folder)
     gate_termination, drain_termination = terminations(folder)
     pairs = tone_pairs(frequency)
+    amplifiers, swing, fit = {}, {}, {}
+    for r in RANGES:
+        sweeps = transfers(folder, r)
+        cells = read_cells(folder, r, sweeps)
+        amplifiers[r] = Amplifier(frequency, lines, cells, gate_termination, drain_termination, kelvin)
+        # the swing needs the gate line only, so the fit can follow it
+        swing[r] = amplifiers[r].tone_swing(pairs, TONE_DBM)
+        for cell, (u, current), window in zip(cells, sweeps, swing[r]):
+            cell.coefficients = fit_transfer(u, current, window)
+        fit[r] = fit_error(*sweeps[0], cells[0], swing[r][0] / 2)
+    (folder / "tone_level.spice").write_text(
+        "".join(f".param tone_mv_{r}={1e3 * swing[r].max() / 2:.4f}\n" for r in RANGES))
+    return frequency, pairs, amplifiers, swing, fit
+
+
+def model(folder, frequency, pairs, amplifiers, swing, fit):
     band = (frequency >= GAIN_BAND[0] - 1) & (frequency <= GAIN_BAND[1] + 1)
     step = grid_index(frequency, STEP)
-
-    # fit each cell over its own two-tone swing, which the gate line alone sets
-    first = read_cells(folder)
-    swing = {r: Amplifier(frequency, lines, first[r], gate_termination, drain_termination, kelvin)
-             .tone_swing(pairs, TONE_DBM) for r in RANGES}
-    cells = read_cells(folder, swing)
-
-    # the cells' two-tone at the level of the largest tone that a cell sees on the lines
-    if run is not None:
-        (folder / "tone_level.spice").write_text(
-            "".join(f".param tone_mv_{r}={1e3 * swing[r].max() / 2:.4f}\n" for r in RANGES))
-        run([TONE_DECK])
-    for r in RANGES:
-        for cell, cell_kernel in zip(cells[r], read_kernels(folder, frequency, pairs, r)):
-            cell.kernel = cell_kernel
-
     figures, curves = {}, {"frequency_ghz": frequency / 1e9}
     for r in RANGES:
-        amplifier = Amplifier(frequency, lines, cells[r], gate_termination, drain_termination, kelvin)
+        amplifier = amplifiers[r]
+        cells = amplifier.cells
+        for cell, cell_kernel in zip(cells, read_kernels(folder, frequency, pairs, r)):
+            cell.kernel = cell_kernel
+
         gain = amplifier.gain_db()
         s11 = amplifier.s11_db()
         transistor = transistor_gain_db(folder, r)
@@ -202,10 +205,10 @@ def model(folder, kelvin, run=None):
         figures[f"iip3_dc_1g_{r}_dbm"] = iip3_dc[grid_index(frequency, 1.0e9)]
         figures[f"iip3_dc_2g5_{r}_dbm"] = iip3_dc[grid_index(frequency, 2.5e9)]
         figures[f"swing_{r}_mv"] = 1e3 * swing[r].max()
-        figures[f"fit_error_{r}_db"] = fit_error(folder, r, cells[r][0], swing[r][0] / 2)
-        figures[f"gm_{r}_ms"] = 1e3 * np.mean([c.gm for c in cells[r]])
-        figures[f"gm2_{r}_ms_per_v2"] = 1e3 * np.mean([c.gm2 for c in cells[r]])
-        figures[f"gm4_{r}_ms_per_v4"] = 1e3 * np.mean([c.gm4 for c in cells[r]])
+        figures[f"fit_error_{r}_db"] = fit[r]
+        figures[f"gm_{r}_ms"] = 1e3 * np.mean([c.gm for c in cells])
+        figures[f"gm2_{r}_ms_per_v2"] = 1e3 * np.mean([c.gm2 for c in cells])
+        figures[f"gm4_{r}_ms_per_v4"] = 1e3 * np.mean([c.gm4 for c in cells])
         curves.update({f"gain_{r}_db": gain, f"transistor_gain_{r}_db": transistor,
                        f"s11_{r}_db": s11, f"iip3_{r}_dbm": iip3, f"iip3_dc_{r}_dbm": iip3_dc})
 
@@ -231,7 +234,9 @@ def main():
         netlist = environment("SIGNOFF_NETLIST")
         kelvin = float(environment("SIGNOFF_TEMP")) + 273.15
         run_decks(folder, header, netlist, LINEAR_DECKS)
-        figures, curves = model(folder, kelvin, run=lambda decks: run_decks(folder, header, netlist, decks))
+        prepared = prepare(folder, kelvin)
+        run_decks(folder, header, netlist, [TONE_DECK])
+        figures, curves = model(folder, *prepared)
         for name, value in figures.items():
             if not np.isfinite(value):
                 raise BenchError(f"{name} is {value}")

@@ -67,6 +67,12 @@ taken from the linear term and the larger of the two products. It is computed fo
 2.5 GHz in 100 MHz steps, and `iip3_min_dbm` is the least value in the high range. The bench also
 prints the IIP3 from the DC form (`iip3_dc_*`), to show what the frequency dependence costs.
 
+The specification has the model take each cell's g_m, g_m' and g_m'' from DC sweeps. The model
+still does so for the gain, the noise figure and the DC form, but its IIP3 row uses the kernels,
+because the DC form reads up to 13.4 dB above the transistors (Records, Two-tone of the whole
+amplifier). The DC form's least value, +6.27 dBm at ss_cold (`signoff run`, extracted core),
+also meets the +3 dBm limit, so the choice decides the margin and not the verdict.
+
 ## What the model leaves out
 
 Each cell's g_m is its DC value, so the phase lag of the cascode node and of the compensator's
