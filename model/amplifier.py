@@ -123,15 +123,12 @@ class Amplifier:
         lines = self.lines
         z = self.drain_transimpedance()[:, index]
         gm = np.array([cell.gm for cell in self.cells])
-        gate_z = self.gate_driven.impedance()[index]
-        gate_rows = [self.gate_driven.nodes[self.gate_node(k)] for k in range(1, len(self.cells) + 1)]
+        gates = [self.gate_node(k) for k in range(1, len(self.cells) + 1)]
 
         # a side's noise at the load, A^2/Hz through V/A
         added = 0.0
         for a, b, density in self.gate_driven.thermal_sources(self.kelvin):
-            to_gates = np.zeros(len(self.cells), dtype=complex)
-            for k, row in enumerate(gate_rows):
-                to_gates[k] = (gate_z[row, a] if a is not None else 0) - (gate_z[row, b] if b is not None else 0)
+            to_gates = np.array([self.gate_driven.branch_transimpedance(gate, a, b)[index] for gate in gates])
             added += abs(np.sum(z * (-gm) * to_gates)) ** 2 * density[index]
         for a, b, density in self.drain.thermal_sources(self.kelvin):
             added += abs(self.drain.branch_transimpedance("load", a, b)[index]) ** 2 * density[index]
