@@ -1,9 +1,18 @@
-dda start-up from a supply ramp, high range
+dda start-up from a supply ramp, or after a supply dip from a running state, high range
 .include spice/dda.spice
 .include bench/board.spice
-.csparam ramp={tramp}
 
-vsupply vdd 0 pwl(0 0 {tramp} {vdd})
+* dip_v below vdd dips the supply 50 us after the ramp: 100 ns down to dip_v, dip_time there and
+* 100 ns back up. left at vdd the supply stays up and only the ramp is run.
+.param dip_v={vdd} dip_time=1u dip_at=50u
+.param dipping={dip_v < vdd ? 1 : 0}
+.param settle_from={tramp + dipping*(dip_at + dip_time + 200n)}
+.csparam ramp={tramp}
+.csparam settle_from={settle_from}
+.csparam dip_start={tramp + dip_at}
+
+vramp vdd_ramp 0 pwl(0 0 {tramp} {vdd})
+vdip vdd vdd_ramp pulse(0 {dipping*(dip_v - vdd)} {tramp + dip_at} 100n 100n {dip_time} 1)
 xrange vdd range board_range
 
 * sense sources at the amplifier's own pins, so that the board's DC-block charging is not counted
@@ -20,13 +29,22 @@ rload_p loadp 0 50
 rload_n loadn 0 50
 
 .control
-* settle window of 200 us after the ramp, ten time constants of the board's DC blocks
-let tstop = ramp + 200u
+* settle window of 200 us after the ramp or the dip, ten time constants of the board's DC blocks
+* a slow ramp takes a longer step, which the start-up's microsecond edges still resolve
+let tstop = settle_from + 200u
+let step_max = ramp/10000
+if step_max < 100n
+  let step_max = 100n
+end
 save vsense_vdd#branch vsense_outp#branch vsense_outn#branch v(xdut.xcore.start_source) v(xdut.xcore.ref_top) v(xdut.xcore.ref_drain)
-tran 10n $&tstop 0 100n
-let last = length(time) - 1
+tran 10n $&tstop 0 $&step_max
 let pins = vsense_vdd#branch + vsense_outp#branch + vsense_outn#branch
+let last = length(time) - 1
 let supply_ma = 1000*pins[last]
+
+* running current just before a dip, so that a dip starts from a running state
+meas tran before_dip_a find pins at=$&dip_start
+let before_dip_ma = 1000*before_dip_a
 
 * start-up current as a share of iref, from the drops on resistors the bias already has
 * start_source sits on four resistors equal to xrmatch, which carries iref
@@ -36,5 +54,6 @@ let reference = abs(v(xdut.xcore.ref_top) - v(xdut.xcore.ref_drain))
 let release_pct = 100*start[last]/(reference[last] + 1e-6)
 echo "supply_ma = $&supply_ma"
 echo "release_pct = $&release_pct"
+echo "before_dip_ma = $&before_dip_ma"
 .endc
 .end

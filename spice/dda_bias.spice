@@ -23,14 +23,18 @@ xcasc_diode casc_gate casc_gate casc_low vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 
 xrcasc casc_low vss vss sky130_fd_pr__res_high_po w=0.69 l=40 $ puts ref_drain near 0.39 V at tt and 0.3 V at ss_cold
 
 * start-up
-* xpull and xsense form a weak inverter on ref_gate. while the loop is dead, sense sits at vdd and
-* xstart pulls pmos_gate down. once ref_gate passes 0.54 to 0.66 V (at least 0.18 V below where
-* it runs), sense falls to a few tens of mV.
+* xcopy is one mirror unit, so it carries iref / 4 into sense against the 2 to 5 uA of xsink.
+* sense then sits near vdd while the loop runs and near vss while it is dead, whatever the
+* cascodes do. xpull and xinv turn it into kick, which fires xstart and, through xlift, pulls
+* casc_gate up so that the cascodes cannot starve the loop.
+xcopy sense pmos_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 1 unit
+xsink sense vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull kick vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 to 2 uA
+xinv kick sense vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlift casc_gate sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * the source legs are four copies of xrdeg, so v(start_source) / (4 x the drop on xrmatch) is the
 * start-up current as a share of iref at any corner. they also limit the kick to about 0.1 mA.
-xpull sense vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 to 2 uA
-xsense sense ref_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xstart pmos_gate sense start_source vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstart pmos_gate kick start_source vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrstart1 start_source start_1 vss sky130_fd_pr__res_high_po w=2.85 l=8
 xrstart2 start_1 start_2 vss sky130_fd_pr__res_high_po w=2.85 l=8
 xrstart3 start_2 start_3 vss sky130_fd_pr__res_high_po w=2.85 l=8
