@@ -1,13 +1,13 @@
 CONFIG := signoff/dda.toml
 CORNER ?= tt
-BENCHES := sp tran power startup cell noise settle model bias gatecap device
+BENCHES := sp tran power startup cell noise settle model bias trip gatecap device
 
 # python packages live in a venv outside the tree, so that signoff's fault copies stay small
 VENV ?= $(HOME)/.cache/luglinedrive/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all venv typical build test pytest signoff tables sizing-check cell-sizing cell-mismatch crossings layout extract compare picture twotone twotone-corners diagram plots datasheet-table $(BENCHES) clean
+.PHONY: all venv typical build test pytest signoff tables sizing-check cell-sizing cell-mismatch startup-mismatch crossings layout extract compare picture twotone twotone-corners diagram plots datasheet-table $(BENCHES) clean
 
 all: typical
 
@@ -64,9 +64,33 @@ cell-mismatch: venv extract
 	signoff sim $(CONFIG) cell --corner ss_cold --samples 10
 	signoff sim $(CONFIG) cell --corner ff_cold --samples 10
 
+# start-up under mismatch, 100 draws a run, recorded in doc/records.rst
+# seeds 2 and 3 at ss_cold after slow ramps and after dips from a running state, seed 2 at the
+# other extreme corners, and the draws that the first start-up left dead named with their currents
+STARTUP_CASES := ramp_1m:tramp=1m,dip_time=0 ramp_10m:tramp=10m,dip_time=0 dip_1v0_1us:tramp=10u,dip_v=1.0,dip_time=1u \
+  dip_1v0_10us:tramp=10u,dip_v=1.0,dip_time=10u dip_1v1_10us:tramp=10u,dip_v=1.1,dip_time=10u
+STARTUP_RUNS := $(foreach seed,2 3,$(foreach case,$(STARTUP_CASES),ss_cold:$(seed):$(case))) \
+  ss_hot:2:ramp_1m:tramp=1m,dip_time=0 ff_cold:2:ramp_1m:tramp=1m,dip_time=0
+FIRST_DEAD := 20005 20009 20016 20020 20064 20093 30011 30013 30028 30062 30087
+STARTUP_JOBS ?= 8
+
+startup-mismatch: venv extract
+	@mkdir -p build/startup; status=0; \
+	for run in $(STARTUP_RUNS); do \
+	  corner=$$(echo $$run | cut -d: -f1); seed=$$(echo $$run | cut -d: -f2); \
+	  name=$$(echo $$run | cut -d: -f3); at=$$(echo $$run | cut -d: -f4 | tr , ' '); \
+	  out=build/startup/$$corner.seed$$seed.$$name; \
+	  signoff sim $(CONFIG) startup --corner $$corner --samples 100 --seed $$seed -j $(STARTUP_JOBS) \
+	    $$(for a in $$at; do echo --at $$a; done) --out $$out > $$out.log || status=1; \
+	  echo "$$corner seed $$seed $$name"; grep "^row startup_ramp_mismatch\|rror" $$out.log; \
+	done; \
+	echo "draws left dead by the first start-up:"; \
+	grep -h -E "sample ($(subst $(space),|,$(FIRST_DEAD)))," build/startup/*/spec/values.csv | grep "^startup_ramp_mismatch,"; \
+	exit $$status
+
 # each block's shortest bench at the crossings of the specification's ranges, recorded in doc/records.rst
 CROSSINGS := ss_cold_lowres ff_hot_lowres ff_hot_highres ss_hot_1v9_lowres ff_cold_highres ff_hot_1v9_lowres
-CROSSING_BENCHES := bias cell sp tran startup power
+CROSSING_BENCHES := bias trip cell sp tran startup power
 CROSSING_VIEW ?= --schematic
 
 crossings: venv extract

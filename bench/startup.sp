@@ -2,17 +2,17 @@ dda start-up from a supply ramp, or after a supply dip from a running state, hig
 .include spice/dda.spice
 .include bench/board.spice
 
-* dip_v below vdd dips the supply 50 us after the ramp: 100 ns down to dip_v, dip_time there and
-* 100 ns back up. left at vdd the supply stays up and only the ramp is run.
-.param dip_v={vdd} dip_time=1u dip_at=50u
-.param dipping={dip_v < vdd ? 1 : 0}
+* a dip from a running state: 50 us after the ramp the supply falls in 100 ns to dip_v, stays
+* there for dip_time and comes back in 100 ns. dip_time = 0 leaves the supply up.
+.param dip_v=1.0 dip_time=0 dip_at=50u
+.param dipping={dip_time > 0 ? 1 : 0}
 .param settle_from={tramp + dipping*(dip_at + dip_time + 200n)}
 .csparam ramp={tramp}
 .csparam settle_from={settle_from}
 .csparam dip_start={tramp + dip_at}
 
 vramp vdd_ramp 0 pwl(0 0 {tramp} {vdd})
-vdip vdd vdd_ramp pulse(0 {dipping*(dip_v - vdd)} {tramp + dip_at} 100n 100n {dip_time} 1)
+vdip vdd vdd_ramp pulse(0 {dipping*(dip_v - vdd)} {tramp + dip_at} 100n 100n {max(dip_time, 1u)} 1)
 xrange vdd range board_range
 
 * sense sources at the amplifier's own pins, so that the board's DC-block charging is not counted
