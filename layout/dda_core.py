@@ -826,12 +826,12 @@ WELL_MARGIN = 0.2
 MIRROR_L = 0.5
 MIRROR_UNIT = 8
 MIRROR_DRAINS = {"A": "vbn_a", "B": "ib_b", "D": "pmos_gate", "R": "ref_gate", "G": "vg", "K": "casc_gate",
-                 "V": "vcas"}
+                 "V": "vcas", "S": "sense"}
 # the south row is the north row turned through 180 degrees about the array centre, except that
-# north unit 1 (K) faces a G and north unit 12 (A) faces a B
+# north unit 0 (V) faces an S, north unit 1 (K) a G and north unit 12 (A) a B
 MIRROR_NORTH = "VKABABABABDRARDBABABABAG"
-MIRROR_SOUTH = "GABABABABDRBRDBABABABAG"
-MIRROR_ORDER = ["vdd", "pmos_gate", "ref_gate", "casc_gate", "vcas", "vg", "ib_b", "vbn_a"]
+MIRROR_SOUTH = "GABABABABDRBRDBABABABAGS"
+MIRROR_ORDER = ["vdd", "pmos_gate", "ref_gate", "casc_gate", "vcas", "vg", "ib_b", "vbn_a", "sense"]
 
 
 def gate_side(net):
@@ -952,7 +952,7 @@ def bias_block(library, name="dda_bias", labels=True):
     ring_bottom = snap(well_bottom + WELL_MARGIN)
     south_y = snap(ring_bottom + RING_WIDTH + 1.4)
 
-    # horizontal plan: the pull-up at the west end of the n-well, the mirror, then the tall resistors
+    # horizontal plan: the pull-up over xlift at the west end of the n-well, the mirror, then the tall resistors
     pitch = row_pitch(MIRROR_L)
     unit = MIRROR_UNIT * pitch
     well_x0 = 1.5
@@ -968,18 +968,22 @@ def bias_block(library, name="dda_bias", labels=True):
     tall_x.append(snap(tall_x[1] + 1.41 + TALL_GAP))
     width = snap(tall_x[2] + 0.69 + 1.1 + RING_WIDTH + 0.25)
 
-    # pmos mirror and pull-up in one n-well
+    # pmos mirror, pull-up and xlift in one n-well
     mirror_options = dict(sd_side="north", tap_net="vdd", currents={"vdd": 1.0}, sd_order=MIRROR_ORDER)
     spans = {net: (mirror_left, width) for net in ("vbn_a", "ib_b", "vg")}
-    spans.update({net: (2.0, mirror_right) for net in ("ref_gate", "pmos_gate")})
+    spans.update({net: (2.0, mirror_right) for net in ("pmos_gate", "sense")})
     south = spanning_row(cell, "pfet", mirror_island(MIRROR_SOUTH), FINGER, MIRROR_L, mirror_left, south_y,
                          track_span=spans, **mirror_options)
     north_y = snap(south.box[3] + 1.1)
     north = spanning_row(cell, "pfet", mirror_island(MIRROR_NORTH), FINGER, MIRROR_L, mirror_left, north_y,
-                         track_span={"vcas": (mirror_left, width)}, **mirror_options)
-    pull = mos_row(cell, "pfet", [["vdd", "vss", "sense"]], 0.42, 8, pull_x, north_y, tap=False, dummies=False,
-                   currents={"vdd": LINK, "sense": LINK, "vss": LINK},
-                   track_span={net: (2.0, mirror_left - 0.5) for net in ("vdd", "vss", "sense")})
+                         track_span={"vcas": (mirror_left, width), "casc_gate": (2.0, mirror_right)},
+                         **mirror_options)
+    pull = mos_row(cell, "pfet", [["vdd", "vss", "kick"]], 0.42, 8, pull_x, north_y, tap=False, dummies=False,
+                   currents={"vdd": LINK, "kick": LINK, "vss": LINK},
+                   track_span={net: (2.0, mirror_left - 0.5) for net in ("vdd", "vss", "kick")})
+    lift = mos_row(cell, "pfet", [["vdd", "sense", "casc_gate"]], 0.42, 8, pull_x, south_y, tap=False, dummies=False,
+                   currents={"vdd": LINK, "casc_gate": LINK, "sense": LINK},
+                   track_span={net: (2.0, mirror_left - 0.5) for net in ("vdd", "casc_gate", "sense")})
     ring_top = snap(north.box[3] + 0.6 + RING_WIDTH)
     nwell(cell, well_x0, well_bottom, well_x1, ring_top + WELL_MARGIN)
     tap_ring(cell, ring_x0, ring_bottom, ring_x1, ring_top, "n", width=RING_WIDTH)
@@ -987,11 +991,11 @@ def bias_block(library, name="dda_bias", labels=True):
     height = snap(max(ring_top + WELL_MARGIN + 0.5 + RING_WIDTH + 0.25,
                       res_base + 40 + 2 * 2.16 + 1.0 + RING_WIDTH + 0.25))
 
-    # west nmos group: xsense, xstart, resistor bank, xref among the xdeg fingers, cascodes
-    sense_row = spanning_row(cell, "nfet", [["vss", "ref_gate", "sense"]], 4, 0.5, 2.0, row_base + 1,
-                             tap_net="vss", sd_order=["vss", "sense"])
-    start_row = spanning_row(cell, "nfet", [["start_source", "sense", "pmos_gate"]], 1, 0.5,
-                             sense_row.tap.box[2] + 1.0, row_base + 4, sd_order=["start_source", "pmos_gate"])
+    # west nmos group: xinv, xstart, resistor bank, xref among the xdeg fingers, cascodes, xsink
+    inv_row = spanning_row(cell, "nfet", [["vss", "sense", "kick"]], 4, 0.5, 2.0, row_base + 1,
+                           tap_net="vss", sd_order=["vss", "kick"])
+    start_row = spanning_row(cell, "nfet", [["start_source", "kick", "pmos_gate"]], 1, 0.5,
+                             inv_row.tap.box[2] + 1.0, row_base + 4, sd_order=["start_source", "pmos_gate"])
     bank_x = snap(start_row.tap.box[2] + 1.5)
     bank = [res_high_po(cell, bank_x + k * (2.85 + RES_GAP), res_base, 2.85, 8) for k in range(6)]
     for layer in ("rpm", "psdm"):
@@ -1004,6 +1008,8 @@ def bias_block(library, name="dda_bias", labels=True):
                   multi_finger("deg_drain", "casc_gate", "pmos_gate", 4)]
     m2 = spanning_row(cell, "nfet", m2_islands, FINGER, 0.15, m1.tap.box[2] + 1.0, row_base,
                       sd_order=["ref_top", "deg_drain", "ref_gate", "pmos_gate"])
+    sink = spanning_row(cell, "nfet", [["vss", "vdd", "sense"]], 0.42, 15, m2.tap.box[2] + 1.0,
+                        row_base + FINGER - 0.42, tap_net="vss", dummies=False, sd_order=["vss", "sense"])
 
     # east nmos group under the end of the mirror: replicas, then the tail diode
     tail_islands = tail_diode("vbn_a", gate_side("vbn_a")) + [["vss", gate_side("vbn_a"), "tail_replica"]]
@@ -1015,7 +1021,7 @@ def bias_block(library, name="dda_bias", labels=True):
     tail = spanning_row(cell, "nfet", tail_islands, FINGER, 0.3, tail_left, row_base, tap_net="vss",
                         currents={"vss": 0.6}, sd_order=["vss", "vbn_a", "tail_replica"])
 
-    for west, east in ((sense_row, start_row), (m1, m2), (rep, tail)):
+    for west, east in ((inv_row, start_row), (m1, m2), (m2, sink), (rep, tail)):
         tap_strip(cell, west.tap.box[2], east.tap.box[0], west.tap.box[1], "p", pads=False)
     deg_drain = m1.tracks["deg_drain"]
     rect(cell, "met2", deg_drain.x1 - 0.1, deg_drain.y0, m2.tracks["deg_drain"].x0 + 0.1, deg_drain.y1)
@@ -1062,8 +1068,8 @@ def bias_block(library, name="dda_bias", labels=True):
     # mirror risers: vdd in the middle of every unit, two for each net shared by the rows
     for k in range(len(MIRROR_NORTH)):
         centre = snap(mirror_x + unit * k + unit / 2)
-        tracks = [north.tracks["vdd"]] + ([south.tracks["vdd"]] if k < len(MIRROR_SOUTH) else [])
-        riser(cell, risers, tracks, centre - RISER / 2, centre + RISER / 2, high=height)
+        riser(cell, risers, [north.tracks["vdd"], south.tracks["vdd"]], centre - RISER / 2, centre + RISER / 2,
+              high=height)
     gates = [mirror.tracks[net] for mirror in (north, south) for net in ("pmos_gate", gate_side("pmos_gate"))]
     for fraction in (0.2, 0.7):
         start = snap(mirror_x + fraction * unit * len(MIRROR_SOUTH))
@@ -1072,7 +1078,7 @@ def bias_block(library, name="dda_bias", labels=True):
             riser(cell, risers, [north.tracks[net], south.tracks[net]], start, start + unit)
 
     # mirror down to the nmos rows
-    for mirror, net, nmos, extra in ((south, "ref_gate", sense_row, []), (south, "ref_gate", m1, []),
+    for mirror, net, nmos, extra in ((south, "ref_gate", m1, []),
                                      (south, "ref_gate", m2, []), (south, "pmos_gate", start_row, []),
                                      (south, "pmos_gate", m2, []), (north, "casc_gate", m2, []),
                                      (north, "casc_gate", rep, [gate_side("casc_gate")]), (north, "vcas", rep, []),
@@ -1081,14 +1087,21 @@ def bias_block(library, name="dda_bias", labels=True):
         tracks = [mirror.tracks[net], nmos.tracks[net]] + [nmos.tracks[other] for other in extra]
         riser(cell, risers, tracks, nmos.tap.box[0], nmos.tap.box[2])
 
-    # pull-up: vdd up, its vss gate down, sense to xsense and xstart
-    riser(cell, risers, [pull.tracks["vdd"]], 2.0, mirror_left, high=height)
+    # pull-up and xlift: vdd up, the vss gate down, kick to xinv and xstart, casc_gate to the north row
+    riser(cell, risers, [pull.tracks["vdd"], lift.tracks["vdd"]], 2.0, mirror_left, high=height)
     riser(cell, risers, [pull.tracks["vss"]], 2.0, mirror_left, low=0)
-    for nmos in (sense_row, start_row):
-        riser(cell, risers, [pull.tracks["sense"], nmos.tracks["sense"]], nmos.tap.box[0], nmos.tap.box[2])
+    for nmos in (inv_row, start_row):
+        riser(cell, risers, [pull.tracks["kick"], nmos.tracks["kick"]], nmos.tap.box[0], nmos.tap.box[2])
+    riser(cell, risers, [north.tracks["casc_gate"], lift.tracks["casc_gate"]], 2.0, mirror_left)
+
+    # sense from the copy unit to xlift, xinv and xsink, and xsink's gate to the mirror's vdd track
+    riser(cell, risers, [south.tracks["sense"], lift.tracks["sense"], inv_row.tracks["sense"]], inv_row.tap.box[0],
+          inv_row.tap.box[2])
+    riser(cell, risers, [south.tracks["sense"], sink.tracks["sense"]], sink.tap.box[0], sink.tap.box[2])
+    riser(cell, risers, [south.tracks["vdd"], sink.tracks["vdd"]], sink.tap.box[0], sink.tap.box[2])
 
     # nmos rows to the vss strap and to the resistor lanes
-    for nmos in (sense_row, m1, tail):
+    for nmos in (inv_row, m1, tail, sink):
         riser(cell, risers, [nmos.tracks["vss"]], nmos.tap.box[0], nmos.tap.box[2], low=0)
     for track, nmos in ((start_lane, start_row), (source_lane, m1), (drain_lane, m1), (top_lane, m2),
                         (tail_lane, rep), (tail_lane, tail), (low_lane, rep)):
