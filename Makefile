@@ -7,7 +7,7 @@ VENV ?= $(HOME)/.cache/luglinedrive/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all venv typical build test pytest signoff tables sizing-check cell-sizing cell-mismatch crossings layout extract compare picture twotone twotone-corners diagram plots datasheet-table $(BENCHES) clean
+.PHONY: all venv typical build test pytest signoff tables sizing-check cell-sizing cell-mismatch crossings layout extract antenna compare picture twotone twotone-corners diagram plots datasheet-table $(BENCHES) clean
 
 all: typical
 
@@ -33,6 +33,10 @@ layout: venv
 extract: layout
 	signoff extract layout/extract.toml dda_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/dda_core.spice build/extracted/dda_core.merged.spice
+
+# magic's antenna rules, which signoff does not run, on the flattened core
+antenna: layout
+	$(PYTHON) layout/antenna.py build/gds/dda_core.gds dda_core build/antenna
 
 # the device check compares the sizing tables with signoff
 build: sizing-check extract

@@ -1203,6 +1203,11 @@ def range_block(library, name="dda_range", labels=True):
     for row in (buffer_p_row, pull):
         riser(cell, risers, [row.tracks["vdd"]], row.tap.box[0], row.tap.box[2], high=height)
 
+    # antenna diode in the gap west of the nmos buffer, contacted to the lane itself. magic's
+    # check missed it on the nmos buffer's own track, because at the met2 step it follows the
+    # pfet buffer's gate no further than the lane.
+    antenna_diode(cell, snap((switch_n_row.tap.box[2] + buffer_n_row.tap.box[0]) / 2), channel["range"])
+
     pin = channel["range"]
     ports["range"] = Pin("met2", port(cell, "range", "met2", 0, pin.y0, 1.0, pin.y1, label=labels))
     for net in ("vbn_b", "ib_b"):
@@ -1210,6 +1215,24 @@ def range_block(library, name="dda_range", labels=True):
         ports[net] = Pin("met2", port(cell, net, "met2", width - 1.0, track.y0, width, track.y1, label=labels))
     return Tile(cell, width, height, ports, buses)
 
+
+ANTENNA_DIODE = (1.0, 0.5)
+DIODE_MARKER = (81, 23)  # areaid.diode, kept out of LAYERS so that the fault patches keep their line numbers
+
+
+def antenna_diode(cell, x, track):
+    """n+ diode in the substrate under a met2 track, centred on x and contacted straight up to the track."""
+    width, height = ANTENNA_DIODE
+    x0, y0, x1, y1 = rect(cell, "diff", x - width / 2, track.y - height / 2, x + width / 2, track.y + height / 2)
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=DIODE_MARKER[0], datatype=DIODE_MARKER[1]))
+    rect(cell, "nsdm", x0 - IMPLANT_MARGIN, y0 - IMPLANT_MARGIN, x1 + IMPLANT_MARGIN, y1 + IMPLANT_MARGIN)
+    contacts = cut_array(cell, "licon", x0 + 0.06, track.y - LICON / 2, x1 - 0.06, track.y + LICON / 2, LICON,
+                         LICON_SPACE)
+    reach = (contacts * (LICON + LICON_SPACE) - LICON_SPACE) / 2 + 0.08
+    rect(cell, "li1", x - reach, track.y - LICON / 2, x + reach, track.y + LICON / 2)
+    rect(cell, "mcon", x - 0.085, track.y - 0.085, x + 0.085, track.y + 0.085)
+    rect(cell, "met1", x - track.width / 2, track.y0, x + track.width / 2, track.y1)
+    via(cell, "met1", x - track.width / 2, track.y0, x + track.width / 2, track.y1)
 
 
 # core

@@ -11,6 +11,11 @@ xinv1_p range_n range vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as
 xinv2_n range_on range_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinv2_p range_on range_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* antenna diode
+* ties down the pin's long met2 lane. sizes are in um2 and um as signoff extracts them, because
+* magic's raw area=5e+11 perim=3e+06 simulates as a huge diode.
+xantenna vss range sky130_fd_pr__diode_pw2nd_05v5 area=0.5 perim=3
+
 * mirror and dump diodes
 * the switches close the diode loop at the gates and carry no dc, so vbn_b equals ib_b exactly in
 * the high range. in the low range the identical dump diode holds ib_b at the same 0.8 V, so the
