@@ -25,6 +25,7 @@ LAYERS = {
     "psdm": (94, 20),
     "npc": (95, 20),
     "rpm": (86, 20),
+    "diode": (81, 23),
 }
 LABEL_TYPE = 5
 PIN_TYPE = 16
@@ -1230,14 +1231,13 @@ def range_block(library, name="dda_range", labels=True):
 
 
 ANTENNA_DIODE = (1.0, 0.5)
-DIODE_MARKER = (81, 23)  # areaid.diode, kept out of LAYERS so that the fault patches keep their line numbers
 
 
 def antenna_diode(cell, x, track):
     """n+ diode in the substrate under a met2 track, centred on x and contacted straight up to the track."""
     width, height = ANTENNA_DIODE
     x0, y0, x1, y1 = rect(cell, "diff", x - width / 2, track.y - height / 2, x + width / 2, track.y + height / 2)
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=DIODE_MARKER[0], datatype=DIODE_MARKER[1]))
+    rect(cell, "diode", x0, y0, x1, y1)
     rect(cell, "nsdm", x0 - IMPLANT_MARGIN, y0 - IMPLANT_MARGIN, x1 + IMPLANT_MARGIN, y1 + IMPLANT_MARGIN)
     contacts = cut_array(cell, "licon", x0 + 0.06, track.y - LICON / 2, x1 - 0.06, track.y + LICON / 2, LICON,
                          LICON_SPACE)
