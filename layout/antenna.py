@@ -10,9 +10,10 @@ import gdstk
 SCRIPT = Path(__file__).resolve().parent / "antenna.tcl"
 TIMEOUT = 1800
 
+NUMBER = r"\d+(?:\.\d*)?(?:e[-+]?\d+)?"
 VIOLATION = re.compile(
     r"Antenna violation detected at plane (\S+)( contact)?\s*\n"
-    r"Effective antenna ratio (\S+) > limit (\S+)\s*\n"
+    rf"Effective antenna ratio ({NUMBER}) > limit ({NUMBER})\s*\n"
     r"Gate rect \((-?\d+) (-?\d+)\) to \((-?\d+) (-?\d+)\)")
 AREA = re.compile(r"^antenna area (\d+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) (\S+) (wire|gate) ?(.*)$")
 WARNING = re.compile(r"^antenna warning (-?\d+) (-?\d+) (-?\d+) (-?\d+) Feedback #\d+: (.*)$")
@@ -70,17 +71,20 @@ def read_results(stdout, stderr, gds, cell, work):
         if marker not in stdout:
             raise CheckError(f"magic's output lacks '{marker}', see {work}/magic.out")
     bbox = re.search(r"^antenna bbox (-?\d+) (-?\d+) (-?\d+) (-?\d+)$", stdout, re.M)
-    scale = re.search(r"^antenna scale (\S+)$", stdout, re.M)
+    scale = re.search(rf"^antenna scale ({NUMBER})$", stdout, re.M)
     count = re.search(r"^antenna feedback (\d+)$", stdout, re.M)
     if not (bbox and scale and count):
         raise CheckError(f"magic's output has no bounding box, scale or feedback count, see {work}/magic.out")
 
     # the scale must turn magic's box of the flattened cell into the GDS's own
     scale = float(scale.group(1))
-    library = gdstk.read_gds(gds)
+    try:
+        library = gdstk.read_gds(gds)
+    except OSError as error:
+        raise CheckError(f"cannot read {gds}: {error}") from error
     top = [c for c in library.top_level() if c.name == cell]
-    if not top:
-        raise CheckError(f"{cell} is not a top cell of {gds}")
+    if not top or top[0].bounding_box() is None:
+        raise CheckError(f"{cell} is not a top cell of {gds} with any shapes")
     (x0, y0), (x1, y1) = top[0].bounding_box()
     magic_box = [int(v) * scale for v in bbox.groups()]
     if max(abs(a - b) for a, b in zip(magic_box, (x0, y0, x1, y1))) > 0.01:
