@@ -38,6 +38,13 @@ WORDING = {
     "delta_lo": ("|delta|, most", "10 MHz to 10 GHz, low range"),
     "startup": ("Current after start-up", "into vdd, outp and outn, 200 us after a supply ramp"),
     "startup_release": ("Start-up device current", "share of the reference current, after a supply ramp"),
+    "startup_ramp_mismatch": ("Current after start-up", "into vdd, outp and outn, 200 us after a 1 ms supply ramp"),
+    "startup_ramp_mismatch_release": ("Start-up device current",
+                                      "share of the reference current, after a 1 ms supply ramp"),
+    "startup_dip_mismatch": ("Current after a supply dip",
+                             "into vdd, outp and outn, 200 us after a dip to 1.0 V for 1 us"),
+    "startup_dip_mismatch_release": ("Start-up device current",
+                                     "share of the reference current, after a dip to 1.0 V for 1 us"),
     "power": ("Supply power", "high range"),
     "model_agreement": ("Model gain error", "model minus transistors, magnitude, 1 GHz, high range"),
     "noise_figure": ("Noise figure", "1 GHz, high range, estimated from .noise"),
@@ -231,9 +238,9 @@ def sense_of(row):
 
 def scope_of(row):
     if row.get("samples"):
-        return f"worst of {row['samples']} mismatch samples at {TYPICAL}"
+        return f"worst of {row['samples']} mismatch samples at {', '.join(row.get('corners', [TYPICAL]))}"
     if row.get("at"):
-        sweeps = "; ".join(f"{name} {', '.join(str(value) for value in values)}"
+        sweeps = "; ".join(f"{name} {', '.join(str(value) for value in (values if isinstance(values, list) else [values]))}"
                            for name, values in row["at"].items())
         return f"worst over {sweeps}"
     if row.get("corners"):

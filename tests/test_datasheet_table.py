@@ -50,11 +50,21 @@ def test_table(case):
     cell = find(rows, "Input IP3 of the worst cell")
     assert cell[2:5] == ["8.75", "8.75", "22.5"]
     assert "worst of 3 mismatch samples at tt" in cell[1]
-    startup = find(rows, "Current after start-up")
+    startup = find(rows, "Current after start-up", "into vdd, outp and outn, 200 us after a supply ramp")
     assert startup[2:5] == ["31.2", "33.5", "36.5"]
     assert "tramp 100n, 1m" in startup[1]
 
     assert find(rows, "Noise figure")[6] == "at most 8 (stretch)"
+
+
+def test_samples_at_their_own_corner(case):
+    assert generate(case) == 0
+    rows = table(case)
+
+    # a row sampled at one corner names it, and has no typical value
+    ramp = find(rows, "Current after start-up", "into vdd, outp and outn, 200 us after a 1 ms")
+    assert ramp[2:8] == ["16.2", "not run", "26.8", "mA", "at least 10 (project)", EXTRACTED]
+    assert ramp[1].endswith("worst of 3 mismatch samples at ss_hot")
 
 
 def test_model_rows(case):
