@@ -23,15 +23,16 @@ xcasc_diode casc_gate casc_gate casc_low vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 
 xrcasc casc_low vss vss sky130_fd_pr__res_high_po w=0.69 l=40 $ puts ref_drain near 0.39 V at tt and 0.3 V at ss_cold
 
 * start-up
-* xcopy is one mirror unit, so it carries iref / 4 into sense against the 2 to 5 uA of xsink.
-* sense then sits near vdd while the loop runs and near vss while it is dead, whatever the
-* cascodes do. xpull and xinv turn it into kick, which fires xstart and, through xlift, pulls
-* casc_gate up so that the cascodes cannot starve the loop.
-xcopy sense pmos_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 1 unit
-xsink sense vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* xcopy carries iref / 4 into sense against the 2 to 5 uA of xsink, so sense sits near vdd while
+* the loop runs and near vss while it is dead, whatever the cascodes do. the start-up lets go at
+* 7 to 21 uA of iref, at least 4 times below the running iref at the corners and crossings.
+* xpull and xinv turn sense into kick, which fires xstart, and xlift holds casc_gate up while
+* sense is low, so that the cascodes cannot starve the loop.
+xcopy sense pmos_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 1 unit, drawn in the mirror array
+xsink sense vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l = 20 falls in a bin that fails at ss
 xpull kick vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 to 2 uA
 xinv kick sense vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlift casc_gate sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlift casc_gate sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 to 2 uA, as xpull
 * the source legs are four copies of xrdeg, so v(start_source) / (4 x the drop on xrmatch) is the
 * start-up current as a share of iref at any corner. they also limit the kick to about 0.1 mA.
 xstart pmos_gate kick start_source vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
