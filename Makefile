@@ -69,12 +69,13 @@ cell-mismatch: venv extract
 	signoff sim $(CONFIG) cell --corner ff_cold --samples 10
 
 # start-up under mismatch, 100 draws a run, recorded in doc/records.rst
+# every case sets tramp, dip_v and dip_time, so that the ramp and dip rows share their runs
 # seeds 2 and 3 at ss_cold after slow ramps and after dips from a running state, seed 2 at the
 # other extreme corners, and the draws that the first start-up left dead named with their currents
-STARTUP_CASES := ramp_1m:tramp=1m,dip_time=0 ramp_10m:tramp=10m,dip_time=0 dip_1v0_1us:tramp=10u,dip_v=1.0,dip_time=1u \
+STARTUP_CASES := ramp_1m:tramp=1m,dip_v=1.0,dip_time=0 ramp_10m:tramp=10m,dip_v=1.0,dip_time=0 dip_1v0_1us:tramp=10u,dip_v=1.0,dip_time=1u \
   dip_1v0_10us:tramp=10u,dip_v=1.0,dip_time=10u dip_1v1_10us:tramp=10u,dip_v=1.1,dip_time=10u
 STARTUP_RUNS := $(foreach seed,2 3,$(foreach case,$(STARTUP_CASES),ss_cold:$(seed):$(case))) \
-  ss_hot:2:ramp_1m:tramp=1m,dip_time=0 ff_cold:2:ramp_1m:tramp=1m,dip_time=0
+  ss_hot:2:ramp_1m:tramp=1m,dip_v=1.0,dip_time=0 ff_cold:2:ramp_1m:tramp=1m,dip_v=1.0,dip_time=0
 FIRST_DEAD := 20005 20009 20016 20020 20064 20093 30011 30013 30028 30062 30087
 STARTUP_JOBS ?= 8
 
