@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before design work began, by working concrete cases through it (rows R1 to
 R10, S1, S2, S4 and S5), and read again later against the specification (row S3). The first circuit was
 then read as netlists and benches and run at the locked corners and the crossings (rows R11 to
-R18), and the drawn core was run with more mismatch samples than the locked rows use (row R19).
+R18), and the drawn core was run with more mismatch samples than the locked rows use and through
+supply dips and Magic's antenna check (rows R19, R23 and R24).
 Each row is one fault that could be shown, with the fix taken into the design and the test or run
-that covers it, except R19, which is open. A run
+that covers it. A run
 that has not been made yet is marked as such, and its item stands in ``signoff/pending``. Figures
 in the failing cases come from the review's hand analysis and trial decks, not from this design.
 
@@ -27,7 +28,10 @@ in the failing cases come from the review's hand analysis and trial decks, not f
      - The start-up figure is the current into the amplifier's own pins (vdd, outp, outn), read
        200 us after each ramp, ten time constants of the 1 nF and 10 nF blocks.
      - ``startup`` row at 100 ns, 10 us and 1 ms ramps at every corner; planted fault
-       ``startup_never_fires`` must fail it.
+       ``startup_never_fires`` must fail it, and does at ss_cold and ff_cold. At tt and ss_hot
+       the loop of that fault starts late without xstart (extracted core), because xlift holds
+       the cascodes on while the loop is dead, and leakage or the ramp's coupling into ref_gate
+       then carries it up.
    * - R2
      - A transmission gate from the bias diode to vbn_b puts two diodes on one reference in the
        high range, so both segments run at half density, the gain drops about 4 dB and the range
@@ -154,8 +158,9 @@ in the failing cases come from the review's hand analysis and trial decks, not f
      - Crossings record in ``records.rst`` (schematic and extracted); ``core_balance`` in
        ``signoff/dda_core.toml``; the model's ``iip3`` row at every corner. Open: with 100
        samples at ss_cold (``signoff sim signoff/dda.toml cell --corner ss_cold --samples 100
-       --seed 2``, extracted) one running sample reads +1.74 dBm, under the limit, so the
-       10-sample rows do not bound the yield; listed in ``signoff/pending``.
+       --seed 2``, extracted) one sample reads +2.73 dBm, under the limit, so the 10-sample rows
+       do not bound the yield; listed in ``signoff/pending``. Before the start-up change the same
+       run read +1.74 dBm on one running sample, with other device draws.
    * - R13
      - The start-up, power and cell benches read @m device currents, which name nothing once the
        extracted core is simulated.
@@ -213,14 +218,40 @@ in the failing cases come from the review's hand analysis and trial decks, not f
        never the other way.
      - Read from the tree's imports (``grep -rn "^from" sizing measure model``).
    * - R19
-     - At ss_cold with mismatch and a 1 ms supply ramp the beta multiplier can stay nearly off:
-       ref_gate sits behind xref_cas, whose gate collapses with the loop, so leakage of xpref
-       lifts ref_gate past the sense's trip point before xstart conducts. 11 of 200 draws stayed
+     - At ss_cold with mismatch and a 1 ms supply ramp the beta multiplier could stay nearly off:
+       ref_gate sat behind xref_cas, whose gate collapses with the loop, so leakage of xpref
+       lifted ref_gate past the sense's trip point before xstart conducted. 11 of 200 draws stayed
        at 1.7 to 8.4 uA (start-up bench, ``--corner ss_cold --samples 100 --seed 2`` and
-       ``--seed 3``, ``--at tramp=1m``, extracted); none at ss_hot or ff_cold with seed 2.
+       ``--seed 3``, ``--at tramp=1m``, extracted core of the first start-up).
      - blocks the product
-     - Not fixed. The sense must follow the loop current (a mirror copy into a weak pull-down,
-       or the drop on xrmatch), or the kick must also lift casc_gate, with the trip margins and a
-       100-sample 1 ms ramp checked again at every corner (note start-up-starved-cascode).
-     - Found by the start-up bench with mismatch samples, which the locked ``startup`` row does
-       not use; listed in ``signoff/pending``.
+     - Closed. The start-up senses the loop's current: xcopy, one unit of the pmos mirror drawn in
+       its array, feeds sense against a 2 to 5 uA sink, an inverter makes kick for xstart, and
+       xlift holds casc_gate up while sense is low. The start-up lets go at 7 to 21 uA of iref,
+       4.1 to 19.7 times below the running iref at the locked corners and the crossings (``make
+       trip``, schematic of the bias; note ``start-up-starved-cascode``).
+     - Project rows ``startup_ramp_mismatch`` and ``startup_ramp_mismatch_release``, 50 draws at
+       ss_cold after a 1 ms ramp, in every ``signoff run`` (least 18.98 mA, extracted).
+       ``make startup-mismatch`` (Records, Start-up under mismatch): every one of 200 draws of
+       seeds 2 and 3 starts after 1 ms and 10 ms ramps at ss_cold (least 16.41 mA), and every one
+       of 100 at ss_hot and at ff_cold after a 1 ms ramp. The planted faults
+       ``startup_never_fires`` (caught at ss_cold and ff_cold) and ``startup_stuck_on`` (every
+       corner), both redrawn for the new start-up.
+   * - R23
+     - Magic's antenna check flags the range buffer's input gate: the pin's met2 lane gives a ratio
+       of 437 against 400 at metal2 (``layout/antenna.py`` on the core before the fix).
+     - minor
+     - An n+ antenna diode (0.5 um2, sky130_fd_pr__diode_pw2nd_05v5) on the range lane beside the
+       buffer, in dda_range and in the layout.
+     - ``make antenna`` (Magic's ``antennacheck`` on the flattened core), clean, recorded in
+       ``records.rst``. signoff does not run antenna rules.
+   * - R24
+     - With the first start-up, a supply dip to 1.0 V for 1 us or to 1.1 V for 10 us put 4 of 38
+       running draws at ss_cold into the dead state, where they stayed at 15 to 76 uA.
+     - blocks the specification
+     - The same fix as R19: the sense follows the loop's current, so the start-up fires again
+       whenever the loop current falls below its trip, and lets go once the loop runs.
+     - Project rows ``startup_dip_mismatch`` and ``startup_dip_mismatch_release``, 50 draws at
+       ss_cold after a dip to 1.0 V for 1 us from a running state, in every ``signoff run``
+       (least 18.98 mA, start-up share at most 0.029 %, extracted). ``make startup-mismatch``:
+       every one of 200 draws of seeds 2 and 3 at ss_cold comes back after dips to 1.0 V for 1 us
+       and 10 us and to 1.1 V for 10 us (least 16.41 mA, start-up share at most 0.036 %).

@@ -565,3 +565,211 @@ spacing, which the chokes and the bypassed centre taps return to the cells in th
 the ideal sources of the cells' two-tone hold off, are the part not yet checked. Both the model's
 least IIP3, +4.50 dBm at ss_cold with tones at 2.5 and 2.6 GHz, and the transistors' least,
 +4.41 dBm at the same point, meet the +3 dBm limit.
+
+Start-up under mismatch
+-----------------------
+
+``make startup-mismatch`` runs the start-up bench (``signoff sim signoff/dda.toml startup
+--samples 100``) on the extracted core, 100 mismatch draws a run. The ramp cases ramp the supply
+from 0 V and read the current into the amplifier's own pins 200 us after the ramp. The dip cases
+ramp the supply in 10 us, let the amplifier run for 50 us, then take the supply down in 100 ns,
+hold it for the dip time and bring it back in 100 ns, and read the same current 200 us later.
+The start-up share is the start-up device's current as a share of the reference current at the
+same moment. The limits are those of the locked rows, at least 10 mA and at most 1 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, seed
+     - Case
+     - Draws at 10 mA or more
+     - Least current (mA), draw
+     - Most start-up share (%)
+   * - ss_cold, 2
+     - 1 ms ramp
+     - 100 of 100
+     - 16.98, 20006
+     - 2.9e-10
+   * - ss_cold, 2
+     - 10 ms ramp
+     - 100 of 100
+     - 16.98, 20006
+     - 2.9e-10
+   * - ss_cold, 2
+     - dip to 1.0 V for 1 us
+     - 100 of 100
+     - 16.98, 20006
+     - 0.030
+   * - ss_cold, 2
+     - dip to 1.0 V for 10 us
+     - 100 of 100
+     - 16.98, 20006
+     - 0.0006
+   * - ss_cold, 2
+     - dip to 1.1 V for 10 us
+     - 100 of 100
+     - 16.98, 20006
+     - 0.018
+   * - ss_cold, 3
+     - 1 ms ramp
+     - 100 of 100
+     - 16.41, 30016
+     - 2.7e-10
+   * - ss_cold, 3
+     - 10 ms ramp
+     - 100 of 100
+     - 16.41, 30016
+     - 2.7e-10
+   * - ss_cold, 3
+     - dip to 1.0 V for 1 us
+     - 100 of 100
+     - 16.41, 30016
+     - 0.036
+   * - ss_cold, 3
+     - dip to 1.0 V for 10 us
+     - 100 of 100
+     - 16.41, 30016
+     - 0.0008
+   * - ss_cold, 3
+     - dip to 1.1 V for 10 us
+     - 100 of 100
+     - 16.41, 30016
+     - 0.025
+   * - ss_hot, 2
+     - 1 ms ramp
+     - 100 of 100
+     - 26.03, 20006
+     - 2.2e-06
+   * - ff_cold, 2
+     - 1 ms ramp
+     - 100 of 100
+     - 29.32, 20006
+     - 9.4e-10
+
+Every draw starts after every ramp and dip. Before the dips every draw was running, with at
+least 16.60 mA (seed 2) and 16.07 mA (seed 3) 50 us after the ramp, and after each dip every
+draw comes back to within 0.001 mA of its current after the 1 ms ramp. The first start-up, which sensed ref_gate, left 11
+of the same 200 draw numbers at ss_cold dead after a 1 ms ramp (note
+``start-up-starved-cascode``). Their currents now, after a 1 ms ramp at ss_cold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Draw
+     - 20005
+     - 20009
+     - 20016
+     - 20020
+     - 20064
+     - 20093
+   * - Current (mA)
+     - 22.42
+     - 20.91
+     - 22.31
+     - 21.06
+     - 25.97
+     - 22.73
+
+.. list-table::
+   :header-rows: 1
+
+   * - Draw
+     - 30011
+     - 30013
+     - 30028
+     - 30062
+     - 30087
+   * - Current (mA)
+     - 24.03
+     - 20.62
+     - 23.30
+     - 20.25
+     - 21.92
+
+Note that a draw number does not name the same device values as before. Adding the start-up's
+devices and the antenna diode changed the order in which Magic writes the extracted devices, and
+the mismatch draws follow that order, so these draws are not the dead ones of the first start-up
+device for device. What they show is that no draw of either seed is dead now. The dips of the
+first start-up that killed 4 of 38 running draws are covered by the dip cases above.
+
+The run took 73 minutes on 8 cores for the cases after the first, whose 100 draws were run
+before the ramp and dip rows were made to share their runs.
+
+Start-up trip point
+-------------------
+
+``make trip CORNER=...`` (``signoff sim signoff/dda.toml trip``) runs the bias alone on its
+schematic: the supply ramps in 10 us and the loop starts, then from 100 us the pmos mirror's gate
+is taken from the loop through a closed bench switch and swept down from vdd over 1 ms. The
+figures are the running reference current 90 us after the ramp, the reference current at which
+kick falls through half the supply as the swept current rises (the start-up's trip), and their
+ratio. The crossings are those of ``make crossings``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Running reference current (uA)
+     - Trip (uA)
+     - Running over trip
+   * - tt, 1.8 V, 27 C
+     - 118.3
+     - 11.79
+     - 10
+   * - ss_hot, 1.7 V, 85 C, high R
+     - 108.1
+     - 7.20
+     - 15
+   * - ss_cold, 1.7 V, -40 C, high R
+     - 80.1
+     - 12.78
+     - 6.26
+   * - ff_cold, 1.9 V, -40 C, low R
+     - 129.8
+     - 21.20
+     - 6.12
+   * - ss, 1.7 V, -40 C, low R
+     - 119.7
+     - 12.77
+     - 9.38
+   * - ff, 1.7 V, 85 C, low R
+     - 179.9
+     - 9.14
+     - 19.7
+   * - ff, 1.7 V, 85 C, high R
+     - 122.0
+     - 9.15
+     - 13.3
+   * - ss, 1.9 V, 85 C, low R
+     - 166.5
+     - 8.77
+     - 19
+   * - ff, 1.9 V, -40 C, high R
+     - 88.1
+     - 21.22
+     - 4.15
+   * - ff, 1.9 V, 85 C, low R
+     - 191.4
+     - 11.05
+     - 17.3
+
+The least margin, 4.15, is at ff, 1.9 V, -40 C with high resistors, where the running current is
+lowest for a fast process and the sink is strongest. The dead state of the first start-up carried
+0.16 uA in xref at ss_cold, 80 times below the trip there. While the loop runs, kick sits at 0.4 to 1.1 mV
+and the start-up share is at most 5.4e-05 %.
+
+Antenna check
+-------------
+
+``make antenna`` runs Magic's ``antennacheck`` (the kit's partial model and ratios from its tech
+file) on the flattened core after ``extract do local`` and ``extract all``, and lists every
+violation and feedback area with its net. signoff does not run antenna rules.
+
+Before the range pin had its diode, the check found one violation: the range net at metal2, an
+effective ratio of 437.2 against 400, at the gate of the range buffer's pfet (150.435, 78.125 um),
+with 25 feedback areas along the pin's met2 lane and in the range switch
+(``python layout/antenna.py`` on the core as it stood before this change). With the n+ diode on
+the lane (0.5 um2, 3 um of perimeter, 6 um from the nfet buffer's gate), ``make antenna`` reports
+no violation and no feedback area. Magic prints one extraction warning, "Could not determine
+device boundary", at the diode. It does not change the device that Magic extracts (an LVS match
+of 117 devices) and does not fail the check.

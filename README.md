@@ -28,12 +28,13 @@ segments, and the static range pin turns off segment B of all cells, which drops
 ## Results
 
 `signoff run signoff/dda.toml` and `signoff run signoff/dda_core.toml` both end in SIGNOFF PASS,
-with every locked row met at every corner and all four planted faults caught. `signoff/pending`
-holds two open items found with more mismatch samples than the locked rows use, both at ss_cold
-on the extracted core: the bias can stay off after a 1 ms supply ramp in 11 of 200 draws
-(`signoff sim signoff/dda.toml startup --corner ss_cold --samples 100 --seed 2` and `--seed 3`
-with `--at tramp=1m`, design review R19), and one cell sample in 100 falls under the cell IIP3
-limit (`signoff sim signoff/dda.toml cell --corner ss_cold --samples 100 --seed 2`, R12).
+with every locked row and every project row met at every corner and all four planted faults
+caught. The project's start-up rows run 50 mismatch draws at ss_cold after a 1 ms supply ramp
+and after a dip of the supply to 1.0 V for 1 us, where a start-up that sensed a gate voltage was
+found dead (design review R19 and R24). `signoff/pending` holds one open item found with more
+mismatch samples than the locked rows use: at ss_cold one cell sample in 100 reads +2.73 dBm,
+under the cell IIP3 limit (`signoff sim signoff/dda.toml cell --corner ss_cold --samples 100
+--seed 2`, extracted, design review R12).
 
 The extracted figures come from `signoff run signoff/dda.toml`, which simulates every bench on
 the extracted `dda_core` (Magic's capacitance-only extraction of the drawn core, with its fingers
@@ -41,8 +42,9 @@ merged by `make extract`). The schematic figures come from `make compare`, which
 bench with `signoff sim --schematic` on the schematic of `dda_core`, which has no wire-load
 estimates inside the core. Both keep the lines, the estimated gate resistance and the wire from
 each spiral to its core pin as schematic parts of `dda`. Worst is over the locked corners tt,
-ss_hot, ss_cold and ff_cold, over the three supply ramps for the start-up rows, and over 10
-mismatch samples at tt for the cell row. The model rows come from the amplifier model of
+ss_hot, ss_cold and ff_cold, over the three supply ramps for the start-up rows, over 10
+mismatch samples at tt for the cell row, and over 50 draws at ss_cold for the project's start-up
+rows under mismatch. The model rows come from the amplifier model of
 `model/` (see `doc/model.md`), which the command bench `model` runs on the extracted core at every
 corner; it has no schematic column.
 
@@ -56,9 +58,12 @@ corner; it has no schematic column.
 | S11 0.1 to 3 GHz, low range (dB) | at most -8 | -15.3 | -22.1 | -16.9 | ff_cold |
 | Rollett K 10 MHz to 10 GHz, high / low range | above 1 | 121 / 359 | 57 / 66 | 57 / 59 | tt / ff_cold |
 | \|delta\| 10 MHz to 10 GHz, high / low range | below 1 | 0.073 / 0.073 | 0.058 / 0.058 | 0.073 / 0.073 | ss_hot |
-| cell IIP3 at -20 dBm per tone, 10 mismatch samples (dBm) | at least 3 | 8.80 | | 8.71 | tt |
-| current into the amplifier's pins 200 us after a supply ramp (mA) | at least 10 | 22.2 | 33.9 | 22.2 | ss_cold, 10 us |
-| start-up device current after the ramp (% of reference) | at most 1 | 0.029 | 0.006 | 0.006 | ff_cold on the schematic, tt extracted, 100 ns |
+| cell IIP3 at -20 dBm per tone, 10 mismatch samples (dBm) | at least 3 | 8.79 | | 7.99 | tt |
+| current into the amplifier's pins 200 us after a supply ramp (mA) | at least 10 | 22.3 | 33.9 | 22.3 | ss_cold |
+| start-up device current after the ramp (% of reference) | at most 1 | 1.4e-06 | 8.5e-08 | 1.4e-06 | ss_hot |
+| current 200 us after a 1 ms ramp, 50 draws at ss_cold (mA) | at least 10 (project) | 17.79 | | 18.98 | ss_cold |
+| current 200 us after a dip to 1.0 V for 1 us, 50 draws at ss_cold (mA) | at least 10 (project) | 17.79 | | 18.98 | ss_cold |
+| start-up device current after the dip, 50 draws at ss_cold (% of reference) | at most 1 (project) | 0.0016 | | 0.029 | ss_cold |
 | supply power, high range (mW) | at most 100 | 61.0 | 61.0 | | tt |
 | model IIP3 0.5 to 2.5 GHz, high range (dBm) | at least 3 | | 8.77 | 4.50 | ss_cold |
 | model against transistors, gain at 1 GHz (dB) | at most 0.5 | | 0.03 | 0.04 | ss_cold |
@@ -71,8 +76,8 @@ extracted) gives +9.23 dBm at typical at 1.0 GHz and +4.41 dBm at worst, at ss_c
 1.4 dB high at ff_cold (Records, Two-tone of the whole amplifier), and the datasheet gives both.
 
 The drawn core alone passes its own configuration, `signoff run signoff/dda_core.toml`: zero DRC
-errors in Magic and in the KLayout deck, an LVS match of 113 devices and 20 ports, and the cell
-row on the extracted core (worst +8.71 dBm over 10 samples at tt). The project's own rows
+errors in Magic and in the KLayout deck, an LVS match of 117 devices and 20 ports, and the cell
+row on the extracted core (worst +7.99 dBm over 10 samples at tt). The project's own rows
 (common-mode K and |delta| in both ranges, segment A's tail gate across a range change, and the
 range pin left open) are met at every corner. `build/signoff/dda/spec/table.md` holds the whole
 table after a run and `build/compare/table.md` the comparison.
@@ -93,7 +98,7 @@ vbn_a (east) beside it.
 |---|---|---|
 | inp, inn | input | RF input, 100 ohm differential, at vg; the source must be AC-coupled (1 nF each) |
 | outp, outn | output | RF output, 100 ohm differential; supply enters here through off-chip chokes (1 uH, 1 ohm) and the load is AC-coupled (10 nF each) |
-| range | input | static CMOS level: high selects the high range, low the low range; a weak pull-up selects the high range when the pin is open |
+| range | input | static CMOS level: high selects the high range, low the low range; a weak pull-up selects the high range when the pin is open, and an n+ diode protects its gates in manufacture |
 | vdd | supply | 1.7 to 1.9 V |
 | vss | ground | substrate and sources |
 
@@ -110,14 +115,16 @@ make test     # sizing tables, the core's layout and extraction, pytest, then si
 `make layout` writes `build/gds/dda_core.gds` from `layout/dda_core.py`, and `make extract`
 extracts it and merges its fingers into `build/extracted/dda_core.merged.spice`, the netlist that
 both configurations simulate. `make BENCH CORNER=ss_hot` runs one bench (sp, tran, power,
-startup, cell, noise, settle, model, bias, gatecap, device) at one corner. `make compare` prints every
+startup, cell, noise, settle, model, bias, trip, gatecap, device) at one corner. `make compare` prints every
 row on the schematic and on the extracted core side by side. `make tables`, `make sizing-check`
 and `make cell-sizing` rebuild the device tables and the compensator search described in
 `doc/sizing.md`. The runs recorded in `doc/records.rst` are `make cell-mismatch` (the 10-sample
 cell run at ss_cold and ff_cold), `make crossings` (each block's shortest bench at the
 crossings of the specification's ranges), and `make twotone` and `make twotone-corners` (the
 transistor two-tone of the whole amplifier at typical, and at every corner at 1.0 and 2.5 GHz).
-`make picture` redraws the layout pictures in `doc/` with KLayout's Python, `make plots` the
+`make startup-mismatch` runs the start-up testbench with 100 mismatch draws after slow supply
+ramps and dips, and `make antenna` runs Magic's antenna check on the flattened core, which signoff
+does not run; both are recorded too. `make picture` redraws the layout pictures in `doc/` with KLayout's Python, `make plots` the
 datasheet's curves and `make diagram` its block diagram, and `make datasheet-table` writes the
 datasheet's electrical table from the last `signoff run signoff/dda.toml`. CI runs `.ci/run`, which installs what it uses and then calls `make test`.
 

@@ -36,8 +36,8 @@ netlists (schematic). One line stands for both sides of each differential pair.*
 - 100 ohm differential input and output, matched in both gain ranges
 - Two gain ranges about 6 dB apart at equal current density, from one static CMOS pin that
   selects the high range when it is left open
-- Constant-gm bias with its own start-up and no external reference, tested on supply ramps of
-  100 ns to 1 ms (see Known limitations for mismatch at ss_cold)
+- Constant-gm bias with its own start-up and no external reference, which senses the bias loop's
+  current and starts on supply ramps of 100 ns to 10 ms and after supply dips, under mismatch
 - Stable with Rollett K above 1 from 10 MHz to 10 GHz in both ranges, differential and common mode
 - Single supply of 1.7 to 1.9 V, -40 to 85 C
 - Drawn core of 991 um by 86 um on SKY130, with the spirals placed outside it
@@ -50,7 +50,7 @@ netlists (schematic). One line stands for both sides of each differential pair.*
 |---|---|---|
 | inp, inn | input | RF input, 100 ohm differential. The pins sit at vg, so the source must be AC-coupled. |
 | outp, outn | output | RF output, 100 ohm differential. The supply of the cells enters here through off-chip chokes, so the load must be AC-coupled. |
-| range | input | Static CMOS level. High selects the high range and low the low range. A weak on-chip pull-up selects the high range when the pin is open. |
+| range | input | Static CMOS level. High selects the high range and low the low range. A weak on-chip pull-up selects the high range when the pin is open. An n+ antenna diode to vss protects its gates in manufacture and is no ESD device. |
 | vdd | supply | 1.7 to 1.9 V, for the bias and the range switch, and through the chokes for the cells |
 | vss | ground | Sources and substrate |
 
@@ -61,7 +61,7 @@ netlists (schematic). One line stands for both sides of each differential pair.*
 | g1p, g1n to g4p, g4n | met4 | south | Gate taps of cells 1 to 4, reached from the gate line through the estimated gate resistance (8 ohm) |
 | d1p, d1n to d4p, d4n | met4 | north | Drain taps of cells 1 to 4, on the drain line |
 | vg | met3 | south | Gate bias from the bias block, to the centre tap of the gate termination |
-| range | met2 | west | Range pin, with its pull-up in the core |
+| range | met2 | west | Range pin, with its pull-up and antenna diode in the core |
 | vdd | met3 | west | Supply of the bias and the range switch |
 | vss | met3 | west and east | Ground and substrate |
 
@@ -141,25 +141,29 @@ names samples or sweeps.
 | Gain ripple | 0.1 to 3 GHz, high range | 0.146 | 0.146 | 1.31 | dB | at most 1.5 | extracted, signoff run signoff/dda.toml |
 | Range step | high minus low range, 1 GHz | 5.87 | 5.91 | 5.94 | dB | 5 to 7 | extracted, signoff run signoff/dda.toml |
 | Input IP3, least | 0.5 to 2.5 GHz, high range, two tones of -20 dBm | 4.50 | 8.77 | 8.77 | dBm | at least 3 | model, signoff run signoff/dda.toml |
-| Input IP3 of the worst cell | two tones of -20 dBm through the cell's DC transfer, high range, worst of 10 mismatch samples at tt | 8.71 | 8.71 | 22.6 | dBm | at least 3 | extracted, signoff run signoff/dda.toml |
+| Input IP3 of the worst cell | two tones of -20 dBm through the cell's DC transfer, high range, worst of 10 mismatch samples at tt | 7.99 | 7.99 | 20.2 | dBm | at least 3 | extracted, signoff run signoff/dda.toml |
 | Differential S11, most | 0.1 to 3 GHz, high range | -24.6 | -24.6 | -18.1 | dB | at most -8 | extracted, signoff run signoff/dda.toml |
 | Differential S11, most | 0.1 to 3 GHz, low range | -22.1 | -22.1 | -16.9 | dB | at most -8 | extracted, signoff run signoff/dda.toml |
 | Rollett K, least | 10 MHz to 10 GHz, high range | 57.2 | 57.2 | 67.0 |  | at least 1 | extracted, signoff run signoff/dda.toml |
 | \|delta\|, most | 10 MHz to 10 GHz, high range | 0.0553 | 0.0582 | 0.0733 |  | at most 1 | extracted, signoff run signoff/dda.toml |
 | Rollett K, least | 10 MHz to 10 GHz, low range | 58.9 | 65.7 | 83.4 |  | at least 1 | extracted, signoff run signoff/dda.toml |
 | \|delta\|, most | 10 MHz to 10 GHz, low range | 0.0555 | 0.0584 | 0.0735 |  | at most 1 | extracted, signoff run signoff/dda.toml |
-| Current after start-up | into vdd, outp and outn, 200 us after a supply ramp, worst over tramp 100n, 10u, 1m | 22.2 | 33.9 | 36.3 | mA | at least 10 | extracted, signoff run signoff/dda.toml |
-| Start-up device current | share of the reference current, after a supply ramp, worst over tramp 100n, 10u, 1m | 2.72e-08 | 0.00612 | 0.00612 | % | at most 1 | extracted, signoff run signoff/dda.toml |
+| Current after start-up | into vdd, outp and outn, 200 us after a supply ramp, worst over tramp 100n, 10u, 1m | 22.3 | 33.9 | 36.3 | mA | at least 10 | extracted, signoff run signoff/dda.toml |
+| Start-up device current | share of the reference current, after a supply ramp, worst over tramp 100n, 10u, 1m | 1.55e-10 | 8.54e-08 | 1.43e-06 | % | at most 1 | extracted, signoff run signoff/dda.toml |
 | Supply power | high range, tt only | 61.0 | 61.0 | 61.0 | mW | at most 100 | extracted, signoff run signoff/dda.toml |
 | Model gain error | model minus transistors, magnitude, 1 GHz, high range | 0.0288 | 0.0299 | 0.0383 | dB | at most 0.5 | model, signoff run signoff/dda.toml |
 | Noise figure | 1 GHz, high range, estimated from .noise | 5.78 | 6.62 | 7.18 | dB | at most 8 (stretch) | extracted, signoff run signoff/dda.toml |
 | Gain settling after a range edge | to within 1 dB, 1 GHz tone | 7.00 | 8.00 | 11.0 | ns | at most 20 (stretch) | extracted, signoff run signoff/dda.toml |
 | Shift of vbn_a with the range | low minus high range | 0.000100 | 0.000400 | 0.00120 | mV | -0.5 to 0.5 (project) | extracted, signoff run signoff/dda.toml |
 | Supply current shift, range pin open | against the pin driven high | 0 | 0 | 0 | % | -1 to 1 (project) | extracted, signoff run signoff/dda.toml |
-| Common-mode Rollett K, least | 10 MHz to 10 GHz, high range | 1.89 | 2.15 | 3.25 |  | at least 1 (project) | extracted, signoff run signoff/dda.toml |
+| Common-mode Rollett K, least | 10 MHz to 10 GHz, high range | 1.89 | 2.15 | 3.24 |  | at least 1 (project) | extracted, signoff run signoff/dda.toml |
 | Common-mode \|delta\|, most | 10 MHz to 10 GHz, high range | 0.957 | 0.963 | 0.965 |  | at most 1 (project) | extracted, signoff run signoff/dda.toml |
-| Common-mode Rollett K, least | 10 MHz to 10 GHz, low range | 2.69 | 3.18 | 5.24 |  | at least 1 (project) | extracted, signoff run signoff/dda.toml |
+| Common-mode Rollett K, least | 10 MHz to 10 GHz, low range | 2.69 | 3.18 | 5.23 |  | at least 1 (project) | extracted, signoff run signoff/dda.toml |
 | Common-mode \|delta\|, most | 10 MHz to 10 GHz, low range | 0.962 | 0.965 | 0.966 |  | at most 1 (project) | extracted, signoff run signoff/dda.toml |
+| Current after start-up | into vdd, outp and outn, 200 us after a 1 ms supply ramp, worst of 50 mismatch samples at ss_cold | 19.0 | not run | 25.3 | mA | at least 10 (project) | extracted, signoff run signoff/dda.toml |
+| Start-up device current | share of the reference current, after a 1 ms supply ramp, worst of 50 mismatch samples at ss_cold | 8.56e-11 | not run | 3.10e-10 | % | at most 1 (project) | extracted, signoff run signoff/dda.toml |
+| Current after a supply dip | into vdd, outp and outn, 200 us after a dip to 1.0 V for 1 us, worst of 50 mismatch samples at ss_cold | 19.0 | not run | 25.3 | mA | at least 10 (project) | extracted, signoff run signoff/dda.toml |
+| Start-up device current | share of the reference current, after a dip to 1.0 V for 1 us, worst of 50 mismatch samples at ss_cold | 1.11e-06 | not run | 0.0285 | % | at most 1 (project) | extracted, signoff run signoff/dda.toml |
 | Differential gain | 1 GHz, high range | 7.50 | 8.08 | 8.16 | dB | none (not judged) | model, signoff run signoff/dda.toml |
 | Differential gain | 1 GHz, low range | 1.62 | 2.16 | 2.21 | dB | none (not judged) | model, signoff run signoff/dda.toml |
 | Differential gain | transistor AC run, 1 GHz, high range | 7.47 | 8.05 | 8.12 | dB | none (not judged) | extracted, transistors in the model bench, signoff run signoff/dda.toml |
@@ -187,6 +191,28 @@ Not in this table:
   model.fit_error_lo_db, model.gm_lo_ms, model.gm2_lo_ms_per_v2, model.gm4_lo_ms_per_v4
 
 <!-- end of the table generated by measure/datasheet_table.py -->
+
+## Start-up
+
+The bias starts itself whenever the supply comes up. One unit of the bias's pmos mirror copies the
+loop's current into a weak pull-down, so the start-up sees the current itself rather than a gate
+voltage. While the loop carries less than 7 to 21 uA of reference current, the start-up pulls the
+mirror's gate down and holds the cascode gate up. The running loop carries 80 to 191 uA, so the
+start-up lets go with a margin of at least 4. 200 us after a ramp its current is at most
+1.4e-06 % of the reference current, and 200 us after a dip at most 0.04 %. The inputs rest at vg and charge their 1 nF blocks through the gate termination, so the
+figures below are read 200 us after the end of a ramp or a dip.
+
+| Case | Corners and draws | Least current into vdd, outp and outn (mA) | Source |
+|---|---|---|---|
+| supply ramps of 100 ns, 10 us and 1 ms | locked corners, nominal | 22.3 | extracted, `signoff run signoff/dda.toml` |
+| 1 ms supply ramp | ss_cold, 50 draws | 19.0 | extracted, `signoff run signoff/dda.toml` |
+| dip to 1.0 V for 1 us from a running state | ss_cold, 50 draws | 19.0 | extracted, `signoff run signoff/dda.toml` |
+| 1 ms and 10 ms ramps, dips to 1.0 V for 1 and 10 us and to 1.1 V for 10 us | ss_cold, 200 draws of seeds 2 and 3 | 16.41 | extracted, `make startup-mismatch` |
+| 1 ms supply ramp | ss_hot and ff_cold, 100 draws each | 26.03 | extracted, `make startup-mismatch` |
+
+Every draw started. The trip figures come from the trip testbench on the bias schematic at the
+locked corners and the crossings (Records, Start-up trip point), and the draws from the Records
+document, section Start-up under mismatch.
 
 ## Supply power
 
@@ -277,17 +303,14 @@ the north edge, each p and n pair symmetric about its tile's axis.
 Inside a tile the tails are at the bottom, followed by the interdigitated main and compensator
 pairs, the cascodes and the drain taps. A MIM bypass of vcas (west) and of vbn_a (east) sits beside
 each tile. `signoff run signoff/dda_core.toml` ends in SIGNOFF PASS, with no DRC violation, an LVS
-match of 113 devices and 20 ports, and its own cell IIP3 row met on the extracted core alone.
+match of 117 devices and 20 ports, and its own cell IIP3 row met on the extracted core alone.
 
 ## Known limitations
 
-- Start-up under mismatch. At ss_cold with a supply ramp of 1 ms, the bias stays nearly off in
-  11 of 200 mismatch draws of the extracted core (1.7 to 8.4 uA of supply current, start-up
-  testbench with `--samples 100 --seed 2` and `--seed 3`). Every draw started with 100 ns and
-  10 us ramps, and at ss_hot and ff_cold. The start-up circuit is not yet changed for it.
-- Cell IIP3 under mismatch. At ss_cold, one running sample in 100 reads a cell IIP3 of
-  +1.74 dBm (cell testbench with `--samples 100 --seed 2`, extracted), under the +3 dBm of the
-  specification's cell row, which is judged on 10 samples at typical.
+- Cell IIP3 under mismatch. At ss_cold, one sample in 100 reads a cell IIP3 of +2.73 dBm, with
+  all four cells between +2.73 and +2.88 dBm (cell testbench with `--samples 100 --seed 2`,
+  extracted), under the +3 dBm of the specification's cell row, which is judged on 10 samples at
+  typical.
 
 ## Not included
 

@@ -2,8 +2,8 @@
 
 With mismatch at ss_cold and a 1 ms supply ramp, some samples of the extracted core come up with
 the beta multiplier nearly off, and the amplifier then draws a few microamperes. In the sample
-that was traced, the start-up device never carried more than about 5 nA. The state is open, and
-the design is unchanged.
+that was traced, the start-up device never carried more than about 5 nA. The start-up has since
+been changed to sense the loop's current (see Fix below).
 
 | run (startup bench, extracted core, ss_cold) | samples | below 10 mA | supply current of those | others |
 |---|---|---|---|---|
@@ -53,11 +53,19 @@ operating point carries the loop current, read from the operating point and afte
 With 100 ns and 10 us ramps, every one of the same 200 draws (seeds 2 and 3) started in that
 circuit, so a fast supply edge hides the state.
 
-## Possible fix
+## Fix
 
-The sense should follow the loop current rather than a gate behind a cascode whose own gate
-collapses with the loop. A small PMOS copy of the mirror into a weak pull-down, or the drop on
-xrmatch, separates the two states by far more than ref_gate does, and the start-up kick must also
-lift casc_gate. Any new sense needs the trip-point margins of the note "Start-up sense tripped near
-the running level at ff_cold" checked again at every corner, and a 1 ms ramp with at least 100
-mismatch samples.
+The start-up now senses the loop's current. xcopy, one unit of the pmos mirror drawn in the
+mirror array, carries iref / 4 into sense against the 2 to 5 uA of a long nfet (xsink), so sense
+is near vss while the loop is dead, whatever the cascodes do, and near vdd once it runs. An
+inverter (xpull, xinv) turns sense into kick, which drives xstart as before, and xlift, a weak
+pfet on sense, holds casc_gate up while the loop is dead. The start-up lets go at 7 to 21 uA of
+iref, 4 to 20 times below the running iref at the locked corners and the crossings (`make trip`,
+schematic of the bias).
+
+The rows startup_ramp_mismatch and startup_dip_mismatch run 50 draws at ss_cold after a 1 ms
+ramp and after a dip to 1.0 V for 1 us in every `signoff run`, and `make startup-mismatch`
+records 100 draws of seeds 2 and 3 for slow ramps and dips (Records, Start-up under mismatch).
+
+The operating point no longer finds the dead state either. The cell bench with `--samples 100
+--seed 2` at ss_cold, which starts from `.op`, has every sample running (g_m at least 19.8 mS).
