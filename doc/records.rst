@@ -267,13 +267,34 @@ On the extracted core the bias, power and start-up figures are those of the sche
      - 7.60
      - 7.71
      - 7.19
-   * - most start-up current after a ramp (% of iref)
+   * - most start-up current after a ramp (% of iref), first start-up
      - 0.003
      - 0.001
      - 0.003
      - 0.005
      - 0.004
      - 0.005
+   * - least current after a supply ramp (mA), start-up that senses the loop current
+     - 33.7
+     - 52.4
+     - 35.6
+     - 48.9
+     - 24.3
+     - 56.5
+   * - most start-up current after a ramp (% of iref), start-up that senses the loop current
+     - 1.0e-10
+     - 2.6e-06
+     - 3.8e-06
+     - 9.6e-07
+     - 7.8e-10
+     - 2.5e-06
+   * - start-up trip margin (running over trip reference current), schematic of the bias
+     - 9.38
+     - 19.7
+     - 13.3
+     - 19.0
+     - 4.15
+     - 17.3
    * - worst cell IIP3 of 10 samples (dBm)
      - 4.20
      - 5.63
@@ -281,6 +302,10 @@ On the extracted core the bias, power and start-up figures are those of the sche
      - 4.86
      - 6.78
      - 5.42
+
+The start-up rows were run again on the extracted core after the start-up was changed to sense
+the loop's current (``signoff sim bench/crossings.toml startup --corner CROSSING --samples 0``),
+and the trip margin comes from ``make trip`` at each crossing (Start-up trip point below).
 
 Every locked row but one holds at every crossing, on the schematic and on the extracted core.
 The supply power at ff, 1.9 V and 85 C with low resistors is 107.4 mW, because the constant-gm
