@@ -134,7 +134,7 @@ datasheet's electrical table from the last `signoff run signoff/dda.toml`. CI ru
 |---|---|
 | signoff | the project's sign-off command; only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that what fails stands in `signoff/pending` |
 | ngspice 45 | every simulation, with the sky130A models under `$PDK_ROOT` |
-| Magic, netgen, KLayout | extraction, DRC and LVS of the drawn core through signoff, required by CI; KLayout's Python also draws the pictures |
+| Magic, netgen, KLayout | extraction, DRC and LVS of the drawn core through signoff, required by CI; Magic alone runs the antenna check of `make antenna`, and KLayout's Python draws the pictures |
 | Python 3.11 with venv | the model, measurement scripts, sizing, plots and the layout script (numpy, pytest, gdstk and matplotlib from `requirements.txt`) |
 | make, patch | the Makefile, and the planted faults that signoff applies |
 
@@ -144,7 +144,7 @@ datasheet's electrical table from the last `signoff run signoff/dda.toml`. CI ru
 |---|---|
 | spice/ | one block a file: dda_cell, dda_bias, dda_range, dda_ind, dda_gate_line, dda_drain_line, dda_core, dda |
 | bench/ | ngspice testbenches, one for each family of rows, the board parts around the amplifier and the crossings configuration |
-| layout/ | the gdstk script of the core, the finger merge of its extraction, the extraction configuration and the picture script |
+| layout/ | the gdstk script of the core, the finger merge of its extraction, the extraction configuration, Magic's antenna check and the picture script |
 | sizing/ | gm/ID and fT tables and the compensator search (imports measure/) |
 | measure/ | the raw-file reader, the benches' post scripts, the comparison table, the datasheet's plots and table (imports nothing of the project) |
 | model/ | the amplifier model and its command bench (imports measure/) |
