@@ -38,13 +38,12 @@ if step_max < 100n
 end
 save vsense_vdd#branch vsense_outp#branch vsense_outn#branch v(xdut.xcore.start_source) v(xdut.xcore.ref_top) v(xdut.xcore.ref_drain)
 tran 10n $&tstop 0 $&step_max
-let pins = vsense_vdd#branch + vsense_outp#branch + vsense_outn#branch
+let pins_ma = 1000*(vsense_vdd#branch + vsense_outp#branch + vsense_outn#branch)
 let last = length(time) - 1
-let supply_ma = 1000*pins[last]
+let supply_ma = pins_ma[last]
 
 * running current just before a dip, so that a dip starts from a running state
-meas tran before_dip_a find pins at=$&dip_start
-let before_dip_ma = 1000*before_dip_a
+meas tran before_dip_ma find pins_ma at=$&dip_start
 
 * start-up current as a share of iref, from the drops on resistors the bias already has
 * start_source sits on four resistors equal to xrmatch, which carries iref
@@ -54,6 +53,5 @@ let reference = abs(v(xdut.xcore.ref_top) - v(xdut.xcore.ref_drain))
 let release_pct = 100*start[last]/(reference[last] + 1e-6)
 echo "supply_ma = $&supply_ma"
 echo "release_pct = $&release_pct"
-echo "before_dip_ma = $&before_dip_ma"
 .endc
 .end
