@@ -17,7 +17,7 @@ sforce force xbias.pmos_gate close 0 force_switch
 .csparam supply={vdd}
 
 .control
-save v(xbias.sense) v(xbias.kick) v(xbias.casc_gate) v(force) v(start_source) v(ref_top) v(ref_drain)
+save v(xbias.sense) v(xbias.kick) v(xbias.casc_gate) v(force)
 + @m.xbias.xpref.msky130_fd_pr__pfet_01v8[id]
 tran 20n 1.1m 0 200n uic
 let iref = 1e6*@m.xbias.xpref.msky130_fd_pr__pfet_01v8[id]
@@ -28,10 +28,6 @@ meas tran iref_run_ua find iref at=90u
 meas tran sense_run_v find v(xbias.sense) at=90u
 meas tran kick_run_v find v(xbias.kick) at=90u
 meas tran casc_gate_run_v find v(xbias.casc_gate) at=90u
-let start = abs(v(start_source))/4
-let reference = abs(v(ref_top) - v(ref_drain)) + 1e-6
-let share = 100*start/reference
-meas tran release_pct find share at=90u
 
 * trip: the kick falls through half the supply as the forced loop current rises
 meas tran iref_trip_ua find iref when v(xbias.kick)=half fall=last

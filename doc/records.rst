@@ -780,8 +780,7 @@ ratio. The crossings are those of ``make crossings``.
 
 The least margin, 4.15, is at ff, 1.9 V, -40 C with high resistors, where the running current is
 lowest for a fast process and the sink is strongest. The dead state of the first start-up carried
-0.16 uA in xref at ss_cold, 80 times below the trip there. While the loop runs, kick sits at 0.4 to 1.1 mV
-and the start-up share is at most 5.4e-05 %.
+0.16 uA in xref at ss_cold, 80 times below the trip there. While the loop runs, kick sits at 0.4 to 1.1 mV.
 
 Antenna check
 -------------

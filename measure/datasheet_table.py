@@ -238,9 +238,10 @@ def sense_of(row):
 
 def scope_of(row):
     if row.get("samples"):
-        return f"worst of {row['samples']} mismatch samples at {', '.join(row.get('corners', [TYPICAL]))}"
+        corners = ", ".join(row.get("corners", [TYPICAL]))
+        return f"worst of {row['samples']} mismatch samples at {corners}"
     if row.get("at"):
-        sweeps = "; ".join(f"{name} {', '.join(str(value) for value in (values if isinstance(values, list) else [values]))}"
+        sweeps = "; ".join(f"{name} {', '.join(str(value) for value in values)}"
                            for name, values in row["at"].items())
         return f"worst over {sweeps}"
     if row.get("corners"):
