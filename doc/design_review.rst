@@ -5,9 +5,9 @@ The plan was reviewed before design work began, by working concrete cases throug
 R10, S1, S2, S4 and S5), and read again later against the specification (row S3). The first circuit was
 then read as netlists and benches and run at the locked corners and the crossings (rows R11 to
 R18), and the drawn core was run with more mismatch samples than the locked rows use and through
-supply dips and Magic's antenna check (rows R19, R23 and R24).
-Each row is one fault that could be shown, with the fix taken into the design and the test or run
-that covers it. A run
+supply dips and Magic's antenna check (rows R19 to R30), and the revised plan was reviewed again
+(rows R31 to R35). Each row is one fault that could be shown, with the fix taken into the design
+and the test or run that covers it, or marked open where no fix is in the design yet. A run
 that has not been made yet is marked as such, and its item stands in ``signoff/pending``. Figures
 in the failing cases come from the review's hand analysis and trial decks, not from this design.
 
@@ -255,3 +255,87 @@ in the failing cases come from the review's hand analysis and trial decks, not f
        (least 18.98 mA, start-up share at most 0.029 %, extracted). ``make startup-mismatch``:
        every one of 200 draws of seeds 2 and 3 at ss_cold comes back after dips to 1.0 V for 1 us
        and 10 us and to 1.1 V for 10 us (least 16.41 mA, start-up share at most 0.036 %).
+   * - R20
+     - Every gate finger of the cells is contacted at one end, which gives about 21 ohm a tap
+       against the 8 ohm rgate that every run uses. With rgate at 21 ohm, ripple_hi at ss_hot
+       reads 1.604 dB against 1.5 dB.
+     - blocks ripple_hi
+     - Open. Contacting the fingers at both ends, rgate computed from the drawing and the sections
+       re-tuned on it are not done yet.
+     - The 1.604 dB comes from the sp bench at the four corners with rgate set to 21 ohm in a
+       scratch copy of ``spice/dda.spice``, extracted (``signoff sim``, not kept). The signed-off
+       ``ripple_hi`` still uses 8 ohm (1.31 dB at ss_hot). Listed in ``signoff/pending``.
+   * - R21
+     - All tiles mirror one vbn_a across a resistive vss, so the tile currents spread: by the
+       review's estimate the model IIP3 at ss_cold falls to +2.80 dBm, and Magic's resistance
+       extraction puts the tile currents at 2.4 to 3.5 mA of 9.6 mA.
+     - blocks iip3
+     - Open. Each tile's segment currents handed over as currents, and the vss drop held to
+       10 mV (R33), are not done yet.
+     - No run of this design covers it yet. The capacitance-only extraction that sign-off
+       simulates cannot show it. Listed in ``signoff/pending``.
+   * - R22
+     - The 0.5 um met3 vss riser from the bias carries about 15.7 mA/um against the kit's
+       6.8 mA/um, and its via2 array 1.6 mA a cut against 0.48.
+     - threatens reliability
+     - Open. Conductors and via arrays sized from the tech LEF's limits are not done yet. The
+       start-up devices added since carry microamperes (Records, Resistance of the start-up's
+       drawing).
+     - No check of this design covers it yet. Listed in ``signoff/pending``.
+   * - R25
+     - 10 mV of supply ripple at 100 MHz gives sidebands at -56.7 dBc around a -20 dBm tone.
+     - costs margin
+     - Open. A filter on segment A's tail gate or cascoded mirror outputs is not built yet.
+     - No supply-rejection record of this design yet. Listed in ``signoff/pending``.
+   * - R26
+     - With vdd unpowered, a range pin driven to 1.8 V back-powers vdd through the pull-up's
+       drain-to-well diode.
+     - minor
+     - The datasheet limits every control pin to vdd + 0.3 V (Absolute maximum ratings).
+     - The datasheet. No bench drives the pin with vdd off.
+   * - R27
+     - At ff_cold a 10 ns supply edge rings the chokes to 1.97 V across a cascode, and a 100 ns
+       edge to 1.80 V.
+     - minor
+     - The datasheet states a supply rise time of at least 100 ns.
+     - The datasheet; the start-up bench's 100 ns ramp at every corner shows the start-up at that
+       edge but reads no device voltage. The voltages are the review's.
+   * - R28
+     - The model's IIP3 kernel is taken at one tone level with the drain taps held ideally, so it
+       reads high at ff_cold and at -10 dBm per tone.
+     - costs margin
+     - Open. Kernels at two levels with the taps on the drain line's impedance are not built yet.
+     - ``make twotone-corners`` (Records, Two-tone of the whole amplifier): the model reads 0.9 to
+       1.4 dB above the transistors at ff_cold, extracted. Listed in ``signoff/pending``.
+   * - R29
+     - The specification's model takes the cells' terms from DC sweeps. The model's IIP3 takes
+       each cell's IM3 from a two-tone of the cells, because the DC form read 0.45 to 13.4 dB
+       high.
+     - deviation
+     - The DC form stays printed (``model.iip3_dc_*``) in every run of the model bench. The
+       attempt at a DC form with the second-order interaction at the pairs' common source
+       nodes is not made yet.
+     - The model bench in every ``signoff run`` (R15); listed in ``signoff/pending``.
+   * - R30
+     - The datasheet gives no output compression point.
+     - datasheet
+     - Open. A power sweep at every corner with P1dB, OIP3 and the peak device voltages is not run
+       yet.
+     - No run yet. Listed in ``signoff/pending``.
+   * - R31, R32, R35
+     - The plan's power-down: vg must be left high-impedance, the tails must ramp down over at
+       least 100 ns, and the leakage must be judged at ff, 1.9 V, 85 C with the range pin low.
+     - blocks the power-down rows
+     - Not built. The design has no enable pin yet.
+     - No bench or row yet. Listed in ``signoff/pending``.
+   * - R33
+     - A vss bus sized only for current density still drops about 160 mV across the core.
+     - threatens cell_balance and iip3
+     - Open, with R21: at most 10 mV from the bias to any tile at 85 C is not drawn yet.
+     - No run yet; listed in ``signoff/pending`` with R21.
+   * - R34
+     - Splitting the tail diode into the tiles leaves the tail-gate pole where it is, so it does
+       not filter supply ripple.
+     - costs margin
+     - Open, with R25.
+     - No run yet; listed in ``signoff/pending`` with R25.

@@ -797,3 +797,47 @@ the lane (0.5 um2, 3 um of perimeter, 6 um from the nfet buffer's gate), ``make 
 no violation and no feedback area. Magic prints one extraction warning, "Could not determine
 device boundary", at the diode. It does not change the device that Magic extracts (an LVS match
 of 117 devices) and does not fail the check.
+
+Resistance of the start-up's drawing
+------------------------------------
+
+The signed-off runs simulate a capacitance-only extraction, so the resistance of the wires that
+the start-up change added is bounded here from the drawing, with the sheet resistances of the
+kit's tech LEF (met2 0.125 ohm/sq, met3 0.047 ohm/sq). No resistance extraction was run for this
+change; the core's resistance-extraction record is not built yet and stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Longest drawn path
+     - Resistance, at most
+     - DC current
+     - Drop, at most
+   * - sense
+     - 0.4 um met2 track along the south mirror row, under 177 um (the block's width), and two
+       0.5 um met3 risers under 52 um (its height)
+     - 56 ohm and 10 ohm
+     - 1.9 to 5.1 uA (xsink)
+     - 0.4 mV, against a trip of 0.53 to 0.65 V on sense
+   * - kick
+     - 0.4 um met2 tracks at the west end under 12 um, and met3 risers under 52 um
+     - 4 ohm and 10 ohm
+     - 1 to 2 uA (xpull)
+     - 30 uV
+   * - casc_gate, from xlift
+     - 0.4 um met2 track under 177 um and one met3 riser
+     - 56 ohm and 5 ohm
+     - 1 to 2 uA, only while the loop is dead
+     - 0.1 mV
+   * - xsink's gate (vdd) and the range pin's diode
+     - met3 risers
+     - under 10 ohm
+     - none but leakage
+     - none
+
+The new devices add at most about 10 uA to vdd and to vss, against the 33.9 mA that the
+amplifier draws at tt (start-up bench, extracted), so they move no drop on the supply buses that the review found (R21, R22). The trip
+on sense comes from the trip testbench (Start-up trip point), and the currents from the sink and
+pull-up figures of ``spice/dda_bias.spice``.

@@ -31,10 +31,20 @@ segments, and the static range pin turns off segment B of all cells, which drops
 with every locked row and every project row met at every corner and all four planted faults
 caught. The project's start-up rows run 50 mismatch draws at ss_cold after a 1 ms supply ramp
 and after a dip of the supply to 1.0 V for 1 us, where a start-up that sensed a gate voltage was
-found dead (design review R19 and R24). `signoff/pending` holds one open item found with more
-mismatch samples than the locked rows use: at ss_cold one cell sample in 100 reads +2.73 dBm,
-under the cell IIP3 limit (`signoff sim signoff/dda.toml cell --corner ss_cold --samples 100
---seed 2`, extracted, design review R12).
+found dead (design review R19 and R24). The capacitance-only extraction that sign-off simulates
+cannot see the resistance of the drawing, and `signoff/pending` holds what that and longer runs
+show open:
+
+- one cell sample in 100 at ss_cold reads +2.73 dBm, under the cell IIP3 limit (`signoff sim
+  signoff/dda.toml cell --corner ss_cold --samples 100 --seed 2`, extracted, design review R12);
+- the drawn gate resistance is about 21 ohm a tap against the simulated 8 ohm, and with 21 ohm
+  the ripple at ss_hot is 1.604 dB, over its 1.5 dB limit (sp bench with rgate raised in a
+  scratch copy, extracted, R20);
+- the tiles share one tail gate across a resistive vss, and the vss riser is over the kit's
+  current limit (the review's figures, R21, R22 and R33), with no resistance-extraction record
+  yet;
+- supply rejection, the model's IIP3 at its tone level and its source, the output compression
+  record and the power-down mode of the plan are not built yet (R25, R28 to R32, R34, R35).
 
 The extracted figures come from `signoff run signoff/dda.toml`, which simulates every bench on
 the extracted `dda_core` (Magic's capacitance-only extraction of the drawn core, with its fingers

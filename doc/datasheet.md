@@ -117,6 +117,19 @@ sign-off locks. The specification covers 1.7 to 1.9 V and -40 to 85 C.
 | ss_cold | slow | 1.7 | -40 | high |
 | ff_cold | fast | 1.9 | -40 | low |
 
+## Absolute maximum ratings
+
+| Parameter | Rating |
+|---|---|
+| range pin | vss - 0.3 V to vdd + 0.3 V, also while vdd is unpowered |
+| vdd rise time | at least 100 ns |
+
+A range pin driven above vdd back-powers vdd through its pull-up's drain-to-well diode (about
+282 uA and 0.34 V on an unpowered vdd with the pin at 1.8 V through 1 kohm). A faster supply edge
+rings the output chokes: at ff_cold a 10 ns edge puts 1.97 V across a cascode and a 100 ns edge
+1.80 V. These figures come from the design review's runs on the extracted core (rows R26 and
+R27) and were not repeated here.
+
 ## Electrical characteristics
 
 The table below is written by `make datasheet-table` from the last `signoff run
@@ -199,7 +212,8 @@ loop's current into a weak pull-down, so the start-up sees the current itself ra
 voltage. While the loop carries less than 7 to 21 uA of reference current, the start-up pulls the
 mirror's gate down and holds the cascode gate up. The running loop carries 80 to 191 uA, so the
 start-up lets go with a margin of at least 4. 200 us after a ramp its current is at most
-1.4e-06 % of the reference current, and 200 us after a dip at most 0.04 %. The inputs rest at vg and charge their 1 nF blocks through the gate termination, so the
+1.4e-06 % of the reference current, and 200 us after a dip at most 0.04 % (extracted, `signoff
+run signoff/dda.toml` and `make startup-mismatch`). The inputs rest at vg and charge their 1 nF blocks through the gate termination, so the
 figures below are read 200 us after the end of a ramp or a dip.
 
 | Case | Corners and draws | Least current into vdd, outp and outn (mA) | Source |
@@ -306,6 +320,16 @@ each tile. `signoff run signoff/dda_core.toml` ends in SIGNOFF PASS, with no DRC
 match of 117 devices and 20 ports, and its own cell IIP3 row met on the extracted core alone.
 
 ## Known limitations
+
+- Gate resistance. The cells' gate fingers are contacted at one end, which gives about 21 ohm a
+  tap, while every simulation carries the 8 ohm estimate. With 21 ohm the gain ripple at ss_hot is
+  1.604 dB, over the 1.5 dB of the specification (sp testbench with rgate raised in a scratch
+  copy of `spice/dda.spice`, extracted core).
+- Ground resistance between the tiles. All four tiles mirror one tail gate across a resistive vss
+  that the capacitance-only extraction cannot see. The design review's estimate puts the model
+  IIP3 at ss_cold at +2.80 dBm, under the +3 dBm of the specification, and its run on Magic's
+  resistance extraction puts the tile currents at 2.4 to 3.5 mA of 9.6 mA (design review R21 and
+  R22, not repeated here).
 
 - Cell IIP3 under mismatch. At ss_cold, one sample in 100 reads a cell IIP3 of +2.73 dBm, with
   all four cells between +2.73 and +2.88 dBm (cell testbench with `--samples 100 --seed 2`,

@@ -68,4 +68,5 @@ ramp and after a dip to 1.0 V for 1 us in every `signoff run`, and `make startup
 records 100 draws of seeds 2 and 3 for slow ramps and dips (Records, Start-up under mismatch).
 
 The operating point no longer finds the dead state either. The cell bench with `--samples 100
---seed 2` at ss_cold, which starts from `.op`, has every sample running (g_m at least 19.8 mS).
+--seed 2` at ss_cold, which starts from `.op`, has every sample running (g_m at least 19.8 mS,
+extracted).
