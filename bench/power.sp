@@ -21,22 +21,34 @@ rload_n loadn 0 50
 .csparam supply_v={vdd}
 
 .control
-save vsupply#branch v(range) v(xdut.xcore.vbn_a) v(xdut.xcore.vbn_b)
+save vsupply#branch v(range) v(xdut.xcore.vbn_a1) v(xdut.xcore.vbn_a2) v(xdut.xcore.vbn_a3) v(xdut.xcore.vbn_a4)
++ v(xdut.xcore.vbn_b1) v(xdut.xcore.vbn_b4)
 tran 1n 450n
 let supply = -vsupply#branch
 meas tran supply_open avg supply from=100n to=150n
 meas tran supply_hi avg supply from=250n to=300n
 meas tran range_open avg v(range) from=100n to=150n
 meas tran range_low avg v(range) from=400n to=450n
-meas tran vbn_a_hi avg v(xdut.xcore.vbn_a) from=250n to=300n
-meas tran vbn_a_lo avg v(xdut.xcore.vbn_a) from=400n to=450n
-meas tran vbn_b_open avg v(xdut.xcore.vbn_b) from=100n to=150n
-meas tran vbn_b_hi avg v(xdut.xcore.vbn_b) from=250n to=300n
-meas tran vbn_b_lo avg v(xdut.xcore.vbn_b) from=400n to=450n
+meas tran vbn_a_hi avg v(xdut.xcore.vbn_a1) from=250n to=300n
+meas tran vbn_b_open avg v(xdut.xcore.vbn_b1) from=100n to=150n
+meas tran vbn_b_hi avg v(xdut.xcore.vbn_b1) from=250n to=300n
+meas tran vbn_b_lo avg v(xdut.xcore.vbn_b4) from=400n to=450n
+
+* segment a's tail gate of every tile, low range minus high range, the largest shift kept
+let vbn_a_shift_mv = 0
+let tile = 1
+repeat 4
+  meas tran tile_hi avg v(xdut.xcore.vbn_a$&tile) from=250n to=300n
+  meas tran tile_lo avg v(xdut.xcore.vbn_a$&tile) from=400n to=450n
+  let shift = 1000*(tile_lo - tile_hi)
+  if abs(shift) > abs(vbn_a_shift_mv)
+    let vbn_a_shift_mv = shift
+  end
+  let tile = tile + 1
+end
 let supply_mw = supply_hi*supply_v*1000
 let supply_ma = supply_hi*1000
 let open_pin_shift_pct = 100*(supply_open - supply_hi)/supply_hi
-let vbn_a_shift_mv = 1000*(vbn_a_lo - vbn_a_hi)
 echo "supply_mw = $&supply_mw"
 echo "supply_ma = $&supply_ma"
 echo "range_open_v = $&range_open"

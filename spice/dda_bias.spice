@@ -1,4 +1,4 @@
-.subckt dda_bias vdd vss vbn_a ib_b vg vcas start_source ref_top ref_drain
+.subckt dda_bias vdd vss ia1 ia2 ia3 ia4 ib1 ib2 ib3 ib4 vg vcas start_source ref_top ref_drain
 
 * beta multiplier
 xref ref_drain ref_gate vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one 5 um finger of a main device, at its density with 118 uA at tt
@@ -41,12 +41,24 @@ xrstart2 start_1 start_2 vss sky130_fd_pr__res_high_po w=2.85 l=8
 xrstart3 start_2 start_3 vss sky130_fd_pr__res_high_po w=2.85 l=8
 xrstart4 start_3 vss vss sky130_fd_pr__res_high_po w=2.85 l=8
 
-* segment a mirror diode
-xp_vbn_a vbn_a pmos_gate vdd vdd sky130_fd_pr__pfet_01v8 w=680 l=0.5 nf=136 ad=98.6 as=100 pd=719.4 ps=730 $ 17 units, 0.5 mA at tt
-xdiode_a vbn_a vbn_a vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.3 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 12.5 uA/um, the tails mirror it at the same density
+* tile currents
+* each tile mirrors its own diode, so a vss drop between the bias and a tile moves only headroom.
+* an output is 17 quarter units (34 fingers), iref x 17 / 16 or 0.125 mA at tt, a quarter of the
+* 0.5 mA that one diode of 40 um fed four tiles with, and the tile diodes keep its 12.5 uA/um.
+* the eight outputs carry what the two did before, so only the vg replica's own diode (xp_rep)
+* is new: 0.125 mA at tt, 0.23 mW, about 0.4 % of the amplifier's supply current.
+xp_ia1 ia1 pmos_gate vdd vdd sky130_fd_pr__pfet_01v8 w=170 l=0.5 nf=34 ad=24.65 as=24.65 pd=179.9 ps=179.9
+xp_ia2 ia2 pmos_gate vdd vdd sky130_fd_pr__pfet_01v8 w=170 l=0.5 nf=34 ad=24.65 as=24.65 pd=179.9 ps=179.9
+xp_ia3 ia3 pmos_gate vdd vdd sky130_fd_pr__pfet_01v8 w=170 l=0.5 nf=34 ad=24.65 as=24.65 pd=179.9 ps=179.9
+xp_ia4 ia4 pmos_gate vdd vdd sky130_fd_pr__pfet_01v8 w=170 l=0.5 nf=34 ad=24.65 as=24.65 pd=179.9 ps=179.9
+xp_ib1 ib1 pmos_gate vdd vdd sky130_fd_pr__pfet_01v8 w=170 l=0.5 nf=34 ad=24.65 as=24.65 pd=179.9 ps=179.9
+xp_ib2 ib2 pmos_gate vdd vdd sky130_fd_pr__pfet_01v8 w=170 l=0.5 nf=34 ad=24.65 as=24.65 pd=179.9 ps=179.9
+xp_ib3 ib3 pmos_gate vdd vdd sky130_fd_pr__pfet_01v8 w=170 l=0.5 nf=34 ad=24.65 as=24.65 pd=179.9 ps=179.9
+xp_ib4 ib4 pmos_gate vdd vdd sky130_fd_pr__pfet_01v8 w=170 l=0.5 nf=34 ad=24.65 as=24.65 pd=179.9 ps=179.9
 
-* segment b current
-xp_ib_b ib_b pmos_gate vdd vdd sky130_fd_pr__pfet_01v8 w=680 l=0.5 nf=136 ad=98.6 as=100 pd=719.4 ps=730 $ 17 units, 0.5 mA at tt
+* replica tail bias, a tile diode of its own
+xp_rep vbn_rep pmos_gate vdd vdd sky130_fd_pr__pfet_01v8 w=170 l=0.5 nf=34 ad=24.65 as=24.65 pd=179.9 ps=179.9
+xdiode_rep vbn_rep vbn_rep vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ as a tile diode
 
 * gate and cascode levels
 * vg is the vgs of a main finger plus the vds of a tail. a tail replica fed its own current has no
@@ -60,7 +72,7 @@ xp_vcas vcas pmos_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as
 xrcas vcas vg vss sky130_fd_pr__res_high_po w=0.69 l=21.5 $ vcas - vg is 0.29 V at tt
 xcas_rep vg vcas cas_source vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ holds the main replica at the vds of the cells
 xmain_rep cas_source vg tail_replica vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ main density, as xref
-xtail_rep tail_replica vbn_a vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ tail density, about iref / 2
+xtail_rep tail_replica vbn_rep vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ tail density, about iref / 2
 xrtail tail_replica vss vss sky130_fd_pr__res_high_po w=1.41 l=19.5 $ 0.28 V at tt, 0.22 V at ss_cold
 
 .ends dda_bias

@@ -1,5 +1,15 @@
 * cross-coupled compensator gain cell, two equal segments
-.subckt dda_cell gp gn dp dn vcas vbn_a vbn_b vss
+.subckt dda_cell gp gn dp dn vcas ia vbn_a ib vbn_b vss
+
+* tile diodes
+* the bias hands each segment its current, so these sit on the tile's own vss beside its tails, in
+* the tail row, at the tails' finger and density. segment a's diode reaches its tail gates through
+* xrfilt, which with the vbn_a bypass and the tail gates (about 2 pF) puts a pole near 8 MHz under
+* the diode's own 120 MHz, against supply ripple. it carries no dc. segment b's diode keeps its
+* node small for the range settle, and the range switch closes or opens its gate.
+xdiode_a ia ia vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xrfilt ia vbn_a vss sky130_fd_pr__res_high_po w=0.69 l=21.5 $ about 10 kohm, as xrcas
+xdiode_b ib vbn_b vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * segment a
 * main pair at about 25 uA/um (gm/ID near 10), 1.75 mA a device at tt

@@ -1,4 +1,4 @@
-.subckt dda_range range vdd vss ib_b vbn_b
+.subckt dda_range range vdd vss ib1 ib2 ib3 ib4 vbn_b1 vbn_b2 vbn_b3 vbn_b4
 
 * open-pin default
 * an open pin must select the high range, so a weak pfet holds it at vdd. a driver that pulls the
@@ -16,23 +16,42 @@ xinv2_p range_on range_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16
 * magic's raw area=5e+11 perim=3e+06 simulates as a huge diode.
 xantenna vss range sky130_fd_pr__diode_pw2nd_05v5 area=0.5 perim=3
 
-* mirror and dump diodes
-* the switches close the diode loop at the gates and carry no dc, so vbn_b equals ib_b exactly in
-* the high range. in the low range the identical dump diode holds ib_b at the same 0.8 V, so the
-* mirror output in the bias does not move.
-xdiode_b ib_b vbn_b vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.3 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ identical to xdiode_a in the bias
-xdump ib_b dump_gate vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.3 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ identical to xdiode_b
+* steering
+* each tile's segment b diode sits in its tile with its drain on ib1..ib4. the switches close that
+* diode's loop at its gate, or move the current into a dump diode here, and carry no dc, so the
+* mirror outputs see the same 0.8 V in both ranges. the four dump diodes share one gate, which
+* makes them one diode of four in the low range.
+xdump1 ib1 dump_gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ as a tile diode
+xdump2 ib2 dump_gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xdump3 ib3 dump_gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xdump4 ib4 dump_gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
-* gate switches
+* gate switches, a quarter of one switch for the whole row each, for a quarter of its tail gates
 * near 0.8 V at ss_cold the pfets are off and the nfets are weak. the tail gates still charge within
-* 8 ns of the pin edge, because ib_b rises well above vbn_b while they slew.
-xsel_n ib_b range_on vbn_b vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xsel_p ib_b range_n vbn_b vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xdel_n ib_b range_n dump_gate vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xdel_p ib_b range_on dump_gate vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* 8 ns of the pin edge, because ib rises well above vbn_b while they slew.
+xsel1_n ib1 range_on vbn_b1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsel1_p ib1 range_n vbn_b1 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdel1_n ib1 range_n dump_gate vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdel1_p ib1 range_on dump_gate vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsel2_n ib2 range_on vbn_b2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsel2_p ib2 range_n vbn_b2 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdel2_n ib2 range_n dump_gate vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdel2_p ib2 range_on dump_gate vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsel3_n ib3 range_on vbn_b3 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsel3_p ib3 range_n vbn_b3 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdel3_n ib3 range_n dump_gate vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdel3_p ib3 range_on dump_gate vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsel4_n ib4 range_on vbn_b4 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsel4_p ib4 range_n vbn_b4 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdel4_n ib4 range_n dump_gate vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdel4_p ib4 range_on dump_gate vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * pull-downs
-xoff_b vbn_b range_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ turns the segment b tails off within 4 ns of the pin edge
+* each turns its tile's segment b tails off within 4 ns of the pin edge
+xoff_b1 vbn_b1 range_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_b2 vbn_b2 range_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_b3 vbn_b3 range_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_b4 vbn_b4 range_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoff_dump dump_gate range_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends dda_range
