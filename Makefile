@@ -7,7 +7,7 @@ VENV ?= $(HOME)/.cache/luglinedrive/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all venv typical build test pytest signoff tables sizing-check cell-sizing cell-mismatch startup-mismatch crossings layout extract antenna compare picture twotone twotone-corners diagram plots datasheet-table $(BENCHES) clean
+.PHONY: all venv typical build test pytest signoff tables sizing-check cell-sizing cell-mismatch startup-mismatch crossings layout extract rc-extract rc-record antenna compare picture twotone twotone-corners diagram plots datasheet-table $(BENCHES) clean
 
 all: typical
 
@@ -33,6 +33,31 @@ layout: venv
 extract: layout
 	signoff extract layout/extract.toml dda_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/dda_core.spice build/extracted/dda_core.merged.spice
+
+# magic's resistance extraction of the core; signoff writes it over the capacitance-only
+# build/extracted/dda_core.spice, so it is copied to its own file and the other is put back
+RC_NETLIST := build/extracted/dda_core.rc.spice
+
+rc-extract: extract
+	@rm -f $(RC_NETLIST); cp build/extracted/dda_core.spice build/extracted/dda_core.c.keep
+	@signoff extract layout/extract_rc.toml dda_core && cp build/extracted/dda_core.spice $(RC_NETLIST); \
+	status=$$?; mv build/extracted/dda_core.c.keep build/extracted/dda_core.spice; exit $$status
+	@echo "$(RC_NETLIST): $$(grep -c '^R' $(RC_NETLIST)) resistors, $$(grep -c '^X' $(RC_NETLIST)) devices"
+
+# dc currents and vss rise on the resistance extraction and on the capacitance-only netlist at
+# every corner of RC_CORNERS, recorded in doc/records.rst; 2 to 7 minutes a corner, so not in test
+RC_CORNERS ?= $(CORNER)
+RC_VIEWS := c:build/extracted/dda_core.merged.spice rc:$(RC_NETLIST)
+
+rc-record: venv rc-extract
+	@for corner in $(RC_CORNERS); do for view in $(RC_VIEWS); do \
+	  name=$${view%%:*}; netlist=$${view#*:}; run=build/rc/$$name.$$corner; \
+	  rm -rf $$run; $(PYTHON) -m measure.rc_record setup $$run $$corner $$netlist || exit 1; \
+	  start=$$(date +%s); \
+	  (cd $$run && ngspice -b $(CURDIR)/bench/rc_dc.sp > run.log 2>&1) || { tail -20 $$run/run.log; exit 1; }; \
+	  echo "$$name netlist at $$corner: ngspice took $$(( $$(date +%s) - start )) s"; \
+	  $(PYTHON) -m measure.rc_record figures $$run/run.log || { tail -20 $$run/run.log; exit 1; }; \
+	done; done
 
 # magic's antenna rules, which signoff does not run, on the flattened core
 antenna: layout

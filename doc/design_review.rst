@@ -272,8 +272,11 @@ in the failing cases come from the review's hand analysis and trial decks, not f
      - blocks iip3
      - Open. Each tile's segment currents handed over as currents, and the vss drop held to
        10 mV (R33), are not done yet.
-     - No run of this design covers it yet. The capacitance-only extraction that sign-off
-       simulates cannot show it. Listed in ``signoff/pending``.
+     - ``make rc-record`` at tt and ss_cold (Records, Resistance extraction of the core): the tile
+       currents are 2.36 to 3.48 mA at tt against 8.13 mA on the capacitance-only netlist (the
+       9.6 mA above is what the merged netlist gives without ``ngbehavior=hsa``), with the tails
+       80 to 154 mV above the vss port. The capacitance-only extraction that sign-off simulates
+       cannot show it. Listed in ``signoff/pending``.
    * - R22
      - The 0.5 um met3 vss riser from the bias carries about 15.7 mA/um against the kit's
        6.8 mA/um, and its via2 array 1.6 mA a cut against 0.48.

@@ -804,8 +804,8 @@ Resistance of the start-up's drawing
 The signed-off runs simulate a capacitance-only extraction, so the resistance of the wires that
 the start-up change added is bounded here from the drawing, with the sheet resistances of the
 kit's tech LEF (met2 0.125 ohm/sq, met3 0.047 ohm/sq). No resistance extraction was run for this
-change; the core's resistance-extraction record is not built yet and stands in
-``signoff/pending``.
+change, and the record of the core's resistance extraction (Resistance extraction of the core)
+does not read these nets.
 
 .. list-table::
    :header-rows: 1
@@ -841,3 +841,148 @@ The new devices add at most about 10 uA to vdd and to vss, against the 33.9 mA t
 amplifier draws at tt (start-up bench, extracted), so they move no drop on the supply buses that the review found (R21, R22). The trip
 on sense comes from the trip testbench (Start-up trip point), and the currents from the sink and
 pull-up figures of ``spice/dda_bias.spice``.
+
+Resistance extraction of the core
+---------------------------------
+
+These are the figures of the design in which every tile mirrors the one vbn_a made in the bias
+across the shared vss bus. ``make rc-record RC_CORNERS="tt ss_cold"`` builds the layout, runs
+Magic's resistance extraction through ``layout/extract_rc.toml`` (``signoff extract`` with
+``parasitics = "rc"``) and runs the DC deck ``bench/rc_dc.sp`` on it and on the
+capacitance-only merged netlist that the signed-off runs simulate, at each corner. The deck holds
+the drain taps at vdd through voltage sources, ties each gate tap to the core's own vg through
+200 ohm, drives the range pin high through 1 kohm and holds the vss port at 0 V through a 0 V
+source, and takes a ``.op``. It loads each corner's models as signoff's runs do, with
+``ngbehavior=hsa``, one thread and seed 1. ``python -m measure.rc_record`` picks the probe
+nodes and checks that the run printed every figure, and the target fails if one is missing.
+
+``signoff extract`` writes the resistance extraction to ``build/extracted/dda_core.spice``, over
+the capacitance-only netlist. The target copies it to ``build/extracted/dda_core.rc.spice`` and
+puts the capacitance-only netlist back, which was seen to come back byte for byte, so the merged
+netlist and the signed-off runs are untouched.
+
+Netlist
+~~~~~~~
+
+The extraction took 54 s and holds 177,667 resistors, 1,927 capacitors and 1,936 devices, one a
+finger. Two runs of it gave byte-identical netlists. Each port is one node with the port's name,
+and every other piece of a net is named after the net with a suffix
+(``xcell1_sm_a__a_49259_5181t63``, ``vss__label1xt619``), so the schematic's net names survive
+and the tile of a tail finger is read from its sm or sc net. The probe nodes are the vss-side terminals of the fingers of length 0.3
+whose other side is a tile's sm or sc net (148 fingers and 148 distinct nodes a tile) and the
+source terminals of the bias's mirror diode (8 nodes).
+
+The core has two vss pins, one at the west end of the bias and one at the east end of the tile
+bus, both labelled vss on met3. The extraction makes one port node of them, at the west pin
+(label at 0.5 um, 1.0 um), joined to the rest of vss by one resistor of 0.04 ohm. The east pin
+(label at 990.34 um, 11.70 um) is only metal inside the vss network, so a deck cannot reach it,
+and the figures below have vss held at the west pin alone. Several pins of one net therefore
+give one port node, not a port node each. Setting ``joined = ["vss"]`` under [library] in a copy
+of the configuration leaves this unchanged, with the same single port node and the same resistors
+on vss. Its two runs differed from the plain one and from each other only in a few resistors and
+capacitors of the bias's deg_drain and deg_source nets (177,666 and 177,668 resistors).
+
+Figures
+~~~~~~~
+
+Tile currents are the sums of each tile's two drain-tap source currents. The vss rise is the
+least and the largest voltage over a tile's tail-source nodes. The spread is the largest tile
+current over the least, less 1. The supply current is that of the vdd pin (bias and range switch)
+and the core current is that of the vss port.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, capacitance only
+     - tt, resistance
+     - ss_cold, capacitance only
+     - ss_cold, resistance
+   * - Tile 1 current (mA)
+     - 8.13
+     - 3.48
+     - 5.33
+     - 2.36
+   * - Tile 2 current (mA)
+     - 8.13
+     - 2.84
+     - 5.33
+     - 1.97
+   * - Tile 3 current (mA)
+     - 8.13
+     - 2.51
+     - 5.33
+     - 1.76
+   * - Tile 4 current (mA)
+     - 8.13
+     - 2.36
+     - 5.33
+     - 1.67
+   * - Spread of tile currents (%)
+     - 0.0
+     - 47.7
+     - 0.0
+     - 41.2
+   * - vss rise at tile 1's tails (mV)
+     - 0
+     - 116.4 to 133.1
+     - 0
+     - 80.5 to 92.1
+   * - vss rise at tile 2's tails (mV)
+     - 0
+     - 138.0 to 144.5
+     - 0
+     - 95.7 to 100.1
+   * - vss rise at tile 3's tails (mV)
+     - 0
+     - 147.1 to 151.4
+     - 0
+     - 102.1 to 105.0
+   * - vss rise at tile 4's tails (mV)
+     - 0
+     - 151.8 to 154.4
+     - 0
+     - 105.4 to 107.1
+   * - vss rise at the bias's mirror diode (mV)
+     - 0
+     - 34.1 to 37.6
+     - 0
+     - 23.4 to 25.7
+   * - Supply current, vdd pin (mA)
+     - 1.39
+     - 1.29
+     - 0.95
+     - 0.85
+   * - Core current, vss port (mA)
+     - 33.90
+     - 12.47
+     - 22.25
+     - 8.61
+
+On the resistance extraction the tails of every tile sit 80 to 154 mV above the vss port, while
+the bias's diode sits 23 to 38 mV above it, so the tiles lose that much more gate drive than the
+diode and carry 29 to 43 % of their capacitance-only current at tt and 31 to 44 % at ss_cold. The
+rise grows from west to east along the bus, and with it the tiles' currents fall. The tt figures
+agree with the design review's run on the resistance extraction (3.5, 2.8, 2.5 and 2.4 mA, 117 to
+153 mV at the tails, 34 to 37 mV at the diode, 12.5 mA into the core).
+
+The capacitance-only column reads 8.13 mA a tile and 33.90 mA into the core at tt, the same as
+the power testbench's 33.9 mA, and not the 9.6 mA and 39.8 mA that the review gives. The same deck
+on the merged netlist with ``ngbehavior=hsa`` left out of the settings (one run at tt by hand, not
+a make target) gives 9.56 mA a tile and 39.85 mA, so those figures were taken without the setting,
+with each multi-finger device binned by its whole width. The netlist with one device a finger
+(``build/extracted/dda_core.spice``) gives 8.13 mA with it, as merged. The resistance extraction
+has one device a finger with no nf, which that binning does not concern.
+
+Run time and what was not run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The target took 9 min 40 s for both corners on one core. The ``.op`` on the resistance extraction
+took 408 s at tt, where ngspice went through dynamic gmin stepping, and 110 s at ss_cold, where it
+did not, and under 1 s on the capacitance-only netlist. Every run printed all its figures.
+
+Only this DC deck was run on the resistance extraction, at tt and ss_cold. The sp, power, cell,
+model and other testbenches were not run on it, and neither were ss_hot and ff_cold, because a
+DC operating point alone takes 2 to 7 minutes on it and those testbenches take hundreds to
+thousands of time or frequency points. The drawn gate resistance of each tap, the current in the
+vss riser and its vias, and the rise with the east vss pin grounded too were not read from it.

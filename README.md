@@ -41,8 +41,9 @@ show open:
   the ripple at ss_hot is 1.604 dB, over its 1.5 dB limit (sp bench with rgate raised in a
   scratch copy, extracted, R20);
 - the tiles share one tail gate across a resistive vss, and the vss riser is over the kit's
-  current limit (the review's figures, R21, R22 and R33), with no resistance-extraction record
-  yet;
+  current limit (the review's figures, R21, R22 and R33); on Magic's resistance extraction the
+  tile currents at tt are 2.36 to 3.48 mA against 8.13 mA on the capacitance-only netlist
+  (`make rc-record`, Records, Resistance extraction of the core);
 - supply rejection, the model's IIP3 at its tone level and its source, the output compression
   record and the power-down mode of the plan are not built yet (R25, R28 to R32, R34, R35).
 
@@ -134,7 +135,10 @@ crossings of the specification's ranges), and `make twotone` and `make twotone-c
 transistor two-tone of the whole amplifier at typical, and at every corner at 1.0 and 2.5 GHz).
 `make startup-mismatch` runs the start-up testbench with 100 mismatch draws after slow supply
 ramps and dips, and `make antenna` runs Magic's antenna check on the flattened core, which signoff
-does not run; both are recorded too. `make picture` redraws the layout pictures in `doc/` with KLayout's Python, `make plots` the
+does not run; both are recorded too. `make rc-record RC_CORNERS="tt ss_cold"` extracts the core
+with Magic's resistance extraction and prints every tile's current and the vss rise at its tails
+from a DC run of `bench/rc_dc.sp` on it and on the capacitance-only netlist (about 10 minutes, so
+`make test` leaves it out); it is recorded too. `make picture` redraws the layout pictures in `doc/` with KLayout's Python, `make plots` the
 datasheet's curves and `make diagram` its block diagram, and `make datasheet-table` writes the
 datasheet's electrical table from the last `signoff run signoff/dda.toml`. CI runs `.ci/run`, which installs what it uses and then calls `make test`.
 
@@ -154,7 +158,7 @@ datasheet's electrical table from the last `signoff run signoff/dda.toml`. CI ru
 |---|---|
 | spice/ | one block a file: dda_cell, dda_bias, dda_range, dda_ind, dda_gate_line, dda_drain_line, dda_core, dda |
 | bench/ | ngspice testbenches, one for each family of rows, the board parts around the amplifier and the crossings configuration |
-| layout/ | the gdstk script of the core, the finger merge of its extraction, the extraction configuration, Magic's antenna check and the picture script |
+| layout/ | the gdstk script of the core, the finger merge of its extraction, the extraction configurations (capacitance only, and resistance for the DC record), Magic's antenna check and the picture script |
 | sizing/ | gm/ID and fT tables and the compensator search (imports measure/) |
 | measure/ | the raw-file reader, the benches' post scripts, the comparison table, the datasheet's plots and table (imports nothing of the project) |
 | model/ | the amplifier model and its command bench (imports measure/) |

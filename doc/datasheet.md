@@ -327,9 +327,10 @@ match of 117 devices and 20 ports, and its own cell IIP3 row met on the extracte
   copy of `spice/dda.spice`, extracted core).
 - Ground resistance between the tiles. All four tiles mirror one tail gate across a resistive vss
   that the capacitance-only extraction cannot see. The design review's estimate puts the model
-  IIP3 at ss_cold at +2.80 dBm, under the +3 dBm of the specification, and its run on Magic's
-  resistance extraction puts the tile currents at 2.4 to 3.5 mA of 9.6 mA (design review R21 and
-  R22, not repeated here).
+  IIP3 at ss_cold at +2.80 dBm, under the +3 dBm of the specification (design review R21 and
+  R22). On Magic's resistance extraction the tile currents at tt are 2.36 to 3.48 mA against
+  8.13 mA on the capacitance-only netlist, with the tails 116 to 154 mV above the west vss pin (Records,
+  Resistance extraction of the core).
 
 - Cell IIP3 under mismatch. At ss_cold, one sample in 100 reads a cell IIP3 of +2.73 dBm, with
   all four cells between +2.73 and +2.88 dBm (cell testbench with `--samples 100 --seed 2`,
