@@ -131,7 +131,7 @@ PICTURE_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 picture: layout
 	$(PICTURE_PYTHON) layout/picture.py build/gds/dda_core.gds doc/dda_core_layout.png 2000
-	$(PICTURE_PYTHON) layout/picture.py build/gds/dda_core.gds doc/dda_cell_tile.png 1400 388 0 588 61
+	$(PICTURE_PYTHON) layout/picture.py build/gds/dda_core.gds doc/dda_cell_tile.png 1400 406 0 609 74
 
 # every row on the schematic and on the extracted core, side by side
 COMPARE_BENCHES := sp tran power startup cell noise settle

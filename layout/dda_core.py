@@ -1,5 +1,9 @@
 import math
+import os
+import re
+from collections import Counter
 from dataclasses import dataclass, field
+from functools import cache
 from pathlib import Path
 
 import gdstk
@@ -42,7 +46,177 @@ CUTS = {
 }
 
 GRID = 0.005
-CURRENT_DENSITY = 1.0  # mA per um of met1 or met2 width
+
+
+# kit data: DC current limits and sheet resistances
+
+KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A"
+TECH_LEF = KIT / "libs.ref" / "sky130_fd_sc_hd" / "techlef" / "sky130_fd_sc_hd__nom.tlef"
+WIRE_MODELS = KIT / "libs.tech" / "ngspice" / "sky130_fd_pr__model__r+c.model.spice"
+WIRE_CORNERS = KIT / "libs.tech" / "ngspice" / "r+c"
+
+# layer names of this script as the tech LEF spells them, and as the kit's wire models do
+LEF_NAMES = {"met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4",
+             "mcon": "mcon", "via1": "via", "via2": "via2", "via3": "via3"}
+MODEL_NAMES = {"met2": ("rm2", "rm2"), "met3": ("rm3", "rm3"), "via2": ("rcvia2", "rvia2")}
+HOT = 85.0  # C, where the vss drop is judged
+
+
+class KitError(RuntimeError):
+    pass
+
+
+def read_tech_lef(path=TECH_LEF):
+    """DC current limits (mA per um of width, or per cut) and resistances (ohm per square, or per cut).
+
+    Both come from the LAYER blocks of the tech LEF, whose limits hold at Tj = 90 C.
+    """
+    if not path.is_file():
+        raise KitError(f"no tech LEF at {path}")
+    blocks = dict(re.findall(r"^LAYER (\S+)\s*$(.*?)^END \1\s*$", path.read_text(), re.MULTILINE | re.DOTALL))
+    limits, resistances = {}, {}
+    for layer, name in LEF_NAMES.items():
+        if name not in blocks:
+            raise KitError(f"{path} has no layer {name}")
+        body = blocks[name]
+        limit = re.search(r"^\s*DCCURRENTDENSITY AVERAGE ([0-9.]+)", body, re.MULTILINE)
+        resistance = re.search(r"^\s*RESISTANCE " + ("RPERSQ " if layer.startswith("met") else "") + r"([0-9.]+)",
+                               body, re.MULTILINE)
+        if not limit or not resistance:
+            raise KitError(f"{path} gives no DC current limit or resistance for {name}")
+        limits[layer] = float(limit.group(1))
+        resistances[layer] = float(resistance.group(1))
+    return limits, resistances
+
+
+def kit_parameters(path):
+    if not path.is_file():
+        raise KitError(f"no kit file at {path}")
+    return {name.lower(): float(value) for name, value in
+            re.findall(r"(\w+)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\b", path.read_text(), re.IGNORECASE)}
+
+
+@cache
+def hot_factors():
+    """How much the kit's wire models raise each resistance at 85 C and at its high-resistance corners.
+
+    Returns layer -> (temperature factor, corner factor), the latter the larger of the two high
+    corners over typical.
+    """
+    models = kit_parameters(WIRE_MODELS)
+    nominal = re.search(r"res_generic_m3 .*tnom\s*=\s*([0-9.]+)", WIRE_MODELS.read_text())
+    if not nominal:
+        raise KitError(f"{WIRE_MODELS} gives no tnom for the metal models")
+    rise = HOT - float(nominal.group(1))
+    typical = kit_parameters(WIRE_CORNERS / "res_typical__cap_typical.spice")
+    highs = [kit_parameters(WIRE_CORNERS / name) for name in ("res_high__cap_high.spice", "res_high__cap_low.spice")]
+    factors = {}
+    for layer, (sheet, coefficient) in MODEL_NAMES.items():
+        try:
+            temperature = 1 + models["tc1" + coefficient] * rise + models["tc2" + coefficient] * rise ** 2
+            corner = max(high[sheet] for high in highs) / typical[sheet]
+        except KeyError as missing:
+            raise KitError(f"the kit's wire models give no {missing} for {layer}") from None
+        factors[layer] = (temperature, corner)
+    return factors
+
+
+# design currents (mA)
+# the largest corner or crossing draws about one and a half times the typical current, more at
+# 1.9 V, so every path is sized for 1.6 times its typical current
+MARGIN = 1.6
+TILE_TYPICAL = 8.5  # into one tile's tails and diodes
+BIAS_TYPICAL = 1.5  # from vdd into the bias
+IREF_TYPICAL = 0.118  # the bias loop's reference
+OUTPUT_TYPICAL = 0.125  # each of ia1..ia4, ib1..ib4 and vbn_rep
+SMALL_CURRENT = 0.1  # lighter conductors are not sized for current
+
+TILE_CURRENT = MARGIN * TILE_TYPICAL
+BIAS_CURRENT = MARGIN * BIAS_TYPICAL
+IREF = MARGIN * IREF_TYPICAL
+OUTPUT = MARGIN * OUTPUT_TYPICAL
+
+
+@dataclass
+class Load:
+    size: float
+    current: float
+    limit: float
+
+
+class CurrentTable:
+    """Every conductor and via array that carries more than SMALL_CURRENT, checked against the tech LEF.
+
+    carry() refuses a conductor (size in um of width) or a via array (size in cuts) whose design
+    current is over its limit, and keeps the one with the least margin for each block, net and layer.
+    """
+
+    def __init__(self):
+        self.block = ""
+        self.loads = {}
+        self.paused = False
+        self._lef = None
+
+    def _read(self):
+        if self._lef is None:
+            self._lef = read_tech_lef()
+        return self._lef
+
+    @property
+    def limits(self):
+        return self._read()[0]
+
+    @property
+    def resistances(self):
+        return self._read()[1]
+
+    def width(self, layer, current, least=0.0):
+        """The narrowest width on a 0.01 um grid that carries current on layer, and never under least."""
+        if current <= SMALL_CURRENT:
+            return least
+        return max(least, math.ceil(current / self.limits[layer] / 0.01 - 1e-9) * 0.01)
+
+    def carry(self, net, layer, size, current):
+        if current <= SMALL_CURRENT or self.paused:
+            return
+        limit = size * self.limits[layer]
+        if current > limit * (1 + 1e-6):
+            unit = "um" if layer.startswith("met") else "cuts"
+            raise ValueError(f"{self.block} {net}: {current:.3g} mA on {size:g} {unit} of {layer}, "
+                             f"over its limit of {limit:.3g} mA")
+        key = (self.block, net, layer)
+        old = self.loads.get(key)
+        if old is None or current / limit > old.current / old.limit:
+            self.loads[key] = Load(size, current, limit)
+
+    def lines(self):
+        """The least margin of each block and net on a metal and on a via, the four tiles' nets as one."""
+        tightest = {}
+        for (block, net, layer), load in self.loads.items():
+            net = re.sub(r"^(ia|ib|vbn_b)[1-4]$", r"\1K", net.removesuffix(".g"))
+            key = (block, net, layer.startswith("met"))
+            old = tightest.get(key)
+            if old is None or load.current / load.limit > old[1].current / old[1].limit:
+                tightest[key] = (layer, load)
+        yield "block      net          layer  width/cuts  mA     limit mA"
+        for (block, net, _), (layer, load) in sorted(tightest.items()):
+            size = f"{load.size:g} um" if layer.startswith("met") else f"{load.size:g}"
+            yield f"{block:<10} {net:<12} {layer:<6} {size:<11} {load.current:<6.2f} {load.limit:.2f}"
+
+
+TABLE = CurrentTable()
+
+
+def wire_drop(layer, length, width, current, factors):
+    """mV across a straight wire at 85 C and the kit's high-resistance corner."""
+    temperature, corner = factors[layer]
+    return current * TABLE.resistances[layer] * temperature * corner * length / width
+
+
+def via_drop(layer, cuts, current, factors):
+    temperature, corner = factors[layer]
+    return current * TABLE.resistances[layer] * temperature * corner / cuts
+
 
 LICON = 0.17
 LICON_SPACE = 0.17
@@ -96,13 +270,13 @@ def via(cell, lower, x0, y0, x1, y1):
     return cut_array(cell, name, x0 + margin, y0 + margin, x1 - margin, y1 - margin, size, space)
 
 
-def via_stack(cell, x0, y0, x1, y1, bottom="met1", top="met4"):
-    """Metal on every level from bottom to top over one box, joined by via arrays."""
+def via_stack(cell, x0, y0, x1, y1, bottom="met1", top="met4", net="", current=0.0):
+    """Metal on every level from bottom to top over one box, joined by via arrays that carry current."""
     levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
     for metal in levels:
         rect(cell, metal, x0, y0, x1, y1)
     for metal in levels[:-1]:
-        via(cell, metal, x0, y0, x1, y1)
+        TABLE.carry(net, CUTS[metal][0], via(cell, metal, x0, y0, x1, y1), current)
     return (snap(x0), snap(y0), snap(x1), snap(y1))
 
 
@@ -122,8 +296,10 @@ def port(cell, name, metal, x0, y0, x1, y1, label=True):
     return box
 
 
-def track_width(current):
-    return max(TRACK_MIN, math.ceil(current / CURRENT_DENSITY / 0.01 - 1e-9) * 0.01)
+def track_width(width, current=0.0):
+    """A met2 track at least width wide (rounded up to 0.01 um) and wide enough for current."""
+    drawn = max(TRACK_MIN, math.ceil(width / 0.01 - 1e-9) * 0.01)
+    return TABLE.width("met2", current, drawn)
 
 
 # substrate and well ties
@@ -220,6 +396,7 @@ class Row:
     box: tuple
     tap: Tap | None = None
     well: tuple | None = None
+    contacts: tuple = ()
 
 
 def row_pitch(l):
@@ -236,31 +413,47 @@ def row_length(islands, l, island_pitches=2):
 def row_extent(device, islands, w, l, **options):
     """How far a row's box reaches below and above its y, without drawing it."""
     scratch = gdstk.Cell("scratch")
-    row = mos_row(scratch, device, islands, w, l, 0, 0, **options)
+    TABLE.paused = True
+    try:
+        row = mos_row(scratch, device, islands, w, l, 0, 0, **options)
+    finally:
+        TABLE.paused = False
     return -row.box[1], row.box[3]
 
 
-def mos_row(cell, device, islands, w, l, x, y, sd_side="north", currents=None,
-            sd_order=None, gate_order=None, tap=True, tap_net=None, track_span=None,
-            island_pitches=2, tap_extend=1.2, dummies=True, strap=STRAP, first_tier=0):
+def mos_row(cell, device, islands, w, l, x, y, sd_side="north", widths=None, currents=None,
+            finger_currents=None, sd_order=None, gate_order=None, tap=True, tap_net=None, track_span=None,
+            island_pitches=2, tap_extend=1.2, dummies=True, strap=STRAP, first_tier=0, local_nets=()):
     """Multi-finger nfet or pfet row.
 
     islands is a list of [sd, gate, sd, ..., sd] net sequences. x is the centre of the
     first S/D column and y the south edge of the diffusion. S/D tracks (met2) lie on
     sd_side and gate tracks on the other side, one track per net in the given order,
-    nearest first. currents (mA) sets track widths, and track_span maps a net to an x
-    range that its track must cover. tap draws a tap strip between the diffusion and the
-    S/D tracks, a p-tap for an nfet or an n-tap in an n-well for a pfet, and the columns
-    of tap_net contact it too. dummies draws a poly stripe, with no diffusion under it,
-    at each row end and in each gap between islands.
+    nearest first. widths (um) gives a track its least width, and track_span maps a net to
+    an x range that its track must cover. tap draws a tap strip between the diffusion and
+    the S/D tracks, a p-tap for an nfet or an n-tap in an n-well for a pfet, and the
+    columns of tap_net contact it too. dummies draws a poly stripe, with no diffusion
+    under it, at each row end and in each gap between islands.
+
+    currents (mA) is the most that the row's track of a net carries, and finger_currents
+    what one finger of a net's S/D columns carries. A column carries its fingers' current,
+    never more than its net's track, and tracks and columns are widened or refused against
+    the tech LEF. A track that shares its current with other metal is left out of currents
+    and checked by the caller.
 
     The nearest gate track covers the gate heads, so its net needs no gate straps. S/D
     straps end two via rows inside their own track, to keep neighbouring straps from
     running side by side further than needed. Where neighbouring gate heads would clash
     they alternate between two tiers, starting with first_tier (0, next to the
     diffusion, or 1), so a mirrored row can match its twin.
+
+    local_nets get no track. Their columns keep a met1 strap over the diffusion only (its
+    y range is returned as Row.contacts), and a gate of a local net is strapped on met1 to
+    the column of the same net beside it, which makes a diode of a one-column unit.
     """
+    widths = widths or {}
     currents = currents or {}
+    finger_currents = finger_currents or {}
     track_span = track_span or {}
     pfet = device.endswith("pfet_01v8") or device == "pfet"
     pitch = row_pitch(l)
@@ -274,6 +467,7 @@ def mos_row(cell, device, islands, w, l, x, y, sd_side="north", currents=None,
         return rect(cell, layer, x0, to_y(v0), x1, to_y(v1))
 
     columns = []
+    fingers_at = []
     gates = []
     dummy_positions = []
     position = x
@@ -288,6 +482,7 @@ def mos_row(cell, device, islands, w, l, x, y, sd_side="north", currents=None,
         for k, net in enumerate(island):
             if k % 2 == 0:
                 columns.append((snap(position), net))
+                fingers_at.append(1 if k in (0, len(island) - 1) else 2)
             else:
                 gates.append((snap(position - pitch / 2), net))
             if k % 2 == 0 and k < len(island) - 1:
@@ -318,6 +513,7 @@ def mos_row(cell, device, islands, w, l, x, y, sd_side="north", currents=None,
     mcon_count = cut_count(li_high - li_low, 0.17, 0.19)
     mcon_low = snap(li_low + (li_high - li_low - (mcon_count * 0.36 - 0.19)) / 2)
     strap_low = mcon_low - 0.06
+    strap_high = snap(mcon_low + mcon_count * 0.36 - 0.19 + 0.06)
     for cx, net in columns:
         for i in range(count):
             v = licon_low + i * (LICON + LICON_SPACE)
@@ -330,6 +526,8 @@ def mos_row(cell, device, islands, w, l, x, y, sd_side="north", currents=None,
     # gate fingers, heads in one tier or, where neighbours would clash, two
     head_width = max(l, HEAD_MIN_WIDTH)
     tiers = 1 if pitch - head_width >= POLY_SPACE else 2
+    if local_nets and tiers > 1:
+        raise ValueError("local nets need gate heads in one tier")
     head_licons = cut_count(head_width - 0.1, LICON, LICON_SPACE)
     head_mcons = cut_count(head_width - 0.1, 0.17, 0.19)
     lowest = 0
@@ -405,7 +603,7 @@ def mos_row(cell, device, islands, w, l, x, y, sd_side="north", currents=None,
     def lay_tracks(order, start, direction, places, half, first_width=0.0):
         v = start
         for net in order:
-            width = max(track_width(currents.get(net, 0)), first_width)
+            width = max(track_width(widths.get(net, 0), currents.get(net, 0)), first_width)
             first_width = 0.0
             xs = [px for px, n in places if n == net]
             if not xs:
@@ -419,11 +617,12 @@ def mos_row(cell, device, islands, w, l, x, y, sd_side="north", currents=None,
                 near, far = far, near
             box = put("met2", x0, near, x1, far)
             tracks[net] = Track(net, "met2", snap((box[1] + box[3]) / 2), box[0], box[2], snap(box[3] - box[1]))
+            TABLE.carry(net, "met2", tracks[net].width, currents.get(net, 0))
             v += direction * (width + TRACK_SPACE)
 
     # the nearest gate track lies over the heads, so that net needs no straps
-    lay_tracks([n for n in sd_order if n in sd_nets], sd_start, 1, columns, strap / 2)
-    gate_nets_ordered = [n for n in gate_order if n in gate_nets]
+    lay_tracks([n for n in sd_order if n in sd_nets and n not in local_nets], sd_start, 1, columns, strap / 2)
+    gate_nets_ordered = [n for n in gate_order if n in gate_nets and n not in local_nets]
     lay_tracks(gate_nets_ordered, -HEAD_GAP, -1, gates, gate_half, first_width=-HEAD_GAP - lowest)
 
     def local(track):
@@ -431,17 +630,33 @@ def mos_row(cell, device, islands, w, l, x, y, sd_side="north", currents=None,
         b = track.y1 - y if north else y + w - track.y0
         return a, b
 
-    # straps and vias
-    for cx, net in columns:
+    # straps and vias, each column checked for its fingers' current
+    for (cx, net), fingers in zip(columns, fingers_at):
+        current = currents.get(net, 0.0)
+        if net in finger_currents:
+            current = min(fingers * finger_currents[net], currents.get(net, math.inf))
+        TABLE.carry(net, "mcon", mcon_count, current)
+        TABLE.carry(net, "met1", strap, current)
+        if net in local_nets:
+            put("met1", cx - strap / 2, strap_low, cx + strap / 2, strap_high)
+            continue
         low, high = local(tracks[net])
         reach = min(high, low + VIA_REACH)
         put("met1", cx - strap / 2, strap_low, cx + strap / 2, reach)
-        cut_array_local(put, "via1", cx - strap / 2 + 0.055, low + 0.085, cx + strap / 2 - 0.055, reach - 0.085,
-                        0.15, 0.17)
+        cuts = cut_array_local(put, "via1", cx - strap / 2 + 0.055, low + 0.085, cx + strap / 2 - 0.055,
+                               reach - 0.085, 0.15, 0.17)
+        TABLE.carry(net, "via1", cuts, current)
     for index, (gx, net) in enumerate(gates):
         tier = (index + first_tier) % tiers
         top = -(HEAD_GAP + tier * (HEAD_LENGTH + POLY_SPACE))
         bottom = top - HEAD_LENGTH
+        if net in local_nets:
+            for cx, column_net in columns:
+                if column_net == net and abs(cx - gx) < pitch:
+                    put("met1", min(cx - strap / 2, gx - gate_half), bottom, max(cx + strap / 2, gx + gate_half),
+                        top)
+                    put("met1", cx - strap / 2, bottom, cx + strap / 2, strap_low)
+            continue
         if net == gate_nets_ordered[0]:
             put("met1", gx - gate_half, top, gx + gate_half, bottom)
             cut_array_local(put, "via1", gx - gate_half + 0.055, bottom + 0.085, gx + gate_half - 0.055,
@@ -461,7 +676,8 @@ def mos_row(cell, device, islands, w, l, x, y, sd_side="north", currents=None,
         xs += [strip.box[0], strip.box[2]]
         ys += [strip.box[1], strip.box[3]]
     box = (min(xs), min(ys), max(xs), max(ys))
-    return Row(tracks, sd_nets, gate_nets, columns, gates, diffusion, box, strip, well)
+    contacts = tuple(sorted((snap(to_y(strap_low)), snap(to_y(strap_high)))))
+    return Row(tracks, sd_nets, gate_nets, columns, gates, diffusion, box, strip, well, contacts)
 
 
 def cut_array_local(put, layer, x0, v0, x1, v1, size, space):
@@ -489,35 +705,44 @@ class Resistor:
     poly: tuple
 
 
-def res_high_po(cell, x, y, w, l):
-    """Straight sky130_fd_pr__res_high_po, body along y.
+def res_high_po(cell, x, y, w, l, horizontal=False):
+    """Straight sky130_fd_pr__res_high_po, body along y, or along x when horizontal.
 
     (x, y) is the lower left corner of the poly, heads included. ends holds the met1
-    contact of the south head and then that of the north head.
+    contact of the south (west) head and then that of the north (east) head.
     """
-    body_low = y + RES_HEAD
+    def put(layer, across0, along0, across1, along1):
+        if horizontal:
+            return rect(cell, layer, x + along0, y + across0, x + along1, y + across1)
+        return rect(cell, layer, x + across0, y + along0, x + across1, y + along1)
+
+    def cuts(layer, across0, along0, across1, along1, size, space):
+        return cut_array_local(lambda name, a0, b0, a1, b1: put(name, a0, b0, a1, b1), layer, across0, along0,
+                               across1, along1, size, space)
+
+    body_low = RES_HEAD
     body_high = body_low + l
     top = body_high + RES_HEAD
-    poly = rect(cell, "poly", x, y, x + w, top)
-    rect(cell, "polyres", x, body_low, x + w, body_high)
+    poly = put("poly", 0, 0, w, top)
+    put("polyres", 0, body_low, w, body_high)
     margin = max(0.2, (1.27 - w) / 2)
-    rect(cell, "rpm", x - margin, y - 0.2, x + w + margin, top + 0.2)
-    rect(cell, "psdm", x - 0.2, y - 0.2, x + w + 0.2, top + 0.2)
-    rect(cell, "npc", x - 0.1, y - 0.1, x + w + 0.1, top + 0.1)
+    box = put("rpm", -margin, -0.2, w + margin, top + 0.2)
+    put("psdm", -0.2, -0.2, w + 0.2, top + 0.2)
+    put("npc", -0.1, -0.1, w + 0.1, top + 0.1)
     slot_width, slot_length = RES_SLOT
     slots = cut_count(w - 0.5, slot_width, RES_SLOT_PITCH - slot_width)
-    first = x + w / 2 - (slots - 1) * RES_SLOT_PITCH / 2 - slot_width / 2
+    first = w / 2 - (slots - 1) * RES_SLOT_PITCH / 2 - slot_width / 2
     ends = []
-    for head_low, head_high in ((y, body_low), (body_high, top)):
+    for head_low, head_high in ((0, body_low), (body_high, top)):
         inner = body_low - 0.08 if head_high == body_low else body_high + 0.08
         outer = inner - slot_length if head_high == body_low else inner + slot_length
         for i in range(slots):
             sx = first + i * RES_SLOT_PITCH
-            rect(cell, "licon", sx, inner, sx + slot_width, outer)
-        rect(cell, "li1", x, head_low, x + w, head_high)
-        cut_array(cell, "mcon", x + 0.03, head_low + 0.06, x + w - 0.03, head_high - 0.06, 0.17, 0.19)
-        ends.append(rect(cell, "met1", x, head_low + 0.03, x + w, head_high - 0.03))
-    return Resistor(ends, (snap(x - margin), snap(y - 0.2), snap(x + w + margin), snap(top + 0.2)), poly)
+            put("licon", sx, inner, sx + slot_width, outer)
+        put("li1", 0, head_low, w, head_high)
+        cuts("mcon", 0.03, head_low + 0.06, w - 0.03, head_high - 0.06, 0.17, 0.19)
+        ends.append(put("met1", 0, head_low + 0.03, w, head_high - 0.03))
+    return Resistor(ends, box, poly)
 
 
 @dataclass
@@ -564,6 +789,8 @@ class Tile:
     height: float
     ports: dict
     buses: dict
+    row: tuple = ()  # x range of a tile's tail row
+    drop: float = 0.0  # mV, rise of a block's vss reference over its pin
 
 
 TILE_WIDTH = 200.0
@@ -574,16 +801,27 @@ RING_WIDTH = 0.5
 ROW_GAP = 0.6
 GATE_CLEARANCE = 2.0
 
-TAIL_CURRENTS = {"vss": 4.0, "sm_a": 3.5, "sm_b": 3.5, "sc_a": 0.5, "sc_b": 0.5, "vbn_a": 0.6, "vbn_b": 0.6}
-PAIR_CURRENTS = {"sm_a": 1.8, "sm_b": 1.8, "sc_a": 0.5, "sc_b": 0.5, "gp": 0.5, "gn": 0.5}
+# least track widths (um). The lines were tuned with these, so no current check narrows them.
+TAIL_WIDTHS = {"vss": 4.0, "sm_a": 3.5, "sm_b": 3.5, "sc_a": 0.5, "sc_b": 0.5, "vbn_a": 0.6, "vbn_b": 0.6}
+PAIR_WIDTHS = {"sm_a": 1.8, "sm_b": 1.8, "sc_a": 0.5, "sc_b": 0.5, "gp": 0.5, "gn": 0.5}
 OWN_DRAIN = 1.8
 CROSS_DRAIN = 0.5
-CASCODE_CURRENTS = {"dp": 4.0, "dn": 4.0, "xp_a": 2.0, "xp_b": 2.0, "xn_a": 2.0, "xn_b": 2.0, "vcas": 0.6}
+CASCODE_WIDTHS = {"dp": 4.0, "dn": 4.0, "xp_a": 2.0, "xp_b": 2.0, "xn_a": 2.0, "xn_b": 2.0, "vcas": 0.6}
 
 # x offsets from the axis of the vertical met3 links, for the west half (the east half mirrors)
 SOURCE_LINKS = {"sm_a": (8, 28), "sm_b": (12, 32), "sc_a": (16,), "sc_b": (20,)}
 DRAIN_LINKS = {"a": (10, 22), "b": (14, 26)}
 CROSSOVER_OFFSET = 1.5
+
+# mim bypasses, placed by the core beside each tile: lower left corners in the tile's frame
+BYPASS = 20.0
+BYPASS_Y = 17.0
+BYPASS_X = {"vcas": 8.0, "vbn_a": TILE_WIDTH - 8.0 - BYPASS}
+BYPASS_DROP = 3.0  # half width of the met4 from a bypass down to its bus
+
+# the segment a filter resistor, west of the vbn_a bypass under the tail gate tracks
+FILTER = (0.69, 21.5)
+VBN_B_TAP = 3.0  # x offset from the axis where vbn_b is reached
 
 
 def other_segment(unit):
@@ -592,15 +830,29 @@ def other_segment(unit):
 
 def tail_islands():
     west = ["MA" if i % 4 in (0, 3) else "MB" for i in range(33)]
-    centre = ["CA", "CB", "CB", "CA", "CA", "CB", "CB", "CA"]
+    centre = ["CA", "CB", "CB", "CA", "DA", "DB", "CA", "CB", "CB", "CA"]
     east = [other_segment(unit) for unit in reversed(west)]
     island = ["vss"]
     for unit in west + centre + east:
         segment = unit[1].lower()
-        gate = "vbn_" + segment
-        drain = ("sm_" if unit[0] == "M" else "sc_") + segment
-        island += [gate, drain, gate, "vss"]
+        if unit == "DA":
+            island += ["ia", "ia", "ia", "vss"]
+        elif unit == "DB":
+            island += ["vbn_b", "ib", "vbn_b", "vss"]
+        else:
+            gate = "vbn_" + segment
+            drain = ("sm_" if unit[0] == "M" else "sc_") + segment
+            island += [gate, drain, gate, "vss"]
     return [island]
+
+
+def tail_fingers():
+    """Fingers of the tail row by drain net. Every unit is gate, drain, gate between two vss columns."""
+    island = tail_islands()[0]
+    fingers = Counter()
+    for k in range(1, len(island), 2):
+        fingers[island[k + 1] if island[k + 1] != "vss" else island[k - 1]] += 1
+    return fingers
 
 
 def pair_units():
@@ -640,20 +892,50 @@ def cascode_islands(side, fingers=60):
     return [island]
 
 
+@dataclass
+class TileCurrents:
+    finger: float  # one tail finger
+    main: float  # one main device
+    comp: float  # one compensator device
+    main_finger: float
+    comp_finger: float
+    cascode_finger: float
+
+
+def tile_currents():
+    """Design currents (mA) of a tile, shared among its tail fingers at one density."""
+    fingers = tail_fingers()
+    finger = TILE_CURRENT / sum(fingers.values())
+    main, comp = fingers["sm_a"] * finger / 2, fingers["sc_a"] * finger / 2
+    devices = Counter(island[0] for island in pair_islands("p"))
+    cascode = sum(1 for net in cascode_islands("p")[0] if net == "vcas") / 2
+    return TileCurrents(finger, main, comp, main / (2 * devices["sm_a"]), comp / (2 * devices["sc_a"]),
+                        (main + comp) / cascode)
+
+
 def gain_cell(library, name="dda_cell", labels=True):
     """Draw the gain-cell tile into library and return it with its ports and buses."""
     cell = library.new_cell(name)
+    TABLE.block = name
+    load = tile_currents()
     ring_top = RING_WIDTH + 0.25
 
     # row plans, the east half mirroring the west
     tail = tail_islands()
     tail_length = row_length(tail, 0.3)
     tail_x = snap(AXIS - tail_length / 2)
-    tail_options = dict(sd_side="north", currents=TAIL_CURRENTS, tap_net="vss",
+    tail_fingers_by_net = tail_fingers()
+    tail_nets = ("sm_a", "sm_b", "sc_a", "sc_b")
+    vbn_a_end = BYPASS_X["vbn_a"] + BYPASS / 2 + BYPASS_DROP + 0.5
+    tail_options = dict(sd_side="north", widths=TAIL_WIDTHS, tap_net="vss", local_nets=("ia", "ib"),
+                        currents={"ia": OUTPUT, "ib": OUTPUT,
+                                  **{net: tail_fingers_by_net[net] * load.finger for net in tail_nets}},
+                        finger_currents={"vss": load.finger, "ia": OUTPUT / 2, "ib": OUTPUT / 2,
+                                         **{net: load.finger for net in tail_nets}},
                         sd_order=["vss", "sm_a", "sm_b", "sc_a", "sc_b"], gate_order=["vbn_a", "vbn_b"],
-                        track_span={"vss": (0, TILE_WIDTH), "vbn_a": (0, TILE_WIDTH), "vbn_b": (0, TILE_WIDTH),
+                        track_span={"vss": (0, TILE_WIDTH), "vbn_a": (tail_x - 0.3, vbn_a_end),
                                     **{net: (tail_x - 0.3, tail_x + tail_length + 0.3)
-                                       for net in ("sm_a", "sm_b", "sc_a", "sc_b")}})
+                                       for net in ("vbn_b",) + tail_nets}})
 
     pair_length = row_length(pair_islands("p"), 0.15)
     pair_west = snap(AXIS - AXIS_GAP / 2 - pair_length)
@@ -664,12 +946,16 @@ def gain_cell(library, name="dda_cell", labels=True):
         first, last = (pair_west, pair_west + pair_length) if side == "p" else (pair_east, pair_east + pair_length)
         near = (first - 0.3, AXIS) if side == "p" else (AXIS, last + 0.3)
         drains = [f"{own}_a", f"{cross}_a", f"{own}_b", f"{cross}_b"]
-        currents = dict(PAIR_CURRENTS)
-        currents.update({drains[0]: OWN_DRAIN, drains[1]: CROSS_DRAIN, drains[2]: OWN_DRAIN, drains[3]: CROSS_DRAIN})
+        widths = dict(PAIR_WIDTHS)
+        widths.update({drains[0]: OWN_DRAIN, drains[1]: CROSS_DRAIN, drains[2]: OWN_DRAIN, drains[3]: CROSS_DRAIN})
+        currents = {"sm_a": load.main, "sm_b": load.main, "sc_a": load.comp, "sc_b": load.comp,
+                    drains[0]: load.main, drains[1]: load.comp, drains[2]: load.main, drains[3]: load.comp}
+        fingers = {net: load.main_finger for net in ("sm_a", "sm_b", drains[0], drains[2])}
+        fingers.update({net: load.comp_finger for net in ("sc_a", "sc_b", drains[1], drains[3])})
         span = {net: near for net in ("sm_a", "sm_b", "sc_a", "sc_b")}
         span.update({net: (first - 0.3, last + 0.3) for net in drains})
-        return dict(sd_side="north", currents=currents, sd_order=["sm_a", "sm_b", "sc_a", "sc_b"] + drains,
-                    track_span=span)
+        return dict(sd_side="north", widths=widths, currents=currents, finger_currents=fingers,
+                    sd_order=["sm_a", "sm_b", "sc_a", "sc_b"] + drains, track_span=span)
 
     cascode_length = row_length(cascode_islands("p"), 0.15)
     cascode_west = snap(AXIS - AXIS_GAP / 2 - cascode_length)
@@ -680,8 +966,11 @@ def gain_cell(library, name="dda_cell", labels=True):
         first = cascode_west if side == "p" else cascode_east
         span = {net: (first - 0.3, first + cascode_length + 0.3) for net in (f"{own}_a", f"{own}_b")}
         span["vcas"] = (0, AXIS) if side == "p" else (AXIS, TILE_WIDTH)
-        return dict(sd_side="north", currents=CASCODE_CURRENTS, sd_order=["d" + side, f"{own}_a", f"{own}_b"],
-                    track_span=span)
+        device = load.main + load.comp
+        currents = {f"{own}_a": device, f"{own}_b": device, "d" + side: 2 * device}
+        return dict(sd_side="north", widths=CASCODE_WIDTHS, currents=currents,
+                    finger_currents={net: load.cascode_finger for net in currents},
+                    sd_order=["d" + side, f"{own}_a", f"{own}_b"], track_span=span)
 
     # rows, south to north
     below, above = row_extent("nfet", tail, FINGER, 0.3, **tail_options)
@@ -736,25 +1025,28 @@ def gain_cell(library, name="dda_cell", labels=True):
     rect(cell, "met3", 0, vss.y0 + 0.5, TILE_WIDTH, vss.y1 - 0.5)
     via(cell, "met2", 0.5, vss.y0 + 0.5, TILE_WIDTH - 0.5, vss.y1 - 0.5)
 
-    def link(x, width, low, high):
+    def link(net, x, width, low, high, current):
         """Vertical met3 from one met2 track to another, with via2s at both ends."""
         x0, x1 = x - width / 2, x + width / 2
         rect(cell, "met3", x0, low.y0, x1, high.y1)
-        via(cell, "met2", x0, low.y0, x1, low.y1)
-        via(cell, "met2", x0, high.y0, x1, high.y1)
+        TABLE.carry(net, "met3", width, current)
+        TABLE.carry(net, "via2", via(cell, "met2", x0, low.y0, x1, low.y1), current)
+        TABLE.carry(net, "via2", via(cell, "met2", x0, high.y0, x1, high.y1), current)
 
-    # tail sources up to the pairs
+    # tail sources up to the pairs, each link sized as if it carried its side alone
     for net, offsets in SOURCE_LINKS.items():
-        width = 1.0 if net.startswith("sm") else 0.5
+        width, current = (1.0, load.main) if net.startswith("sm") else (0.5, load.comp)
         for offset in offsets:
-            link(AXIS - offset, width, tail_row.tracks[net], pairs["p"].tracks[net])
-            link(AXIS + offset, width, tail_row.tracks[net], pairs["n"].tracks[net])
+            link(net, AXIS - offset, width, tail_row.tracks[net], pairs["p"].tracks[net], current)
+            link(net, AXIS + offset, width, tail_row.tracks[net], pairs["n"].tracks[net], current)
 
     # pair drains up to the cascode sources
     for segment, offsets in DRAIN_LINKS.items():
         for offset in offsets:
-            link(AXIS - offset, 1.0, pairs["p"].tracks["xp_" + segment], cascodes["p"].tracks["xp_" + segment])
-            link(AXIS + offset, 1.0, pairs["n"].tracks["xn_" + segment], cascodes["n"].tracks["xn_" + segment])
+            for side, sign in (("p", -1), ("n", 1)):
+                net = f"x{side}_{segment}"
+                link(net, AXIS + sign * offset, 1.0, pairs[side].tracks[net], cascodes[side].tracks[net],
+                     load.main + load.comp)
 
     # compensator crossover at the axis. Each half's own drain track meets the other half's
     # cross drain track, one pair on met2 and the other on met3, drawn as mirror images.
@@ -773,12 +1065,16 @@ def gain_cell(library, name="dda_cell", labels=True):
 
         start = west_own.x1 - 1.0
         rect(cell, "met3", start, west_own.y - half, east_turn + half, west_own.y + half)
-        via(cell, "met2", start, west_own.y - half, west_own.x1, west_own.y + half)
+        crossing = via(cell, "met2", start, west_own.y - half, west_own.x1, west_own.y + half)
+        TABLE.carry(west_own.net, "via2", crossing, load.comp)
         rect(cell, "met3", east_turn - half, min(west_own.y, east_cross.y), east_turn + half,
              max(west_own.y, east_cross.y))
         end = east_cross.x0 + 1.0
         rect(cell, "met3", east_turn - half, east_cross.y0, end, east_cross.y1)
-        via(cell, "met2", east_cross.x0, east_cross.y0, end, east_cross.y1)
+        TABLE.carry(east_cross.net, "via2", via(cell, "met2", east_cross.x0, east_cross.y0, end, east_cross.y1),
+                    load.comp)
+        TABLE.carry(west_cross.net, "met2", CROSS_DRAIN, load.comp)
+        TABLE.carry(west_own.net, "met3", CROSS_DRAIN, load.comp)
 
     # gate and drain taps on met4
     ports = {}
@@ -792,24 +1088,60 @@ def gain_cell(library, name="dda_cell", labels=True):
 
         drain = cascodes[side].tracks["d" + side]
         drain_x = snap(AXIS + sign * (AXIS_GAP / 2 + cascode_length / 2))
-        via_stack(cell, drain_x - 0.6, drain.y0, drain_x + 0.6, drain.y1, "met2", "met4")
+        current = 2 * (load.main + load.comp)
+        via_stack(cell, drain_x - 0.6, drain.y0, drain_x + 0.6, drain.y1, "met2", "met4", "d" + side, current)
         rect(cell, "met4", drain_x - 0.6, drain.y0, drain_x + 0.6, height)
+        TABLE.carry("d" + side, "met4", 1.2, current)
         box = port(cell, "d" + side, "met4", drain_x - 0.6, height - 1.0, drain_x + 0.6, height, label=labels)
         ports["d" + side] = Pin("met4", box)
 
-    # buses, labelled at the west edge
+    # tile diodes, reached from the south on met3 over their drain columns
+    def landing(column_net, net):
+        cx = next(x for x, name in tail_row.columns if name == column_net)
+        low, high = tail_row.contacts
+        middle = (low + high) / 2
+        box = rect(cell, "met2", cx - 0.2, middle - 0.6, cx + 0.2, middle + 0.6)
+        TABLE.carry(net, "via1", cut_array(cell, "via1", cx - 0.075, middle - 0.515, cx + 0.075, middle + 0.515,
+                                           0.15, 0.17), OUTPUT)
+        TABLE.carry(net, "via2", via(cell, "met2", *box), OUTPUT)
+        return Pin("met3", rect(cell, "met3", *box))
+
+    ports["ia"] = landing("ia", "ia")
+    ports["ib"] = landing("ib", "ib")
+    vbn_b = tail_row.tracks["vbn_b"]
+    box = (AXIS + VBN_B_TAP - 0.2, vbn_b.y0, AXIS + VBN_B_TAP + 0.2, vbn_b.y1)
+    via(cell, "met2", *box)
+    ports["vbn_b"] = Pin("met3", rect(cell, "met3", *box))
+
+    # filter resistor from ia to vbn_a, its west head reached from the south like the diodes and
+    # its east head strapped on met1 up to the vbn_a track overhead. Its implant runs on into the
+    # ring's, which would otherwise leave a psdm slit (psdm.1).
+    vbn_a = tail_row.tracks["vbn_a"]
+    filter_width, filter_length = FILTER
+    rfilt = res_high_po(cell, snap(tail_row.tap.box[2] + 1.8), ring_top + 0.5, filter_width, filter_length,
+                        horizontal=True)
+    rect(cell, "psdm", rfilt.box[0], 0, rfilt.box[2], ring_top + 0.5)
+    west, east = rfilt.ends
+    rect(cell, "met2", *west)
+    via(cell, "met1", *west)
+    via(cell, "met2", *west)
+    ports["ia.filter"] = Pin("met3", rect(cell, "met3", *west))
+    rect(cell, "met1", east[0], east[1], east[2], vbn_a.y1)
+    via(cell, "met1", east[0], vbn_a.y0, east[2], vbn_a.y1)
+    if rfilt.box[2] > BYPASS_X["vbn_a"] + BYPASS / 2 - BYPASS_DROP - 0.5:
+        raise ValueError("the filter resistor runs under the vbn_a bypass drop")
+
+    # buses, and a spot on vbn_a for its label
     buses = {}
-    for net, track in (("vbn_a", tail_row.tracks["vbn_a"]), ("vbn_b", tail_row.tracks["vbn_b"]),
-                       ("vss", vss), ("vcas", cascodes["p"].tracks["vcas"])):
+    for net, track in (("vbn_a", vbn_a), ("vss", vss), ("vcas", cascodes["p"].tracks["vcas"])):
         widths = {"met2": track.width}
         if net == "vss":
             widths["met3"] = snap(track.width - 1.0)
-        buses[net] = Bus(net, track.y, widths, 0.0, TILE_WIDTH)
-        box = port(cell, net, "met2", 0, track.y0, 1.0, track.y1, label=labels)
-        ports[net] = Pin("met2", box)
+        buses[net] = Bus(net, track.y, widths, track.x0, track.x1)
+    ports["vbn_a"] = Pin("met2", port(cell, "vbn_a", "met2", vbn_a.x0, vbn_a.y0, vbn_a.x0 + 1.0, vbn_a.y1,
+                                      label=labels))
 
-    return Tile(cell, TILE_WIDTH, height, ports, buses)
-
+    return Tile(cell, TILE_WIDTH, height, ports, buses, (tail_row.diffusion[0], tail_row.diffusion[2]))
 
 
 # bias and range switch
@@ -823,29 +1155,62 @@ STRAP_WIDTH = 2.0
 TAP_EXTEND = 1.2
 WELL_MARGIN = 0.2
 
-# pmos mirror units: eight 5 um fingers at l = 0.5, named by their drain
+# pmos mirror: 5 um fingers at l = 0.5 in quarter units of two fingers, named by their drain. A
+# unit of the loop is four quarters and carries iref / 4; each tile current is 17 quarters.
 MIRROR_L = 0.5
-MIRROR_UNIT = 8
-MIRROR_DRAINS = {"A": "vbn_a", "B": "ib_b", "D": "pmos_gate", "R": "ref_gate", "G": "vg", "K": "casc_gate",
-                 "V": "vcas", "S": "sense"}
-# the south row is the north row turned through 180 degrees about the array centre, except that
-# north unit 0 (V) faces an S, north unit 1 (K) a G and north unit 12 (A) a B
-MIRROR_NORTH = "VKABABABABDRARDBABABABAG"
-MIRROR_SOUTH = "GABABABABDRBRDBABABABAGS"
-MIRROR_ORDER = ["vdd", "pmos_gate", "ref_gate", "casc_gate", "vcas", "vg", "ib_b", "vbn_a", "sense"]
+MIRROR_DRAINS = {"D": "pmos_gate", "R": "ref_gate", "G": "vg", "K": "casc_gate", "V": "vcas", "S": "sense"}
+OUTPUTS = ["ia1", "ia2", "ia3", "ia4", "ib1", "ib2", "ib3", "ib4", "vbn_rep"]
+OUTPUT_QUARTERS = 17
+MIRROR_ORDER = ["vdd", "pmos_gate", "ref_gate", "casc_gate", "vcas", "vg"] + OUTPUTS + ["sense"]
+
+
+def mirror_rows():
+    """Drains of the north and south mirror rows, a quarter unit an entry, None for an empty quarter.
+
+    The south row is the north row turned through 180 degrees about the array centre, except
+    that north's V faces an S and its K a G. Outside the centre every output quarter faces
+    one of the same output, so each such pair is centred on the array, and the pairs are
+    dealt out in turn along both blocks. The ten quarters at the centre hold the odd
+    quarter of each output, and the middle one of the north row stays empty.
+    """
+    def units(letters):
+        return [MIRROR_DRAINS[letter] for letter in letters for _ in range(4)]
+
+    centre_quarters = 5
+    west, east = 34, 38
+    north = (units("VK") + [None] * west + units("DR") + [None] * centre_quarters + units("RD") + [None] * east
+             + units("G"))
+    turned = {"vcas": "sense", "casc_gate": "vg"}
+    south = [turned.get(net, net) for net in reversed(north)]
+    size = len(north)
+    middle = size // 2
+    outer = [q for q in range(size) if north[q] is None and abs(q - middle) > centre_quarters // 2]
+    if len(outer) != len(OUTPUTS) * (OUTPUT_QUARTERS // 2):
+        raise ValueError("the mirror's outer blocks do not hold the outputs' pairs")
+    for rank, q in enumerate(outer):
+        north[q] = south[size - 1 - q] = OUTPUTS[rank % len(OUTPUTS)]
+    # ia at one quarter from the middle, ib at two, vbn_rep on it
+    singles = [(north, -1), (north, 1), (south, -1), (south, 1), (north, -2), (north, 2), (south, -2), (south, 2),
+               (south, 0)]
+    for output, (row, offset) in zip(OUTPUTS, singles):
+        row[middle + offset] = output
+    return north, south
+
+
+def mirror_islands(quarters):
+    gate = gate_side("pmos_gate")
+    islands = [["vdd"]]
+    for drain in quarters:
+        if drain is None:
+            islands.append(["vdd"])
+        else:
+            islands[-1] += [gate, drain, gate, "vdd"]
+    return islands
 
 
 def gate_side(net):
     """Name for the gate track of a net that also has S/D columns in the row (Row.tracks keys by name)."""
     return net + ".g"
-
-
-def mirror_island(units):
-    gate = gate_side("pmos_gate")
-    island = ["vdd"]
-    for unit in units:
-        island += [gate, MIRROR_DRAINS[unit], gate, "vdd"] * (MIRROR_UNIT // 2)
-    return [island]
 
 
 def single_fingers(source, gate, drain, count):
@@ -859,9 +1224,9 @@ def multi_finger(source, gate, drain, fingers):
     return island
 
 
-def tail_diode(drain, gate):
-    """Eight 5 um fingers laid out like the tiles' tail units."""
-    return [["vss"] + [gate, drain, gate, "vss"] * 4]
+def tail_diode(drain, gate, units=1):
+    """Units of two 5 um fingers laid out like the tiles' tail units."""
+    return [["vss"] + [gate, drain, gate, "vss"] * units]
 
 
 # wiring helpers shared by the bias and the range switch
@@ -874,49 +1239,56 @@ def spanning_row(cell, device, islands, w, l, left, y, reach=0.0, **options):
     nets = {net for island in islands for net in island}
     span = {net: (left, right) for net in nets}
     span.update(options.pop("track_span", {}))
-    currents = {net: LINK for net in nets}
-    currents.update(options.pop("currents", {}))
-    return mos_row(cell, device, islands, w, l, x, y, currents=currents, track_span=span, tap_extend=TAP_EXTEND,
+    widths = {net: LINK for net in nets}
+    widths.update(options.pop("widths", {}))
+    return mos_row(cell, device, islands, w, l, x, y, widths=widths, track_span=span, tap_extend=TAP_EXTEND,
                    **options)
 
 
 def row_depth(device, islands, w, l, **options):
     """How far a spanning_row reaches below its y."""
-    currents = {net: LINK for island in islands for net in island}
-    currents.update(options.pop("currents", {}))
-    return row_extent(device, islands, w, l, currents=currents, **options)[0]
+    widths = {net: LINK for island in islands for net in island}
+    widths.update(options.pop("widths", {}))
+    return row_extent(device, islands, w, l, widths=widths, **options)[0]
 
 
-def lane(cell, net, y, x0, x1, width=LINK):
+def lane(cell, net, y, x0, x1, width=LINK, current=0.0):
     """Horizontal met2 wire, returned as a Track so that risers can land on it."""
+    width = TABLE.width("met2", current, width)
     box = rect(cell, "met2", x0, y - width / 2, x1, y + width / 2)
+    TABLE.carry(net, "met2", width, current)
     return Track(net, "met2", snap(y), box[0], box[2], snap(width))
 
 
-def riser(cell, placed, tracks, x0, x1, low=None, high=None):
+def riser(cell, placed, tracks, x0, x1, low=None, high=None, current=0.0, width=RISER):
     """met3 joining the tracks at the first x in x0..x1 clear of the risers in placed, with via2s onto each.
 
-    low and high stretch it to a strap below or above. Returns the x used.
+    low and high stretch it to a strap below or above. The met3 and each via2 array carry
+    current. Returns the x used.
     """
     bottom = min([t.y0 for t in tracks] + ([low] if low is not None else []))
     top = max([t.y1 for t in tracks] + ([high] if high is not None else []))
-    first = max([x0] + [t.x0 for t in tracks]) + RISER / 2
-    last = min([x1] + [t.x1 for t in tracks]) - RISER / 2
+    first = max([x0] + [t.x0 for t in tracks]) + width / 2
+    last = min([x1] + [t.x1 for t in tracks]) - width / 2
     x = snap(first)
-    while any(abs(x - rx) < RISER + RISER_SPACE and bottom < ry1 + RISER_SPACE and ry0 < top + RISER_SPACE
-              for rx, ry0, ry1 in placed):
+    while any(abs(x - rx) < (width + rw) / 2 + RISER_SPACE and bottom < ry1 + RISER_SPACE and ry0 < top + RISER_SPACE
+              for rx, rw, ry0, ry1 in placed):
         x = snap(x + 10 * GRID)
     if x > last + 1e-6:
         raise ValueError(f"no room for a riser on {tracks[0].net} between {x0} and {x1}")
-    placed.append((x, bottom, top))
-    rect(cell, "met3", x - RISER / 2, bottom, x + RISER / 2, top)
+    placed.append((x, width, bottom, top))
+    rect(cell, "met3", x - width / 2, bottom, x + width / 2, top)
+    TABLE.carry(tracks[0].net, "met3", width, current)
     for track in tracks:
-        via(cell, "met2", x - RISER / 2, track.y0, x + RISER / 2, track.y1)
+        TABLE.carry(track.net, "via2", via(cell, "met2", x - width / 2, track.y0, x + width / 2, track.y1), current)
     return x
 
 
-def power_frame(cell, width, height, vdd_low, labels=True):
-    """Substrate ring round the block, vss strap along the south edge and vdd strap along the north edge."""
+def power_frame(cell, width, height, vdd_low, labels=True, vss_current=0.0, vdd_current=0.0):
+    """Substrate ring round the block, vss strap along the south edge and vdd strap along the north edge.
+
+    Each strap is met2 and met3 joined along their length, and carries its current on met3 alone.
+    """
     tap_ring(cell, 0.25, 0.25, width - 0.25, height - 0.25, "p", width=RING_WIDTH)
     via(cell, "met1", 0.25, 0.25, width - 0.25, 0.25 + RING_WIDTH)
     for y0, y1 in ((0, STRAP_WIDTH), (vdd_low, height)):
@@ -925,6 +1297,8 @@ def power_frame(cell, width, height, vdd_low, labels=True):
     ports = {"vss": Pin("met3", port(cell, "vss", "met3", 0, 0, width, STRAP_WIDTH, label=labels)),
              "vdd": Pin("met3", port(cell, "vdd", "met3", 0, vdd_low, width, height, label=labels))}
     strap = snap(height - vdd_low)
+    TABLE.carry("vss", "met3", STRAP_WIDTH, vss_current)
+    TABLE.carry("vdd", "met3", strap, vdd_current)
     buses = {"vss": Bus("vss", STRAP_WIDTH / 2, {"met2": STRAP_WIDTH, "met3": STRAP_WIDTH}, 0.0, width),
              "vdd": Bus("vdd", snap((vdd_low + height) / 2), {"met2": strap, "met3": strap}, 0.0, width)}
     return ports, buses
@@ -935,16 +1309,20 @@ def power_frame(cell, width, height, vdd_low, labels=True):
 def bias_block(library, name="dda_bias", labels=True):
     """Draw the bias into library. Returns the Tile and the met2 boxes of the nets that benches probe."""
     cell = library.new_cell(name)
+    TABLE.block = name
     risers = []
 
-    def head_via(end, track):
-        via(cell, "met1", end[0], max(end[1], track.y0), end[2], min(end[3], track.y1))
+    def head_via(end, track, current=0.0):
+        TABLE.carry(track.net, "met1", min(end[2] - end[0], end[3] - end[1]), current)
+        cuts = via(cell, "met1", end[0], max(end[1], track.y0), end[2], min(end[3], track.y1))
+        TABLE.carry(track.net, "via1", cuts, current)
 
     # vertical plan, set by the three gate tracks of the replica row
     rep_islands = [["casc_low", gate_side("casc_gate"), "casc_gate"],
                    ["vg", "vcas", "cas_source", gate_side("vg"), "tail_replica"]]
     rep_options = dict(sd_order=["casc_low", "casc_gate", "vg", "cas_source", "tail_replica"],
-                       gate_order=[gate_side("casc_gate"), "vcas", gate_side("vg")])
+                       gate_order=[gate_side("casc_gate"), "vcas", gate_side("vg")],
+                       currents={net: IREF for net in ("vg", "cas_source", "tail_replica")})
     row_base = snap(STRAP_WIDTH + 0.5 + row_depth("nfet", rep_islands, FINGER, 0.15, **rep_options))
     res_base = snap(row_base + 0.5)
     south_lanes = [snap(res_base + 0.4 + 0.68 * k) for k in range(3)]
@@ -955,13 +1333,14 @@ def bias_block(library, name="dda_bias", labels=True):
 
     # horizontal plan: the pull-up over xlift at the west end of the n-well, the mirror, then the tall resistors
     pitch = row_pitch(MIRROR_L)
-    unit = MIRROR_UNIT * pitch
+    quarter = 2 * pitch
+    north_quarters, south_quarters = mirror_rows()
     well_x0 = 1.5
     ring_x0 = snap(well_x0 + WELL_MARGIN)
     pull_x = snap(ring_x0 + RING_WIDTH + 1.2)
     mirror_left = snap(pull_x + 8 + 0.28 + 1.5)
     mirror_x = snap(mirror_left + TAP_EXTEND + pitch + MIRROR_L / 2)
-    mirror_right = snap(mirror_x + unit * len(MIRROR_NORTH) + pitch + MIRROR_L / 2 + TAP_EXTEND)
+    mirror_right = snap(mirror_x + quarter * len(north_quarters) + pitch + MIRROR_L / 2 + TAP_EXTEND)
     ring_x1 = snap(mirror_right + RING_WIDTH)
     well_x1 = snap(ring_x1 + WELL_MARGIN)
     tall_x = [snap(well_x1 + 1.3)]
@@ -969,21 +1348,24 @@ def bias_block(library, name="dda_bias", labels=True):
     tall_x.append(snap(tall_x[1] + 1.41 + TALL_GAP))
     width = snap(tall_x[2] + 0.69 + 1.1 + RING_WIDTH + 0.25)
 
-    # pmos mirror, pull-up and xlift in one n-well
-    mirror_options = dict(sd_side="north", tap_net="vdd", currents={"vdd": 1.0}, sd_order=MIRROR_ORDER)
-    spans = {net: (mirror_left, width) for net in ("vbn_a", "ib_b", "vg")}
+    # pmos mirror, pull-up and xlift in one n-well. Every mirror finger carries iref / 32.
+    mirror_currents = {"vdd": BIAS_CURRENT, "pmos_gate": IREF, "ref_gate": IREF, "vg": IREF,
+                       **{net: OUTPUT for net in OUTPUTS}}
+    mirror_options = dict(sd_side="north", tap_net="vdd", widths={"vdd": 1.0}, currents=mirror_currents,
+                          finger_currents={net: IREF / 32 for net in mirror_currents}, sd_order=MIRROR_ORDER)
+    spans = {net: (mirror_left, width) for net in OUTPUTS[:-1] + ["vg"]}
     spans.update({net: (2.0, mirror_right) for net in ("pmos_gate", "sense")})
-    south = spanning_row(cell, "pfet", mirror_island(MIRROR_SOUTH), FINGER, MIRROR_L, mirror_left, south_y,
+    south = spanning_row(cell, "pfet", mirror_islands(south_quarters), FINGER, MIRROR_L, mirror_left, south_y,
                          track_span=spans, **mirror_options)
     north_y = snap(south.box[3] + 1.1)
-    north = spanning_row(cell, "pfet", mirror_island(MIRROR_NORTH), FINGER, MIRROR_L, mirror_left, north_y,
+    north = spanning_row(cell, "pfet", mirror_islands(north_quarters), FINGER, MIRROR_L, mirror_left, north_y,
                          track_span={"vcas": (mirror_left, width), "casc_gate": (2.0, mirror_right)},
                          **mirror_options)
     pull = mos_row(cell, "pfet", [["vdd", "vss", "kick"]], 0.42, 8, pull_x, north_y, tap=False, dummies=False,
-                   currents={"vdd": LINK, "kick": LINK, "vss": LINK},
+                   widths={"vdd": LINK, "kick": LINK, "vss": LINK},
                    track_span={net: (2.0, mirror_left - 0.5) for net in ("vdd", "vss", "kick")})
     lift = mos_row(cell, "pfet", [["vdd", "sense", "casc_gate"]], 0.42, 8, pull_x, south_y, tap=False, dummies=False,
-                   currents={"vdd": LINK, "casc_gate": LINK, "sense": LINK},
+                   widths={"vdd": LINK, "casc_gate": LINK, "sense": LINK},
                    track_span={net: (2.0, mirror_left - 0.5) for net in ("vdd", "casc_gate", "sense")})
     ring_top = snap(north.box[3] + 0.6 + RING_WIDTH)
     nwell(cell, well_x0, well_bottom, well_x1, ring_top + WELL_MARGIN)
@@ -1004,23 +1386,28 @@ def bias_block(library, name="dda_bias", labels=True):
     m1_islands = (single_fingers("deg_source", "ref_gate", "deg_drain", 4) + [["vss", "ref_gate", "ref_drain"]]
                   + single_fingers("deg_source", "ref_gate", "deg_drain", 4))
     m1 = spanning_row(cell, "nfet", m1_islands, FINGER, 0.15, bank[-1].poly[2] + 1.5, row_base, tap_net="vss",
-                      sd_order=["vss", "deg_drain", "deg_source", "ref_drain"])
+                      sd_order=["vss", "deg_drain", "deg_source", "ref_drain"],
+                      currents={net: IREF for net in ("vss", "deg_drain", "deg_source", "ref_drain")})
     m2_islands = [multi_finger("ref_top", "casc_gate", "ref_gate", 4),
                   multi_finger("deg_drain", "casc_gate", "pmos_gate", 4)]
     m2 = spanning_row(cell, "nfet", m2_islands, FINGER, 0.15, m1.tap.box[2] + 1.0, row_base,
-                      sd_order=["ref_top", "deg_drain", "ref_gate", "pmos_gate"])
+                      sd_order=["ref_top", "deg_drain", "ref_gate", "pmos_gate"],
+                      currents={net: IREF for net in ("ref_top", "deg_drain", "ref_gate", "pmos_gate")})
     sink = spanning_row(cell, "nfet", [["vss", "vdd", "sense"]], 0.42, 15, m2.tap.box[2] + 1.0,
                         row_base + FINGER - 0.42, tap_net="vss", dummies=False, sd_order=["vss", "sense"])
 
-    # east nmos group under the end of the mirror: replicas, then the tail diode
-    tail_islands = tail_diode("vbn_a", gate_side("vbn_a")) + [["vss", gate_side("vbn_a"), "tail_replica"]]
+    # east nmos group under the end of the mirror: replicas, then the replica's own tile diode
+    tail_islands = tail_diode("vbn_rep", gate_side("vbn_rep")) + [["vss", gate_side("vbn_rep"), "tail_replica"]]
     tail_width = row_length(tail_islands, 0.3) + 2 * (row_pitch(0.3) + TAP_EXTEND) + 0.3
     tail_left = snap(mirror_right - 2.0 - tail_width)
     rep_width = row_length(rep_islands, 0.15) + 2 * (row_pitch(0.15) + TAP_EXTEND) + 0.15 + 3.0
     rep = spanning_row(cell, "nfet", rep_islands, FINGER, 0.15, tail_left - 1.0 - rep_width, row_base, reach=3.0,
                        **rep_options)
     tail = spanning_row(cell, "nfet", tail_islands, FINGER, 0.3, tail_left, row_base, tap_net="vss",
-                        currents={"vss": 0.6}, sd_order=["vss", "vbn_a", "tail_replica"])
+                        widths={"vss": 1.0},
+                        currents={"vss": OUTPUT + IREF, "vbn_rep": OUTPUT, "tail_replica": IREF},
+                        finger_currents={"vss": IREF, "vbn_rep": OUTPUT / 2},
+                        sd_order=["vss", "vbn_rep", "tail_replica"])
 
     for west, east in ((inv_row, start_row), (m1, m2), (m2, sink), (rep, tail)):
         tap_strip(cell, west.tap.box[2], east.tap.box[0], west.tap.box[1], "p", pads=False)
@@ -1033,7 +1420,8 @@ def bias_block(library, name="dda_bias", labels=True):
     rtail = res_high_po(cell, tall_x[1], res_base, 1.41, 19.5)
     rcasc = res_high_po(cell, tall_x[2], res_base, 0.69, 40)
 
-    ports, buses = power_frame(cell, width, height, snap(ring_top - RING_WIDTH - 0.05), labels)
+    ports, buses = power_frame(cell, width, height, snap(ring_top - RING_WIDTH - 0.05), labels,
+                               vss_current=BIAS_CURRENT - 8 * OUTPUT, vdd_current=BIAS_CURRENT)
 
     # resistor bank, from the west: xrstart1, xrstart2, xrmatch, xrdeg, xrstart3, xrstart4
     start_1, start_2, match, degeneration, start_3, start_4 = bank
@@ -1050,7 +1438,7 @@ def bias_block(library, name="dda_bias", labels=True):
     for end, track in ((start_1.ends[0], start_lane), (start_2.ends[0], chain_lane), (start_3.ends[0], chain_lane),
                        (match.ends[0], drain_lane), (degeneration.ends[1], source_lane),
                        (match.ends[1], top_lane)):
-        head_via(end, track)
+        head_via(end, track, IREF if track.net in ("ref_drain", "deg_source", "ref_top") else 0.0)
 
     # tall resistors: vss heads on met1 to the ring, the others through lanes
     for resistor in (rtail, rcasc):
@@ -1058,7 +1446,7 @@ def bias_block(library, name="dda_bias", labels=True):
         rect(cell, "met1", end[0], end[1], width - 0.25 - RING_WIDTH + 0.1, end[3])
     tail_lane = lane(cell, "tail_replica", south_lanes[0], rep.tap.box[0], rtail.ends[0][2])
     low_lane = lane(cell, "casc_low", south_lanes[1], rep.tap.box[0], rcasc.ends[0][2])
-    head_via(rtail.ends[0], tail_lane)
+    head_via(rtail.ends[0], tail_lane, IREF)
     head_via(rcasc.ends[0], low_lane)
     head_via(rcas.ends[1], vcas)
     end = rcas.ends[0]
@@ -1066,17 +1454,12 @@ def bias_block(library, name="dda_bias", labels=True):
     via(cell, "met1", *end)
     cas_head = Track("vg", "met2", snap((end[1] + end[3]) / 2), end[0], end[2], snap(end[3] - end[1]))
 
-    # mirror risers: vdd in the middle of every unit, two for each net shared by the rows
-    for k in range(len(MIRROR_NORTH)):
-        centre = snap(mirror_x + unit * k + unit / 2)
+    # mirror risers: vdd in the middle of every four quarters, two for each net shared by the rows.
+    # A vdd riser is taken to carry twice its share of the array's current.
+    centres = [snap(mirror_x + quarter * (q + 2)) for q in range(0, len(north_quarters) - 2, 4)]
+    for centre in centres:
         riser(cell, risers, [north.tracks["vdd"], south.tracks["vdd"]], centre - RISER / 2, centre + RISER / 2,
-              high=height)
-    gates = [mirror.tracks[net] for mirror in (north, south) for net in ("pmos_gate", gate_side("pmos_gate"))]
-    for fraction in (0.2, 0.7):
-        start = snap(mirror_x + fraction * unit * len(MIRROR_SOUTH))
-        riser(cell, risers, gates, start, start + unit)
-        for net in ("ref_gate", "vg", "ib_b", "vbn_a"):
-            riser(cell, risers, [north.tracks[net], south.tracks[net]], start, start + unit)
+              high=height, current=2 * BIAS_CURRENT / len(centres))
 
     # mirror down to the nmos rows
     for mirror, net, nmos, extra in ((south, "ref_gate", m1, []),
@@ -1084,9 +1467,9 @@ def bias_block(library, name="dda_bias", labels=True):
                                      (south, "pmos_gate", m2, []), (north, "casc_gate", m2, []),
                                      (north, "casc_gate", rep, [gate_side("casc_gate")]), (north, "vcas", rep, []),
                                      (south, "vg", rep, [gate_side("vg")]),
-                                     (south, "vbn_a", tail, [gate_side("vbn_a")])):
+                                     (south, "vbn_rep", tail, [gate_side("vbn_rep")])):
         tracks = [mirror.tracks[net], nmos.tracks[net]] + [nmos.tracks[other] for other in extra]
-        riser(cell, risers, tracks, nmos.tap.box[0], nmos.tap.box[2])
+        riser(cell, risers, tracks, nmos.tap.box[0], nmos.tap.box[2], current=mirror_currents.get(net, 0.0))
 
     # pull-up and xlift: vdd up, the vss gate down, kick to xinv and xstart, casc_gate to the north row
     riser(cell, risers, [pull.tracks["vdd"], lift.tracks["vdd"]], 2.0, mirror_left, high=height)
@@ -1102,21 +1485,38 @@ def bias_block(library, name="dda_bias", labels=True):
     riser(cell, risers, [south.tracks["vdd"], sink.tracks["vdd"]], sink.tap.box[0], sink.tap.box[2])
 
     # nmos rows to the vss strap and to the resistor lanes
-    for nmos in (inv_row, m1, tail, sink):
-        riser(cell, risers, [nmos.tracks["vss"]], nmos.tap.box[0], nmos.tap.box[2], low=0)
+    for nmos in (inv_row, m1, sink):
+        riser(cell, risers, [nmos.tracks["vss"]], nmos.tap.box[0], nmos.tap.box[2], low=0, current=IREF)
+
+    # vg is referred to the replica's vss, so its riser is wide and its rise over the pin is kept
+    reference = tail.tracks["vss"]
+    riser(cell, risers, [reference], tail.tap.box[0], tail.tap.box[2], low=0, current=IREF + OUTPUT, width=1.0)
+    factors = hot_factors()
+    cuts = cut_count(1.0 - 0.17, 0.2, 0.2) * cut_count(reference.width - 0.17, 0.2, 0.2)
+    drop = (wire_drop("met3", reference.y - STRAP_WIDTH / 2, 1.0, IREF + OUTPUT, factors)
+            + via_drop("via2", cuts, IREF + OUTPUT, factors))
     for track, nmos in ((start_lane, start_row), (source_lane, m1), (drain_lane, m1), (top_lane, m2),
                         (tail_lane, rep), (tail_lane, tail), (low_lane, rep)):
-        riser(cell, risers, [track, nmos.tracks[track.net]], nmos.tap.box[0], nmos.tap.box[2])
+        riser(cell, risers, [track, nmos.tracks[track.net]], nmos.tap.box[0], nmos.tap.box[2],
+              current=IREF if track.net in ("deg_source", "ref_drain", "ref_top", "tail_replica") else 0.0)
     riser(cell, risers, [cas_head, south.tracks["vg"]], rcas.poly[0] - 0.5, rcas.poly[2] + 0.5)
 
+    # the rows' shared nets, in whatever room the risers above leave
+    gates = [mirror.tracks[net] for mirror in (north, south) for net in ("pmos_gate", gate_side("pmos_gate"))]
+    for fraction in (0.2, 0.7):
+        start = snap(mirror_x + fraction * quarter * len(south_quarters))
+        riser(cell, risers, gates, start, mirror_right, current=IREF)
+        for net in ["ref_gate", "vg"] + OUTPUTS:
+            riser(cell, risers, [north.tracks[net], south.tracks[net]], start, mirror_right,
+                  current=mirror_currents[net])
+
     # outputs on the east edge
-    for net, track in (("vbn_a", south.tracks["vbn_a"]), ("ib_b", south.tracks["ib_b"]),
-                       ("vg", south.tracks["vg"]), ("vcas", north.tracks["vcas"])):
+    for net, track in [(net, south.tracks[net]) for net in OUTPUTS[:-1] + ["vg"]] + [("vcas", north.tracks["vcas"])]:
         ports[net] = Pin("met2", port(cell, net, "met2", width - 1.0, track.y0, width, track.y1, label=labels))
     probes = {net: Pin("met2", (track.x0, track.y0, track.x1, track.y1)) for net, track in
               (("start_source", start_row.tracks["start_source"]), ("ref_top", m2.tracks["ref_top"]),
-               ("ref_drain", m1.tracks["ref_drain"]), ("vbn_a", tail.tracks["vbn_a"]))}
-    return Tile(cell, width, height, ports, buses), probes
+               ("ref_drain", m1.tracks["ref_drain"]))}
+    return Tile(cell, width, height, ports, buses, drop=drop), probes
 
 
 # range switch
@@ -1124,51 +1524,64 @@ def bias_block(library, name="dda_bias", labels=True):
 def range_block(library, name="dda_range", labels=True):
     """Draw the range switch into library and return it with its ports and power straps."""
     cell = library.new_cell(name)
+    TABLE.block = name
     risers = []
+    tiles = range(1, CELLS + 1)
+    ib = [f"ib{k}" for k in tiles]
+    vbn_b = [f"vbn_b{k}" for k in tiles]
 
-    # row plans: nmos band, a channel of shared lanes, pmos band
-    diodes = tail_diode("ib_b", "vbn_b") + tail_diode("ib_b", "dump_gate")
-    diode_options = dict(tap_net="vss", currents={"vss": 0.6, "ib_b": 0.6}, sd_order=["vss", "ib_b"],
-                         gate_order=["vbn_b", "dump_gate"])
-    switches_n = [multi_finger("vbn_b", "range_on", "ib_b", 4), multi_finger("dump_gate", "range_n", "ib_b", 4)]
-    switch_n_options = dict(currents={"ib_b": 0.6}, sd_order=["vbn_b", "dump_gate", "ib_b"],
-                            gate_order=["range_on", "range_n"])
+    # row plans: nmos band, a channel of shared lanes, pmos band. The dump diodes carry each tile's
+    # segment b current in the low range.
+    dumps = [["vss"] + [net for k in tiles for net in ("dump_gate", f"ib{k}", "dump_gate", "vss")]]
+    dump_options = dict(tap_net="vss", widths={"vss": 1.0},
+                        currents={"vss": CELLS * OUTPUT, **{net: OUTPUT for net in ib}},
+                        finger_currents={net: OUTPUT / 2 for net in ["vss"] + ib}, sd_order=["vss"] + ib,
+                        gate_order=["dump_gate"])
+
+    def steering(select, dump):
+        return [[f"vbn_b{k}", select, f"ib{k}", dump, "dump_gate", dump, f"ib{k + 1}", select, f"vbn_b{k + 1}"]
+                for k in (1, 3)]
+
+    switches_n = steering("range_on", "range_n")
+    switch_n_options = dict(sd_order=vbn_b + ib + ["dump_gate"], gate_order=["range_on", "range_n"])
     buffer_n = [["range_n", "range", "vss"],
                 ["range_on", gate_side("range_n"), "vss", gate_side("range_n"), "range_on"],
-                multi_finger("vbn_b", gate_side("range_n"), "vss", 4),
+                ["vbn_b1", gate_side("range_n"), "vss", gate_side("range_n"), "vbn_b2"],
+                ["vbn_b3", gate_side("range_n"), "vss", gate_side("range_n"), "vbn_b4"],
                 ["dump_gate", gate_side("range_on"), "vss"]]
-    buffer_n_options = dict(tap_net="vss", sd_order=["vss", "range_n", "range_on", "vbn_b", "dump_gate"],
+    buffer_n_options = dict(tap_net="vss", sd_order=["vss", "range_n", "range_on"] + vbn_b + ["dump_gate"],
                             gate_order=["range", gate_side("range_n"), gate_side("range_on")])
-    switches_p = [multi_finger("vbn_b", "range_n", "ib_b", 4), multi_finger("dump_gate", "range_on", "ib_b", 4)]
-    switch_p_options = dict(sd_order=["vbn_b", "dump_gate", "ib_b"], gate_order=["range_n", "range_on"])
+    switches_p = steering("range_n", "range_on")
+    switch_p_options = dict(sd_order=vbn_b + ib + ["dump_gate"], gate_order=["range_n", "range_on"])
     buffer_p = [["range_n", "range", "vdd"],
                 ["range_on", gate_side("range_n"), "vdd", gate_side("range_n"), "range_on"]]
     buffer_p_options = dict(tap_net="vdd", sd_order=["vdd", "range_n", "range_on"],
                             gate_order=["range", gate_side("range_n")])
-    below = max(row_depth("nfet", diodes, FINGER, 0.3, **diode_options),
+    below = max(row_depth("nfet", dumps, FINGER, 0.3, **dump_options),
                 row_depth("nfet", switches_n, FINGER, 0.15, **switch_n_options),
                 row_depth("nfet", buffer_n, 1, 0.15, **buffer_n_options) - 4)
     row_base = snap(STRAP_WIDTH + 0.5 + below)
 
-    # nmos band, diffusion tops aligned so the tap strips join
+    # nmos band, diffusion tops aligned so the tap strips join. The switch rows' tracks run on
+    # east of them, where their risers find room among those of the other rows.
     left = 2.0
-    diode_row = spanning_row(cell, "nfet", diodes, FINGER, 0.3, left, row_base, **diode_options)
-    switch_n_row = spanning_row(cell, "nfet", switches_n, FINGER, 0.15, diode_row.tap.box[2] + 1.0, row_base,
-                                **switch_n_options)
-    buffer_n_row = spanning_row(cell, "nfet", buffer_n, 1, 0.15, switch_n_row.tap.box[2] + 1.0, row_base + 4,
-                                **buffer_n_options)
-    nmos_rows = (diode_row, switch_n_row, buffer_n_row)
+    riser_room = RISER + RISER_SPACE
+    dump_row = spanning_row(cell, "nfet", dumps, FINGER, 0.3, left, row_base, **dump_options)
+    switch_n_row = spanning_row(cell, "nfet", switches_n, FINGER, 0.15, dump_row.tap.box[2] + 1.0, row_base,
+                                reach=4 * riser_room, **switch_n_options)
+    buffer_n_row = spanning_row(cell, "nfet", buffer_n, 1, 0.15, switch_n_row.tap.box[2] + 4 * riser_room + 1.0,
+                                row_base + 4, reach=2 * riser_room, **buffer_n_options)
+    nmos_rows = (dump_row, switch_n_row, buffer_n_row)
     for west, east in zip(nmos_rows, nmos_rows[1:]):
         tap_strip(cell, west.tap.box[2], east.tap.box[0], west.tap.box[1], "p", pads=False)
 
     # channel
-    channel_nets = ["range", "range_n", "range_on", "dump_gate", "vbn_b", "ib_b"]
-    channel_widths = {net: 0.6 if net == "ib_b" else LINK for net in channel_nets}
+    channel_nets = ["range", "range_n", "range_on", "dump_gate"] + vbn_b + ib
     lane_y = {}
     edge = snap(max(r.box[3] for r in nmos_rows) + 0.6)
     for net in channel_nets:
-        lane_y[net] = snap(edge + channel_widths[net] / 2)
-        edge = snap(edge + channel_widths[net] + 0.28)
+        lane_y[net] = snap(edge + LINK / 2)
+        edge = snap(edge + LINK + 0.28)
 
     # pmos band in its own n-well and n-tap ring, the pull-up at the east end
     well_bottom = snap(edge + 0.3)
@@ -1177,9 +1590,9 @@ def range_block(library, name="dda_range", labels=True):
     pmos_base = snap(ring_bottom + RING_WIDTH + 0.8 + row_depth("pfet", switches_p, FINGER, 0.15,
                                                                    **switch_p_options))
     switch_p_row = spanning_row(cell, "pfet", switches_p, FINGER, 0.15, ring_x0 + RING_WIDTH, pmos_base,
-                                **switch_p_options)
-    buffer_p_row = spanning_row(cell, "pfet", buffer_p, 2, 0.15, switch_p_row.tap.box[2] + 1.0, pmos_base + 3,
-                                **buffer_p_options)
+                                reach=24 * riser_room, **switch_p_options)
+    buffer_p_row = spanning_row(cell, "pfet", buffer_p, 2, 0.15, switch_p_row.tap.box[2] + 24 * riser_room + 1.0,
+                                pmos_base + 3, **buffer_p_options)
     pull = spanning_row(cell, "pfet", [["vdd", "vss", "range"]], 0.42, 4, buffer_p_row.tap.box[2] + 1.0,
                         pmos_base + FINGER - 0.42, tap_net="vdd", dummies=False, sd_order=["vdd", "range"])
     pmos_rows = (switch_p_row, buffer_p_row, pull)
@@ -1191,28 +1604,32 @@ def range_block(library, name="dda_range", labels=True):
     tap_ring(cell, ring_x0, ring_bottom, ring_x1, ring_top, "n", width=RING_WIDTH)
     via(cell, "met1", ring_x0, ring_top - RING_WIDTH, ring_x1, ring_top)
 
-    width = snap(max(buffer_n_row.tap.box[2], ring_x1 + WELL_MARGIN) + 1.0 + RING_WIDTH + 0.25)
+    width = snap(max(buffer_n_row.box[2], ring_x1 + WELL_MARGIN) + 1.0 + RING_WIDTH + 0.25)
     height = snap(ring_top + WELL_MARGIN + 0.5 + RING_WIDTH + 0.25)
-    ports, buses = power_frame(cell, width, height, snap(ring_top - RING_WIDTH - 0.05), labels)
+    ports, buses = power_frame(cell, width, height, snap(ring_top - RING_WIDTH - 0.05), labels,
+                               vss_current=CELLS * OUTPUT)
 
-    # range reaches the west edge, vbn_b and ib_b the east edge
-    reach = {"range": (0, width - 2.0), "vbn_b": (left, width), "ib_b": (left, width)}
-    channel = {net: lane(cell, net, lane_y[net], *reach.get(net, (left, width - 2.0)), channel_widths[net])
+    # range reaches the west edge, vbn_b and ib the east edge
+    reach = {"range": (0, width - 2.0), **{net: (left, width) for net in vbn_b + ib}}
+    channel = {net: lane(cell, net, lane_y[net], *reach.get(net, (left, width - 2.0)),
+                         current=OUTPUT if net in ib else 0.0)
                for net in channel_nets}
 
     # rows to the channel and to the straps
-    for row, nets in ((diode_row, ["ib_b", "vbn_b", "dump_gate"]),
-                      (switch_n_row, ["ib_b", "vbn_b", "dump_gate", "range_on", "range_n"]),
-                      (buffer_n_row, ["range_n", "range_on", "range", "vbn_b", "dump_gate"]),
-                      (switch_p_row, ["ib_b", "vbn_b", "dump_gate", "range_on", "range_n"]),
+    for row, nets in ((dump_row, ib + ["dump_gate"]),
+                      (switch_n_row, vbn_b + ib + ["dump_gate", "range_on", "range_n"]),
+                      (buffer_n_row, ["range_n", "range_on", "range"] + vbn_b + ["dump_gate"]),
+                      (switch_p_row, vbn_b + ib + ["dump_gate", "range_on", "range_n"]),
                       (buffer_p_row, ["range_n", "range_on", "range"]), (pull, ["range"])):
         for net in nets:
             tracks = [row.tracks[net], channel[net]]
             if gate_side(net) in row.tracks:
                 tracks.append(row.tracks[gate_side(net)])
-            riser(cell, risers, tracks, row.tap.box[0], row.tap.box[2])
-    for row in (diode_row, buffer_n_row):
-        riser(cell, risers, [row.tracks["vss"]], row.tap.box[0], row.tap.box[2], low=0)
+            current = OUTPUT if row is dump_row and net in ib else 0.0
+            riser(cell, risers, tracks, row.tap.box[0], width, current=current)
+    for row in (dump_row, buffer_n_row):
+        riser(cell, risers, [row.tracks["vss"]], row.tap.box[0], row.tap.box[2], low=0,
+              current=CELLS * OUTPUT if row is dump_row else 0.0)
     riser(cell, risers, [pull.tracks["vss"]], pull.tap.box[0], pull.tap.box[2], low=0)
     for row in (buffer_p_row, pull):
         riser(cell, risers, [row.tracks["vdd"]], row.tap.box[0], row.tap.box[2], high=height)
@@ -1220,11 +1637,11 @@ def range_block(library, name="dda_range", labels=True):
     # antenna diode in the gap west of the nmos buffer, contacted to the lane itself. magic's
     # check missed it on the nmos buffer's own track, because at the met2 step it follows the
     # pfet buffer's gate no further than the lane.
-    antenna_diode(cell, snap((switch_n_row.tap.box[2] + buffer_n_row.tap.box[0]) / 2), channel["range"])
+    antenna_diode(cell, snap((switch_n_row.box[2] + buffer_n_row.tap.box[0]) / 2), channel["range"])
 
     pin = channel["range"]
     ports["range"] = Pin("met2", port(cell, "range", "met2", 0, pin.y0, 1.0, pin.y1, label=labels))
-    for net in ("vbn_b", "ib_b"):
+    for net in vbn_b + ib:
         track = channel[net]
         ports[net] = Pin("met2", port(cell, net, "met2", width - 1.0, track.y0, width, track.y1, label=labels))
     return Tile(cell, width, height, ports, buses)
@@ -1251,11 +1668,61 @@ def antenna_diode(cell, x, track):
 # core
 
 CELLS = 4
-CHANNEL_NETS = ["vss", "ib_b", "vg", "vbn_a", "vbn_b", "vcas"]  # riser order, west to east
-CHANNEL_PITCH = 2.0
-BYPASS = 20.0  # side of each MIM bypass, one for vcas and one for vbn_a beside every tile
-BYPASS_Y = 17.0
+BAND_NETS = [f"{name}{k}" for k in range(1, CELLS + 1) for name in ("ia", "ib", "vbn_b")]  # lanes, south to north
+CHANNEL_NETS = ["vss", "vg", "vcas"] + BAND_NETS  # riser order, west to east
+CHANNEL_PITCH = 1.0
+SOUTH_RAIL = 2.5  # vss on met3 along the south edge, from the bias to the first tile
+BAND_BASE = 3.0
+BAND_PITCH = LINK + 0.28
+VSS_RISERS = (-14.0, 14.0)  # x offsets from a tile's axis of the risers down to its vss pin
+VSS_RISER = 5.0
+VSS_PIN = 2.0
+VSS_DROP = 10.0  # mV at 85 C between the bias's vss reference and any tile's tail sources
 PROBES = ["start_source", "ref_top", "ref_drain"]
+
+# vss drop
+# Every tile drops its current down two met3 risers to a vss pin of its own, and the bias's
+# strap is its own pin, so the bias's vss reference and a tile's tail sources differ by the
+# drops to their own pins. At 85 C and the kit's high-resistance corner the tech LEF's sheets
+# become 0.125 x 1.17 x 1.16 = 0.170 ohm/sq for met2 and 0.047 x 1.19 x 1.19 = 0.066 ohm/sq
+# for met3, and a via2 cut 3.41 x 1.10 x 2.35 = 8.8 ohm. Then
+#   bus: 4 um of met2 beside 3 um of met3, 1 / (4 / 0.170 + 3 / 0.066) = 0.0146 ohm/um
+#   along the bus: 13.6 mA over the 88.4 um tail row is 0.154 mA/um, and each riser takes half
+#     a row, 6.8 mA, from at most 27.7 um away, 0.154 x 0.0146 x 27.7^2 / 2 = 0.86 mV
+#   track to doubling: 483 via2 under the 1.5 mA that met2 carries there, 0.03 mV
+#   down a riser: 20.7 um of 5 um met3, 6.8 x 0.066 x 20.7 / 5 = 1.87 mV
+#   in the bias: the replica's 1 um riser of 10.7 um and its 4 via2 at 0.39 mA, 0.28 + 0.85 = 1.13 mV
+# which is 3.9 mV against the 10 mV limit. tile_vss_drop() and the bias repeat this from the
+# drawing, and dda_core() refuses a drawing over the limit.
+
+
+def tile_vss_drop(row, bus, riser_length, factors):
+    """Rise (mV) of a tile's tail sources over its vss pin, and the current of one riser.
+
+    The tail row's current enters the bus evenly along the row and flows to the nearest riser
+    edge. The bus is the met2 track and its met3 doubling, joined by via2 along their length,
+    in parallel; each riser is met3 straight down to the pin.
+    """
+    x0, x1 = row
+    per_um = TILE_CURRENT / (x1 - x0)
+    edges = sorted(AXIS + offset for offset in VSS_RISERS)
+    bounds = [x0] + [(a + b) / 2 for a, b in zip(edges, edges[1:])] + [x1]
+    sheet = {layer: TABLE.resistances[layer] * factors[layer][0] * factors[layer][1] for layer in ("met2", "met3")}
+    ohm_per_um = 1 / (bus.widths["met2"] / sheet["met2"] + bus.widths["met3"] / sheet["met3"])
+    along, riser_current, reach = 0.0, 0.0, 0.0
+    for centre, low, high in zip(edges, bounds, bounds[1:]):
+        riser_current = max(riser_current, per_um * (high - low))
+        for length in (centre - VSS_RISER / 2 - low, high - centre - VSS_RISER / 2):
+            reach = max(reach, length)
+            along = max(along, per_um * ohm_per_um * length ** 2 / 2)
+    down = wire_drop("met3", riser_length, VSS_RISER, riser_current, factors)
+    cuts = cut_count(reach, 0.2, 0.2) * cut_count(bus.widths["met3"] - 0.17, 0.2, 0.2)
+    share = (bus.widths["met2"] / sheet["met2"]) * ohm_per_um
+    through = via_drop("via2", cuts, share * per_um * reach, factors)
+    TABLE.carry("vss", "met2", bus.widths["met2"], share * per_um * reach)
+    TABLE.carry("vss", "met3", bus.widths["met3"], (1 - share) * per_um * reach)
+    TABLE.carry("vss", "via2", cuts, share * per_um * reach)
+    return {"along the bus": along, "through the via2": through, "down the riser": down}, riser_current
 
 
 def dda_core(library):
@@ -1264,16 +1731,20 @@ def dda_core(library):
     bias, probes = bias_block(library, labels=False)
     switch = range_block(library, labels=False)
     core = library.new_cell("dda_core")
+    TABLE.block = "dda_core"
 
-    # placement: bias at the origin, range switch on it flush east, then a riser channel and the tiles
+    # placement: bias at the origin, range switch on it flush east, a riser channel, then the
+    # tiles north of a band of lanes
+    band_y = {net: snap(BAND_BASE + LINK / 2 + BAND_PITCH * k) for k, net in enumerate(BAND_NETS)}
+    tiles_y = snap(max(band_y.values()) + LINK / 2 + 0.6)
     switch_x = snap(bias.width - switch.width)
     switch_y = snap(bias.height + 1.5)
     riser_x = {net: snap(bias.width + 2.0 + CHANNEL_PITCH * k) for k, net in enumerate(CHANNEL_NETS)}
-    tiles_x = snap(riser_x["vcas"] + 2.0)
+    tiles_x = snap(riser_x[CHANNEL_NETS[-1]] + 2.0)
     core.add(gdstk.Reference(bias.cell, (0, 0)))
     core.add(gdstk.Reference(switch.cell, (switch_x, switch_y)))
     for k in range(CELLS):
-        core.add(gdstk.Reference(tile.cell, (tiles_x + k * TILE_WIDTH, 0)))
+        core.add(gdstk.Reference(tile.cell, (tiles_x + k * TILE_WIDTH, tiles_y)))
 
     def bias_pin(net):
         return bias.ports[net].box
@@ -1282,26 +1753,45 @@ def dda_core(library):
         x0, y0, x1, y1 = switch.ports[net].box
         return (x0 + switch_x, y0 + switch_y, x1 + switch_x, y1 + switch_y)
 
+    def in_tile(k, box):
+        left = tiles_x + k * TILE_WIDTH
+        return (snap(left + box[0]), snap(tiles_y + box[1]), snap(left + box[2]), snap(tiles_y + box[3]))
+
     def tile_bus(net):
         bus = tile.buses[net]
         half = bus.widths["met2"] / 2
-        return (tiles_x, snap(bus.y - half), tiles_x + 1.0, snap(bus.y + half))
+        return (tiles_x, snap(tiles_y + bus.y - half), tiles_x + 1.0, snap(tiles_y + bus.y + half))
+
+    def landings(net):
+        """The tile's met3 landing spots of a band net, in tile K's frame."""
+        name, k = net.rstrip("1234"), int(net[-1]) - 1
+        return [in_tile(k, pin.box) for key, pin in tile.ports.items() if key.split(".")[0] == name]
 
     # channel: met2 lanes from the block edges to one met3 riser a net, then on to the tile buses
-    ends = {"vss": [bias_pin("vss"), switch_pin("vss"), tile_bus("vss")],
-            "ib_b": [bias_pin("ib_b"), switch_pin("ib_b")],
-            "vg": [bias_pin("vg")],
-            "vbn_a": [bias_pin("vbn_a"), tile_bus("vbn_a")],
-            "vbn_b": [switch_pin("vbn_b"), tile_bus("vbn_b")],
-            "vcas": [bias_pin("vcas"), tile_bus("vcas")]}
+    # or along the band to the tiles
+    ends = {"vss": [switch_pin("vss")], "vg": [bias_pin("vg")], "vcas": [bias_pin("vcas"), tile_bus("vcas")]}
+    for k in range(1, CELLS + 1):
+        ends[f"ia{k}"] = [bias_pin(f"ia{k}")]
+        ends[f"ib{k}"] = [bias_pin(f"ib{k}"), switch_pin(f"ib{k}")]
+        ends[f"vbn_b{k}"] = [switch_pin(f"vbn_b{k}")]
+    currents = {net: OUTPUT for net in BAND_NETS if not net.startswith("vbn_b")}
+    currents["vss"] = CELLS * OUTPUT
     placed = []
+    band = {}
     for net, boxes in ends.items():
         x = riser_x[net]
         lanes = []
         for box in boxes:
             x0, x1 = (box[2] - 0.5, x + RISER) if box[0] < x else (x - RISER, box[0] + 0.5)
-            lanes.append(lane(core, net, (box[1] + box[3]) / 2, x0, x1, box[3] - box[1]))
-        riser(core, placed, lanes, x - RISER / 2, x + RISER / 2, low=0.0 if net == "vg" else None)
+            lanes.append(lane(core, net, (box[1] + box[3]) / 2, x0, x1, box[3] - box[1], currents.get(net, 0.0)))
+        low = None
+        if net in band_y:
+            band[net] = lane(core, net, band_y[net], x - RISER, max(box[2] for box in landings(net)) + 0.5,
+                             current=currents.get(net, 0.0))
+            lanes.append(band[net])
+        elif net in ("vss", "vg"):
+            low = 0.0
+        riser(core, placed, lanes, x - RISER / 2, x + RISER / 2, low=low, current=currents.get(net, 0.0))
 
     # supplies of the bias and the range switch
     vdd = bias.buses["vdd"]
@@ -1309,55 +1799,103 @@ def dda_core(library):
     rect(core, "met3", vdd_x - 1.0, bias.height - 1.0, vdd_x + 1.0, switch_y + switch.height)
     rect(core, "met3", vdd_x - 1.0, switch_pin("vdd")[1], switch_x + 1.0, switch_pin("vdd")[3])
 
-    # mim bypasses beside every tile, bottom plates on the tiles' vss met3
+    # vss: a rail along the south edge and a riser into the first tile's bus join the bias's pin
+    # to the tiles. They carry little while every pin is grounded, and are sized for a whole
+    # tile's current all the same.
     vss_bus = tile.buses["vss"]
-    vss_top = snap(vss_bus.y + vss_bus.widths["met3"] / 2)
-    bypass_x = {"vcas": 8.0, "vbn_a": snap(TILE_WIDTH - 8.0 - BYPASS)}
+    doubling = (snap(tiles_y + vss_bus.y - vss_bus.widths["met3"] / 2),
+                snap(tiles_y + vss_bus.y + vss_bus.widths["met3"] / 2))
+    vg_x = riser_x["vg"]
+    gap = RISER / 2 + 0.3
+    rail_riser = (tiles_x + 1.5, tiles_x + 4.5)
+    rect(core, "met3", bias.width - 1.0, 0, vg_x - gap, SOUTH_RAIL)
+    rect(core, "met3", vg_x + gap, 0, rail_riser[1], SOUTH_RAIL)
+    rect(core, "met3", rail_riser[0], 0, rail_riser[1], doubling[1])
+    TABLE.carry("vss", "met3", SOUTH_RAIL, TILE_CURRENT)
+    TABLE.carry("vss", "met3", rail_riser[1] - rail_riser[0], TILE_CURRENT)
+
+    # the rail crosses the vg pin on met4
+    rect(core, "met4", vg_x - gap - SOUTH_RAIL, 0, vg_x + gap + SOUTH_RAIL, SOUTH_RAIL)
+    TABLE.carry("vss", "met4", SOUTH_RAIL, TILE_CURRENT)
+    for x0 in (vg_x - gap - SOUTH_RAIL, vg_x + gap):
+        TABLE.carry("vss", "via3", via(core, "met3", x0, 0, x0 + SOUTH_RAIL, SOUTH_RAIL), TILE_CURRENT)
+
+    # each tile's risers and pin
+    drop, riser_current = tile_vss_drop(tile.row, vss_bus, doubling[0] - VSS_PIN / 2, hot_factors())
+    drop["in the bias"] = bias.drop
+    if sum(drop.values()) > VSS_DROP:
+        raise ValueError(f"vss between the bias and a tile moves {sum(drop.values()):.1f} mV, over {VSS_DROP} mV")
+    for k in range(CELLS):
+        centre = tiles_x + k * TILE_WIDTH + AXIS
+        for offset in VSS_RISERS:
+            x = centre + offset
+            rect(core, "met3", x - VSS_RISER / 2, 0, x + VSS_RISER / 2, doubling[1])
+            placed.append((x, VSS_RISER, 0, doubling[1]))
+        TABLE.carry("vss", "met3", VSS_RISER, riser_current)
+        port(core, "vss", "met3", centre + min(VSS_RISERS) - VSS_RISER / 2, 0,
+             centre + max(VSS_RISERS) + VSS_RISER / 2, VSS_PIN)
+
+    # band nets up into each tile at their own landings
+    for net, track in band.items():
+        for box in landings(net):
+            riser(core, placed, [track], box[0], box[2], high=box[3], current=currents.get(net, 0.0), width=0.4)
+
+    # mim bypasses beside every tile, bottom plates on the tiles' vss met3
     for k in range(CELLS):
         left = tiles_x + k * TILE_WIDTH
-        for net, offset in bypass_x.items():
+        for net, offset in BYPASS_X.items():
             x = left + offset
-            capacitor = mim_cap(core, x, BYPASS_Y, BYPASS, BYPASS)
-            rect(core, "met3", capacitor.bottom[0], vss_top - 0.5, capacitor.bottom[2], capacitor.bottom[1])
+            capacitor = mim_cap(core, x, tiles_y + BYPASS_Y, BYPASS, BYPASS)
+            rect(core, "met3", capacitor.bottom[0], doubling[1] - 0.5, capacitor.bottom[2], capacitor.bottom[1])
             bus = tile.buses[net]
             half = bus.widths["met2"] / 2
+            bus_y = tiles_y + bus.y
             middle = x + BYPASS / 2
             plate_edge = capacitor.top[1] + 1.0 if bus.y < BYPASS_Y else capacitor.top[3] - 1.0
-            rect(core, "met4", middle - 3.0, plate_edge, middle + 3.0, bus.y)
-            via_stack(core, middle - 3.0, bus.y - half, middle + 3.0, bus.y + half, "met2", "met4")
+            rect(core, "met4", middle - BYPASS_DROP, plate_edge, middle + BYPASS_DROP, bus_y)
+            via_stack(core, middle - BYPASS_DROP, bus_y - half, middle + BYPASS_DROP, bus_y + half, "met2", "met4")
 
-    # pins: supplies and bias levels at the west, rf taps on the tiles' edges
+    # pins: supplies and bias levels at the west, rf taps on the tiles' edges, the gate taps
+    # carried down across the band to the south edge
     port(core, "vdd", "met3", 0, vdd.y - vdd.widths["met3"] / 2, 1.0, vdd.y + vdd.widths["met3"] / 2)
-    port(core, "vss", "met3", 0, 0, 1.0, bias.buses["vss"].widths["met3"])
+    port(core, "vss", "met3", 0, 0, bias.width, bias.buses["vss"].widths["met3"])
     east = tiles_x + CELLS * TILE_WIDTH
-    port(core, "vss", "met3", east - 1.0, vss_bus.y - vss_bus.widths["met3"] / 2, east,
-         vss_bus.y + vss_bus.widths["met3"] / 2)
-    port(core, "vg", "met3", riser_x["vg"] - RISER / 2, 0, riser_x["vg"] + RISER / 2, 1.0)
+    port(core, "vss", "met3", east - 1.0, doubling[0], east, doubling[1])
+    port(core, "vg", "met3", vg_x - RISER / 2, 0, vg_x + RISER / 2, 1.0)
     range_pin = switch_pin("range")
     rect(core, "met2", 0, range_pin[1], range_pin[2], range_pin[3])
     port(core, "range", "met2", 0, range_pin[1], 1.0, range_pin[3])
     for k in range(CELLS):
-        left = tiles_x + k * TILE_WIDTH
         for name, pin in tile.ports.items():
             if name[0] in "gd" and len(name) == 2:
-                x0, y0, x1, y1 = pin.box
-                port(core, f"{name[0]}{k + 1}{name[1]}", pin.layer, left + x0, y0, left + x1, y1)
+                x0, y0, x1, y1 = in_tile(k, pin.box)
+                if name[0] == "g":
+                    rect(core, "met4", x0, 0, x1, y1)
+                    y0, y1 = 0, 1.0
+                port(core, f"{name[0]}{k + 1}{name[1]}", pin.layer, x0, y0, x1, y1)
 
-    # nets that benches probe, brought up to the core and labelled where the bias draws them
+    # nets that benches probe, labelled in the top cell where the blocks draw them
     for net in PROBES:
         x0, y0, x1, y1 = probes[net].box
         port(core, net, "met2", x0, y0, x1, y1)
-    port(core, "vbn_a", "met2", *tile_bus("vbn_a"))
-    port(core, "vbn_b", "met2", *tile_bus("vbn_b"))
-    return core
+    for k in range(CELLS):
+        port(core, f"vbn_a{k + 1}", "met2", *in_tile(k, tile.ports["vbn_a"].box))
+        port(core, f"vbn_b{k + 1}", "met3", *in_tile(k, tile.ports["vbn_b"].box))
+    return core, drop
 
 
 def main():
     library = gdstk.Library()
-    dda_core(library)
+    _, drop = dda_core(library)
     output = Path(__file__).resolve().parent.parent / "build" / "gds" / "dda_core.gds"
     output.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(output)
+    for line in TABLE.lines():
+        print(line)
+    print("vss drop at 85 C and high metal resistance: "
+          + ", ".join(f"{value:.2f} mV {term}" for term, value in drop.items())
+          + f", {sum(drop.values()):.2f} mV in all against {VSS_DROP:g} mV")
+
 
 if __name__ == "__main__":
     main()

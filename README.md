@@ -40,9 +40,9 @@ show open:
 - the drawn gate resistance is about 21 ohm a tap against the simulated 8 ohm, and with 21 ohm
   the ripple at ss_hot is 1.604 dB, over its 1.5 dB limit (sp bench with rgate raised in a
   scratch copy, extracted, R20);
-- the tiles share one tail gate across a resistive vss, and the vss riser is over the kit's
-  current limit (the review's figures, R21, R22 and R33), with no resistance-extraction record
-  yet;
+- the vss drop from the bias to each tile (3.9 mV at 85 C against 10 mV) and the metal's
+  current limits are estimated from the drawing by the layout script, with no
+  resistance-extraction record yet (R21, R22 and R33);
 - supply rejection, the model's IIP3 at its tone level and its source, the output compression
   record and the power-down mode of the plan are not built yet (R25, R28 to R32, R34, R35).
 
@@ -86,19 +86,21 @@ extracted) gives +9.23 dBm at typical at 1.0 GHz and +4.41 dBm at worst, at ss_c
 1.4 dB high at ff_cold (Records, Two-tone of the whole amplifier), and the datasheet gives both.
 
 The drawn core alone passes its own configuration, `signoff run signoff/dda_core.toml`: zero DRC
-errors in Magic and in the KLayout deck, an LVS match of 117 devices and 20 ports, and the cell
-row on the extracted core (worst +7.99 dBm over 10 samples at tt). The project's own rows
+errors in Magic and in the KLayout deck, an LVS match of 167 devices and 20 ports, and the cell
+row on the extracted core (worst +7.47 dBm over 10 samples at tt). The project's own rows
 (common-mode K and |delta| in both ranges, segment A's tail gate across a range change, and the
 range pin left open) are met at every corner. `build/signoff/dda/spec/table.md` holds the whole
 table after a run and `build/compare/table.md` the comparison.
 
 ![layout of dda_core](doc/dda_core_layout.png)
 
-The core is 991 um by 86 um: the bias with the range switch on it at the west end, a riser
+The core is 1009 um by 102 um: the bias with the range switch on it at the west end, a riser
 channel, and four gain-cell tiles at the 200 um section pitch, gate taps on the south edge and
-drain taps on the north edge. One tile is shown below, tails at the bottom, then the main and
-compensator pairs, the cascodes and the drain taps, with a MIM bypass of vcas (west) and of
-vbn_a (east) beside it.
+drain taps on the north edge. A band of met2 lanes under the tiles brings each tile its segment
+currents and its segment B tail gate, and every tile has a vss pin of its own on the south edge,
+between its gate taps. One tile is shown below with the band under it, tails at the bottom, then
+the main and compensator pairs, the cascodes and the drain taps, with a MIM bypass of vcas (west)
+and of vbn_a (east) beside it and segment A's filter resistor under the tail gate tracks.
 
 ![one gain-cell tile](doc/dda_cell_tile.png)
 
@@ -122,7 +124,9 @@ make          # every bench at typical through signoff sim, then the result tabl
 make test     # sizing tables, the core's layout and extraction, pytest, then signoff run on every configuration
 ```
 
-`make layout` writes `build/gds/dda_core.gds` from `layout/dda_core.py`, and `make extract`
+`make layout` writes `build/gds/dda_core.gds` from `layout/dda_core.py`. It prints each net's
+most loaded conductor and via array with their design current and the tech LEF's DC limit, and
+the vss drop between the bias and a tile, and refuses a drawing over either. `make extract`
 extracts it and merges its fingers into `build/extracted/dda_core.merged.spice`, the netlist that
 both configurations simulate. `make BENCH CORNER=ss_hot` runs one bench (sp, tran, power,
 startup, cell, noise, settle, model, bias, trip, gatecap, device) at one corner. `make compare` prints every

@@ -40,7 +40,7 @@ netlists (schematic). One line stands for both sides of each differential pair.*
   current and starts on supply ramps of 100 ns to 10 ms and after supply dips, under mismatch
 - Stable with Rollett K above 1 from 10 MHz to 10 GHz in both ranges, differential and common mode
 - Single supply of 1.7 to 1.9 V, -40 to 85 C
-- Drawn core of 991 um by 86 um on SKY130, with the spirals placed outside it
+- Drawn core of 1009 um by 102 um on SKY130, with the spirals placed outside it
 
 ## Pins
 
@@ -63,11 +63,12 @@ netlists (schematic). One line stands for both sides of each differential pair.*
 | vg | met3 | south | Gate bias from the bias block, to the centre tap of the gate termination |
 | range | met2 | west | Range pin, with its pull-up and antenna diode in the core |
 | vdd | met3 | west | Supply of the bias and the range switch |
-| vss | met3 | west and east | Ground and substrate |
+| vss | met3 | south and east | Ground and substrate: the bias's strap along the west end of the south edge, one pin between the gate taps of each cell, and the east end of the cells' bus. Every one must be grounded, because each cell returns its current through its own pin. |
 
-The bias nets start_source, ref_top and ref_drain and the tail gates vbn_a and vbn_b are labelled
-in the core's top cell so that the testbenches can probe them on the extracted netlist. They are
-not pins. The bypasses of vcas and vbn_a are inside the core.
+The bias nets start_source, ref_top and ref_drain and the tail gates of each cell, vbn_a1 to
+vbn_a4 and vbn_b1 to vbn_b4, are labelled in the core's top cell so that the testbenches can
+probe them on the extracted netlist. They are not pins. The bypasses of vcas and vbn_a are inside
+the core.
 
 ## Application circuit
 
@@ -305,19 +306,24 @@ whole amplifier (`make twotone-corners`). Both on the extracted core, drawn by `
 
 *The drawn core, `build/gds/dda_core.gds` from `make layout`, pictured by `make picture`.*
 
-The core is 991 um by 86 um. The bias, with the range switch on it, sits at the west end, followed
+The core is 1009 um by 102 um. The bias, with the range switch on it, sits at the west end, followed
 by a riser channel and four gain-cell tiles at the 200 um section pitch of the lines, so the
 spirals can be placed between the taps. The gate taps are on the south edge and the drain taps on
-the north edge, each p and n pair symmetric about its tile's axis.
+the north edge, each p and n pair symmetric about its tile's axis. A band of met2 lanes under the
+tiles carries each tile's segment currents from the bias and its segment B tail gate from the
+range switch, and each tile returns its current through a vss pin of its own on the south edge.
 
 ![one gain-cell tile](dda_cell_tile.png)
 
-*One gain-cell tile of the same layout, pictured by `make picture`.*
+*One gain-cell tile of the same layout, with the band of lanes and its vss pin under it, pictured by
+`make picture`.*
 
-Inside a tile the tails are at the bottom, followed by the interdigitated main and compensator
-pairs, the cascodes and the drain taps. A MIM bypass of vcas (west) and of vbn_a (east) sits beside
-each tile. `signoff run signoff/dda_core.toml` ends in SIGNOFF PASS, with no DRC violation, an LVS
-match of 117 devices and 20 ports, and its own cell IIP3 row met on the extracted core alone.
+Inside a tile the tails are at the bottom, with the tile's two diodes at the centre of their row,
+followed by the interdigitated main and compensator pairs, the cascodes and the drain taps. A MIM
+bypass of vcas (west) and of vbn_a (east) sits beside each tile, and segment A's filter resistor
+lies under the tail gate tracks west of the vbn_a bypass. `signoff run signoff/dda_core.toml` ends
+in SIGNOFF PASS, with no DRC violation, an LVS match of 167 devices and 20 ports, and its own cell
+IIP3 row met on the extracted core alone.
 
 ## Known limitations
 
@@ -325,11 +331,12 @@ match of 117 devices and 20 ports, and its own cell IIP3 row met on the extracte
   tap, while every simulation carries the 8 ohm estimate. With 21 ohm the gain ripple at ss_hot is
   1.604 dB, over the 1.5 dB of the specification (sp testbench with rgate raised in a scratch
   copy of `spice/dda.spice`, extracted core).
-- Ground resistance between the tiles. All four tiles mirror one tail gate across a resistive vss
-  that the capacitance-only extraction cannot see. The design review's estimate puts the model
-  IIP3 at ss_cold at +2.80 dBm, under the +3 dBm of the specification, and its run on Magic's
-  resistance extraction puts the tile currents at 2.4 to 3.5 mA of 9.6 mA (design review R21 and
-  R22, not repeated here).
+- Ground resistance between the tiles. Each cell mirrors diodes of its own and returns its
+  current through a vss pin of its own, so a ground drop between the cells moves only headroom.
+  The drop from the bias's vss to any cell's tails is estimated from the drawing at 3.9 mV at
+  85 C and the high-resistance corner, against a budget of 10 mV, and every conductor is sized to
+  the kit's DC current limits (layout script, `make layout`). No run on Magic's resistance
+  extraction confirms either yet (design review R21, R22 and R33).
 
 - Cell IIP3 under mismatch. At ss_cold, one sample in 100 reads a cell IIP3 of +2.73 dBm, with
   all four cells between +2.73 and +2.88 dBm (cell testbench with `--samples 100 --seed 2`,
