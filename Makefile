@@ -45,18 +45,22 @@ rc-extract: extract
 	@echo "$(RC_NETLIST): $$(grep -c '^R' $(RC_NETLIST)) resistors, $$(grep -c '^X' $(RC_NETLIST)) devices"
 
 # dc currents and vss rise on the resistance extraction and on the capacitance-only netlist at
-# every corner of RC_CORNERS, recorded in doc/records.rst; 2 to 7 minutes a corner, so not in test
+# every corner of RC_CORNERS, recorded in doc/records.rst; 4 to 12 minutes a corner, so not in test.
+# magic keeps one port node of all the vss pins, so the setup ties the others to ground from
+# magic's node positions (RC_MAGIC) and the drawing.
 RC_CORNERS ?= $(CORNER)
 RC_VIEWS := c:build/extracted/dda_core.merged.spice rc:$(RC_NETLIST)
+RC_MAGIC := build/signoff/extract_rc.extract.dda_core/cells/dda_core/rc
 
 rc-record: venv rc-extract
 	@for corner in $(RC_CORNERS); do for view in $(RC_VIEWS); do \
 	  name=$${view%%:*}; netlist=$${view#*:}; run=build/rc/$$name.$$corner; \
-	  rm -rf $$run; $(PYTHON) -m measure.rc_record setup $$run $$corner $$netlist || exit 1; \
+	  rm -rf $$run; $(PYTHON) -m measure.rc_record setup $$run $$corner $$netlist \
+	    --layout build/gds/dda_core.gds --magic $(RC_MAGIC) || exit 1; \
 	  start=$$(date +%s); \
 	  (cd $$run && ngspice -b $(CURDIR)/bench/rc_dc.sp > run.log 2>&1) || { tail -20 $$run/run.log; exit 1; }; \
 	  echo "$$name netlist at $$corner: ngspice took $$(( $$(date +%s) - start )) s"; \
-	  $(PYTHON) -m measure.rc_record figures $$run/run.log || { tail -20 $$run/run.log; exit 1; }; \
+	  $(PYTHON) -m measure.rc_record figures $$run || { tail -20 $$run/run.log; exit 1; }; \
 	done; done
 
 # magic's antenna rules, which signoff does not run, on the flattened core

@@ -1,6 +1,7 @@
 dda core: dc currents and vss rise on an extracted netlist, high range
 * run from a folder that holds corner.spice (the corner's models), core.spice (the extracted
-* dda_core) and probes.spice (from python -m measure.rc_record probes); make rc-record builds it
+* dda_core, with its vss pins tied to ground where it has resistance) and probes.spice, which
+* python -m measure.rc_record setup writes; make rc-record builds it
 .include corner.spice
 .include core.spice
 .include bench/board.spice
@@ -29,7 +30,8 @@ vdrain3n d3n 0 {vdd}
 vdrain4p d4p 0 {vdd}
 vdrain4n d4n 0 {vdd}
 
-* the deck's nets carry the port names, so probes.spice reaches a port node as v(vss)
+* the deck's nets carry the port names, so probes.spice reaches a port node as v(vss). vground
+* holds magic's one vss port node, and core.spice ties the other vss pins to node 0 itself.
 vground vss 0 0
 xcore g1p g1n g2p g2n g3p g3n g4p g4n d1p d1n d2p d2n d3p d3n d4p d4n vg range vdd vss dda_core
 
@@ -40,7 +42,6 @@ let tile2_ma = -1000*(i(vdrain2p) + i(vdrain2n))
 let tile3_ma = -1000*(i(vdrain3p) + i(vdrain3n))
 let tile4_ma = -1000*(i(vdrain4p) + i(vdrain4n))
 let supply_ma = -1000*i(vsupply)
-let core_ma = 1000*i(vground)
 let tiles = vector(4)
 let tiles[0] = tile1_ma
 let tiles[1] = tile2_ma
@@ -52,7 +53,6 @@ echo tile2_ma = $&tile2_ma
 echo tile3_ma = $&tile3_ma
 echo tile4_ma = $&tile4_ma
 echo supply_ma = $&supply_ma
-echo core_ma = $&core_ma
 echo spread_pct = $&spread_pct
 .endc
 

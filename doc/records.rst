@@ -845,8 +845,10 @@ pull-up figures of ``spice/dda_bias.spice``.
 Resistance extraction of the core
 ---------------------------------
 
-These are the figures of the design in which every tile mirrors the one vbn_a made in the bias
-across the shared vss bus. ``make rc-record RC_CORNERS="tt ss_cold"`` builds the layout, runs
+Two designs are recorded here. The first is the previous design, in which every tile mirrors the
+one vbn_a made in the bias across the shared vss bus. The second is the present design, in which
+every tile mirrors its own segment diodes and returns its current through a vss pin of its own
+(Design with tile currents). ``make rc-record RC_CORNERS="tt ss_cold"`` builds the layout, runs
 Magic's resistance extraction through ``layout/extract_rc.toml`` (``signoff extract`` with
 ``parasitics = "rc"``) and runs the DC deck ``bench/rc_dc.sp`` on it and on the
 capacitance-only merged netlist that the signed-off runs simulate, at each corner. The deck holds
@@ -861,8 +863,11 @@ the capacitance-only netlist. The target copies it to ``build/extracted/dda_core
 puts the capacitance-only netlist back, which was seen to come back byte for byte, so the merged
 netlist and the signed-off runs are untouched.
 
+Previous design, one vbn_a for all tiles
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
 Netlist
-~~~~~~~
+^^^^^^^
 
 The extraction took 54 s and holds 177,667 resistors, 1,927 capacitors and 1,936 devices, one a
 finger. Two runs of it gave byte-identical netlists. Each port is one node with the port's name,
@@ -883,7 +888,7 @@ on vss. Its two runs differed from the plain one and from each other only in a f
 capacitors of the bias's deg_drain and deg_source nets (177,666 and 177,668 resistors).
 
 Figures
-~~~~~~~
+^^^^^^^
 
 Tile currents are the sums of each tile's two drain-tap source currents. The vss rise is the
 least and the largest voltage over a tile's tail-source nodes. The spread is the largest tile
@@ -975,7 +980,7 @@ with each multi-finger device binned by its whole width. The netlist with one de
 has one device a finger with no nf, which that binning does not concern.
 
 Run time and what was not run
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 The target took 9 min 40 s for both corners on one core. The ``.op`` on the resistance extraction
 took 408 s at tt, where ngspice went through dynamic gmin stepping, and 110 s at ss_cold, where it
@@ -986,3 +991,294 @@ model and other testbenches were not run on it, and neither were ss_hot and ff_c
 DC operating point alone takes 2 to 7 minutes on it and those testbenches take hundreds to
 thousands of time or frequency points. The drawn gate resistance of each tap, the current in the
 vss riser and its vias, and the rise with the east vss pin grounded too were not read from it.
+
+Design with tile currents
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the present design each tile mirrors its own segment A diode (gate and drain on iaK) and
+segment B diode (drain on ibK, gate on vbn_bK), fed with currents from the bias, and the vg
+replica's tail xtail_rep takes its gate from a diode of its own, xdiode_rep, in the bias. These
+figures come from ``make rc-record RC_CORNERS="tt ss_cold ss_hot"`` with the same deck, models
+and settings as above. The extraction holds 175,612 resistors, 2,993 capacitors and 1,976
+devices. The probe nodes are the vss-side terminals of each tile's tail fingers (148 fingers and
+148 nodes a tile), of its two segment diodes, and of xtail_rep and xdiode_rep (3 nodes), which
+are the bias's vss reference. The range switch's dump diodes sit on ibK too and are told apart by
+their gate.
+
+Grounding of the vss pins
+^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The drawing has six vss pins on met3, and an integrator grounds all of them. Magic makes one
+port node of the whole net, at the label of tile 1's pin (308.88 um, 1.0 um), and the deck's vss
+source holds that node at 0 V. The other five pins are only metal inside the network, and at
+tiles 2 to 4 and at the east end Magic placed no node on the pin or on its risers, because
+nothing hangs below the riser tops but the pin. With the port node alone held, 1 A into tile 4's
+bus sees 4.9 ohm, the whole bus back to tile 1, so the setup step ties the other pins to ground
+itself. It does so in a copy of the netlist, with resistors from network nodes to node 0 inside
+the core, and the pin currents are taken from those resistors.
+
+The setup finds the pins in the drawing (``build/gds/dda_core.gds``) as the met3 pin shapes that
+hold a vss label, and fails if a label lies on no pin, if the count is not six, if Magic's port
+does not sit on a vss label, or if a pin cannot be reached as below. Each netlist node of vss is
+named after Magic's label with a suffix (``vss__label0xn45254``), and the same name in Magic's
+resistance file (``label0x.n45254``) gives its position. The netlist keeps 3,917 of the 68,207
+nodes in that file and folds the rest into the resistors between them. The mapping was checked
+by hand on the vss resistors alone, with the port node at 0 V and 1 A into tile 4's bus node. The
+file's network gives 4.905 ohm there and the netlist's 4.916 ohm, and six other nodes (the other
+tiles' bus nodes, the bias strap's label node and two tie nodes) agree within 0.3 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Drawn
+     - How the deck grounds it
+     - Current at tt (mA)
+   * - 1, bias strap
+     - x 0 to 190.88 um, y 0 to 2 um
+     - the 23 netlist nodes that Magic placed inside the pin, each through 1 mohm
+     - 0.99
+   * - 2, tile 1
+     - x 292.38 to 325.38 um, y 0 to 2 um
+     - Magic's port node, held by the deck's vss source
+     - 8.08
+   * - 3, tile 2
+     - 200 um east of pin 2
+     - each riser at the bus node within its width, through 0.185 ohm
+     - 10.45
+   * - 4, tile 3
+     - 400 um east of pin 2
+     - as pin 3
+     - 9.57
+   * - 5, tile 4
+     - 600 um east of pin 2
+     - as pin 3, but the west riser has no node within its width, so it is tied to the nearest
+       node on each side (0.9 um and 1.1 um past its edges) through 0.370 ohm each
+     - 8.52
+   * - 6, east end of the bus
+     - x 1007.88 to 1008.88 um, y 21.675 to 24.675 um
+     - the first node along the bus, 57.24 um west of the pin, through 0.897 ohm
+     - 1.27
+
+A riser of pins 3 to 5 is 5 um of met3 from the pin's top edge (y 2 um) to the lower edge of the
+bus's met3 (y 21.675 um), 19.675 um long, at the tech LEF's 0.047 ohm/sq (RESISTANCE RPERSQ of
+met3). It is tied at the netlist nodes inside its width on the bus, which is the met3 it runs into
+together with the met2 joined to that met3 by via2 (y 21.175 to 25.175 um). Pin 6 sits on the end
+of tile 4's met3 bus, and its tie is that 3 um met3 alone over the 57.24 um, with the met2 under
+it left out, which gives pin 6 less current and tile 4's pin more.
+
+These ties are estimates, not extraction. The riser and bus-end resistances come from the
+drawing and the tech LEF. Each pin's whole rectangle is taken at 0 V. The risers of pins 3 to 5
+are joined to the bus at single netlist nodes, where the drawn riser spreads into it over 5 um.
+At pin 1 the 23 nodes inside the strap's outline are tied as if on the strap, and some of them lie
+on the tap ring under it (li1 and met1 at y 0.25 to 0.75 um). Pin 2 alone is Magic's own, and its
+network reaches each riser top through 0.48 ohm from the port node at the pin's centre, a path
+that runs 11.5 um along the 2 um pin, against 0.185 ohm from the pin's edge at pins 3 to 5. Tile 1's
+tails therefore sit higher than the others, and pin 3 carries part of tile 1's current.
+
+Figures
+^^^^^^^
+
+Tile currents are the sums of each tile's two drain-tap source currents, and the spread is the
+largest over the least, less 1. Rises are node voltages over ground. A tile's tail rise is the
+least and the largest over its tail-source nodes, and a diode's rise is the mean over its source
+nodes. The bias's reference is the three source nodes of xtail_rep and xdiode_rep. The figure
+judged against the 10 mV rule is the largest tail rise of any tile less the lowest reference node.
+The core current is the sum over all six pins, and the supply current is that of the vdd pin (bias
+and range switch). On the capacitance-only netlist every vss node is the one port, so its rises
+are zero and its core current is that of the port.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, capacitance only
+     - tt, resistance
+     - ss_cold, capacitance only
+     - ss_cold, resistance
+     - ss_hot, capacitance only
+     - ss_hot, resistance
+   * - Tile 1 current (mA)
+     - 8.13
+     - 9.17
+     - 5.36
+     - 5.70
+     - 7.57
+     - 8.05
+   * - Tile 2 current (mA)
+     - 8.13
+     - 9.32
+     - 5.36
+     - 5.78
+     - 7.57
+     - 8.16
+   * - Tile 3 current (mA)
+     - 8.13
+     - 9.33
+     - 5.36
+     - 5.79
+     - 7.57
+     - 8.17
+   * - Tile 4 current (mA)
+     - 8.13
+     - 9.35
+     - 5.36
+     - 5.79
+     - 7.57
+     - 8.18
+   * - Spread of tile currents (%)
+     - 0.0
+     - 2.0
+     - 0.0
+     - 1.7
+     - 0.0
+     - 1.6
+   * - Tile 1 tail rise (mV)
+     - 0
+     - 5.61 to 11.69
+     - 0
+     - 3.50 to 7.30
+     - 0
+     - 4.91 to 10.31
+   * - Tile 2 tail rise (mV)
+     - 0
+     - 3.46 to 8.91
+     - 0
+     - 2.15 to 5.56
+     - 0
+     - 3.02 to 7.85
+   * - Tile 3 tail rise (mV)
+     - 0
+     - 3.40 to 8.29
+     - 0
+     - 2.11 to 5.17
+     - 0
+     - 2.97 to 7.30
+   * - Tile 4 tail rise (mV)
+     - 0
+     - 3.19 to 8.13
+     - 0
+     - 1.98 to 5.07
+     - 0
+     - 2.79 to 7.16
+   * - Diode rise, segments A and B, tile 1 (mV)
+     - 0
+     - 5.61, 5.61
+     - 0
+     - 3.55, 3.54
+     - 0
+     - 4.92, 4.91
+   * - Diode rise, segments A and B, tile 2 (mV)
+     - 0
+     - 4.18, 4.17
+     - 0
+     - 2.65, 2.65
+     - 0
+     - 3.65, 3.65
+   * - Diode rise, segments A and B, tile 3 (mV)
+     - 0
+     - 4.04, 4.04
+     - 0
+     - 2.56, 2.56
+     - 0
+     - 3.53, 3.53
+   * - Diode rise, segments A and B, tile 4 (mV)
+     - 0
+     - 3.82, 3.82
+     - 0
+     - 2.43, 2.43
+     - 0
+     - 3.34, 3.34
+   * - Bias reference rise (mV)
+     - 0
+     - 7.62 to 8.45
+     - 0
+     - 4.74 to 5.44
+     - 0
+     - 6.67 to 7.38
+   * - Largest tail rise over the bias's reference (mV)
+     - 0
+     - 4.07
+     - 0
+     - 2.56
+     - 0
+     - 3.63
+   * - Pin currents 1 to 6 (mA)
+     - 34.03 at the one port
+     - 0.99, 8.08, 10.45, 9.57, 8.52, 1.27
+     - 22.48 at the one port
+     - 0.63, 5.03, 6.49, 5.94, 5.29, 0.79
+     - 31.68 at the one port
+     - 0.86, 7.09, 9.16, 8.38, 7.46, 1.11
+   * - Core current, all vss pins (mA)
+     - 34.03
+     - 38.88
+     - 22.48
+     - 24.18
+     - 31.68
+     - 34.05
+   * - Supply current, vdd pin (mA)
+     - 1.52
+     - 1.72
+     - 1.03
+     - 1.12
+     - 1.39
+     - 1.50
+
+Tile currents
+^^^^^^^^^^^^^
+
+The tiles match each other within 2.0 % on the resistance extraction, and tile 1, with Magic's
+own pin path, carries the least. They are not within a few percent of the capacitance-only
+netlist, though. Every tile carries 12.8 to 15.0 % more at tt, 6.3 to 8.1 % more at ss_cold and
+6.3 to 8.0 % more at ss_hot. The vdd pin's current rises with them, by 13.1 %, 7.9 % and 7.9 %,
+and taken per milliampere of it the tiles are within -0.3 to +1.7 % of the capacitance-only
+netlist at tt and within -1.6 to +0.1 % at ss_cold and ss_hot. So the vss pins and the tile
+diodes hold the tiles together, and the excess comes from the bias's reference current, which
+scales all of them.
+
+Two runs at tt by hand, not make targets, point to the beta multiplier. With the same deck and
+ties on the resistance extraction, and xref's source and the lower end of xrdeg probed, xref's
+source sits 14.5 mV above ground and xrdeg's lower end 0.13 mV. Magic's network joins xref's
+source terminal to the rest of vss through two pieces of 77 and 188 ohm at the terminal, and
+xref is a single 5 um finger. With 14.4 mV put in series with xref's source in a copy of the
+capacitance-only netlist, the deck gives 9.57 mA a tile and 1.76 mA at the vdd pin, so that
+offset alone accounts for the excess and more. This is open and not changed here.
+
+vss rise
+^^^^^^^^
+
+No tile's tails sit more than 4.07 mV over the bias's reference at tt, 2.56 mV at ss_cold and 3.63
+mV at ss_hot, against the 10 mV at 85 C of the architecture (Resistance of the drawing). Tile 1
+sets all three. Over the reference, tiles 2 to 4 read 0.51 to 1.29 mV at tt, because their risers
+are the 0.185 ohm estimate where tile 1's is Magic's 0.48 ohm. The reference itself sits 7.62 to
+8.45 mV up at tt, well above the 1.13 mV that the layout script puts in the bias at 85 C and high
+metal resistance, because Magic's network reaches each of its three source terminals through the
+same 77 and 188 ohm pieces as xref's, which the script's metal and via2 estimate leaves out. The
+tails and the tile diodes are device terminals too, so the rule is read here between device
+terminals, with whatever Magic places between a terminal and the metal.
+
+The ss_hot run is at 85 C, but the resistance extraction's resistors have no temperature
+coefficient, so its metal is at the kit's nominal sheet resistance, and 85 C is reached as the
+layout script reaches it. Of the kit's wire and contact models, met3 has the largest factor at
+85 C over their tnom of 30 C, 1.186 from tc1rm3 and tc2rm3, so the ss_hot figure times 1.186
+bounds it at 4.31 mV. The layout script also takes the kit's high-resistance corner, a further
+1.19 on met3 and 1.16 on met1 and met2, and with 1.413 on the whole the figure is 5.14 mV. At that
+corner the kit also raises its contacts and vias, by 2.35 for via2 and up to 3.33 for via1, and
+those factors were not applied, because the share of the figure that lies in contacts and vias
+was not read from the run. At 85 C the figure is under 10 mV, and at the
+high-resistance corner it is known only for the metal.
+
+Run time and what was not run
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The target took 26 min 45 s for the three corners on one core, with the layout and both
+extractions. The ``.op`` on the resistance extraction took 236 s at tt, 528 s at ss_cold and
+748 s at ss_hot, where ngspice went through dynamic gmin stepping at ss_cold and ss_hot, and about
+1 s on the capacitance-only netlist. Every run printed all its figures.
+
+Only this DC deck was run on the resistance extraction, with the range pin high, at tt, ss_cold
+and ss_hot. The sp, power, cell and model testbenches were not run on it, and neither was ff_cold,
+because a DC operating point alone takes 4 to 12 minutes on it and those testbenches take
+hundreds to thousands of frequency or time points. The low range, the drawn gate resistance of
+each tap, and the current density in the risers and vias were not read from it.

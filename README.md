@@ -41,8 +41,12 @@ show open:
   the ripple at ss_hot is 1.604 dB, over its 1.5 dB limit (sp bench with rgate raised in a
   scratch copy, extracted, R20);
 - the vss drop from the bias to each tile (3.9 mV at 85 C against 10 mV) and the metal's
-  current limits are estimated from the drawing by the layout script, with no
-  resistance-extraction record yet (R21, R22 and R33);
+  current limits are estimated from the drawing by the layout script. On Magic's resistance
+  extraction with every vss pin grounded, the tails sit at most 4.07 mV over the bias's
+  reference (tt), and 4.31 mV at ss_hot with the metal scaled to 85 C, but every tile carries
+  13 to 15 % more current at tt than on the capacitance-only netlist, because the bias's
+  reference current rises with it (`make rc-record`, Records, Resistance extraction of the core;
+  R21, R22 and R33);
 - supply rejection, the model's IIP3 at its tone level and its source, the output compression
   record and the power-down mode of the plan are not built yet (R25, R28 to R32, R34, R35).
 
@@ -140,7 +144,7 @@ transistor two-tone of the whole amplifier at typical, and at every corner at 1.
 ramps and dips, and `make antenna` runs Magic's antenna check on the flattened core, which signoff
 does not run; both are recorded too. `make rc-record RC_CORNERS="tt ss_cold"` extracts the core
 with Magic's resistance extraction and prints every tile's current and the vss rise at its tails
-from a DC run of `bench/rc_dc.sp` on it and on the capacitance-only netlist (about 10 minutes, so
+from a DC run of `bench/rc_dc.sp` on it and on the capacitance-only netlist (about 15 minutes, so
 `make test` leaves it out); it is recorded too. `make picture` redraws the layout pictures in `doc/` with KLayout's Python, `make plots` the
 datasheet's curves and `make diagram` its block diagram, and `make datasheet-table` writes the
 datasheet's electrical table from the last `signoff run signoff/dda.toml`. CI runs `.ci/run`, which installs what it uses and then calls `make test`.
