@@ -2,11 +2,19 @@ dda bias start-up: running reference current and the loop current at which the s
 .include spice/dda_bias.spice
 
 vsupply vdd 0 pwl(0 0 10u {vdd})
-xbias vdd 0 vbn_a ib_b vg vcas start_source ref_top ref_drain dda_bias
-vib ib_b 0 0.8
+xbias vdd 0 ia1 ia2 ia3 ia4 ib1 ib2 ib3 ib4 vg vcas start_source ref_top ref_drain dda_bias
 xbyp_vg vg 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xbyp_vbn_a vbn_a 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xbyp_vcas vcas 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* tile diodes on the eight outputs
+xdiode_a1 ia1 ia1 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xdiode_a2 ia2 ia2 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xdiode_a3 ia3 ia3 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xdiode_a4 ia4 ia4 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xdiode_b1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xdiode_b2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xdiode_b3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xdiode_b4 ib4 ib4 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * the loop starts from the ramp, then from 100 us pmos_gate is taken from the loop through a
 * closed switch and swept down from vdd, so the loop current rises slowly through the sense's trip

@@ -96,15 +96,15 @@ def diagram(axes):
         wire(axes, [(x, GATE_Y), (x, CELL_BOTTOM)])
         wire(axes, [(x, CELL_TOP), (x, DRAIN_Y)])
         box(axes, x - 0.55, CELL_BOTTOM, x + 0.55, CELL_TOP, f"cell {number}\nA + B", CORE_COLOR)
-    label(axes, 2.55, BUS_Y - 0.17, "vbn_a, vcas")
+    label(axes, 2.55, BUS_Y - 0.17, "ia1 to ia4, vcas")
 
     # bias and range switch
     box(axes, 0.6, 2.6, 2.5, 3.4, "dda_bias\nconstant gm, start-up", CORE_COLOR, size=7)
     box(axes, 0.6, 3.9, 2.5, 4.7, "dda_range\nrange switch, pull-up", CORE_COLOR, size=7)
     wire(axes, [(1.55, 3.4), (1.55, 3.9)])
-    label(axes, 1.62, 3.65, "ib_b")
+    label(axes, 1.62, 3.65, "ib1 to ib4")
     wire(axes, [(2.5, 4.3), (2.75, 4.3), (2.75, BUS_Y)])
-    label(axes, 2.8, 4.45, "vbn_b")
+    label(axes, 2.8, 4.45, "ib1 to ib4, vbn_b1 to vbn_b4")
     box(axes, -0.5, 4.3, 0.2, 4.7, "range", PIN_COLOR)
     wire(axes, [(0.2, 4.5), (0.6, 4.5)])
 
