@@ -10,10 +10,10 @@ from measure.twotone import derivatives, iip3_from_transfer
 
 CELL_FILE = ROOT / "spice" / "dda_cell.spice"
 
-# bias stand-ins
-DIODE_CURRENT_TT = 0.5e-3
-DIODE_WIDTH = 40.0
-DIODE_FINGERS = 8
+# bias stand-ins, fed into the cell's own tile diodes
+DIODE_CURRENT_TT = 0.125e-3
+DIODE_WIDTH = 10.0
+DIODE_FINGERS = 2
 TAIL_LENGTH = 0.3
 PAIR_LENGTH = 0.15
 TAIL_VDS = 0.25
@@ -21,6 +21,7 @@ VCAS = 1.475
 MAIN_VDS = 0.45
 COMP_VDS = 0.25
 FIRST_CUT_MAIN_MA = 1.65
+BYPASS_SIDE = 20.0
 
 # res_high_po for the constant-gm emulation
 RES_WIDTH = 1.41
@@ -51,6 +52,7 @@ class CellDesign:
     cascode_fingers: int
     main_tail_fingers: int
     comp_tail_fingers: int
+    tile_lines: tuple = ()
 
 
 def nfet(name, drain, gate, source, width, length, fingers):
@@ -58,7 +60,7 @@ def nfet(name, drain, gate, source, width, length, fingers):
 
 
 def cell_text(design):
-    lines = [".subckt dda_cell gp gn dp dn vcas vbn_a vbn_b vss"]
+    lines = [".subckt dda_cell gp gn dp dn vcas ia vbn_a ib vbn_b vss", *design.tile_lines]
     for segment in ("a", "b"):
         bias = f"vbn_{segment}"
         main = (design.main_width, PAIR_LENGTH, design.main_fingers)
@@ -177,7 +179,7 @@ def constant_gm_bias(design):
 
 
 def print_bias(bias):
-    print("bias stand-ins (diode current of vbn_a and vbn_b)")
+    print("bias stand-ins (current into each tile diode, ia and ib)")
     print(f"{'corner':<8} {'R ohm':>8} {'J uA/um':>8} {'diode mA':>9} {'vcas V':>7}")
     for corner in CORNERS:
         b = bias[corner.name]
@@ -233,8 +235,8 @@ def first_cut_devices(design):
     # the bias reference is one main finger at the main density, so g_m tracks 1/R
     reference_ua = density * FINGER_WIDTH
     print(f"bias at tt: reference one {FINGER_WIDTH:g} um finger at L = {PAIR_LENGTH} um, "
-          f"{reference_ua:.0f} uA; vbn_a and ib_b {1e3 * DIODE_CURRENT_TT:.2f} mA each into "
-          f"{DIODE_WIDTH:g} um diodes at L = {TAIL_LENGTH} um")
+          f"{reference_ua:.0f} uA; ia and ib {1e3 * DIODE_CURRENT_TT:.3f} mA each into the "
+          f"tile's {DIODE_WIDTH:g} um diodes at L = {TAIL_LENGTH} um")
 
 
 def first_cut(design, bias, tails=(6, 8, 10)):
@@ -273,7 +275,8 @@ def bench_text(corner, bias, cell):
         f"dda_cell sizing at {corner.name}",
         model_header(corner),
         cell,
-        "xcell gp gn dp dn vcas vbn_a vbn_b 0 " + ("vbc_a vbc_b " if own else "") + "dda_cell",
+        "xcell gp gn dp dn vcas ia vbn_a ib vbn_b 0 " + ("vbc_a vbc_b " if own else "")
+        + "dda_cell",
         "",
         "* drains held at vdd, ac drive through vy",
         f"vvdd vdd 0 {corner.vdd:g}",
@@ -290,24 +293,30 @@ def bench_text(corner, bias, cell):
         "vigp gpx gp 0",
         "vign gnx gn 0",
         "",
-        "* tail mirror diodes fed as the constant-gm bias would",
+        "* tile diodes fed as the constant-gm bias would, segment b's switch closed",
+        f"ifeed_a 0 ia {bias.diode_ma * 1e-3:.6g}",
+        f"ifeed_b 0 ib {bias.diode_ma * 1e-3:.6g}",
+        "vclose_b ib vbn_b 0",
+        "",
+        "* the core's vbn_a bypass, which holds the tail gates behind xrfilt at rf",
+        f"xbyp_vbn_a vbn_a 0 sky130_fd_pr__cap_mim_m3_1 w={BYPASS_SIDE:g} l={BYPASS_SIDE:g}",
     ]
-    diodes = [("a", "vbn_a", bias.diode_ma), ("b", "vbn_b", bias.diode_ma)]
     if own:
-        diodes += [("ca", "vbc_a", bias.own_comp_ma), ("cb", "vbc_b", bias.own_comp_ma)]
-    for tag, node, current in diodes:
-        lines += [
-            f"xdiode_{tag} {node} {node} 0 0 sky130_fd_pr__nfet_01v8 w={DIODE_WIDTH:g} "
-            f"l={TAIL_LENGTH:g} nf={DIODE_FINGERS} {junction_text(DIODE_WIDTH, DIODE_FINGERS)}",
-            f"i{tag} 0 {node} {current * 1e-3:.6g}",
-        ]
+        for tag in ("a", "b"):
+            node = f"vbc_{tag}"
+            lines += [
+                f"xdiode_c{tag} {node} {node} 0 0 sky130_fd_pr__nfet_01v8 w={DIODE_WIDTH:g} "
+                f"l={TAIL_LENGTH:g} nf={DIODE_FINGERS} "
+                f"{junction_text(DIODE_WIDTH, DIODE_FINGERS)}",
+                f"ifeed_c{tag} 0 {node} {bias.own_comp_ma * 1e-3:.6g}",
+            ]
     return "\n".join(lines) + "\n"
 
 
 def control_text(low_range=False, capacitance=False, tail_vds=TAIL_VDS):
     out = [".control", "save all " + " ".join(device_probe(name) for name in DEVICE_NAMES)]
     if low_range:
-        out.append("alter ib dc = 0")
+        out.append("alter ifeed_b dc = 0")
 
     # vg that puts the main tail at its Vds, as the bias replica does
     out += [
@@ -455,31 +464,45 @@ def refine_axes(point):
 
 # the cell as drawn
 
+SIZED_DEVICES = tuple(f"x{kind}_{segment}{side}" for segment in "ab"
+                      for kind, side in (("main", "p"), ("main", "n"), ("comp", "p"),
+                                         ("comp", "n"), ("cas", "p"), ("cas", "n"),
+                                         ("tail", "m"), ("tail", "c")))
+
+
 def read_cell(path=CELL_FILE):
     text = path.read_text()
-    sizes = {}
+    sizes, tile_lines = {}, []
     for line in text.splitlines():
         words = line.split()
         if not words or not words[0].startswith("x"):
             continue
         if any(word.lower().startswith("m=") for word in words):
             raise SizingError(f"{words[0]} carries m=")
+        if words[0] not in SIZED_DEVICES:
+            tile_lines.append(line)
+
+        # the filter resistor and any other part that is not a mos is copied, not sized
+        if len(words) < 6 or not words[5].endswith(("nfet_01v8", "pfet_01v8")):
+            continue
         params = dict(word.split("=", 1) for word in words[5:] if "=" in word)
         missing = [key for key in ("w", "l", "nf", "ad", "as", "pd", "ps") if key not in params]
         if missing:
             raise SizingError(f"{words[0]} lacks {', '.join(missing)}")
         sizes[words[0]] = (float(params["w"]), int(params["nf"]))
-    needed = [f"x{kind}_{segment}{side}" for segment in "ab"
-              for kind, side in (("main", "p"), ("main", "n"), ("comp", "p"), ("comp", "n"),
-                                 ("cas", "p"), ("cas", "n"), ("tail", "m"), ("tail", "c"))]
-    absent = [name for name in needed if name not in sizes]
+    absent = [name for name in SIZED_DEVICES + ("xdiode_a", "xdiode_b") if name not in sizes]
     if absent:
         raise SizingError(f"{path} lacks {', '.join(absent)}")
     design = CellDesign(
         main_width=sizes["xmain_ap"][0], main_fingers=sizes["xmain_ap"][1],
         comp_width=sizes["xcomp_ap"][0], comp_fingers=sizes["xcomp_ap"][1],
         cascode_width=sizes["xcas_ap"][0], cascode_fingers=sizes["xcas_ap"][1],
-        main_tail_fingers=sizes["xtail_am"][1], comp_tail_fingers=sizes["xtail_ac"][1])
+        main_tail_fingers=sizes["xtail_am"][1], comp_tail_fingers=sizes["xtail_ac"][1],
+        tile_lines=tuple(tile_lines))
+    for name in ("xdiode_a", "xdiode_b"):
+        if sizes[name] != (DIODE_WIDTH, DIODE_FINGERS):
+            raise SizingError(f"{name} is {sizes[name][0]:g} um in {sizes[name][1]} fingers, "
+                              f"the stand-ins assume {DIODE_WIDTH:g} um in {DIODE_FINGERS}")
     return design, text
 
 
@@ -518,7 +541,8 @@ def cell_sizing():
     print()
 
     # compensator tails on a bias of their own, current following 1/R alone
-    print("trial: compensator tails on their own diode fed 0.5 mA * R_tt / R at each corner")
+    print(f"trial: compensator tails on their own diode fed {1e3 * DIODE_CURRENT_TT:g} mA "
+          f"* R_tt / R at each corner")
     search(design, bias, "own_bias", [50, 55, 60, 65], [8, 9, 10], own=True)
     print()
 
