@@ -7,7 +7,7 @@ VENV ?= $(HOME)/.cache/luglinedrive/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all venv typical build test pytest signoff tables sizing-check cell-sizing cell-mismatch startup-mismatch crossings layout extract antenna compare picture twotone twotone-corners diagram plots datasheet-table $(BENCHES) clean
+.PHONY: all venv typical build test pytest signoff tables sizing-check cell-sizing cell-mismatch startup-mismatch crossings ripple layout extract antenna compare picture twotone twotone-corners diagram plots datasheet-table $(BENCHES) clean
 
 all: typical
 
@@ -104,6 +104,22 @@ crossings: venv extract
 	  signoff sim bench/crossings.toml $$bench --corner $$corner $(CROSSING_VIEW) > build/crossings/$$bench.$$corner.log || exit 1; \
 	  grep -h "^$$bench \|^row" build/crossings/$$bench.$$corner.log; \
 	done; done
+
+# supply rejection, recorded in doc/records.rst: 10 mV on vdd at 100 MHz and at 1 MHz under a
+# 1 GHz tone. the 1 MHz run needs whole ripple periods at picosecond steps, about 3 us of transient
+RIPPLE_VIEW ?= --schematic
+RIPPLE_RUNS := 100mhz:ripple_mhz=100 1mhz:ripple_mhz=1,settle_ns=1000,window_ns=2000
+
+ripple: venv $(if $(RIPPLE_VIEW),,extract)
+	@mkdir -p build/ripple; status=0; \
+	for run in $(RIPPLE_RUNS); do \
+	  name=$$(echo $$run | cut -d: -f1); at=$$(echo $$run | cut -d: -f2 | tr , ' '); \
+	  out=build/ripple/$(CORNER).$$name; \
+	  signoff sim $(CONFIG) ripple --corner $(CORNER) $(RIPPLE_VIEW) \
+	    $$(for a in $$at; do echo --at $$a; done) --out $$out > $$out.log || { cat $$out.log; status=1; }; \
+	  grep "^ripple " $$out.log; \
+	done; \
+	exit $$status
 
 # two-tone of the whole amplifier, recorded in doc/records.rst
 # TWOTONE_AT sets deck parameters, for example TWOTONE_AT="tone_ghz=2.5 step_ps=0.5"
