@@ -49,7 +49,8 @@ WORDING = {
     "model_agreement": ("Model gain error", "model minus transistors, magnitude, 1 GHz, high range"),
     "noise_figure": ("Noise figure", "1 GHz, high range, estimated from .noise"),
     "range_settle": ("Gain settling after a range edge", "to within 1 dB, 1 GHz tone"),
-    "tail_a_range_shift": ("Shift of vbn_a with the range", "low minus high range"),
+    "tail_a_range_shift": ("Shift of segment A's tail gates with the range",
+                           "low minus high range, largest of the four tiles"),
     "range_open": ("Supply current shift, range pin open", "against the pin driven high"),
     "k_cm_hi": ("Common-mode Rollett K, least", "10 MHz to 10 GHz, high range"),
     "delta_cm_hi": ("Common-mode |delta|, most", "10 MHz to 10 GHz, high range"),
@@ -239,6 +240,8 @@ def sense_of(row):
 def scope_of(row):
     if row.get("samples"):
         corners = ", ".join(row.get("corners", [TYPICAL]))
+        if row.get("statistic") == "3sigma":
+            return f"judged on the mean less 3 sigma of {row['samples']} mismatch samples at {corners}"
         return f"worst of {row['samples']} mismatch samples at {corners}"
     if row.get("at"):
         sweeps = "; ".join(f"{name} {', '.join(str(value) for value in values)}"

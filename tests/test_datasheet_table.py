@@ -5,7 +5,7 @@ import shutil
 import pytest
 
 from conftest import CASES
-from measure.datasheet_table import main
+from measure.datasheet_table import main, scope_of
 
 SOURCE = "model, signoff run config.toml"
 EXTRACTED = "extracted, signoff run config.toml"
@@ -65,6 +65,12 @@ def test_samples_at_their_own_corner(case):
     ramp = find(rows, "Current after start-up", "into vdd, outp and outn, 200 us after a 1 ms")
     assert ramp[2:8] == ["16.2", "not run", "26.8", "mA", "at least 10 (project)", EXTRACTED]
     assert ramp[1].endswith("worst of 3 mismatch samples at ss_hot")
+
+
+def test_scope_of_a_statistic_row():
+    row = {"samples": 30, "statistic": "3sigma", "corners": ["ss_cold"]}
+    assert scope_of(row) == "judged on the mean less 3 sigma of 30 mismatch samples at ss_cold"
+    assert scope_of({"samples": 10}) == "worst of 10 mismatch samples at tt"
 
 
 def test_model_rows(case):
