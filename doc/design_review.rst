@@ -160,7 +160,10 @@ in the failing cases come from the review's hand analysis and trial decks, not f
        samples at ss_cold (``signoff sim signoff/dda.toml cell --corner ss_cold --samples 100
        --seed 2``, extracted) one sample reads +2.73 dBm, under the limit, so the 10-sample rows
        do not bound the yield; listed in ``signoff/pending``. Before the start-up change the same
-       run read +1.74 dBm on one running sample, with other device draws.
+       run read +1.74 dBm on one running sample, with other device draws. The project row
+       ``cell_yield`` now judges 30 draws at ss_cold on their mean less three sigma, and misses
+       with -0.74 dBm on the schematic, because the bias reference's mismatch moves all four
+       cells together (Records, Cell yield at ss_cold); listed in ``signoff/pending``.
    * - R13
      - The start-up, power and cell benches read @m device currents, which name nothing once the
        extracted core is simulated.
@@ -270,8 +273,9 @@ in the failing cases come from the review's hand analysis and trial decks, not f
        review's estimate the model IIP3 at ss_cold falls to +2.80 dBm, and Magic's resistance
        extraction puts the tile currents at 2.4 to 3.5 mA of 9.6 mA.
      - blocks iip3
-     - Open. Each tile's segment currents handed over as currents, and the vss drop held to
-       10 mV (R33), are not done yet.
+     - Each tile's segment currents are handed over as currents into diodes of its own in the
+       schematic. The drawing of those diodes and the vss drop held to 10 mV (R33) are not done
+       yet.
      - No run of this design covers it yet. The capacitance-only extraction that sign-off
        simulates cannot show it. Listed in ``signoff/pending``.
    * - R22
@@ -285,8 +289,11 @@ in the failing cases come from the review's hand analysis and trial decks, not f
    * - R25
      - 10 mV of supply ripple at 100 MHz gives sidebands at -56.7 dBc around a -20 dBm tone.
      - costs margin
-     - Open. A filter on segment A's tail gate or cascoded mirror outputs is not built yet.
-     - No supply-rejection record of this design yet. Listed in ``signoff/pending``.
+     - xrfilt (about 10 kohm of res_high_po) between each tile's segment A diode and its tail
+       gates, with the vbn_a bypass, takes the 100 MHz ripple there down by 19.7 dB.
+     - ``make ripple``: sidebands at -66.3 dBc at 100 MHz and -62.1 dBc at 1 MHz on the
+       schematic (Records, Supply rejection). The extracted run waits for the drawn core and is
+       listed in ``signoff/pending``.
    * - R26
      - With vdd unpowered, a range pin driven to 1.8 V back-powers vdd through the pull-up's
        drain-to-well diode.
@@ -337,5 +344,6 @@ in the failing cases come from the review's hand analysis and trial decks, not f
      - Splitting the tail diode into the tiles leaves the tail-gate pole where it is, so it does
        not filter supply ripple.
      - costs margin
-     - Open, with R25.
-     - No run yet; listed in ``signoff/pending`` with R25.
+     - As R25. Segment B keeps its small node for the range settle and now sets the
+       sidebands.
+     - ``make ripple`` with R25; ``range_settle`` (9 ns at ss_cold on the schematic).

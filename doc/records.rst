@@ -44,11 +44,180 @@ ff_cold. Note that the residual at zero input does not rank the corners, because
 fifth-order term sets the IM3 at this tone level. The tt figures are from ``signoff run`` of
 ``signoff/dda.toml`` (extracted) and of the first circuit (schematic).
 
+Cell yield at ss_cold
+--------------------
+
+The project row ``cell_yield`` runs the cell bench with 30 mismatch draws at ss_cold and judges
+the mean less three sigma of the worst cell's IIP3 (at least +3 dBm). A row has no seed of its
+own, so ``signoff run`` draws samples 1 to 30; ``--seed N`` draws N0001 onward. The runs are
+``signoff sim signoff/dda.toml cell --corner ss_cold --schematic`` with ``--samples`` and
+``--seed`` as given, on the schematic of the current design and, for the previous design (the
+netlists as they stood before the tile currents, one vbn_a for all tiles), on the same command
+in a scratch copy of them. The figures are the worst of the four cells in each draw.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design, draws
+     - Mean (dBm)
+     - Sigma (dB)
+     - Mean less 3 sigma (dBm)
+     - Least (dBm), draw
+     - Draws under +3 dBm
+   * - current, 1 to 30 (the row)
+     - 7.28
+     - 2.67
+     - -0.74
+     - 2.34, 19
+     - 1
+   * - current, seed 1, 30 draws
+     - 6.74
+     - 2.43
+     - -0.53
+     - 2.72, 10003
+     - 2
+   * - current, seed 2, 100 draws
+     - 6.74
+     - 2.32
+     - -0.21
+     - 2.81, 20049
+     - 1
+   * - current, seed 3, 100 draws
+     - 7.17
+     - 3.11
+     - -2.15
+     - 2.69, 30051
+     - 2
+   * - previous, 1 to 30
+     - 7.17
+     - 2.25
+     - +0.43
+     - 4.03, 1
+     - 0
+   * - previous, seed 2, 100 draws
+     - 7.88
+     - 3.49
+     - -2.60
+     - 2.22, 20018
+     - 3
+   * - previous, seed 3, 100 draws
+     - 7.17
+     - 2.99
+     - -1.80
+     - 3.04, 30058
+     - 0
+
+The row misses in both designs, by 2.6 to 5.6 dB, and the tile currents did not change that: over the
+same 200 draws of seeds 2 and 3 the current design has 3 draws under +3 dBm and the previous one
+3. The distribution is skewed upward, because a draw that moves a cell towards the compensator's
+null gains up to 10 dB, and 7 to 16 of 100 draws read above +11 dBm. Those draws widen the sigma
+that the row judges. The mean less three times the deviation of the draws below the mean alone
+is still only +0.3 to +1.4 dBm.
+
+The spread comes from the bias, not from the cells. In scratch runs on copies of the row's 30
+decks, the mismatch of chosen devices was scaled by their ``mult`` instance parameter, which
+enters only the kit's mismatch terms (as 1/sqrt(W L mult)), so every other device keeps its
+draw. With mult = 1e8 a device has no mismatch, and with mult = 16 it matches as a device of 16
+times its area would. The first line repeats the row exactly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch left out or scaled, the same 30 draws
+     - Mean (dBm)
+     - Sigma (dB)
+     - Mean less 3 sigma (dBm)
+     - Least (dBm)
+   * - none (the row)
+     - 7.28
+     - 2.67
+     - -0.74
+     - 2.34
+   * - compensator pairs
+     - 7.30
+     - 2.69
+     - -0.75
+     - 2.35
+   * - compensator tails
+     - 7.25
+     - 2.68
+     - -0.79
+     - 2.33
+   * - main pairs
+     - 7.28
+     - 2.68
+     - -0.74
+     - 2.33
+   * - main tails
+     - 7.27
+     - 2.63
+     - -0.61
+     - 2.40
+   * - cascodes
+     - 7.28
+     - 2.67
+     - -0.74
+     - 2.34
+   * - compensator pairs and every tail at 4 times their area
+     - 7.28
+     - 2.66
+     - -0.70
+     - 2.37
+   * - tile diodes
+     - 8.22
+     - 3.52
+     - -2.34
+     - 2.79
+   * - pmos mirror of the bias
+     - 7.37
+     - 2.52
+     - -0.20
+     - 3.06
+   * - vg replica
+     - 7.29
+     - 2.71
+     - -0.85
+     - 2.40
+   * - xdeg
+     - 7.21
+     - 2.56
+     - -0.48
+     - 2.36
+   * - xref
+     - 6.66
+     - 1.38
+     - +2.52
+     - 4.60
+   * - beta multiplier core (xref, xdeg, xref_cas, xdeg_cas, xpcasc, xcasc_diode)
+     - 6.45
+     - 0.99
+     - +3.49
+     - 4.62
+   * - the same core at 16 times its area
+     - 6.67
+     - 1.40
+     - +2.46
+     - 3.98
+   * - the same core at 64 times its area
+     - 6.55
+     - 1.15
+     - +3.10
+     - 4.29
+
+xref, one 5 um finger at L = 0.15 um, sets every tail current of the die through the constant-gm
+loop, so its threshold mismatch moves all four cells together along the compensator's null at
+ss_cold (design note *Cell yield set by the reference device*). The compensator and the tails are not the lever.
+No device was changed for this record.
+
 Bias at the locked corners
 --------------------------
 
 ``make bias CORNER=...`` (``signoff sim signoff/dda.toml bias``), the bias and range switch under
-the segment A and B tails of four cells, schematic.
+four tile stand-ins, schematic. Each stand-in has the tile diodes, xrfilt and segment A and B
+tails of ``dda_cell`` and the core's vbn_a bypass, with the tail drains held at 0.25 V. The bench
+has no mismatch samples, so the four tiles print the same currents (a spread under 1e-10 %).
+The figures come from the current design, in which each tile has diodes of its own and the vg
+replica a diode of its own (the last row).
 
 .. list-table::
    :header-rows: 1
@@ -63,34 +232,51 @@ the segment A and B tails of four cells, schematic.
      - 108.1
      - 80.1
      - 129.8
-   * - vbn_a diode current (mA)
+   * - segment A current, sum of the four tiles (mA)
      - 0.505
      - 0.462
      - 0.343
      - 0.552
+   * - segment A tail current of one tile (mA)
+     - 4.00
+     - 3.70
+     - 2.72
+     - 4.29
    * - vg (V)
      - 1.177
-     - 1.201
-     - 1.141
-     - 1.134
+     - 1.200
+     - 1.139
+     - 1.136
    * - vcas (V)
      - 1.468
-     - 1.503
-     - 1.357
-     - 1.405
+     - 1.502
+     - 1.356
+     - 1.406
    * - tail replica Vds (V)
      - 0.277
-     - 0.291
-     - 0.218
-     - 0.257
-   * - bias supply current (mA)
-     - 1.39
-     - 1.27
-     - 0.95
+     - 0.290
+     - 0.217
+     - 0.258
+   * - bias supply current, with the eight tile currents (mA)
      - 1.52
+     - 1.39
+     - 1.03
+     - 1.67
+   * - replica diode current (mA)
+     - 0.126
+     - 0.115
+     - 0.086
+     - 0.138
 
 vcas follows vg, so at ss_cold it is 1.36 V rather than the 1.45 to 1.5 V first planned. The main
 pair still sits at least 0.11 V above its Vdsat at every corner, which is what vcas must ensure.
+
+Against the bias of one shared 40 um diode (the same bench run on the netlists as they stood
+before the tile currents, with four cells' tails on one vbn_a), the bias supply current is
+0.126 mA higher at tt, the replica's own diode, and the tail current per um of tail width is the
+same at tt, 0.5 % higher at ss_hot, 0.8 % higher at ss_cold and 0.7 % lower at ff_cold. The tile
+diode of 2 fingers sits about 0.5 mV from the 8-finger diode at the same density at the three
+extreme corners (Gain cell sizing, Bias stand-ins). vg and vcas move by at most 0.13 %.
 
 Crossings of the specification's ranges
 ---------------------------------------
@@ -841,3 +1027,81 @@ The new devices add at most about 10 uA to vdd and to vss, against the 33.9 mA t
 amplifier draws at tt (start-up bench, extracted), so they move no drop on the supply buses that the review found (R21, R22). The trip
 on sense comes from the trip testbench (Start-up trip point), and the currents from the sink and
 pull-up figures of ``spice/dda_bias.spice``.
+
+Supply rejection
+----------------
+
+``make ripple`` runs the ripple testbench (``signoff sim signoff/dda.toml ripple``) at typical,
+once with the ripple at 100 MHz and once at 1 MHz, on the schematic of ``dda_core``
+(``RIPPLE_VIEW=--schematic``, the default while the drawn core lags the schematic). A sine of
+10 mV amplitude rides on vdd, which feeds the amplifier's vdd pin and the board's chokes as on a
+board, while a 1 GHz tone of -20 dBm available power drives the high range as in the transient
+bench. The ripple starts at its crest, so that the operating point sits on it. The post script
+takes phasors over a Hann window of whole ripple periods at the end of the record: the sidebands
+of v(outp) - v(outn) at 1 GHz +- the ripple frequency against the carrier, the ripple on every
+tile's vbn_a and vbn_b, and the ripple of the current into the amplifier's own pins (vdd, outp
+and outn). The bench has no row and gates nothing.
+
+The 100 MHz run settles for 300 ns and takes its window over the next 200 ns (20 periods), at a
+2 ps step, in about 3 minutes. The 1 MHz run needs whole periods at the same step, so it settles
+for 1 us and takes its window over 2 us (2 periods), in 13 to 17 minutes. The previous design is
+the netlists as they stood before the tile currents (one vbn_a and one vbn_b for all tiles), run
+from a scratch copy with the same testbench probing its two nets in place of the tiles' eight.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Previous, 1 MHz
+     - Current, 1 MHz
+     - Previous, 100 MHz
+     - Current, 100 MHz
+   * - lower sideband (dBc)
+     - -62.41
+     - -62.41
+     - -61.41
+     - -66.35
+   * - upper sideband (dBc)
+     - -62.06
+     - -62.12
+     - -61.43
+     - -66.27
+   * - ripple on vbn_a, every tile (mV)
+     - 0.237
+     - 0.236
+     - 0.452
+     - 0.047
+   * - ripple on vbn_b, every tile (mV)
+     - 0.237
+     - 0.237
+     - 0.559
+     - 0.552
+   * - ripple of the current into the pins (mA)
+     - 0.085
+     - 0.085
+     - 0.163
+     - 0.100
+
+At 100 MHz xrfilt and the vbn_a bypass take the ripple on segment A's tail gates down by 19.7 dB,
+and the sidebands fall by 4.9 dB, to -66.3 dBc against the -56.7 dBc of the review's run of the
+previous design. Segment B's tail gates carry the same ripple as before, because their node is
+left small for the range settle, so they now set the sidebands. At 1 MHz the filter does nothing
+and the two designs agree within 0.06 dB. The ripple there enters through the bias itself, and a
+static step of the supply in the transient bench shows it: at vdd = 1.79 and 1.81 V the 1 GHz
+output reads 113.33 and 113.71 mV (``signoff sim signoff/dda.toml tran --corner tt --schematic
+--at vdd=1.79,1.81``), an amplitude modulation that alone gives sidebands at -61.5 dBc, within
+1 dB of the 1 MHz run.
+
+The records are settled and resolved. At 100 MHz a window of the last 100 ns gives the same
+figures within 0.001 dB, and a 1 ps step (``--at step_ps=1``) moves the sidebands by at most
+0.002 dB. At 1 MHz a plain window over the last period alone agrees with the Hann window over two
+within 0.005 dB. Without ripple (``--at ripple_mv=0``) the sideband bins read below -220 dBc.
+
+The review's figures of the previous design came from a deck of its own on the extracted core.
+The same testbench on that design's extracted core (``signoff sim signoff/dda.toml ripple``
+without ``--schematic``, in the scratch copy after ``make extract``) gives -56.96 and -57.04 dBc,
+0.745 mV on vbn_a, 0.914 mV on vbn_b and 0.261 mA, within 0.3 dB and 4 % of the review's. The
+extracted core thus reads 4.5 dB worse than its schematic, and segment B's node 64 % higher. The
+current design has no drawn core yet, so it has no extracted figure. If its segment B picks up
+the same share, an estimate (not a run) puts its sidebands near -61.5 dBc on the extracted core,
+still under -56.7 dBc, and the run is listed in ``signoff/pending``.
