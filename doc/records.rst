@@ -114,6 +114,11 @@ null gains up to 10 dB, and 7 to 16 of 100 draws read above +11 dBm. Those draws
 that the row judges. The mean less three times the deviation of the draws below the mean alone
 is still only +0.3 to +1.4 dBm.
 
+The locked row ``cell_balance`` (10 draws at tt) reads +6.47 dBm in the current design against
++8.79 dBm in the previous one. That is a change of draws, not of design: the added devices
+reorder the mismatch draws of the netlist, and 100 draws of seed 2 at tt give a least of
++7.14 dBm in the current design and +7.15 dBm in the previous one.
+
 The spread comes from the bias, not from the cells. In scratch runs on copies of the row's 30
 decks, the mismatch of chosen devices was scaled by their ``mult`` instance parameter, which
 enters only the kit's mismatch terms (as 1/sqrt(W L mult)), so every other device keeps its
@@ -1105,3 +1110,13 @@ extracted core thus reads 4.5 dB worse than its schematic, and segment B's node 
 current design has no drawn core yet, so it has no extracted figure. If its segment B picks up
 the same share, an estimate (not a run) puts its sidebands near -61.5 dBc on the extracted core,
 still under -56.7 dBc, and the run is listed in ``signoff/pending``.
+
+The filter has a cost in the other rows. Above its pole the tail gates of segment A are held by
+the 20 um by 20 um bypass and their own capacitance alone, no longer by the diode. On the
+schematic the least common-mode Rollett K falls from 2.27 to 3.63 to 1.89 to 2.75 in the high
+range and from 4.10 to 8.24 to 2.86 to 4.83 in the low range over the locked corners (limit above
+1, the sp bench), and the cells' IIP3 at 1.0 GHz at tt falls from 9.94 to 9.66 dBm (the celltone
+bench). With xrfilt replaced by 1 ohm in a scratch copy, the sp bench gives 2.36 and 4.80 at tt
+and 3.57 and 8.09 at ss_cold, and the celltone bench 9.93 dBm, the previous design's figures. The
+model's least IIP3 moves by -0.14 to +0.45 dB over the corners, much of it from the tile diodes'
+0.5 to 0.8 % shift of the tail currents at the extreme corners (Bias at the locked corners).
