@@ -45,11 +45,11 @@ fifth-order term sets the IM3 at this tone level. The tt figures are from ``sign
 ``signoff/dda.toml`` (extracted) and of the first circuit (schematic).
 
 Cell yield at ss_cold
---------------------
+---------------------
 
 The project row ``cell_yield`` runs the cell bench with 30 mismatch draws at ss_cold and judges
 the mean less three sigma of the worst cell's IIP3 (at least +3 dBm). A row has no seed of its
-own, so ``signoff run`` draws samples 1 to 30; ``--seed N`` draws N0001 onward. The runs are
+own, so ``signoff run`` draws samples 1 to 30, and ``--seed N`` draws N0001 onward. The runs are
 ``signoff sim signoff/dda.toml cell --corner ss_cold --schematic`` with ``--samples`` and
 ``--seed`` as given, on the schematic of the current design and, for the previous design (the
 netlists as they stood before the tile currents, one vbn_a for all tiles), on the same command
