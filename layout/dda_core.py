@@ -1430,6 +1430,36 @@ def bias_block(library, name="dda_bias", labels=True):
     for resistor in (degeneration, start_4):
         end = resistor.ends[0]
         rect(cell, "met1", end[0], 0.25, end[2], end[1] + 0.1)
+        via(cell, "met1", end[0], 0.25 + RING_WIDTH, end[2], STRAP_WIDTH)
+
+    # xref's source straight down to the vss strap
+    # xref carries iref in one finger and each xdeg finger an eighth of it, so a resistance in
+    # xref's source acts against the drop on xrdeg ohm for ohm. From the tech LEF's sheets and
+    # cuts, and the kit's typical wire corner for licon (182 ohm a cut on n+ diffusion, which
+    # has 120 ohm/sq), each branch from its sources to the vss strap reads
+    #   xref: 14 licons 13.0, 0.055 um of diffusion 1.3, 13 mcons 0.72, the met1 along the
+    #     finger 0.27, the 0.535 um leg 0.33, the foot 0.07, 27 via1 0.17, and 16.4 um of strap
+    #     to xrdeg's foot 0.28, 16.2 ohm
+    #   xdeg: the eight fingers' contacts 1.88, their straps and single via1 0.84, the 0.4 um
+    #     deg_source track 1.44, two single via2 6.82, the riser 0.30, the lane 3.0, 8 via1
+    #     onto xrdeg's head 0.56, 48 mcons on each of its heads 0.39, its foot 0.29, 15.5 ohm
+    # or 0.08 mV apart at 0.12 mA. The contacts of one finger cannot be drawn small, so the
+    # degeneration branch keeps its single via2 and thin lane to match them. The kit's high and
+    # low resistance corners move licons and vias alike, so the two stay within 1.3 ohm there.
+    # From -40 to 85 C the metal moves more than the licons, and they stay within 2.8 ohm.
+    source_x = next(x for x, net in m1.columns if net == "vss")
+    finger_pitch = row_pitch(0.15)
+    leg_x0 = snap(source_x - 2 * finger_pitch + STRAP / 2 + 0.14)
+    leg_x1 = snap(source_x + finger_pitch / 2 - STRAP / 2 - 0.14)
+    foot_top = snap(m1.tracks["ref_gate"].y0 - 0.14)
+    rect(cell, "met1", leg_x0, foot_top, leg_x1, m1.contacts[1])
+
+    # under 3 um wide, so that the gate heads above it keep met1's ordinary spacing
+    rect(cell, "met1", source_x - 1.45, 0.25, source_x + 1.45, foot_top)
+    TABLE.carry("vss", "met1", leg_x1 - leg_x0, IREF)
+    TABLE.carry("vss", "via1", via(cell, "met1", source_x - 1.45, 0.25 + RING_WIDTH, source_x + 1.45, STRAP_WIDTH),
+                IREF)
+
     start_lane = lane(cell, "start_source", south_lanes[0], start_row.tap.box[0], start_1.ends[0][2])
     chain_lane = lane(cell, "start_2", south_lanes[1], start_2.ends[0][0], start_3.ends[0][2])
     drain_lane = lane(cell, "ref_drain", south_lanes[2], match.ends[0][0], m1.tap.box[2])

@@ -12,6 +12,9 @@ from measure.rc_pins import PinError, net_label, read_layout, read_port, read_po
 
 ROOT = Path(__file__).resolve().parent.parent
 TAIL_LENGTH = 0.3
+XREF_LENGTH = 0.15
+XREF_GATE = "xbias_ref_gate"
+XREF_DRAINS = ("ref_drain", "xbias_ref_drain")  # a probe net at core level, or the bias's own
 TAIL_NET = re.compile(r"^xcell(\d+)_(sm|sc)_(a|b)$")
 TAIL_NETS = ("sm_a", "sc_a", "sm_b", "sc_b")
 SEGMENT_A = re.compile(r"^ia(\d+)$")
@@ -80,13 +83,15 @@ def read_netlist(text, cell, ground="vss"):
 
 
 def pick_nodes(text, cell="dda_core", tiles=4, ground="vss", reference="xbias_vbn_rep"):
-    """vss nodes at the tails and segment diodes of every tile and at the bias's vss reference.
+    """vss nodes at the tails and segment diodes of every tile, at the bias's vss reference and
+    at the source of the bias's reference device xref.
 
     A tail is a finger of length 0.3 with one side on a tile's sm or sc net (xcellK_sm_a) and its
     gate on the tile's own vbn_aK or vbn_bK. Segment a's diode has gate and drain on iaK, segment
     b's its drain on ibK and its gate on vbn_bK, which keeps out the range switch's dump diodes on
     ibK. The reference is the sources of the vg replica's tail and of its diode, both on the
-    reference net's gate.
+    reference net's gate. xref is the finger of length 0.15 with its gate on xbias_ref_gate,
+    one side on vss and the other on ref_drain.
     """
     ports, devices, pieces, instances = read_netlist(text, cell, ground)
     tails = defaultdict(set)
@@ -94,7 +99,13 @@ def pick_nodes(text, cell="dda_core", tiles=4, ground="vss", reference="xbias_vb
     fingers = defaultdict(int)
     diodes = defaultdict(set)
     replica = defaultdict(set)
+    xref = set()
     for name, drain, gate, source, length, count in devices:
+        if math.isclose(length, XREF_LENGTH) and base_net(gate) == XREF_GATE:
+            ends = {base_net(drain): drain, base_net(source): source}
+            if ground in ends and any(net in ends for net in XREF_DRAINS):
+                xref.add(ends[ground])
+            continue
         if not math.isclose(length, TAIL_LENGTH):
             continue
         sides = (base_net(drain), base_net(source))
@@ -141,6 +152,9 @@ def pick_nodes(text, cell="dda_core", tiles=4, ground="vss", reference="xbias_vb
     for part in ("tail", "diode"):
         if not replica[part]:
             raise RecordError(f"no replica {part} of length {TAIL_LENGTH} on {reference} with its source on {ground}")
+    if not xref:
+        raise RecordError(f"no xref of length {XREF_LENGTH} with its gate on {XREF_GATE}, one side on {ground} "
+                          f"and the other on {' or '.join(XREF_DRAINS)}")
     return {
         "ports": ports,
         "pieces": sorted(pieces),
@@ -149,6 +163,7 @@ def pick_nodes(text, cell="dda_core", tiles=4, ground="vss", reference="xbias_vb
         "fingers": dict(sorted(fingers.items())),
         "diodes": {key: sorted(nodes) for key, nodes in sorted(diodes.items())},
         "reference": sorted(replica["tail"] | replica["diode"]),
+        "xref": sorted(xref),
     }
 
 
@@ -174,6 +189,7 @@ def probe_deck(picked, source, pins=(), instance="xcore"):
     for tile, count in picked["fingers"].items():
         lines.append(f"* tile {tile}: {count} tail fingers, {len(picked['tails'][tile])} source nodes")
     lines.append(f"* bias reference: {len(picked['reference'])} source nodes")
+    lines.append(f"* xref: {len(picked['xref'])} source nodes")
     lines.append(".control")
     for tile, nodes in picked["tails"].items():
         lines += vector_lines(f"tile{tile}_tail", nodes, ports, instance)
@@ -186,6 +202,8 @@ def probe_deck(picked, source, pins=(), instance="xcore"):
     lines += vector_lines("reference", picked["reference"], ports, instance)
     lines += echo("reference_max_mv", "1000*vecmax(reference)")
     lines += echo("reference_min_mv", "1000*vecmin(reference)")
+    lines += vector_lines("xref_source", picked["xref"], ports, instance)
+    lines += echo("xref_source_mv", "1000*mean(xref_source)")
     tiles = list(picked["tails"])
     lines.append(f"let tops = vector({len(tiles)})")
     lines += [f"let tops[{index}] = tile{tile}_tail_max_mv" for index, tile in enumerate(tiles)]
@@ -267,7 +285,7 @@ def expected_figures(tiles, pins=0):
     for tile in range(1, tiles + 1):
         names += [f"tile{tile}_ma", f"tile{tile}_tail_max_mv", f"tile{tile}_tail_min_mv",
                   f"tile{tile}_diode_a_mv", f"tile{tile}_diode_b_mv"]
-    names += ["spread_pct", "reference_max_mv", "reference_min_mv", "over_reference_mv"]
+    names += ["spread_pct", "reference_max_mv", "reference_min_mv", "over_reference_mv", "xref_source_mv"]
     names += [f"pin{number}_ma" for number in range(1, pins + 1)]
     return names + ["core_ma", "supply_ma"]
 

@@ -43,10 +43,18 @@ def test_bias_reference_is_the_replica_tail_and_its_diode(picked):
     assert picked["reference"] == ["vss__label1xt22", "vss__label1xt24"]
 
 
+def test_xref_source_is_the_finger_on_ref_drain(picked):
+    # X21 is an xdeg finger on the same gate, with its source on deg_source
+    assert picked["xref"] == ["vss__label1xt26"]
+    deck = probe_deck(picked, "rc_tiles.spice")
+    assert "let xref_source[0] = v(xcore.vss__label1xt26)" in deck
+    assert "let xref_source_mv = 1000*mean(xref_source)" in deck
+
+
 def test_every_vss_node_is_collected(picked):
     assert "vss" in picked["pieces"] and "vss__label1xn1" in picked["pieces"]
     assert "vss__label1xt25" in picked["pieces"]
-    assert len(picked["pieces"]) == 27
+    assert len(picked["pieces"]) == 28
     assert all(piece.split("__")[0] == "vss" for piece in picked["pieces"])
 
 
@@ -89,10 +97,11 @@ def test_merged_fingers_count_by_nf():
             "Xm5 ib1 vbn_b1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=2\n"
             "Xm6 vss xbias_vbn_rep xbias_tail_replica vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 nf=1\n"
             "Xm7 xbias_vbn_rep xbias_vbn_rep vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=2\n"
+            "Xm8 ref_drain xbias_ref_gate vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1\n"
             ".ends\n")
     picked = pick_nodes(text, tiles=1)
     assert picked["fingers"] == {1: 148}
-    assert picked["tails"] == {1: ["vss"]} and picked["reference"] == ["vss"]
+    assert picked["tails"] == {1: ["vss"]} and picked["reference"] == ["vss"] and picked["xref"] == ["vss"]
     assert picked["pieces"] == ["vss"]
 
 
@@ -116,6 +125,7 @@ def test_unnamed_tail_nets_fail():
      2, "no replica diode"),
     ([("X16 xbias_tail_replica__a_20_10t1 xbias_vbn_rep__a_22_10t1", "X16 xbias_tail_replica__a_20_10t1 vg__a_1_1t1")],
      2, "no replica tail"),
+    ([("X20 ref_drain__label2xt1", "X20 xbias_deg_drain__a_41_10t2")], 2, "no xref of length 0.15"),
     ([(".subckt dda_core", ".subckt dda_other")], 2, "no .subckt dda_core"),
     ([("ps=5.28 w=5 l=0.3\nX1 ", "ps=5.28 w=5\nX1 ")], 2, "no length on X0"),
 ])

@@ -20,6 +20,8 @@ X15 ib1__label15xt2 xrange_dump_gate__a_5_5t1 vss__label1xt20 vss__label1xt21 sk
 X16 xbias_tail_replica__a_20_10t1 xbias_vbn_rep__a_22_10t1 vss__label1xt22 vss__label1xt23 sky130_fd_pr__nfet_01v8 ad=0.7 pd=5.28 as=0.7 ps=5.28 w=5 l=0.3
 X17 xbias_vbn_rep__a_22_10t2 xbias_vbn_rep__a_22_10t3 vss__label1xt24 vss__label1xt23 sky130_fd_pr__nfet_01v8 ad=0.7 pd=5.28 as=0.7 ps=5.28 w=5 l=0.3
 X18 xbias_vg__a_30_10t1 xbias_vg__a_30_10t2 xbias_tail_replica__a_20_10t2 vss__label1xt23 sky130_fd_pr__nfet_01v8 ad=0.7 pd=5.28 as=0.7 ps=5.28 w=5 l=0.15
+X20 ref_drain__label2xt1 xbias_ref_gate__a_40_10t1 vss__label1xt26 vss__label1xt23 sky130_fd_pr__nfet_01v8 ad=1.325 pd=10.53 as=1.325 ps=10.53 w=5 l=0.15
+X21 xbias_deg_drain__a_41_10t1 xbias_ref_gate__a_40_10t2 xbias_deg_source__a_42_10t1 vss__label1xt23 sky130_fd_pr__nfet_01v8 ad=1.325 pd=10.53 as=1.325 ps=10.53 w=5 l=0.15
 X19 vbn_a1__label8xt4 vss__label1xt25 sky130_fd_pr__cap_mim_m3_1 l=20 w=20
 Rw0 vss vss__label1xn1 0.04
 Rw1 vss__label1xn1 vss__label1xt1 0.5
