@@ -1039,10 +1039,12 @@ Resistance extraction of the core
 Two designs are recorded here. The first is the previous design, in which every tile mirrors the
 one vbn_a made in the bias across the shared vss bus. The second is the present design, in which
 every tile mirrors its own segment diodes and returns its current through a vss pin of its own
-(Design with tile currents). ``make rc-record RC_CORNERS="tt ss_cold"`` builds the layout, runs
-Magic's resistance extraction through ``layout/extract_rc.toml`` (``signoff extract`` with
-``parasitics = "rc"``) and runs the DC deck ``bench/rc_dc.sp`` on it and on the
-capacitance-only merged netlist that the signed-off runs simulate, at each corner. The deck holds
+(Design with tile currents), recorded as first drawn and again with xref's source drawn straight
+to the bias's vss strap (Reference source on the strap).
+``make rc-record RC_CORNERS="tt ss_cold"`` builds the layout, runs Magic's resistance extraction
+through ``layout/extract_rc.toml`` (``signoff extract`` with ``parasitics = "rc"``) and runs the
+DC deck ``bench/rc_dc.sp`` on it and on the capacitance-only merged netlist that the signed-off
+runs simulate, at each corner. The deck holds
 the drain taps at vdd through voltage sources, ties each gate tap to the core's own vg through
 200 ohm, drives the range pin high through 1 kohm and holds the vss port at 0 V through a 0 V
 source, and takes a ``.op``. It loads each corner's models as signoff's runs do, with
@@ -1189,8 +1191,9 @@ Design with tile currents
 In the present design each tile mirrors its own segment A diode (gate and drain on iaK) and
 segment B diode (drain on ibK, gate on vbn_bK), fed with currents from the bias, and the vg
 replica's tail xtail_rep takes its gate from a diode of its own, xdiode_rep, in the bias. These
-figures come from ``make rc-record RC_CORNERS="tt ss_cold ss_hot"`` with the same deck, models
-and settings as above. The extraction holds 175,612 resistors, 2,993 capacitors and 1,976
+figures are of the drawing before xref's source was drawn to the strap, and come from
+``make rc-record RC_CORNERS="tt ss_cold ss_hot"`` with the same deck, models and settings as
+above. The extraction holds 175,612 resistors, 2,993 capacitors and 1,976
 devices. The probe nodes are the vss-side terminals of each tile's tail fingers (148 fingers and
 148 nodes a tile), of its two segment diodes, and of xtail_rep and xdiode_rep (3 nodes), which
 are the bias's vss reference. The range switch's dump diodes sit on ibK too and are told apart by
@@ -1434,7 +1437,8 @@ source sits 14.5 mV above ground and xrdeg's lower end 0.13 mV. Magic's network 
 source terminal to the rest of vss through two pieces of 77 and 188 ohm at the terminal, and
 xref is a single 5 um finger. With 14.4 mV put in series with xref's source in a copy of the
 capacitance-only netlist, the deck gives 9.57 mA a tile and 1.76 mA at the vdd pin, so that
-offset alone accounts for the excess and more. This is open and not changed here.
+offset alone accounts for the excess and more. The present drawing removes the share of it that
+lies in metal (Reference source on the strap).
 
 vss rise
 ^^^^^^^^
@@ -1473,6 +1477,150 @@ and ss_hot. The sp, power, cell and model testbenches were not run on it, and ne
 because a DC operating point alone takes 4 to 12 minutes on it and those testbenches take
 hundreds to thousands of frequency or time points. The low range, the drawn gate resistance of
 each tap, and the current density in the risers and vias were not read from it.
+
+Reference source on the strap
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the drawing above, xref's source reached vss through a single via1, the 0.4 um vss track of
+its row, a single via2 and the row's met3 riser, about 12.6 ohm of wiring. The present drawing
+adds a met1 leg from the finger's source strap straight down to a foot on the bias's vss strap,
+with 27 via1 into the strap's met2, and gives the lower head of xrdeg 24 via1 of its own into the
+strap. The layout script carries the arithmetic of both branches beside the leg. From the tech
+LEF and, for licon, the kit's typical wire corner (182 ohm a cut on n+ diffusion), xref's source
+sees 16.2 ohm to the strap, and the eight xdeg fingers see 15.5 ohm up to the upper head of
+xrdeg and from its lower head to the strap. Of the 16.2 ohm, 15.0 ohm lie in the finger's own 14
+licons, diffusion and mcons, which a single finger cannot make smaller, so the degeneration
+branch keeps its single via2 and thin lane to match them. At the kit's high and low resistance
+corners the two branches stay within 1.3 ohm of each other, and within 2.8 ohm from -40 C to
+85 C, where the metal moves more than the licons. Before the change the same count gave
+27.6 ohm against 16.0 ohm. The drain side is unchanged. xref's drain reaches the lower head of
+xrmatch through about 21 ohm of wiring and 15 ohm of contacts, against about 13 ohm on the drain
+side of xdeg.
+
+These figures come from ``make rc-record CORNER=tt`` on the present drawing, with the deck,
+models, settings and pin ties above. The extraction holds 175,308 resistors, 2,993 capacitors and
+1,976 devices. The deck also prints the rise of xref's source, whose terminal is found as the
+finger of length 0.15 with its gate on xbias_ref_gate, one side on vss and the other on
+ref_drain. The column before the change repeats the tt figures of the previous table, and its
+xref rise is that of the run by hand described there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, capacitance only
+     - tt, resistance
+     - tt, resistance, before the change
+   * - Tile 1 current (mA)
+     - 8.13
+     - 9.00
+     - 9.17
+   * - Tile 2 current (mA)
+     - 8.13
+     - 9.15
+     - 9.32
+   * - Tile 3 current (mA)
+     - 8.13
+     - 9.16
+     - 9.33
+   * - Tile 4 current (mA)
+     - 8.13
+     - 9.18
+     - 9.35
+   * - Spread of tile currents (%)
+     - 0.0
+     - 2.0
+     - 2.0
+   * - xref source rise (mV)
+     - 0
+     - 12.68
+     - 14.5
+   * - Bias reference rise (mV)
+     - 0
+     - 7.48 to 8.31
+     - 7.62 to 8.45
+   * - Largest tail rise over the bias's reference (mV)
+     - 0
+     - 4.00
+     - 4.07
+   * - Pin currents 1 to 6 (mA)
+     - 34.03 at the one port
+     - 0.97, 7.93, 10.27, 9.40, 8.37, 1.24
+     - 0.99, 8.08, 10.45, 9.57, 8.52, 1.27
+   * - Core current, all vss pins (mA)
+     - 34.03
+     - 38.18
+     - 38.88
+   * - Supply current, vdd pin (mA)
+     - 1.52
+     - 1.69
+     - 1.72
+
+Source model of the resistance extraction
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The tiles carry 10.7 to 12.9 % more on the resistance extraction than on the capacitance-only
+netlist, against 12.8 to 15.0 % before the change, and xref's source sits 12.7 mV up against
+14.5 mV. Most of the excess remains, because of the way Magic models a finger's source. Its network
+joins the source terminal of a finger at one point, the middle of the gate edge, and from there
+runs through two 77 ohm pieces of diffusion to the two licons beside it, at 185 ohm each, so the
+whole current of a 5 um finger crosses about two of its 14 licons. Solved on Magic's own
+resistance file with one ampere, xref's source terminal is 98.0 ohm from the lower terminal of
+xrdeg (112.1 ohm before the change), while the met1 over the finger's source is 2.3 ohm from it.
+The eight xdeg fingers see 25.4 ohm up to the upper terminal of xrdeg on both drawings. The kit
+puts the same finger's licons, diffusion and mcons at 15.0 ohm.
+
+Six runs by hand at tt on copies of the capacitance-only run folder, not make targets, put
+resistors in series with xref's source and with the joined sources of the xdeg fingers. The first
+run puts 1 mohm in each place and gives the target's own figure. The last run also puts 36 ohm at xref's drain and 13 ohm at the drains of xdeg, the drain side's estimates
+above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistors
+     - xref source (ohm)
+     - xdeg sources (ohm)
+     - Tile current (mA)
+   * - None
+     - 0.001
+     - 0.001
+     - 8.128
+   * - Drawing, by the kit
+     - 16.2
+     - 15.5
+     - 8.132
+   * - Drawing before the change, by the kit
+     - 27.6
+     - 16.0
+     - 8.263
+   * - Drawing, by Magic's network
+     - 98.0
+     - 25.4
+     - 9.073
+   * - Drawing before the change, by Magic's network
+     - 112.1
+     - 25.4
+     - 9.280
+   * - Drawing by the kit, with the drain side
+     - 16.2
+     - 15.5
+     - 8.149
+
+With Magic's two resistances the capacitance-only netlist lands within 1 % of the resistance
+extraction's tiles on both drawings, so the remaining excess comes from the source model and not
+from the drawn metal. With the drawing's own figures the tiles move by 0.06 %, and by 0.26 % with
+the drain side added.
+
+Run time and what was not run
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The target took 9 min 43 s at tt on one core, with the layout and both extractions. The ``.op`` on
+the resistance extraction took 505 s, with dynamic gmin stepping, and 1 s on the capacitance-only
+netlist. Every run printed all its figures. ss_cold and ss_hot were not run on the present drawing.
+The kit's high and low resistance corners and the temperatures are computed for the two source
+paths, not simulated, and the drain side was estimated by hand from the drawing and not read from
+Magic's network.
 
 Supply rejection
 ----------------
