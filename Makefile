@@ -93,9 +93,14 @@ cell-sizing: tables
 	$(PYTHON) -m sizing.cell
 
 # cell mismatch at the extreme corners, recorded in doc/records.rst
+# a row missed here is a figure of the record; only a run that gives no figures fails
 cell-mismatch: venv extract
-	signoff sim $(CONFIG) cell --corner ss_cold --samples 10
-	signoff sim $(CONFIG) cell --corner ff_cold --samples 10
+	@mkdir -p build/cell-mismatch; status=0; \
+	for corner in ss_cold ff_cold; do \
+	  log=build/cell-mismatch/$$corner.log; \
+	  signoff sim $(CONFIG) cell --corner $$corner --samples 10 --out build/cell-mismatch/$$corner > $$log 2>&1; \
+	  grep -q "^Not a sign-off" $$log && grep "^cell \|^row" $$log || { cat $$log; status=1; }; \
+	done; exit $$status
 
 # start-up under mismatch, 100 draws a run, recorded in doc/records.rst
 # every case sets tramp, dip_v and dip_time, so that the ramp and dip rows share their runs
@@ -136,7 +141,7 @@ crossings: venv extract
 
 # supply rejection, recorded in doc/records.rst: 10 mV on vdd at 100 MHz and at 1 MHz under a
 # 1 GHz tone. the 1 MHz run needs whole ripple periods at picosecond steps, about 3 us of transient
-RIPPLE_VIEW ?= --schematic
+RIPPLE_VIEW ?=
 RIPPLE_RUNS := 100mhz:ripple_mhz=100 1mhz:ripple_mhz=1,settle_ns=1000,window_ns=2000
 
 ripple: venv $(if $(RIPPLE_VIEW),,extract)
@@ -181,14 +186,19 @@ picture: layout
 # every row on the schematic and on the extracted core, side by side
 COMPARE_BENCHES := sp tran power startup cell noise settle
 
+# a bench whose run misses only rows that signoff/pending lists still gives its figures; any
+# other failure stops the comparison
 compare: venv extract
 	@rm -rf build/compare; mkdir -p build/compare/schematic build/compare/extracted
-	@for bench in $(COMPARE_BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --schematic > build/compare/$$bench.schematic.log || exit 1; \
-	  cp build/signoff/dda.sim.$$bench/spec/values.csv build/compare/schematic/$$bench.csv; \
-	  signoff sim $(CONFIG) $$bench > build/compare/$$bench.extracted.log || exit 1; \
-	  cp build/signoff/dda.sim.$$bench/spec/values.csv build/compare/extracted/$$bench.csv; \
-	done
+	@for bench in $(COMPARE_BENCHES); do for view in schematic extracted; do \
+	  log=build/compare/$$bench.$$view.log; \
+	  signoff sim $(CONFIG) $$bench $$(test $$view = schematic && echo --schematic) > $$log 2>&1 || { \
+	    missed=$$(sed -n 's/^row \([a-z0-9_]*\), missed.*/\1/p' $$log); \
+	    test -n "$$missed" && grep -q "^Not a sign-off" $$log || { cat $$log; exit 1; }; \
+	    for row in $$missed; do grep -q "^dda:spec:$$row " signoff/pending || { cat $$log; exit 1; }; done; \
+	    echo "$$bench, $$view: missed rows listed in signoff/pending: $$missed"; }; \
+	  cp build/signoff/dda.sim.$$bench/spec/values.csv build/compare/$$view/$$bench.csv; \
+	done; done
 	$(PYTHON) -m measure.compare build/compare/schematic build/compare/extracted | tee build/compare/table.md
 
 # datasheet figures: the block diagram, the curves of the sp bench and of the model at every

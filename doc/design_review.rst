@@ -156,14 +156,11 @@ in the failing cases come from the review's hand analysis and trial decks, not f
        sample is +4.24 dBm on the schematic and +4.20 dBm on the extracted core at ss, 1.7 V,
        -40 C with low resistors, within 0.3 dB of ss_cold, so no bias or sizing change was made.
      - Crossings record in ``records.rst`` (schematic and extracted); ``core_balance`` in
-       ``signoff/dda_core.toml``; the model's ``iip3`` row at every corner. Open: with 100
-       samples at ss_cold (``signoff sim signoff/dda.toml cell --corner ss_cold --samples 100
-       --seed 2``, extracted) one sample reads +2.73 dBm, under the limit, so the 10-sample rows
-       do not bound the yield; listed in ``signoff/pending``. Before the start-up change the same
-       run read +1.74 dBm on one running sample, with other device draws. The project row
-       ``cell_yield`` now judges 30 draws at ss_cold on their mean less three sigma, and misses
-       with -0.74 dBm on the schematic, because the bias reference's mismatch moves all four
-       cells together (Records, Cell yield at ss_cold); listed in ``signoff/pending``.
+       ``signoff/dda_core.toml``; the model's ``iip3`` row at every corner. Open: the project row
+       ``cell_yield`` judges 30 draws at ss_cold on their mean less three sigma and reads
+       -0.87 dBm (``signoff run``, extracted), because the bias reference's mismatch moves all
+       four cells together. Three attempts (Records, Cell yield at ss_cold) reach at best
+       +2.56 dBm on the schematic; listed in ``signoff/pending``.
    * - R13
      - The start-up, power and cell benches read @m device currents, which name nothing once the
        extracted core is simulated.
@@ -273,27 +270,35 @@ in the failing cases come from the review's hand analysis and trial decks, not f
        review's estimate the model IIP3 at ss_cold falls to +2.80 dBm, and Magic's resistance
        extraction puts the tile currents at 2.4 to 3.5 mA of 9.6 mA.
      - blocks iip3
-     - Each tile's segment currents are handed over as currents into diodes of its own in the
-       schematic. The drawing of those diodes and the vss drop held to 10 mV (R33) are not done
-       yet.
-     - No run of this design covers it yet. The capacitance-only extraction that sign-off
-       simulates cannot show it. Listed in ``signoff/pending``.
+     - The bias hands every tile its segment A and segment B currents (ia1 to ia4, ib1 to ib4,
+       0.125 mA each at tt) into diodes of its own, drawn in the tile's tail row, and every tile
+       returns its current through a vss pin of its own. xref's source reaches the bias's vss
+       strap through a leg of its own, matched in resistance to the xdeg branch.
+     - ``make rc-record`` at tt, ss_cold and ss_hot, every vss pin grounded (Records, Resistance
+       extraction of the core): tiles within 1.6 to 2.0 % of each other. They read 10.7 to
+       12.9 % above the capacitance-only netlist at tt, because Magic joins a finger's source at
+       one point and puts about 98 ohm in the single-finger xref; the drawn resistances of both
+       branches move the tiles by 0.06 % (note ``reference-source-resistance``). Listed in
+       ``signoff/pending`` with its reason. The model's ``iip3`` row reads +4.86 dBm at ss_cold
+       in ``signoff run`` (extracted).
    * - R22
      - The 0.5 um met3 vss riser from the bias carries about 15.7 mA/um against the kit's
        6.8 mA/um, and its via2 array 1.6 mA a cut against 0.48.
      - threatens reliability
-     - Open. Conductors and via arrays sized from the tech LEF's limits are not done yet. The
-       start-up devices added since carry microamperes (Records, Resistance of the start-up's
-       drawing).
-     - No check of this design covers it yet. Listed in ``signoff/pending``.
+     - The layout script reads the DC current limits of every metal and cut from the kit's tech
+       LEF and sizes every conductor and via array that carries more than 0.1 mA for 1.6 times
+       its current at tt. The old riser is gone, and each tile's current goes down two 5 um met3
+       risers to its own pin.
+     - ``make layout`` prints the current table (net, layer, width or cuts, current, limit) and
+       refuses a drawing over a limit.
    * - R25
      - 10 mV of supply ripple at 100 MHz gives sidebands at -56.7 dBc around a -20 dBm tone.
      - costs margin
      - xrfilt (about 10 kohm of res_high_po) between each tile's segment A diode and its tail
-       gates, with the vbn_a bypass, takes the 100 MHz ripple there down by 19.7 dB.
-     - ``make ripple``: sidebands at -66.3 dBc at 100 MHz and -62.1 dBc at 1 MHz on the
-       schematic (Records, Supply rejection). The extracted run waits for the drawn core and is
-       listed in ``signoff/pending``.
+       gates, with the vbn_a bypass, puts a pole near 8 MHz on segment A's tail gates.
+     - ``make ripple`` (Records, Supply rejection): on the extracted core -61.6 dBc at 100 MHz
+       and -61.9 dBc at 1 MHz, against -57.0 dBc for the previous design with the same
+       testbench; -66.3 and -62.1 dBc on the schematic.
    * - R26
      - With vdd unpowered, a range pin driven to 1.8 V back-powers vdd through the pull-up's
        drain-to-well diode.
@@ -338,12 +343,17 @@ in the failing cases come from the review's hand analysis and trial decks, not f
    * - R33
      - A vss bus sized only for current density still drops about 160 mV across the core.
      - threatens cell_balance and iip3
-     - Open, with R21: at most 10 mV from the bias to any tile at 85 C is not drawn yet.
-     - No run yet; listed in ``signoff/pending`` with R21.
+     - Every tile has its own vss pin, and the layout script computes the drop from the bias's
+       reference to any tile's tails from the drawing at 85 C and the kit's high metal
+       resistance (3.9 mV) and refuses a drawing over 10 mV. The datasheet asks for every vss pin
+       to be grounded.
+     - ``make layout``; ``make rc-record``: at most 4.07 mV at tt and 3.63 mV at ss_hot (4.31 mV
+       with the metal scaled to 85 C) over the bias's reference, extracted.
    * - R34
      - Splitting the tail diode into the tiles leaves the tail-gate pole where it is, so it does
        not filter supply ripple.
      - costs margin
-     - As R25. Segment B keeps its small node for the range settle and now sets the
-       sidebands.
-     - ``make ripple`` with R25; ``range_settle`` (9 ns at ss_cold on the schematic).
+     - As R25. Segment B keeps its small node for the range settle and now sets the sidebands
+       (0.92 mV on vbn_b against 0.08 mV on vbn_a at 100 MHz, extracted).
+     - ``make ripple`` with R25; ``range_settle`` at every corner (at most 11 ns, ss_cold,
+       ``signoff run``, extracted).

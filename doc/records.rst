@@ -44,6 +44,14 @@ ff_cold. Note that the residual at zero input does not rank the corners, because
 fifth-order term sets the IM3 at this tone level. The tt figures are from ``signoff run`` of
 ``signoff/dda.toml`` (extracted) and of the first circuit (schematic).
 
+The table above is the design in which every tile shared one tail gate. With every tile on its
+own diodes, ``make cell-mismatch`` on the extracted core gives a worst sample of +2.72 dBm at
+ss_cold (sample 9, best +14.60 dBm, g_m per side 19.9 to 24.8 mS) and +5.29 dBm at ff_cold (best
++9.50 dBm, g_m per side 25.8 to 29.9 mS), and the locked row at tt reads +7.47 dBm (``signoff run``,
+extracted). The ss_cold draw under +3 dBm is the reference device's mismatch that the cell yield
+record below traces, which moves all four cells of a draw together. The added devices reorder the
+draws of the netlist, so these 10 samples are not the first design's 10.
+
 Cell yield at ss_cold
 ---------------------
 
@@ -213,6 +221,47 @@ xref, one 5 um finger at L = 0.15 um, sets every tail current of the die through
 loop, so its threshold mismatch moves all four cells together along the compensator's null at
 ss_cold (design note *Cell yield set by the reference device*). The compensator and the tails are not the lever.
 No device was changed for this record.
+
+Three attempts at the row were made on the schematic, in scratch copies of the netlists, on the
+row's own draws 1 to 30 (``signoff sim signoff/dda.toml cell --corner ss_cold --schematic
+--samples 30 --seed 0``). None is kept in the design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Mean (dBm)
+     - Sigma (dB)
+     - Mean less 3 sigma (dBm)
+     - Least (dBm)
+   * - 1. compensator pairs and every tail at 4 times their area (the table above)
+     - 7.28
+     - 2.66
+     - -0.70
+     - 2.37
+   * - 2. the reference loop drawn at 4 times its width and current (xref 4 fingers, xdeg 32,
+       xref_cas and xdeg_cas 16, xpdiode and xpref 128 fingers, xrdeg, xrmatch and the four
+       start-up legs at w = 11.4 um, so the tiles keep their currents), xrdeg l = 7.75 um to
+       restore the nominal IIP3 of +7.5 dBm
+     - 7.08
+     - 1.91
+     - +1.35
+     - 4.08
+   * - 3. attempt 2 with the vg replica at 4 times its width and current (xmain_rep, xcas_rep,
+       xtail_rep 4 fingers, xdiode_rep 8, xp_vg and xp_rep 4 times, xrtail at a quarter), xrdeg
+       l = 7.75, 7.5 and 7.25 um
+     - 5.98, 7.05, 8.35
+     - 1.32, 1.78, 1.93
+     - +2.02, +1.71, +2.56
+     - 3.61, 4.21, 4.92
+
+Attempt 2 with xrdeg at 8 um (nominal +6.4 dBm) gives a mean of 5.72 dBm, a sigma of 0.97 dB and
++2.83 dBm on 100 draws of seed 2, with a least of 3.86 dBm and no draw under +3 dBm, against
+three such draws in 200 for the design as drawn. The sigma falls with the reference's area, but
+the draws that land near the compensator's null still reach +14 dBm, and moving the nominal
+current up towards the null raises the mean and the sigma together, so the best of the three
+attempts is +2.56 dBm. With the reference free of mismatch the row reads +3.49 dBm, which bounds
+what the bias can give. The row stays open with that analysis in ``signoff/pending``.
 
 Bias at the locked corners
 --------------------------
@@ -1626,8 +1675,8 @@ Supply rejection
 ----------------
 
 ``make ripple`` runs the ripple testbench (``signoff sim signoff/dda.toml ripple``) at typical,
-once with the ripple at 100 MHz and once at 1 MHz, on the schematic of ``dda_core``
-(``RIPPLE_VIEW=--schematic``, the default while the drawn core lags the schematic). A sine of
+once with the ripple at 100 MHz and once at 1 MHz, on the extracted ``dda_core`` by default, or on its schematic with
+``RIPPLE_VIEW=--schematic``. A sine of
 10 mV amplitude rides on vdd, which feeds the amplifier's vdd pin and the board's chokes as on a
 board, while a 1 GHz tone of -20 dBm available power drives the high range as in the transient
 bench. The ripple starts at its crest, so that the operating point sits on it. The post script
@@ -1695,10 +1744,37 @@ The review's figures of the previous design came from a deck of its own on the e
 The same testbench on that design's extracted core (``signoff sim signoff/dda.toml ripple``
 without ``--schematic``, in the scratch copy after ``make extract``) gives -56.96 and -57.04 dBc,
 0.745 mV on vbn_a, 0.914 mV on vbn_b and 0.261 mA, within 0.3 dB and 4 % of the review's. The
-extracted core thus reads 4.5 dB worse than its schematic, and segment B's node 64 % higher. The
-current design has no drawn core yet, so it has no extracted figure. If its segment B picks up
-the same share, an estimate (not a run) puts its sidebands near -61.5 dBc on the extracted core,
-still under -56.7 dBc, and the run is listed in ``signoff/pending``.
+extracted core thus reads 4.5 dB worse than its schematic, and segment B's node 64 % higher.
+
+The drawn core with the tile currents was run the same way (``make ripple``,
+extracted, tt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, extracted
+     - Previous, 100 MHz
+     - Current, 1 MHz
+     - Current, 100 MHz
+   * - lower / upper sideband (dBc)
+     - -56.96 / -57.04
+     - -62.29 / -61.85
+     - -61.63 / -61.67
+   * - ripple on vbn_a, every tile (mV)
+     - 0.745
+     - 0.238
+     - 0.078 to 0.080
+   * - ripple on vbn_b, every tile (mV)
+     - 0.914
+     - 0.24
+     - 0.918 to 0.922
+   * - ripple of the current into the pins (mA)
+     - 0.261
+     - 0.086
+     - 0.161
+
+On the extracted core the 100 MHz sidebands are 4.6 dB lower than the previous design's, and
+segment B's tail gates, left unfiltered for the range settle, set them.
 
 The filter has a cost in the other rows. Above its pole the tail gates of segment A are held by
 the 20 um by 20 um bypass and their own capacitance alone, no longer by the diode. On the

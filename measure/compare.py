@@ -13,7 +13,10 @@ def read_values(path):
         records = read_values_csv(path)
     except ValuesError as error:
         raise CompareError(str(error)) from None
-    values = {(record["row"], record["where"]): (record["value"], record["unit"]) for _, record in records}
+    # a statistic row lists its judged figure first and then its greatest sample under one key
+    values = {}
+    for _, record in records:
+        values.setdefault((record["row"], record["where"]), (record["value"], record["unit"]))
     if not values:
         raise CompareError(f"{path}: no values")
     return values

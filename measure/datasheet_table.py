@@ -30,6 +30,8 @@ WORDING = {
     "iip3": ("Input IP3, least", "0.5 to 2.5 GHz, high range, two tones of -20 dBm"),
     "cell_balance": ("Input IP3 of the worst cell",
                      "two tones of -20 dBm through the cell's DC transfer, high range"),
+    "cell_yield": ("Input IP3 of the worst cell, yield",
+                   "two tones of -20 dBm through the cell's DC transfer, high range"),
     "s11_hi": ("Differential S11, most", "0.1 to 3 GHz, high range"),
     "s11_lo": ("Differential S11, most", "0.1 to 3 GHz, low range"),
     "k_hi": ("Rollett K, least", "10 MHz to 10 GHz, high range"),
@@ -148,11 +150,17 @@ def read_values(run, rows, corners):
         raise TableError(str(error)) from None
 
     values = {}
+    seen = set()
     for number, record in records:
         row, where, text, netlist = record["row"], record["where"], record["value"], record["netlist"]
         if row not in rows:
             raise TableError(f"{path}:{number}: row '{row}' is not in the configuration")
-        corner = where.split(" ")[0]
+
+        # a statistic row gives its judged figure first and its greatest sample after it
+        if (row, where) in seen:
+            continue
+        seen.add((row, where))
+        corner = where.split(" ")[0].rstrip(",")
         if corner not in corners:
             raise TableError(f"{path}:{number}: '{where}' is at no locked corner")
         try:

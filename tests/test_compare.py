@@ -25,6 +25,13 @@ def test_row_missing_on_one_side_stays_listed(tmp_path):
     assert "| gain_hi | tt |  | 7.0 |  | dB |" in table
 
 
+def test_statistic_row_keeps_its_judged_figure(tmp_path):
+    text = HEADER + 'cell_yield,"ss_cold, 3sigma of 30 samples",-0.87,dBm,configured\n' \
+        + 'cell_yield,"ss_cold, 3sigma of 30 samples",15.38,dBm,configured\n'
+    values = read_values(write(tmp_path / "a.csv", text))
+    assert values[("cell_yield", "ss_cold, 3sigma of 30 samples")] == ("-0.87", "dBm")
+
+
 @pytest.mark.parametrize("text", ["", "a,b,c\n1,2,3\n", HEADER])
 def test_garbled_values_fail(tmp_path, text):
     with pytest.raises(CompareError):

@@ -199,3 +199,14 @@ def test_nan_from_the_model(case, capsys):
     log = case / "run" / "spec" / "model" / "ss_hot" / "command.log"
     log.write_text(log.read_text().replace("iip3_1g_hi_dbm = 4.5", "iip3_1g_hi_dbm = nan"))
     refused(case, capsys, "iip3_1g_hi_dbm is nan")
+
+
+def test_statistic_row_gives_its_judged_figure(tmp_path):
+    from measure.datasheet_table import read_values
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\n"
+        'cell_yield,"ss_cold, 3sigma of 30 samples",-0.87,dBm,configured\n'
+        'cell_yield,"ss_cold, 3sigma of 30 samples",15.38,dBm,configured\n')
+    values = read_values(tmp_path, {"cell_yield"}, ["tt", "ss_cold"])
+    assert values == {"cell_yield": [("ss_cold", -0.87, "configured")]}

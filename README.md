@@ -21,73 +21,82 @@ segments, and the static range pin turns off segment B of all cells, which drops
   drain line: [2 x 50 ohm]--[L/2]--o--[L]--o--[L]--o--[L]--o--[L/2]-- outp/outn
               (centre tap, 20 pF to vss)                  (off-chip bias tees to vdd)
 
-  dda_bias (constant gm, start-up) --> vbn_a, ib_b, vg, vcas
-  range pin --> dda_range --> vbn_b          drawn core dda_core = 4 cells + range switch + bias
+  dda_bias (constant gm, start-up) --> ia1..ia4, ib1..ib4 (currents), vg, vcas
+  range pin --> dda_range --> steers ib1..ib4     each tile: its own tail diodes and vss pin
+  drawn core dda_core = 4 cells + range switch + bias
 ```
 
 ## Results
 
-`signoff run signoff/dda.toml` and `signoff run signoff/dda_core.toml` both end in SIGNOFF PASS,
-with every locked row and every project row met at every corner and all four planted faults
-caught. The project's start-up rows run 50 mismatch draws at ss_cold after a 1 ms supply ramp
-and after a dip of the supply to 1.0 V for 1 us, where a start-up that sensed a gate voltage was
-found dead (design review R19 and R24). The capacitance-only extraction that sign-off simulates
-cannot see the resistance of the drawing, and `signoff/pending` holds what that and longer runs
-show open:
-
-- one cell sample in 100 at ss_cold reads +2.73 dBm, under the cell IIP3 limit (`signoff sim
-  signoff/dda.toml cell --corner ss_cold --samples 100 --seed 2`, extracted, design review R12);
-- the drawn gate resistance is about 21 ohm a tap against the simulated 8 ohm, and with 21 ohm
-  the ripple at ss_hot is 1.604 dB, over its 1.5 dB limit (sp bench with rgate raised in a
-  scratch copy, extracted, R20);
-- the vss drop from the bias to each tile (3.9 mV at 85 C against 10 mV) and the metal's
-  current limits are estimated from the drawing by the layout script. On Magic's resistance
-  extraction with every vss pin grounded, the tails sit at most 4.07 mV over the bias's
-  reference (tt), and 4.31 mV at ss_hot with the metal scaled to 85 C, but every tile carries
-  13 to 15 % more current at tt than on the capacitance-only netlist, because the bias's
-  reference current rises with it (`make rc-record`, Records, Resistance extraction of the core;
-  R21, R22 and R33);
-- supply rejection, the model's IIP3 at its tone level and its source, the output compression
-  record and the power-down mode of the plan are not built yet (R25, R28 to R32, R34, R35).
-
-The extracted figures come from `signoff run signoff/dda.toml`, which simulates every bench on
-the extracted `dda_core` (Magic's capacitance-only extraction of the drawn core, with its fingers
-merged by `make extract`). The schematic figures come from `make compare`, which repeats every
-bench with `signoff sim --schematic` on the schematic of `dda_core`, which has no wire-load
-estimates inside the core. Both keep the lines, the estimated gate resistance and the wire from
-each spiral to its core pin as schematic parts of `dda`. Worst is over the locked corners tt,
-ss_hot, ss_cold and ff_cold, over the three supply ramps for the start-up rows, over 10
-mismatch samples at tt for the cell row, and over 50 draws at ss_cold for the project's start-up
-rows under mismatch. The model rows come from the amplifier model of
-`model/` (see `doc/model.md`), which the command bench `model` runs on the extracted core at every
-corner; it has no schematic column.
+The table gives every locked and project row. The extracted figures come from `signoff run
+signoff/dda.toml`, which simulates every bench on the extracted `dda_core` (Magic's
+capacitance-only extraction of the drawn core, with its fingers merged by `make extract`). The
+schematic figures come from `make compare`, which repeats every bench with `signoff sim
+--schematic` on the schematic of `dda_core`, which has no wire-load estimates inside the core.
+Both keep the lines, the estimated gate resistance and the wire from each spiral to its core pin
+as schematic parts of `dda`. Worst is over the locked corners tt, ss_hot, ss_cold and ff_cold,
+over the three supply ramps for the start-up rows, over 10 mismatch samples at tt for the cell
+row, and over the draws at ss_cold for the project's mismatch rows. The model rows come from the
+amplifier model of `model/` (see `doc/model.md`), which the command bench `model` runs on the
+extracted core at every corner; it has no schematic column.
 
 | row | limit | schematic, worst | extracted, typical | extracted, worst | at |
 |---|---|---|---|---|---|
-| transient gain of a 1 GHz tone, high range (dB) | at least 5 | 7.52 | 8.06 | 7.50 | ff_cold |
-| least gain 0.1 to 3 GHz, high range (dB) | at least 5 | 6.98 | 7.92 | 6.79 | ss_cold |
+| transient gain of a 1 GHz tone, high range (dB) | at least 5 | 7.50 | 8.06 | 7.48 | ff_cold |
+| least gain 0.1 to 3 GHz, high range (dB) | at least 5 | 7.00 | 7.92 | 6.81 | ss_cold |
 | gain ripple 0.1 to 3 GHz, high range (dB) | at most 1.5 | 1.40 | 0.15 | 1.31 | ss_hot |
 | range step at 1 GHz (dB) | 5 to 7 | 5.86 | 5.91 | 5.87 | ff_cold |
 | S11 0.1 to 3 GHz, high range (dB) | at most -8 | -18.2 | -24.6 | -18.1 | ss_hot |
-| S11 0.1 to 3 GHz, low range (dB) | at most -8 | -15.3 | -22.1 | -16.9 | ff_cold |
+| S11 0.1 to 3 GHz, low range (dB) | at most -8 | -15.3 | -22.3 | -16.9 | ff_cold |
 | Rollett K 10 MHz to 10 GHz, high / low range | above 1 | 121 / 359 | 57 / 66 | 57 / 59 | tt / ff_cold |
 | \|delta\| 10 MHz to 10 GHz, high / low range | below 1 | 0.073 / 0.073 | 0.058 / 0.058 | 0.073 / 0.073 | ss_hot |
-| cell IIP3 at -20 dBm per tone, 10 mismatch samples (dBm) | at least 3 | 8.79 | | 7.99 | tt |
-| current into the amplifier's pins 200 us after a supply ramp (mA) | at least 10 | 22.3 | 33.9 | 22.3 | ss_cold |
-| start-up device current after the ramp (% of reference) | at most 1 | 1.4e-06 | 8.5e-08 | 1.4e-06 | ss_hot |
-| current 200 us after a 1 ms ramp, 50 draws at ss_cold (mA) | at least 10 (project) | 17.79 | | 18.98 | ss_cold |
-| current 200 us after a dip to 1.0 V for 1 us, 50 draws at ss_cold (mA) | at least 10 (project) | 17.79 | | 18.98 | ss_cold |
-| start-up device current after the dip, 50 draws at ss_cold (% of reference) | at most 1 (project) | 0.0016 | | 0.029 | ss_cold |
-| supply power, high range (mW) | at most 100 | 61.0 | 61.0 | | tt |
-| model IIP3 0.5 to 2.5 GHz, high range (dBm) | at least 3 | | 8.77 | 4.50 | ss_cold |
+| common-mode K, high / low range (project) | above 1 | 1.89 / 2.86 | 1.81 / 2.12 | 1.72 / 1.95 | ff_cold |
+| common-mode \|delta\|, high / low range (project) | below 1 | 0.964 / 0.966 | 0.962 / 0.964 | 0.964 / 0.965 | ss_cold / ss_hot |
+| cell IIP3 at -20 dBm per tone, 10 mismatch samples (dBm) | at least 3 | 6.47 | | 7.47 | tt |
+| cell IIP3, mean less 3 sigma of 30 draws at ss_cold (dBm) | at least 3 (project) | -0.74 | | -0.87 | ss_cold, open |
+| current into the amplifier's pins 200 us after a supply ramp (mA) | at least 10 | 22.5 | 34.0 | 22.5 | ss_cold |
+| start-up device current after the ramp (% of reference) | at most 1 | 1.4e-06 | | 1.4e-06 | ss_hot |
+| current 200 us after a 1 ms ramp, 50 draws at ss_cold (mA) | at least 10 (project) | 19.53 | | 16.99 | ss_cold |
+| current 200 us after a dip to 1.0 V for 1 us, 50 draws at ss_cold (mA) | at least 10 (project) | 19.53 | | 16.99 | ss_cold |
+| start-up device current after the dip, 50 draws at ss_cold (% of reference) | at most 1 (project) | 0.00097 | | 0.061 | ss_cold |
+| segment A's tail gates across a range change, largest tile (mV) | -0.5 to 0.5 (project) | -0.007 | -0.034 | -0.079 | ss_hot |
+| supply power, high range (mW) | at most 100 | 61.3 | 61.3 | | tt |
+| model IIP3 0.5 to 2.5 GHz, high range (dBm) | at least 3 | | 9.03 | 4.86 | ss_cold |
 | model against transistors, gain at 1 GHz (dB) | at most 0.5 | | 0.03 | 0.04 | ss_cold |
-| noise figure at 1 GHz, stretch (dB) | at most 8 | 7.15 | 6.62 | 7.18 | ss_hot, from .noise |
+| noise figure at 1 GHz, stretch (dB) | at most 8 | 7.15 | 6.62 | 7.17 | ss_hot, from .noise |
 | gain settling after a range edge, stretch (ns) | at most 20 | 9 | 8 | 11 | ss_cold |
 
+`signoff run signoff/dda_core.toml` ends in SIGNOFF PASS. `signoff run signoff/dda.toml` ends in
+SIGNOFF OPEN: every locked row and every project row but one is met at every corner and all four
+planted faults are caught, and the open row stands in `signoff/pending`. Only a last line of
+SIGNOFF PASS is signed off. These items are open:
+
+- the cell yield row. At ss_cold the mean less three sigma of the worst cell's IIP3 over 30
+  draws reads -0.87 dBm against +3 dBm, because the bias reference's threshold mismatch moves all
+  four cells of a draw together. Three attempts reach at best +2.56 dBm on the schematic, and a
+  reference free of mismatch +3.49 dBm (Records, Cell yield at ss_cold; design review R12);
+- the drawn gate resistance is about 21 ohm a tap against the simulated 8 ohm, and with 21 ohm
+  the ripple at ss_hot is 1.604 dB, over its 1.5 dB limit (sp bench with rgate raised in a
+  scratch copy, extracted, R20);
+- Magic's resistance extraction (`make rc-record`) reads the tiles 10.7 to 12.9 % above the
+  capacitance-only netlist at tt, because it joins each finger's source at one point and so
+  overstates the source of the bias's one-finger reference device. The drawn resistances move
+  the tiles by 0.06 %, and the tails sit at most 4.07 mV over the bias's reference against the
+  10 mV rule (Records, Resistance extraction of the core; R21, R33);
+- the model's IIP3 at its tone level and its source, the output compression record and the
+  power-down mode of the plan are not built yet (R28 to R32, R35).
+
+Each tile now mirrors diodes of its own, fed as currents from the bias, and returns its current
+through a vss pin of its own, and every conductor that carries more than 0.1 mA is sized from the
+kit's DC current limits (`make layout` prints the table). 10 mV of supply ripple at 100 MHz gives
+sidebands at -61.6 dBc around a -20 dBm tone at 1 GHz, and at 1 MHz -61.9 dBc (`make ripple`,
+extracted; Records, Supply rejection).
+
 The transistor two-tone of the whole amplifier at -20 dBm per tone (`make twotone-corners`,
-extracted) gives +9.23 dBm at typical at 1.0 GHz and +4.41 dBm at worst, at ss_cold with tones at
-2.5 and 2.6 GHz. The model is within 0.3 dB of it at tt, ss_hot and ss_cold and reads 0.9 to
-1.4 dB high at ff_cold (Records, Two-tone of the whole amplifier), and the datasheet gives both.
+extracted) was last run on the previous design, in which all tiles shared one tail gate: +9.23 dBm
+at typical at 1.0 GHz and +4.41 dBm at worst, at ss_cold with tones at 2.5 and 2.6 GHz (Records,
+Two-tone of the whole amplifier). The model read within 0.3 dB of it at tt, ss_hot and ss_cold and
+0.9 to 1.4 dB high at ff_cold.
 
 The drawn core alone passes its own configuration, `signoff run signoff/dda_core.toml`: zero DRC
 errors in Magic and in the KLayout deck, an LVS match of 167 devices and 20 ports, and the cell
@@ -145,7 +154,8 @@ ramps and dips, and `make antenna` runs Magic's antenna check on the flattened c
 does not run; both are recorded too. `make rc-record RC_CORNERS="tt ss_cold"` extracts the core
 with Magic's resistance extraction and prints every tile's current and the vss rise at its tails
 from a DC run of `bench/rc_dc.sp` on it and on the capacitance-only netlist (about 15 minutes, so
-`make test` leaves it out); it is recorded too. `make picture` redraws the layout pictures in `doc/` with KLayout's Python, `make plots` the
+`make test` leaves it out), and `make ripple` runs the supply-ripple testbench at 1 and 100 MHz
+(about 20 minutes); both are recorded too. `make picture` redraws the layout pictures in `doc/` with KLayout's Python, `make plots` the
 datasheet's curves and `make diagram` its block diagram, and `make datasheet-table` writes the
 datasheet's electrical table from the last `signoff run signoff/dda.toml`. CI runs `.ci/run`, which installs what it uses and then calls `make test`.
 
