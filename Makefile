@@ -7,7 +7,7 @@ VENV ?= $(HOME)/.cache/luglinedrive/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all venv typical build test pytest signoff tables sizing-check cell-sizing cell-mismatch startup-mismatch crossings ripple layout extract rc-extract rc-record antenna compare picture twotone twotone-corners diagram plots datasheet-table $(BENCHES) clean
+.PHONY: all venv typical build test pytest signoff tables sizing-check cell-sizing cell-mismatch startup-mismatch crossings ripple layout extract rc-extract rc-record antenna compare picture twotone twotone-corners model-twotone diagram plots datasheet-table $(BENCHES) clean
 
 all: typical
 
@@ -175,6 +175,22 @@ twotone-corners: venv extract
 	signoff sim $(CONFIG) twotone -j $(TWOTONE_JOBS) --at tone_ghz=1.0,2.5 \
 	  --out build/twotone/corners > build/twotone/corners.log || { cat build/twotone/corners.log; exit 1; }
 	@grep "^twotone " build/twotone/corners.log
+
+# the model against the two-tone of the whole amplifier, recorded in doc/records.rst. each case is
+# CORNER:DBM, a crossing runs through bench/crossings.toml, and the runs go one at a time
+MODEL_CASES ?= tt:-20 ss_hot:-20 ss_cold:-20 ff_cold:-20 ff_hot_lowres:-20 tt:-10
+
+model-twotone: venv extract
+	@mkdir -p build/model-twotone
+	@for run_case in $(MODEL_CASES); do corner=$${run_case%%:*}; level=$${run_case#*:}; \
+	  case " $(CROSSINGS) " in *" $$corner "*) config=bench/crossings.toml;; *) config=$(CONFIG);; esac; \
+	  run=build/model-twotone/$${corner}_$$level; \
+	  signoff sim $$config twotone -j 1 --corner $$corner --at tone_ghz=1.0,1.7,2.5 --at tone_dbm=$$level \
+	    --out $$run.twotone > $$run.twotone.log || { cat $$run.twotone.log; exit 1; }; \
+	  signoff sim $$config model --corner $$corner --at tone_dbm=$$level \
+	    --out $$run.model > $$run.model.log || { cat $$run.model.log; exit 1; }; \
+	done
+	$(PYTHON) -m measure.model_twotone build/model-twotone $(MODEL_CASES) | tee build/model-twotone/table.md
 
 # layout pictures for the docs, through klayout's own python ($PYTHON_EXE)
 PICTURE_PYTHON ?= $(or $(PYTHON_EXE),python3)

@@ -7,8 +7,9 @@ vlevel range 0 {vdd}
 
 * gate drive about the core's own vg
 * vd carries the quasi-static ramp of the transfer (dc 0 holds the ac runs' operating point at zero
-* input); the ac sources carry 0.5 V a side for the admittance runs
-vdiff vd 0 dc 0 pwl(0 -0.3 60m 0.3)
+* input); the ac sources carry 0.5 V a side for the admittance runs. the ramp covers the swing of
+* -10 dBm a tone
+vdiff vd 0 dc 0 pwl(0 -0.5 100m 0.5)
 edrive1p gd1p vg vd 0 0.5
 edrive1n gd1n vg vd 0 -0.5
 edrive2p gd2p vg vd 0 0.5
@@ -48,26 +49,20 @@ hsense3n isense3 0 vdrain3n -1
 hsense4p idiff4 isense4 vdrain4p 1
 hsense4n isense4 0 vdrain4n -1
 
-* one side of each line termination, four legs at the DC level of its line
+* one side of each line termination at the DC level of its line, with the legs of the line's own
+* netlist, written by the model
 egate_term vg_copy 0 vg 0 1
 vterm_gate term_gate vg_copy dc 0 ac 1
-xterm_gate1 term_gate vg_copy 0 sky130_fd_pr__res_high_po w=5.73 l=2.24
-xterm_gate2 term_gate vg_copy 0 sky130_fd_pr__res_high_po w=5.73 l=2.24
-xterm_gate3 term_gate vg_copy 0 sky130_fd_pr__res_high_po w=5.73 l=2.24
-xterm_gate4 term_gate vg_copy 0 sky130_fd_pr__res_high_po w=5.73 l=2.24
 vterm_drain term_drain vdd dc 0 ac 1
-xterm_drain1 term_drain vdd 0 sky130_fd_pr__res_high_po w=5.73 l=2.24
-xterm_drain2 term_drain vdd 0 sky130_fd_pr__res_high_po w=5.73 l=2.24
-xterm_drain3 term_drain vdd 0 sky130_fd_pr__res_high_po w=5.73 l=2.24
-xterm_drain4 term_drain vdd 0 sky130_fd_pr__res_high_po w=5.73 l=2.24
+.include terminations.spice
 
 * the default reltol of 1e-3 leaves about 1 % error in g_m'' on a transient
 .options reltol=1e-6
 
 .control
 * high range
-* transfer: a 60 ms ramp, because a .dc sweep of the bias needs gmin stepping at every point
-tran 100u 60m 0 100u
+* transfer: a 100 ms ramp, because a .dc sweep of the bias needs gmin stepping at every point
+tran 100u 100m 0 100u
 write ramp_hi.raw v(vd) i(vdrain1p) i(vdrain1n) i(vdrain2p) i(vdrain2n) i(vdrain3p) i(vdrain3n) i(vdrain4p) i(vdrain4n)
 
 * tap admittances on the model's grid, gates driven, then drains driven
@@ -120,7 +115,7 @@ write noise_hi4.raw onoise_spectrum
 
 * low range
 alter vlevel dc = 0
-tran 100u 60m 0 100u
+tran 100u 100m 0 100u
 write ramp_lo.raw v(vd) i(vdrain1p) i(vdrain1n) i(vdrain2p) i(vdrain2n) i(vdrain3p) i(vdrain3n) i(vdrain4p) i(vdrain4n)
 ac lin 59 0.1g 3g
 write gate_lo.raw i(vgate1p) i(vgate2p) i(vgate3p) i(vgate4p) i(vdrain1p) i(vdrain2p) i(vdrain3p) i(vdrain4p)

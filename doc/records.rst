@@ -714,84 +714,287 @@ figures and none failed. The logs are in ``build/twotone/``.
 Model against the two-tone
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The amplifier model's high-range IIP3 at the same corner, tone level and tones comes from
-``signoff sim signoff/dda.toml model`` on the same extracted core: ``model.iip3_1g_hi_dbm`` and
-``model.iip3_2g5_hi_dbm`` take each cell's IM3 from its own two-tone at the lower tone's frequency,
-and ``model.iip3_dc_1g_hi_dbm`` and ``model.iip3_dc_2g5_hi_dbm`` from its DC transfer alone. The
-two-tone column repeats the table above.
+``make model-twotone`` runs, one after the other at each case, the two-tone bench with the lower
+tone at 1.0, 1.7 and 2.5 GHz (``signoff sim CONFIG twotone -j 1 --corner CORNER --at
+tone_ghz=1.0,1.7,2.5 --at tone_dbm=LEVEL``) and the model bench at the same tone level
+(``signoff sim CONFIG model --corner CORNER --at tone_dbm=LEVEL``), and prints the table below
+from their logs (``measure/model_twotone.py``). A crossing runs through ``bench/crossings.toml``,
+every other case through ``signoff/dda.toml``. The runs are in ``build/model-twotone/``, named
+after the case (``ff_cold_-20.twotone`` and ``ff_cold_-20.model``). Every figure is from the
+extracted core, in the high range. The model is the level-true form of the amplifier model
+(Amplifier model, Equations), with each cell's third- and fifth-order kernels from the cells'
+two-tone at two levels on the drain line. Its error is the model minus the transistors.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Lower tone (GHz)
-     - Two-tone, transistors (dBm)
+   * - Case (corner, tone level, lower tone)
      - Model (dBm)
-     - Model minus two-tone (dB)
-     - Model, DC form (dBm)
-     - DC form minus two-tone (dB)
-   * - tt
-     - 1.0
-     - 9.23
-     - 9.51
-     - +0.28
-     - 11.44
-     - +2.21
-   * - tt
-     - 2.5
-     - 8.99
-     - 8.77
-     - -0.22
-     - 11.36
-     - +2.37
-   * - ss_hot
-     - 1.0
-     - 9.63
-     - 9.55
-     - -0.08
-     - 16.75
-     - +7.12
-   * - ss_hot
-     - 2.5
-     - 7.73
-     - 7.77
-     - +0.04
-     - 21.15
-     - +13.42
-   * - ss_cold
-     - 1.0
-     - 5.74
-     - 5.50
-     - -0.24
-     - 6.53
-     - +0.79
-   * - ss_cold
-     - 2.5
-     - 4.41
-     - 4.50
-     - +0.09
-     - 7.61
-     - +3.20
-   * - ff_cold
-     - 1.0
-     - 5.97
-     - 7.34
-     - +1.37
-     - 7.08
-     - +1.11
-   * - ff_cold
-     - 2.5
-     - 6.51
-     - 7.37
-     - +0.86
-     - 6.96
-     - +0.45
+     - Transistors (dBm)
+     - Error (dB)
+     - Run
+     - View
+   * - tt, -20 dBm, 1.0 GHz
+     - 8.80
+     - 9.05
+     - -0.25
+     - ``tt_-20``
+     - extracted
+   * - tt, -20 dBm, 1.7 GHz
+     - 8.63
+     - 8.90
+     - -0.27
+     - ``tt_-20``
+     - extracted
+   * - tt, -20 dBm, 2.5 GHz
+     - 8.34
+     - 8.88
+     - -0.54
+     - ``tt_-20``
+     - extracted
+   * - ss_hot, -20 dBm, 1.0 GHz
+     - 9.26
+     - 9.67
+     - -0.40
+     - ``ss_hot_-20``
+     - extracted
+   * - ss_hot, -20 dBm, 1.7 GHz
+     - 8.07
+     - 8.42
+     - -0.34
+     - ``ss_hot_-20``
+     - extracted
+   * - ss_hot, -20 dBm, 2.5 GHz
+     - 7.46
+     - 7.88
+     - -0.42
+     - ``ss_hot_-20``
+     - extracted
+   * - ss_cold, -20 dBm, 1.0 GHz
+     - 6.21
+     - 6.04
+     - +0.17
+     - ``ss_cold_-20``
+     - extracted
+   * - ss_cold, -20 dBm, 1.7 GHz
+     - 5.26
+     - 5.16
+     - +0.10
+     - ``ss_cold_-20``
+     - extracted
+   * - ss_cold, -20 dBm, 2.5 GHz
+     - 4.68
+     - 4.72
+     - -0.03
+     - ``ss_cold_-20``
+     - extracted
+   * - ff_cold, -20 dBm, 1.0 GHz
+     - 5.95
+     - 5.93
+     - +0.03
+     - ``ff_cold_-20``
+     - extracted
+   * - ff_cold, -20 dBm, 1.7 GHz
+     - 6.09
+     - 6.07
+     - +0.02
+     - ``ff_cold_-20``
+     - extracted
+   * - ff_cold, -20 dBm, 2.5 GHz
+     - 6.28
+     - 6.38
+     - -0.10
+     - ``ff_cold_-20``
+     - extracted
+   * - ff_hot_lowres, -20 dBm, 1.0 GHz
+     - 5.93
+     - 5.72
+     - +0.21
+     - ``ff_hot_lowres_-20``
+     - extracted
+   * - ff_hot_lowres, -20 dBm, 1.7 GHz
+     - 6.07
+     - 5.84
+     - +0.23
+     - ``ff_hot_lowres_-20``
+     - extracted
+   * - ff_hot_lowres, -20 dBm, 2.5 GHz
+     - 6.29
+     - 6.07
+     - +0.22
+     - ``ff_hot_lowres_-20``
+     - extracted
+   * - tt, -10 dBm, 1.0 GHz
+     - 4.85
+     - 4.18
+     - +0.67
+     - ``tt_-10``
+     - extracted
+   * - tt, -10 dBm, 1.7 GHz
+     - 4.84
+     - 4.20
+     - +0.64
+     - ``tt_-10``
+     - extracted
+   * - tt, -10 dBm, 2.5 GHz
+     - 4.84
+     - 4.24
+     - +0.60
+     - ``tt_-10``
+     - extracted
 
-The DC form reads high at every corner and frequency, by 0.45 to 13.4 dB. Its fifth-order
-polynomial gives cell 1's IIP3 within 0.01 dB of a two-tone through the sampled DC transfer at the
-cell's own tone level (``model.fit_error_hi_db``, -0.01 dB at tt), so the difference is not in the
-fit but in the cells' frequency dependence. The ``celltone`` bench shows it on the cells alone, with ideal
-gate drive and the drains held, on the extracted core:
+At -20 dBm per tone the model is within 0.54 dB of the transistors in every case, and within
+0.23 dB at ff_cold and at the crossing ff_hot_lowres (fast, 1.7 V, 85 C, low resistors and
+capacitors), where the earlier kernel, taken at one level with the drain taps held by ideal
+sources, read 0.86 to 1.37 dB high. No case at -20 dBm misses the 0.75 dB aim. At -10 dBm per tone
+the model reads 0.60 to 0.67 dB high, against 5.4 dB for the earlier kernel. The transistors' tone
+gain at 1 GHz is 7.42 dB there against 8.08 dB at -20 dBm (``tt_-10`` and ``tt_-20``), while the
+model's fundamental is linear, which accounts for about 0.3 dB of it. The least model IIP3 at
+-20 dBm, +4.68 dBm at ss_cold with the tones at 2.5 and 2.6 GHz, and the transistors' least,
++4.72 dBm at the same point, both meet the +3 dBm limit.
+
+The two-tone runs of this table are newer than those of the table above and were made on the
+core as it is drawn now. They differ from it by up to 0.31 dB (ss_cold, 2.5 GHz).
+
+DC forms
+^^^^^^^^
+
+The same model runs print two IIP3 forms that take the cells' IM3 from DC sweeps alone. The DC
+form uses each cell's fifth-order DC transfer. The DC form with the common-source nodes adds, to
+each cell's third-order term, the second-order current of each pair through its common-source
+node's impedance at the tone spacing and at twice the tone, from an AC run, in place of the DC
+impedance that the sweep holds (Amplifier model, DC form with the common-source nodes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case (corner, tone level, lower tone)
+     - Transistors (dBm)
+     - DC form with common-source nodes (dBm)
+     - Its error (dB)
+     - DC form (dBm)
+     - Its error (dB)
+   * - tt, -20 dBm, 1.0 GHz
+     - 9.05
+     - 9.54
+     - +0.49
+     - 11.44
+     - +2.39
+   * - tt, -20 dBm, 1.7 GHz
+     - 8.90
+     - 9.22
+     - +0.32
+     - 11.40
+     - +2.49
+   * - tt, -20 dBm, 2.5 GHz
+     - 8.88
+     - 9.03
+     - +0.15
+     - 11.36
+     - +2.48
+   * - ss_hot, -20 dBm, 1.0 GHz
+     - 9.67
+     - 9.77
+     - +0.10
+     - 17.75
+     - +8.08
+   * - ss_hot, -20 dBm, 1.7 GHz
+     - 8.42
+     - 8.67
+     - +0.26
+     - 19.95
+     - +11.53
+   * - ss_hot, -20 dBm, 2.5 GHz
+     - 7.88
+     - 8.33
+     - +0.44
+     - 24.18
+     - +16.29
+   * - ss_cold, -20 dBm, 1.0 GHz
+     - 6.04
+     - 5.36
+     - -0.68
+     - 6.75
+     - +0.71
+   * - ss_cold, -20 dBm, 1.7 GHz
+     - 5.16
+     - 4.61
+     - -0.55
+     - 7.28
+     - +2.12
+   * - ss_cold, -20 dBm, 2.5 GHz
+     - 4.72
+     - 4.36
+     - -0.36
+     - 7.88
+     - +3.16
+   * - ff_cold, -20 dBm, 1.0 GHz
+     - 5.93
+     - 6.77
+     - +0.85
+     - 7.16
+     - +1.24
+   * - ff_cold, -20 dBm, 1.7 GHz
+     - 6.07
+     - 6.98
+     - +0.91
+     - 7.09
+     - +1.03
+   * - ff_cold, -20 dBm, 2.5 GHz
+     - 6.38
+     - 7.33
+     - +0.95
+     - 7.04
+     - +0.66
+   * - ff_hot_lowres, -20 dBm, 1.0 GHz
+     - 5.72
+     - 6.18
+     - +0.45
+     - 6.35
+     - +0.62
+   * - ff_hot_lowres, -20 dBm, 1.7 GHz
+     - 5.84
+     - 6.33
+     - +0.49
+     - 6.25
+     - +0.42
+   * - ff_hot_lowres, -20 dBm, 2.5 GHz
+     - 6.07
+     - 6.60
+     - +0.53
+     - 6.17
+     - +0.10
+   * - tt, -10 dBm, 1.0 GHz
+     - 4.18
+     - 3.96
+     - -0.21
+     - 4.15
+     - -0.03
+   * - tt, -10 dBm, 1.7 GHz
+     - 4.20
+     - 3.65
+     - -0.55
+     - 4.27
+     - +0.07
+   * - tt, -10 dBm, 2.5 GHz
+     - 4.24
+     - 3.40
+     - -0.84
+     - 4.42
+     - +0.18
+
+The plain DC form reads high by up to 16.3 dB at ss_hot, where the compensator's DC null is
+deepest. The common-source nodes take most of that away, which places most of the cells' fall of
+IIP3 with frequency at those nodes. At -20 dBm the corrected form is within
+0.68 dB at tt, ss_hot, ss_cold and ff_hot_lowres, but it reads 0.85 to 0.95 dB high at ff_cold,
+the size of the error that the earlier kernel with its drain taps held at vdd had there, and both
+DC forms hold the drains too. At -10 dBm it reads up to 0.84 dB low, and there the fifth-order
+polynomial itself misses a two-tone through the sampled DC transfer of cell 1 by 0.47 dB
+(``model.fit_error_hi_db``, against at most 0.04 dB at -20 dBm). The model therefore keeps the
+cells' two-tone for its IIP3, and prints both DC forms beside it (Design review, R29).
+
+The cells' IIP3 falls with frequency, which the plain DC form cannot show. The ``celltone`` bench
+gives it on the cells alone, with ideal gate drive and the drains held, on the extracted core:
 
 .. list-table::
    :header-rows: 1
@@ -815,21 +1018,9 @@ gate drive and the drains held, on the extracted core:
 The runs are ``signoff sim signoff/dda.toml celltone --corner tt --at tone_ghz=0.01,0.1,1.0,2.5``
 and ``--corner ss_hot --at tone_ghz=0.01,1.0,2.5 --at tone_mv=49``. The lower tone's frequency
 is given, with the upper one 10 % above it, and the IIP3 is read over the last period of the
-tone spacing. From 10 MHz to
-1 GHz the cells' IIP3 falls by 2.5 dB at tt and by 5.5 dB at ss_hot. At 1 and 2.5 GHz the cells
-alone are within 0.3 dB of the whole amplifier's two-tone at tt and ss_hot, so the frequency
-dependence sits in the cells and the lines add little. The model therefore takes each cell's IM3 from a two-tone of the cells with
-tones 100 MHz apart at 0.5, 1.0, 1.5, 2.0 and 2.5 GHz (``bench/model_tones.sp``), and agrees with
-the whole amplifier within 0.3 dB at tt, ss_hot and ss_cold.
-
-At ff_cold the model still reads 0.9 to 1.4 dB high. One trial with 25 ohm between each drain
-tap and vdd in the cells' two-tone at ff_cold (a scratch change of ``bench/model_tones.sp``,
-not kept) moved the model to +7.03 and +7.08 dBm at 1.0 and 2.5 GHz, so the drain swing accounts
-for about 0.3 dB of it. The rest has not been isolated. The common-mode products at the tone
-spacing, which the chokes and the bypassed centre taps return to the cells in the amplifier and
-the ideal sources of the cells' two-tone hold off, are the part not yet checked. Both the model's
-least IIP3, +4.50 dBm at ss_cold with tones at 2.5 and 2.6 GHz, and the transistors' least,
-+4.41 dBm at the same point, meet the +3 dBm limit.
+tone spacing. From 10 MHz to 1 GHz the cells' IIP3 falls by 2.5 dB at tt and by 5.5 dB at ss_hot.
+At 1 and 2.5 GHz the cells alone were within 0.3 dB of the whole amplifier's two-tone at tt and
+ss_hot in those runs, so the frequency dependence sits in the cells and the lines add little.
 
 Start-up under mismatch
 -----------------------

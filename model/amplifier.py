@@ -141,12 +141,14 @@ class Amplifier:
         return 10.0 * math.log10(1.0 + added / source)
 
     # output amplitudes a side of two tones at grid points index_1 < index_2, and of their IM3,
-    # from each cell's two-tone kernel (memory) or from its DC transfer alone
-    def two_tone(self, index_1, index_2, tone_dbm, memory=True):
+    # from each cell's kernels at this tone pair, (lower, upper) a cell, or from its DC transfer
+    def two_tone(self, index_1, index_2, tone_dbm, kernels=None):
         spacing = index_2 - index_1
         lower, upper = index_1 - spacing, index_2 + spacing
         if lower < 0 or upper >= self.frequency.size:
             raise AmplifierError("an IM3 product falls off the model's grid")
+        if kernels is not None and len(kernels) != len(self.cells):
+            raise AmplifierError(f"{len(kernels)} kernel pairs for {len(self.cells)} cells")
         emf = tone_amplitude(tone_dbm)
         a = self.gate_transfer()
         z = self.drain_transimpedance()
@@ -158,11 +160,10 @@ class Amplifier:
         # a side's drain current is half the differential one, leaving the tap
         fundamental_1 = sum(z[k, index_1] * (-cell.gm * u1[k] / 2) for k, cell in enumerate(self.cells))
         fundamental_2 = sum(z[k, index_2] * (-cell.gm * u2[k] / 2) for k, cell in enumerate(self.cells))
-        if memory:
-            products = [(cell.im3_at(index_1, u1[k], u2[k]), cell.im3_at(index_1, u2[k], u1[k], upper=True))
-                        for k, cell in enumerate(self.cells)]
-        else:
+        if kernels is None:
             products = [(cell.im3(u1[k], u2[k]), cell.im3(u2[k], u1[k])) for k, cell in enumerate(self.cells)]
+        else:
+            products = [(low.im3(u1[k], u2[k]), high.im3(u2[k], u1[k])) for k, (low, high) in enumerate(kernels)]
         im3_lower = sum(z[k, lower] * (-products[k][0] / 2) for k in range(len(self.cells)))
         im3_upper = sum(z[k, upper] * (-products[k][1] / 2) for k in range(len(self.cells)))
         return {

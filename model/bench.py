@@ -1,5 +1,6 @@
 import csv
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -7,27 +8,33 @@ from pathlib import Path
 import numpy as np
 
 from measure.rawfile import RawFileError, read_plot
-from measure.twotone import iip3_from_transfer, tone_phasor
+from measure.twotone import iip3_from_transfer, tone_amplitude, tone_phasor
 from model.amplifier import Amplifier, AmplifierError, grid_index
-from model.cell import Cell, CellError, fit_transfer, iip3_dbm, kernel
+from model.cell import Cell, CellError, Kernel, fit_kernel, fit_transfer, iip3_dbm, source_node_k3
 from model.network import NetworkError
-from model.parts import ROOT, PartsError, read_lines
+from model.parts import ROOT, PartsError, read_cells, read_lines, read_pairs, read_terminations
 
-LINEAR_DECKS = ("bench/model_core.sp", "bench/model_amp.sp")
+LINEAR_DECKS = ("bench/model_core.sp", "bench/model_amp.sp", "bench/model_source.sp")
 TONE_DECK = "bench/model_tones.sp"
 TONE_FREQUENCIES = (0.5e9, 1.0e9, 1.5e9, 2.0e9, 2.5e9)   # lower tones of the cells' two-tone runs
+LEVEL_STEPS = (0.0, -6.0)    # dB from the tone level, the two levels of the cells' two-tone
+TONE_RECORD = 20e-9
 TONE_WINDOW = 10e-9          # one period of the tone spacing, at the end of the record
 WINDOW_POINTS = 4000
+STEPS_PER_PERIOD = 200       # of the upper tone, the largest time step of the cells' two-tone
 RANGES = ("hi", "lo")
 CELLS = 4
 DRIVE = 0.5                  # ac volts a side in the admittance runs
-TONE_DBM = -20.0
+TONE_DBM = -20.0             # default tone level, set with --at tone_dbm=...
 SOURCE_OHM = 100.0
 TONE_SPACING = 0.1e9
 IIP3_BAND = (0.5e9, 2.5e9)
+IIP3_POINTS = {"1g": 1.0e9, "1g7": 1.7e9, "2g5": 2.5e9}
 GAIN_BAND = (0.1e9, 3.0e9)
 STEP = 1.0e9                 # gain comparison and noise figure
 FIRST_WINDOW = 0.05          # V, for the fit before the swing is known
+SOURCE_GRID = (0.05e9, 5.2e9, 0.05e9)   # common-source impedance, up to twice the top upper tone
+SOURCE_DC = 1e3              # Hz, the common-source impedance that the DC sweep sees
 
 
 class BenchError(RuntimeError):
@@ -39,6 +46,19 @@ def environment(name):
     if not value:
         raise BenchError(f"{name} is not set; the model runs as a signoff command bench")
     return value
+
+
+def tone_level():
+    text = os.environ.get("SIGNOFF_TONE_DBM", "")
+    if not text:
+        return TONE_DBM
+    try:
+        level = float(text)
+    except ValueError:
+        raise BenchError(f"tone level '{text}' is not a number of dBm")
+    if not -40.0 <= level <= -5.0:
+        raise BenchError(f"tone level of {level} dBm is outside -40 to -5 dBm")
+    return level
 
 
 def run_decks(folder, header, netlist, decks):
@@ -64,6 +84,93 @@ def run_decks(folder, header, netlist, decks):
             raise BenchError(f"ngspice on {deck} failed: " + "; ".join(errors[:3] or [result.stderr.strip()]))
 
 
+# generated includes
+# the line terminations' legs, for the termination runs of model_core.sp
+def write_terminations(folder):
+    lines = []
+    for name, node, termination in zip(("gate", "drain"), ("vg_copy", "vdd"), read_terminations()):
+        for leg in range(1, termination.legs + 1):
+            lines.append(f"xterm_{name}{leg} term_{name} {node} 0 sky130_fd_pr__res_high_po "
+                         f"w={termination.width:g} l={termination.length:g}\n")
+    (folder / "terminations.spice").write_text("".join(lines))
+
+
+def source_nodes():
+    return [(k, node, sign) for k in range(1, CELLS + 1) for node, sign in read_pairs().items()]
+
+
+# a probe and a current source on every pair's common-source node, and the runs of model_source.sp.
+# the extracted core is flat (xcell1/sm_a is xcell1_sm_a) and the schematic is not
+def write_source_runs(folder, netlist):
+    cells = read_cells()
+    schematic = re.search(r"^\.subckt\s+dda_cell\b", Path(netlist).read_text(), re.MULTILINE | re.IGNORECASE)
+    separator = "." if schematic else "_"
+    nodes = source_nodes()
+    if sorted(cells) != list(range(1, CELLS + 1)):
+        raise BenchError(f"the core has cells {sorted(cells)}, the model {CELLS}")
+
+    text = []
+    for k, node, _ in nodes:
+        text.append(f"vprobe{k}_{node} xcore.{cells[k]}{separator}{node} source{k}_{node} 0\n")
+        text.append(f"iinject{k}_{node} 0 source{k}_{node} dc 0 ac 0\n")
+    start, stop, step = SOURCE_GRID
+    points = int(round((stop - start) / step)) + 1
+    probes = " ".join(f"v(source{k}_{node})" for k, node, _ in nodes)
+    text.append(".control\n")
+    for r in RANGES:
+        if r == "lo":
+            text.append("alter vlevel dc = 0\n")
+        text.append("tran 100u $&ramp_s 0 100u\n")
+        text.append(f"write source_ramp_{r}.raw v(vd) {probes}\n")
+        for k, node, _ in nodes:
+            text.append(f"alter iinject{k}_{node} ac = 1\n")
+            text.append(f"ac lin 1 {SOURCE_DC:g} {SOURCE_DC:g}\n")
+            text.append(f"write source_dc_{r}{k}_{node}.raw v(source{k}_{node})\n")
+            text.append(f"ac lin {points} {start:g} {stop:g}\n")
+            text.append(f"write source_ac_{r}{k}_{node}.raw v(source{k}_{node})\n")
+            text.append(f"alter iinject{k}_{node} ac = 0\n")
+    text.append(".endc\n")
+    (folder / "source_nodes.spice").write_text("".join(text))
+
+
+def tone_file(range_name, tone, step_db):
+    return f"tones_{range_name}_{tone / 1e9:.1f}_{abs(step_db):.0f}db.raw"
+
+
+# every cell's tones from the model's gate line at both levels, the drain wire, and the runs of
+# model_tones.sp. the upper tone starts in antiphase, so each cell's drive rises from near zero
+def write_tone_runs(folder, frequency, amplifiers, tone_dbm):
+    lines = read_lines()
+    vectors = " ".join([f"v(g{k}p) v(g{k}n)" for k in range(1, CELLS + 1)]
+                       + [f"i(vdrain{k}p) i(vdrain{k}n)" for k in range(1, CELLS + 1)]
+                       + [f"v(t{k}p) v(t{k}n)" for k in range(1, CELLS + 1)])
+    text = [f".param drain_wire={lines.drain_wire:.6g} tone_hz=1e9 high=1 steps={STEPS_PER_PERIOD}\n"]
+    text += [f".param lower_v{k}=0 lower_deg{k}=0 upper_v{k}=0 upper_deg{k}=0\n" for k in range(1, CELLS + 1)]
+    text.append(".control\n")
+    for r in RANGES:
+        a = amplifiers[r].gate_transfer()
+        for step_db in LEVEL_STEPS:
+            emf = tone_amplitude(tone_dbm + step_db)
+            for tone in TONE_FREQUENCIES:
+                i, j = grid_index(frequency, tone), grid_index(frequency, tone + TONE_SPACING)
+                text.append(f"alterparam high={0 if r == 'lo' else 1}\n")
+                text.append(f"alterparam tone_hz={tone:g}\n")
+                for k in range(1, CELLS + 1):
+                    lower = 2.0 * emf * a[k - 1, i]
+                    upper = -2.0 * emf * a[k - 1, j]
+                    # sin() takes its phase in degrees, and a cosine is a sine 90 degrees on
+                    text.append(f"alterparam lower_v{k}={abs(lower):.8g}\n")
+                    text.append(f"alterparam lower_deg{k}={np.degrees(np.angle(lower)) + 90:.6f}\n")
+                    text.append(f"alterparam upper_v{k}={abs(upper):.8g}\n")
+                    text.append(f"alterparam upper_deg{k}={np.degrees(np.angle(upper)) + 90:.6f}\n")
+                text.append("reset\n")
+                text.append(f"tran $&step {TONE_RECORD:g} 0 $&step\n")
+                text.append(f"write {tone_file(r, tone, step_db)} {vectors}\n")
+    text.append(".endc\n")
+    (folder / "tone_runs.spice").write_text("".join(text))
+
+
+# linear runs
 def transfers(folder, range_name):
     # ngspice counts a source's current from its + node through it, so the drain current is -i
     ramp = read_plot(folder / f"ramp_{range_name}.raw")
@@ -72,7 +179,7 @@ def transfers(folder, range_name):
 
 
 # cells of one range, fitted over FIRST_WINDOW until the swing on the lines is known
-def read_cells(folder, range_name, sweeps):
+def read_cells_of_range(folder, range_name, sweeps):
     gate = read_plot(folder / f"gate_{range_name}.raw")
     drain = read_plot(folder / f"drain_{range_name}.raw")
     cells = []
@@ -92,29 +199,86 @@ def phasor(time, values, frequency):
                        points_per_period=WINDOW_POINTS // periods)
 
 
-# each cell's kernels at every tone pair, interpolated between its two-tone runs
-def read_kernels(folder, frequency, pairs, range_name):
-    measured = [[] for _ in range(CELLS)]
+def interpolate(frequency, tones, values):
+    values = np.asarray(values)
+    return np.interp(frequency, tones, values.real) + 1j * np.interp(frequency, tones, values.imag)
+
+
+# each cell's gate phasors and Norton IM3 currents at one run. the pin current holds the cell's
+# own drain admittance working on the line's IM3 voltage at its tap, which the model's drain line
+# already holds, so that part is taken off
+def read_products(folder, frequency, cells, range_name, tone, step_db):
+    plot = read_plot(folder / tone_file(range_name, tone, step_db))
+    time = plot.finite("time")
+    lower_index = grid_index(frequency, tone - TONE_SPACING)
+    upper_index = grid_index(frequency, tone + 2 * TONE_SPACING)
+    products = []
+    for k, cell in enumerate(cells, start=1):
+        drive = plot.finite(f"v(g{k}p)") - plot.finite(f"v(g{k}n)")
+        current = plot.finite(f"i(vdrain{k}n)") - plot.finite(f"i(vdrain{k}p)")
+        tap = plot.finite(f"v(t{k}p)") - plot.finite(f"v(t{k}n)")
+        lower_frequency, upper_frequency = tone - TONE_SPACING, tone + 2 * TONE_SPACING
+        lower = phasor(time, current, lower_frequency) - cell.drain[lower_index] * phasor(time, tap, lower_frequency)
+        upper = phasor(time, current, upper_frequency) - cell.drain[upper_index] * phasor(time, tap, upper_frequency)
+        products.append((phasor(time, drive, tone), phasor(time, drive, tone + TONE_SPACING), lower, upper))
+    return products
+
+
+# each cell's kernels at every tone pair of the IIP3 band, fitted at the two levels of every run
+# and interpolated between the runs
+def read_kernels(folder, frequency, pairs, cells, range_name):
+    fitted = [[] for _ in cells]
     for tone in TONE_FREQUENCIES:
-        plot = read_plot(folder / f"tones_{range_name}_{tone / 1e9:.1f}.raw")
-        time = plot.finite("time")
-        drive = plot.finite("v(gp)") - plot.finite("v(gn)")
-        u1 = phasor(time, drive, tone)
-        u2 = phasor(time, drive, tone + TONE_SPACING)
-        for k in range(1, CELLS + 1):
-            current = plot.finite(f"i(vdrain{k}n)") - plot.finite(f"i(vdrain{k}p)")
-            lower = phasor(time, current, tone - TONE_SPACING)
-            upper = phasor(time, current, tone + 2 * TONE_SPACING)
-            measured[k - 1].append(kernel(u1, u2, lower, upper))
+        first, second = (read_products(folder, frequency, cells, range_name, tone, step_db)
+                         for step_db in LEVEL_STEPS)
+        for k, ((u1, u2, lower, upper), (v1, v2, lower_2, upper_2)) in enumerate(zip(first, second)):
+            fitted[k].append((fit_kernel((u1, u2, lower), (v1, v2, lower_2)),
+                              fit_kernel((u2, u1, upper), (v2, v1, upper_2))))
 
     tones = np.array(TONE_FREQUENCIES)
-    kernels = []
-    for cell in measured:
-        table = np.array(cell)
-        kernels.append({i: tuple(np.interp(frequency[i], tones, table[:, side].real)
-                                 + 1j * np.interp(frequency[i], tones, table[:, side].imag)
-                                 for side in (0, 1))
-                        for i, _ in pairs})
+    kernels = {}
+    for i, _ in pairs:
+        kernels[i] = []
+        for table in fitted:
+            side = []
+            for s in (0, 1):
+                k3 = interpolate(frequency[i], tones, [pair[s].k3 for pair in table])
+                k5 = interpolate(frequency[i], tones, [pair[s].k5 for pair in table])
+                side.append(Kernel(complex(k3), complex(k5)))
+            kernels[i].append(tuple(side))
+    return kernels
+
+
+# each cell's DC kernels with the second-order interaction at its pairs' common-source nodes
+def read_source_kernels(folder, frequency, pairs, cells, sweeps, windows, range_name):
+    ramp = read_plot(folder / f"source_ramp_{range_name}.raw")
+    u = ramp.finite("v(vd)")
+    start, stop, step = SOURCE_GRID
+    grid = None
+    corrections = [{i: [0.0, 0.0] for i, _ in pairs} for _ in cells]
+    for k, node, sign in source_nodes():
+        name = f"v(source{k}_{node})"
+        curvature = fit_transfer(u, ramp.finite(name), windows[k - 1])[2]
+        z_dc = float(np.real(read_plot(folder / f"source_dc_{range_name}{k}_{node}.raw")[name][0]))
+        plot = read_plot(folder / f"source_ac_{range_name}{k}_{node}.raw")
+        grid = np.real(plot["frequency"])
+        impedance = plot[name]
+
+        def at(f):
+            index = grid_index(grid, f)
+            return impedance[index]
+
+        for i, j in pairs:
+            f1, f2 = frequency[i], frequency[j]
+            # f1 - f2 is negative, so the lower product sees the conjugate of z at the spacing
+            difference = at(f2 - f1)
+            corrections[k - 1][i][0] += source_node_k3(sign, curvature, z_dc, np.conj(difference), at(2 * f1))
+            corrections[k - 1][i][1] += source_node_k3(sign, curvature, z_dc, difference, at(2 * f2))
+
+    kernels = {}
+    for i, _ in pairs:
+        kernels[i] = [tuple(Kernel(cell.coefficients[3] + correction[i][s], cell.coefficients[5]) for s in (0, 1))
+                      for cell, correction in zip(cells, corrections)]
     return kernels
 
 
@@ -147,48 +311,50 @@ def tone_pairs(frequency):
     return [(i, i + step) for i, f in enumerate(frequency) if IIP3_BAND[0] - 1 <= f <= IIP3_BAND[1] + 1]
 
 
-# the linear runs: both ranges' amplifiers, each cell fitted over its own two-tone swing, and the
-# tone level of the cells' two-tone deck
-def prepare(folder, kelvin):
+# the linear runs: both ranges' amplifiers, each cell fitted over its own two-tone swing, with the
+# DC kernels corrected at the common-source nodes
+def prepare(folder, kelvin, tone_dbm):
     lines = read_lines()
     frequency = frequency_grid(folder)
     gate_termination, drain_termination = terminations(folder)
     pairs = tone_pairs(frequency)
-    amplifiers, swing, fit = {}, {}, {}
+    amplifiers, swing, fit, source_kernels = {}, {}, {}, {}
     for r in RANGES:
         sweeps = transfers(folder, r)
-        cells = read_cells(folder, r, sweeps)
+        cells = read_cells_of_range(folder, r, sweeps)
         amplifiers[r] = Amplifier(frequency, lines, cells, gate_termination, drain_termination, kelvin)
         # the swing needs the gate line only, so the fit can follow it
-        swing[r] = amplifiers[r].tone_swing(pairs, TONE_DBM)
+        swing[r] = amplifiers[r].tone_swing(pairs, tone_dbm)
         for cell, (u, current), window in zip(cells, sweeps, swing[r]):
             cell.coefficients = fit_transfer(u, current, window)
         fit[r] = fit_error(*sweeps[0], cells[0], swing[r][0] / 2)
-    (folder / "tone_level.spice").write_text(
-        "".join(f".param tone_mv_{r}={1e3 * swing[r].max() / 2:.4f}\n" for r in RANGES))
-    return frequency, pairs, amplifiers, swing, fit
+        source_kernels[r] = read_source_kernels(folder, frequency, pairs, cells, sweeps, swing[r], r)
+    return frequency, pairs, amplifiers, swing, fit, source_kernels
 
 
-def model(folder, frequency, pairs, amplifiers, swing, fit):
+def iip3_curve(amplifier, frequency, pairs, tone_dbm, kernels=None):
+    curve = np.full(frequency.size, np.nan)
+    for i, j in pairs:
+        tones = amplifier.two_tone(i, j, tone_dbm, None if kernels is None else kernels[i])
+        curve[i] = iip3_dbm(tone_dbm, tones["fundamental"], tones["im3"])
+    return curve
+
+
+def model(folder, tone_dbm, frequency, pairs, amplifiers, swing, fit, source_kernels):
     band = (frequency >= GAIN_BAND[0] - 1) & (frequency <= GAIN_BAND[1] + 1)
     step = grid_index(frequency, STEP)
     figures, curves = {}, {"frequency_ghz": frequency / 1e9}
     for r in RANGES:
         amplifier = amplifiers[r]
         cells = amplifier.cells
-        for cell, cell_kernel in zip(cells, read_kernels(folder, frequency, pairs, r)):
-            cell.kernel = cell_kernel
+        kernels = read_kernels(folder, frequency, pairs, cells, r)
 
         gain = amplifier.gain_db()
         s11 = amplifier.s11_db()
         transistor = transistor_gain_db(folder, r)
-        iip3 = np.full(frequency.size, np.nan)
-        iip3_dc = np.full(frequency.size, np.nan)
-        for i, j in pairs:
-            tones = amplifier.two_tone(i, j, TONE_DBM)
-            iip3[i] = iip3_dbm(TONE_DBM, tones["fundamental"], tones["im3"])
-            tones = amplifier.two_tone(i, j, TONE_DBM, memory=False)
-            iip3_dc[i] = iip3_dbm(TONE_DBM, tones["fundamental"], tones["im3"])
+        iip3 = iip3_curve(amplifier, frequency, pairs, tone_dbm, kernels)
+        iip3_dc = iip3_curve(amplifier, frequency, pairs, tone_dbm)
+        iip3_source = iip3_curve(amplifier, frequency, pairs, tone_dbm, source_kernels[r])
         measured = np.isfinite(iip3)
 
         figures[f"gain_1g_{r}_db"] = gain[step]
@@ -198,21 +364,21 @@ def model(folder, frequency, pairs, amplifiers, swing, fit):
         figures[f"ripple_{r}_db"] = gain[band].max() - gain[band].min()
         figures[f"s11_max_{r}_db"] = s11[band].max()
         figures[f"nf_{r}_db"] = amplifier.noise_figure_db(step)
-        figures[f"iip3_min_{r}_dbm"] = iip3[measured].min()
-        figures[f"iip3_1g_{r}_dbm"] = iip3[grid_index(frequency, 1.0e9)]
-        figures[f"iip3_2g5_{r}_dbm"] = iip3[grid_index(frequency, 2.5e9)]
-        figures[f"iip3_dc_min_{r}_dbm"] = iip3_dc[measured].min()
-        figures[f"iip3_dc_1g_{r}_dbm"] = iip3_dc[grid_index(frequency, 1.0e9)]
-        figures[f"iip3_dc_2g5_{r}_dbm"] = iip3_dc[grid_index(frequency, 2.5e9)]
+        for form, curve in (("", iip3), ("dc_", iip3_dc), ("source_", iip3_source)):
+            figures[f"iip3_{form}min_{r}_dbm"] = curve[measured].min()
+            for label, point in IIP3_POINTS.items():
+                figures[f"iip3_{form}{label}_{r}_dbm"] = curve[grid_index(frequency, point)]
         figures[f"swing_{r}_mv"] = 1e3 * swing[r].max()
         figures[f"fit_error_{r}_db"] = fit[r]
         figures[f"gm_{r}_ms"] = 1e3 * np.mean([c.gm for c in cells])
         figures[f"gm2_{r}_ms_per_v2"] = 1e3 * np.mean([c.gm2 for c in cells])
         figures[f"gm4_{r}_ms_per_v4"] = 1e3 * np.mean([c.gm4 for c in cells])
         curves.update({f"gain_{r}_db": gain, f"transistor_gain_{r}_db": transistor,
-                       f"s11_{r}_db": s11, f"iip3_{r}_dbm": iip3, f"iip3_dc_{r}_dbm": iip3_dc})
+                       f"s11_{r}_db": s11, f"iip3_{r}_dbm": iip3, f"iip3_dc_{r}_dbm": iip3_dc,
+                       f"iip3_source_{r}_dbm": iip3_source})
 
     # the locked rows
+    figures["tone_dbm"] = tone_dbm
     figures["iip3_min_dbm"] = figures["iip3_min_hi_dbm"]
     figures["gain_error_db"] = abs(figures["gain_difference_hi_db"])
     return figures, curves
@@ -233,10 +399,15 @@ def main():
         header = environment("SIGNOFF_HEADER")
         netlist = environment("SIGNOFF_NETLIST")
         kelvin = float(environment("SIGNOFF_TEMP")) + 273.15
+        tone_dbm = tone_level()
+        write_terminations(folder)
+        write_source_runs(folder, netlist)
         run_decks(folder, header, netlist, LINEAR_DECKS)
-        prepared = prepare(folder, kelvin)
+        prepared = prepare(folder, kelvin, tone_dbm)
+        frequency, _, amplifiers = prepared[:3]
+        write_tone_runs(folder, frequency, amplifiers, tone_dbm)
         run_decks(folder, header, netlist, [TONE_DECK])
-        figures, curves = model(folder, *prepared)
+        figures, curves = model(folder, tone_dbm, *prepared)
         for name, value in figures.items():
             if not np.isfinite(value):
                 raise BenchError(f"{name} is {value}")

@@ -30,13 +30,45 @@ def fit_transfer(u, i, half_window):
     return scaled / half_window ** np.arange(FIT_ORDER + 1)
 
 
+# third- and fifth-order kernels of a cell's IM3 at one tone pair, in the units of the transfer's
+# c3 and c5, so that a memoryless cell's kernels are exactly its c3 and c5
+@dataclass(frozen=True)
+class Kernel:
+    k3: complex
+    k5: complex
+
+    # weight of k5 against k3 for gate phasors u1 at f1 and u2 at f2, product at 2 f1 - f2
+    @staticmethod
+    def weight(u1, u2):
+        return 1.25 * abs(u1) ** 2 + 1.875 * abs(u2) ** 2
+
+    def im3(self, u1, u2):
+        return u1 * u1 * np.conj(u2) * (0.75 * self.k3 + self.k5 * self.weight(u1, u2))
+
+
+# kernels from one cell's product at 2 f1 - f2 at two tone levels, each given as (u1, u2, product)
+def fit_kernel(first, second):
+    ratios, weights = [], []
+    for u1, u2, product in (first, second):
+        if not (abs(u1) > 0 and abs(u2) > 0):
+            raise CellError("a two-tone with a zero tone has no kernel")
+        if not np.isfinite(product):
+            raise CellError(f"IM3 product of {product}")
+        ratios.append(product / (u1 * u1 * np.conj(u2)))
+        weights.append(Kernel.weight(u1, u2))
+    if abs(weights[0] - weights[1]) < 1e-3 * max(weights):
+        raise CellError("the two tone levels are too close to part the third and fifth order")
+    k5 = (ratios[0] - ratios[1]) / (weights[0] - weights[1])
+    k3 = (ratios[0] - k5 * weights[0]) / 0.75
+    return Kernel(complex(k3), complex(k5))
+
+
 @dataclass
 class Cell:
     coefficients: np.ndarray    # i_diff = sum c[n] u_diff^n, A and V
     gate: np.ndarray            # gate-tap admittance a side over the grid, S
     drain: np.ndarray           # drain-tap admittance a side over the grid, S
     noise: float                # differential drain-current noise at the noise frequency, A^2/Hz
-    kernel: dict = None         # lower tone's grid index -> (K_lower, K_upper) at the tone level, A/V^3
 
     def __post_init__(self):
         self.coefficients = np.asarray(self.coefficients, dtype=float)
@@ -68,27 +100,28 @@ class Cell:
     def gm4(self):
         return 120.0 * self.coefficients[5]
 
-    # differential current at 2 f1 - f2 for gate phasors u1 at f1 and u2 at f2; a memoryless
-    # cell makes it from its odd terms only, and the fifth order scales it by both tones' power
+    # kernels of the DC transfer alone
+    @property
+    def dc_kernel(self):
+        return Kernel(self.coefficients[3], self.coefficients[5])
+
+    # differential current at 2 f1 - f2 of the DC transfer alone
     def im3(self, u1, u2):
-        c3, c5 = self.coefficients[3], self.coefficients[5]
-        product = u1 * u1 * np.conj(u2)
-        return product * (0.75 * c3 + c5 * (1.25 * abs(u1) ** 2 + 1.875 * abs(u2) ** 2))
+        return self.dc_kernel.im3(u1, u2)
 
 
-    # the same product from the cell's own two-tone at the lower tone's frequency, whose
-    # third-order kernel K = I_IM3 / (U1^2 conj(U2)) holds what the DC transfer cannot
-    def im3_at(self, index, u1, u2, upper=False):
-        if not self.kernel or index not in self.kernel:
-            raise CellError(f"no two-tone kernel of the cell at grid point {index}")
-        return self.kernel[index][1 if upper else 0] * u1 * u1 * np.conj(u2)
-
-
-# third-order kernels of one two-tone, I_lower / (U1^2 U2*) and I_upper / (U2^2 U1*)
-def kernel(u1, u2, lower, upper):
-    if not (abs(u1) > 0 and abs(u2) > 0):
-        raise CellError("a two-tone with a zero tone has no kernel")
-    return lower / (u1 * u1 * np.conj(u2)), upper / (u2 * u2 * np.conj(u1))
+# change of a cell's k3 from one pair's second-order current at its common-source node. the node
+# moves by z a2 u^2 / 2 at the tones' difference and sum frequencies and mixes back through a2,
+# which the DC transfer holds at z(0) alone. a2 comes from the node's own DC sweep, whose u^2
+# coefficient (curvature) is z(0) a2 / 2. sign is +1 for a pair whose current the cell passes on
+# and -1 for a cross-coupled one.
+def source_node_k3(sign, curvature, z_dc, z_difference, z_sum):
+    if sign not in (-1, 1):
+        raise CellError(f"pair sign of {sign}")
+    if not (np.isfinite(curvature) and np.isfinite(z_dc) and z_dc > 0):
+        raise CellError(f"common-source node with curvature {curvature} V/V^2 and DC impedance {z_dc} ohm")
+    a2 = 2.0 * curvature / z_dc
+    return sign * a2 ** 2 * (z_dc - (2.0 * z_difference + z_sum) / 3.0)
 
 
 def iip3_dbm(tone_dbm, fundamental, im3):

@@ -71,3 +71,49 @@ def read_lines(root=ROOT):
         choke_henries=spice_value(find(board, r"^lchoke_p\s+vdd\s+choke_p\s+(\S+)")),
         choke_ohms=spice_value(find(board, r"^rchoke_p\s+choke_p\s+outp\s+(\S+)")),
     )
+
+
+@dataclass(frozen=True)
+class Termination:
+    legs: int                    # res_high_po legs in parallel a side
+    width: float                 # um
+    length: float                # um
+
+
+def read_termination(path):
+    legs = re.findall(r"^xrtp\d+\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__res_high_po\s+w=(\S+)\s+l=(\S+)\s*$",
+                      Path(path).read_text(), re.MULTILINE | re.IGNORECASE)
+    if not legs:
+        raise PartsError(f"{Path(path).name} has no res_high_po termination legs")
+    if len(set(legs)) != 1:
+        raise PartsError(f"{Path(path).name} has termination legs of unequal size")
+    width, length = legs[0]
+    return Termination(len(legs), float(width), float(length))
+
+
+def read_terminations(root=ROOT):
+    spice = Path(root) / "spice"
+    return read_termination(spice / "dda_gate_line.spice"), read_termination(spice / "dda_drain_line.spice")
+
+
+# each cell's pairs by their common-source node, with the sign that their differential current
+# takes at the cell's drains: +1 for the main pair, -1 for the cross-coupled compensator
+def read_pairs(root=ROOT):
+    path = Path(root) / "spice" / "dda_cell.spice"
+    devices = re.findall(r"^x\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__nfet_01v8\b",
+                         path.read_text(), re.MULTILINE | re.IGNORECASE)
+    side = {source: +1 if drain == "dp" else -1 for drain, _, source in devices if drain in ("dp", "dn")}
+    pairs = {source: side[drain] for drain, gate, source in devices if gate == "gp" and drain in side}
+    if not pairs:
+        raise PartsError("spice/dda_cell.spice has no pair driven from gp through a cascode")
+    return pairs
+
+
+# cell instances of the core by the number of their gate pins
+def read_cells(root=ROOT):
+    path = Path(root) / "spice" / "dda_core.spice"
+    cells = re.findall(r"^(x\S+)\s+g(\d+)p\s+g\d+n\s+.*\bdda_cell\s*$", path.read_text(),
+                       re.MULTILINE | re.IGNORECASE)
+    if not cells:
+        raise PartsError("spice/dda_core.spice has no dda_cell instance")
+    return {int(k): name for name, k in cells}

@@ -10,8 +10,10 @@ import pytest
 from conftest import ROOT
 from measure.twotone import tone_amplitude
 from model.amplifier import Amplifier, AmplifierError, grid_index
-from model.cell import Cell, CellError, fit_transfer, iip3_dbm, kernel
-from model.parts import Lines, PartsError, read_lines, spice_value
+from model.bench import BenchError, tone_level, write_terminations
+from model.cell import Cell, CellError, Kernel, fit_kernel, fit_transfer, iip3_dbm, source_node_k3
+from model.parts import (Lines, PartsError, read_cells, read_lines, read_pairs, read_termination,
+                         read_terminations, spice_value)
 
 Z0 = 50.0
 CELL_FARADS = 0.3e-12
@@ -56,7 +58,7 @@ def test_cubic_cell_gives_its_closed_form_iip3():
     frequency = np.array([1e7, 2e7, 3e7, 4e7])
     gm, c3 = 0.025, -0.4
     result = amplifier(frequency, [linear_cell(frequency, gm, c3=c3)])
-    tones = result.two_tone(1, 2, TONE_DBM, memory=False)
+    tones = result.two_tone(1, 2, TONE_DBM)
 
     # on a matched lossless line the differential gate voltage is the source's own amplitude
     intercept_volts = math.sqrt(4 * gm / (3 * abs(c3)))
@@ -175,20 +177,131 @@ def test_lines_with_a_loss_lower_the_gain():
     assert lossy.gain_db()[0] < lossless.gain_db()[0]
 
 
-def test_kernels_of_a_memoryless_cell_give_its_dc_iip3():
-    frequency = np.array([1e7, 2e7, 3e7, 4e7])
-    cell = linear_cell(frequency, 0.025, c3=0.03, c5=-2.2)
-    swing = 2 * tone_amplitude(TONE_DBM)
-    u1, u2 = swing / 2, swing / 2 * np.exp(0.3j)
-    cell.kernel = {1: kernel(u1, u2, cell.im3(u1, u2), cell.im3(u2, u1))}
-    result = amplifier(frequency, [cell])
-    with_kernel = result.two_tone(1, 2, TONE_DBM)
-    dc_only = result.two_tone(1, 2, TONE_DBM, memory=False)
-    assert with_kernel["im3"] == pytest.approx(dc_only["im3"], rel=1e-3)
+def polynomial_products(coefficients, u1, u2):
+    # spectrum of the polynomial at bins 10 and 11, products at bins 9 and 12
+    points = 4096
+    phase = 2 * np.pi * np.arange(points) / points
+    u = np.real(u1 * np.exp(10j * phase) + u2 * np.exp(11j * phase))
+    spectrum = 2 * np.fft.fft(np.polynomial.polynomial.polyval(u, coefficients)) / points
+    return spectrum[9], spectrum[12]
 
 
-def test_two_tone_refuses_a_cell_without_its_kernel():
+def test_kernels_of_a_memoryless_cell_are_its_c3_and_c5():
+    coefficients = [0.0, 0.025, 0.01, 0.03, -0.5, -2.2]
+    u1, u2 = 0.09 * np.exp(0.4j), 0.08 * np.exp(-1.1j)
+    first = polynomial_products(coefficients, u1, u2)
+    second = polynomial_products(coefficients, u1 / 2, u2 / 2)
+    lower = fit_kernel((u1, u2, first[0]), (u1 / 2, u2 / 2, second[0]))
+    upper = fit_kernel((u2, u1, first[1]), (u2 / 2, u1 / 2, second[1]))
+    for fitted in (lower, upper):
+        assert fitted.k3 == pytest.approx(0.03, abs=1e-9)
+        assert fitted.k5 == pytest.approx(-2.2, abs=1e-7)
+
+
+def test_kernel_at_another_level_follows_the_polynomial():
+    coefficients = [0.0, 0.025, 0.0, 0.03, 0.0, -2.2]
+    u1, u2 = 0.09, 0.09 * np.exp(0.3j)
+    fitted = fit_kernel((u1, u2, polynomial_products(coefficients, u1, u2)[0]),
+                        (u1 / 2, u2 / 2, polynomial_products(coefficients, u1 / 2, u2 / 2)[0]))
+    v1, v2 = 0.15 * np.exp(0.2j), 0.14
+    assert fitted.im3(v1, v2) == pytest.approx(polynomial_products(coefficients, v1, v2)[0], abs=1e-12)
+
+
+def test_kernel_fit_refuses_equal_levels():
+    u1, u2 = 0.05, 0.05
+    with pytest.raises(CellError, match="too close"):
+        fit_kernel((u1, u2, 1e-6), (u1, u2, 2e-6))
+
+
+def test_kernel_fit_refuses_a_zero_tone():
+    with pytest.raises(CellError, match="zero tone"):
+        fit_kernel((0.0, 0.05, 1e-6), (0.02, 0.02, 1e-7))
+
+
+def test_dc_kernel_is_the_transfer():
+    cell = linear_cell(np.array([1e7]), 0.025, c3=0.03, c5=-2.2)
+    assert cell.dc_kernel == Kernel(0.03, -2.2)
+
+
+def test_two_tone_with_dc_kernels_is_the_dc_form():
     frequency = np.array([1e7, 2e7, 3e7, 4e7])
-    result = amplifier(frequency, [linear_cell(frequency, 0.025, c3=-0.4)])
-    with pytest.raises(CellError, match="no two-tone kernel"):
-        result.two_tone(1, 2, TONE_DBM)
+    cells = [linear_cell(frequency, 0.025, c3=0.03, c5=-2.2) for _ in range(2)]
+    result = amplifier(frequency, cells)
+    kernels = [(cell.dc_kernel, cell.dc_kernel) for cell in cells]
+    assert result.two_tone(1, 2, TONE_DBM, kernels)["im3"] == pytest.approx(
+        result.two_tone(1, 2, TONE_DBM)["im3"], rel=1e-12)
+
+
+def test_two_tone_refuses_a_kernel_count_unlike_the_cells():
+    frequency = np.array([1e7, 2e7, 3e7, 4e7])
+    cell = linear_cell(frequency, 0.025, c3=-0.4)
+    result = amplifier(frequency, [cell, cell])
+    with pytest.raises(AmplifierError, match="kernel pairs"):
+        result.two_tone(1, 2, TONE_DBM, [(cell.dc_kernel, cell.dc_kernel)])
+
+
+def test_source_node_correction_vanishes_at_the_dc_impedance():
+    assert source_node_k3(1, 0.2, 150.0, 150.0, 150.0) == 0.0
+
+
+def test_source_node_correction_of_a_square_law_pair():
+    # i = k (v_ov + u/2 - v_s)^2 a side puts k u^2 / 2 into a node of R, and the DC transfer
+    # holds -k^2 R u^3 from it, which a node shorted at the product frequencies takes away
+    k, ohms = 0.02, 200.0
+    curvature = ohms * k / 2
+    assert source_node_k3(1, curvature, ohms, 0.0, 0.0) == pytest.approx(k ** 2 * ohms)
+    assert source_node_k3(-1, curvature, ohms, 0.0, 0.0) == pytest.approx(-k ** 2 * ohms)
+
+
+def test_source_node_correction_weighs_the_difference_twice():
+    low = source_node_k3(1, 1.0, 100.0, 40.0, 100.0)
+    high = source_node_k3(1, 1.0, 100.0, 100.0, 40.0)
+    assert low == pytest.approx(2 * high)
+
+
+def test_source_node_correction_refuses_a_bad_node():
+    with pytest.raises(CellError):
+        source_node_k3(1, 0.1, 0.0, 10.0, 10.0)
+    with pytest.raises(CellError):
+        source_node_k3(2, 0.1, 100.0, 10.0, 10.0)
+
+
+def test_parts_read_the_terminations():
+    for termination in read_terminations():
+        assert termination.legs == 4
+        assert termination.width == pytest.approx(5.73) and termination.length == pytest.approx(2.24)
+
+
+def test_parts_refuse_unequal_termination_legs(tmp_path):
+    path = tmp_path / "line.spice"
+    path.write_text("xrtp1 endp vg vss sky130_fd_pr__res_high_po w=5.73 l=2.24\n"
+                    "xrtp2 endp vg vss sky130_fd_pr__res_high_po w=5.73 l=2.5\n")
+    with pytest.raises(PartsError, match="unequal"):
+        read_termination(path)
+    path.write_text("rtp1 endp vg 50\n")
+    with pytest.raises(PartsError, match="no res_high_po"):
+        read_termination(path)
+
+
+def test_parts_read_the_pairs_and_cells():
+    assert read_pairs() == {"sm_a": 1, "sc_a": -1, "sm_b": 1, "sc_b": -1}
+    assert read_cells() == {1: "xcell1", 2: "xcell2", 3: "xcell3", 4: "xcell4"}
+
+
+def test_bench_writes_the_terminations_of_the_netlists(tmp_path):
+    write_terminations(tmp_path)
+    text = (tmp_path / "terminations.spice").read_text().splitlines()
+    assert len(text) == 8
+    assert text[0] == "xterm_gate1 term_gate vg_copy 0 sky130_fd_pr__res_high_po w=5.73 l=2.24"
+    assert text[-1] == "xterm_drain4 term_drain vdd 0 sky130_fd_pr__res_high_po w=5.73 l=2.24"
+
+
+def test_tone_level_from_the_bench_parameter(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TONE_DBM", raising=False)
+    assert tone_level() == -20.0
+    monkeypatch.setenv("SIGNOFF_TONE_DBM", "-10")
+    assert tone_level() == -10.0
+    for text in ("loud", "0"):
+        monkeypatch.setenv("SIGNOFF_TONE_DBM", text)
+        with pytest.raises(BenchError):
+            tone_level()

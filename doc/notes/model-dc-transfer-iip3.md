@@ -14,3 +14,7 @@ Fix: the model bench runs a two-tone of the cells at 0.5, 1.0, 1.5, 2.0 and 2.5 
 the runs. The model then agrees with the whole amplifier within 0.3 dB at tt, ss_hot and ss_cold,
 and reads 0.9 to 1.4 dB high at ff_cold (Records, Two-tone of the whole amplifier). The DC form is
 still printed as `model.iip3_dc_*`.
+
+The kernel was later taken at two levels with the drain taps on the drain line (note
+model-iip3-one-level-kernel), and a DC form with the pairs' common-source nodes was tried (note
+model-dc-common-source).
