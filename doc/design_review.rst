@@ -189,7 +189,7 @@ in the failing cases come from the review's hand analysis and trial decks, not f
        corner (Records, Two-tone of the whole amplifier, with the model beside it). With the IM3
        of the DC transfer alone the model read 0.45 to 13.4 dB high, most at ss_hot, because the
        cells' own IIP3 falls with frequency (``celltone`` bench). The model now takes each cell's
-       IM3 from the cells' two-tone at 0.5 to 2.5 GHz and two levels, and is within 0.54 dB of
+       IM3 from the cells' two-tone at 0.5 to 2.5 GHz and two levels, and is within 0.53 dB of
        the transistors at every locked corner and at ff_hot_lowres (``make model-twotone``, R28).
        ``iip3`` (model) and the two-tone both stay above +3 dBm, and the datasheet gives both.
    * - R16
@@ -318,18 +318,17 @@ in the failing cases come from the review's hand analysis and trial decks, not f
      - costs margin
      - The cells' two-tone (``bench/model_tones.sp``) drives each cell with its own tones from the
        model's gate line, at the tone level and 6 dB under it, with the drain taps on the drain
-       line, the board's output and 50 ohm loads. The model fits a third- and a fifth-order kernel
-       to each cell's product and evaluates them at each cell's own tones. The tone level is the
-       model bench's parameter ``tone_dbm``, and the DC ramp spans -0.5 to 0.5 V, which covers the
-       294 mV peak of -10 dBm per tone.
+       line, the board's output and 50 ohm loads. The model fits third- and fifth-order IM3
+       kernels and the fundamental's compression to each cell and evaluates them at each cell's
+       own tones. The tone level is the model bench's parameter ``tone_dbm``, and the DC ramp
+       spans -0.5 to 0.5 V, which covers the 294 mV peak of -10 dBm per tone.
      - ``make model-twotone`` (Records, Model against the two-tone), model and transistor two-tone
-       on the extracted core at 1.0, 1.7 and 2.5 GHz: within 0.10 dB at ff_cold (``ff_cold_-20``),
-       0.23 dB at ff_hot_lowres (``ff_hot_lowres_-20``) and 0.54 dB at the other locked corners at
-       -20 dBm per tone, against 0.86 to 1.37 dB high at
-       ff_cold before; 0.60 to 0.67 dB high at tt with -10 dBm per tone (``tt_-10``), against
-       5.4 dB before. ``iip3`` (+4.68 to +8.34 dBm) and ``model_agreement`` (0.030 to 0.038 dB)
-       hold at tt, ss_hot, ss_cold and ff_cold (``signoff sim signoff/dda.toml model``, one corner
-       a run).
+       on the extracted core at 1.0, 1.7 and 2.5 GHz: within 0.08 dB at ff_cold (``ff_cold_-20``),
+       0.26 dB at ff_hot_lowres (``ff_hot_lowres_-20``) and 0.53 dB at the other locked corners
+       at -20 dBm per tone, against 0.86 to 1.37 dB high at ff_cold before; 0.18 to 0.28 dB high
+       at tt with -10 dBm per tone (``tt_-10``). ``iip3`` (+4.65 to +8.34 dBm) and
+       ``model_agreement`` (0.030 to 0.038 dB) hold at tt, ss_hot, ss_cold and ff_cold
+       (``signoff sim CONFIG model``, one corner a run, in the same runs).
    * - R29
      - The specification's model takes the cells' terms from DC sweeps. The model's IIP3 takes
        each cell's IM3 from a two-tone of the cells, because the DC form read 0.45 to 13.4 dB
@@ -338,13 +337,13 @@ in the failing cases come from the review's hand analysis and trial decks, not f
      - The model keeps the cells' two-tone for its IIP3. It prints the DC form
        (``model.iip3_dc_*``) and a DC form that adds each pair's second-order current through its
        common-source node's impedance at the tone spacing and at twice the tone, from an AC run
-       (``model.iip3_source_*``). The deviation stands: the corrected DC form misses the
-       whole amplifier by up to 0.95 dB at ff_cold, where the two-tone form is within 0.10 dB.
+       (``model.iip3_source_*``). The deviation stands, because the corrected DC form misses the
+       whole amplifier by up to 0.98 dB at ff_cold, where the two-tone form is within 0.08 dB.
      - ``make model-twotone`` (Records, Model against the two-tone), extracted core, -20 dBm per
-       tone at 1.0, 1.7 and 2.5 GHz. DC form with the common-source nodes: +0.15 to +0.49 dB at tt,
-       +0.10 to +0.44 dB at ss_hot, -0.68 to -0.36 dB at ss_cold, +0.85 to +0.95 dB at ff_cold.
-       DC form: +2.39 to +2.49, +8.08 to +16.29, +0.71 to +3.16 and +0.66 to +1.24 dB. Two-tone
-       form: -0.54 to -0.25, -0.42 to -0.34, -0.03 to +0.17 and -0.10 to +0.03 dB.
+       tone at 1.0, 1.7 and 2.5 GHz. DC form with the common-source nodes: +0.16 to +0.50 dB at tt,
+       +0.10 to +0.45 dB at ss_hot, -0.70 to -0.37 dB at ss_cold, +0.87 to +0.98 dB at ff_cold.
+       DC form: +2.40 to +2.51, +8.08 to +16.30, +0.70 to +3.15 and +0.69 to +1.27 dB. Two-tone
+       form: -0.53 to -0.24, -0.44 to -0.35, -0.07 to +0.15 and -0.08 to +0.06 dB.
    * - R30
      - The datasheet gives no output compression point.
      - datasheet

@@ -735,13 +735,13 @@ two-tone at two levels on the drain line. Its error is the model minus the trans
      - Run
      - View
    * - tt, -20 dBm, 1.0 GHz
-     - 8.80
+     - 8.81
      - 9.05
-     - -0.25
+     - -0.24
      - ``tt_-20``
      - extracted
    * - tt, -20 dBm, 1.7 GHz
-     - 8.63
+     - 8.64
      - 8.90
      - -0.27
      - ``tt_-20``
@@ -749,109 +749,109 @@ two-tone at two levels on the drain line. Its error is the model minus the trans
    * - tt, -20 dBm, 2.5 GHz
      - 8.34
      - 8.88
-     - -0.54
+     - -0.53
      - ``tt_-20``
      - extracted
    * - ss_hot, -20 dBm, 1.0 GHz
      - 9.26
      - 9.67
-     - -0.40
+     - -0.41
      - ``ss_hot_-20``
      - extracted
    * - ss_hot, -20 dBm, 1.7 GHz
      - 8.07
      - 8.42
-     - -0.34
+     - -0.35
      - ``ss_hot_-20``
      - extracted
    * - ss_hot, -20 dBm, 2.5 GHz
-     - 7.46
+     - 7.45
      - 7.88
-     - -0.42
+     - -0.44
      - ``ss_hot_-20``
      - extracted
    * - ss_cold, -20 dBm, 1.0 GHz
-     - 6.21
+     - 6.19
      - 6.04
-     - +0.17
+     - +0.15
      - ``ss_cold_-20``
      - extracted
    * - ss_cold, -20 dBm, 1.7 GHz
-     - 5.26
+     - 5.23
      - 5.16
-     - +0.10
+     - +0.08
      - ``ss_cold_-20``
      - extracted
    * - ss_cold, -20 dBm, 2.5 GHz
-     - 4.68
+     - 4.65
      - 4.72
-     - -0.03
+     - -0.07
      - ``ss_cold_-20``
      - extracted
    * - ff_cold, -20 dBm, 1.0 GHz
-     - 5.95
+     - 5.99
      - 5.93
-     - +0.03
+     - +0.06
      - ``ff_cold_-20``
      - extracted
    * - ff_cold, -20 dBm, 1.7 GHz
-     - 6.09
+     - 6.12
      - 6.07
-     - +0.02
+     - +0.05
      - ``ff_cold_-20``
      - extracted
    * - ff_cold, -20 dBm, 2.5 GHz
-     - 6.28
+     - 6.30
      - 6.38
-     - -0.10
+     - -0.08
      - ``ff_cold_-20``
      - extracted
    * - ff_hot_lowres, -20 dBm, 1.0 GHz
-     - 5.93
+     - 5.97
      - 5.72
-     - +0.21
+     - +0.24
      - ``ff_hot_lowres_-20``
      - extracted
    * - ff_hot_lowres, -20 dBm, 1.7 GHz
-     - 6.07
+     - 6.10
      - 5.84
-     - +0.23
+     - +0.26
      - ``ff_hot_lowres_-20``
      - extracted
    * - ff_hot_lowres, -20 dBm, 2.5 GHz
-     - 6.29
+     - 6.32
      - 6.07
-     - +0.22
+     - +0.25
      - ``ff_hot_lowres_-20``
      - extracted
    * - tt, -10 dBm, 1.0 GHz
-     - 4.85
+     - 4.45
      - 4.18
-     - +0.67
+     - +0.28
      - ``tt_-10``
      - extracted
    * - tt, -10 dBm, 1.7 GHz
-     - 4.84
+     - 4.44
      - 4.20
-     - +0.64
+     - +0.24
      - ``tt_-10``
      - extracted
    * - tt, -10 dBm, 2.5 GHz
-     - 4.84
+     - 4.43
      - 4.24
-     - +0.60
+     - +0.18
      - ``tt_-10``
      - extracted
 
-At -20 dBm per tone the model is within 0.54 dB of the transistors in every case, and within
-0.23 dB at ff_cold and at the crossing ff_hot_lowres (fast, 1.7 V, 85 C, low resistors and
+At -20 dBm per tone the model is within 0.53 dB of the transistors in every case, and within
+0.26 dB at ff_cold and at the crossing ff_hot_lowres (fast, 1.7 V, 85 C, low resistors and
 capacitors), where the earlier kernel, taken at one level with the drain taps held by ideal
-sources, read 0.86 to 1.37 dB high. No case at -20 dBm misses the 0.75 dB aim. At -10 dBm per tone
-the model reads 0.60 to 0.67 dB high, against 5.4 dB for the earlier kernel. The transistors' tone
-gain at 1 GHz is 7.42 dB there against 8.08 dB at -20 dBm (``tt_-10`` and ``tt_-20``), while the
-model's fundamental is linear, which accounts for about 0.3 dB of it. The least model IIP3 at
--20 dBm, +4.68 dBm at ss_cold with the tones at 2.5 and 2.6 GHz, and the transistors' least,
-+4.72 dBm at the same point, both meet the +3 dBm limit.
+sources, read 0.86 to 1.37 dB high at ff_cold. No case at -20 dBm misses the 0.75 dB aim. At
+-10 dBm per tone the model reads 0.18 to 0.28 dB high. There the transistors' tone gain at 1 GHz
+is 7.42 dB against 8.08 dB at -20 dBm (``tt_-10`` and ``tt_-20``), and the model follows that
+drop through each cell's fitted compression of the fundamental. The least model IIP3 at -20 dBm, +4.65 dBm at
+ss_cold with the tones at 2.5 and 2.6 GHz, and the transistors' least, +4.72 dBm at the same
+point, both meet the +3 dBm limit.
 
 The two-tone runs of this table are newer than those of the table above and were made on the
 core as it is drawn now. They differ from it by up to 0.31 dB (ss_cold, 2.5 GHz).
@@ -876,22 +876,22 @@ impedance that the sweep holds (Amplifier model, DC form with the common-source 
      - Its error (dB)
    * - tt, -20 dBm, 1.0 GHz
      - 9.05
-     - 9.54
-     - +0.49
-     - 11.44
-     - +2.39
+     - 9.56
+     - +0.50
+     - 11.46
+     - +2.40
    * - tt, -20 dBm, 1.7 GHz
      - 8.90
-     - 9.22
-     - +0.32
-     - 11.40
-     - +2.49
+     - 9.23
+     - +0.33
+     - 11.41
+     - +2.51
    * - tt, -20 dBm, 2.5 GHz
      - 8.88
-     - 9.03
-     - +0.15
-     - 11.36
-     - +2.48
+     - 9.04
+     - +0.16
+     - 11.37
+     - +2.49
    * - ss_hot, -20 dBm, 1.0 GHz
      - 9.67
      - 9.77
@@ -900,96 +900,96 @@ impedance that the sweep holds (Amplifier model, DC form with the common-source 
      - +8.08
    * - ss_hot, -20 dBm, 1.7 GHz
      - 8.42
-     - 8.67
+     - 8.68
      - +0.26
      - 19.95
      - +11.53
    * - ss_hot, -20 dBm, 2.5 GHz
      - 7.88
      - 8.33
-     - +0.44
+     - +0.45
      - 24.18
-     - +16.29
+     - +16.30
    * - ss_cold, -20 dBm, 1.0 GHz
      - 6.04
-     - 5.36
-     - -0.68
-     - 6.75
-     - +0.71
+     - 5.34
+     - -0.70
+     - 6.74
+     - +0.70
    * - ss_cold, -20 dBm, 1.7 GHz
      - 5.16
-     - 4.61
-     - -0.55
-     - 7.28
-     - +2.12
+     - 4.60
+     - -0.56
+     - 7.27
+     - +2.11
    * - ss_cold, -20 dBm, 2.5 GHz
      - 4.72
-     - 4.36
-     - -0.36
-     - 7.88
-     - +3.16
+     - 4.34
+     - -0.37
+     - 7.87
+     - +3.15
    * - ff_cold, -20 dBm, 1.0 GHz
      - 5.93
-     - 6.77
-     - +0.85
-     - 7.16
-     - +1.24
+     - 6.80
+     - +0.87
+     - 7.19
+     - +1.27
    * - ff_cold, -20 dBm, 1.7 GHz
      - 6.07
-     - 6.98
-     - +0.91
-     - 7.09
-     - +1.03
+     - 7.01
+     - +0.94
+     - 7.12
+     - +1.06
    * - ff_cold, -20 dBm, 2.5 GHz
      - 6.38
-     - 7.33
-     - +0.95
-     - 7.04
-     - +0.66
+     - 7.36
+     - +0.98
+     - 7.07
+     - +0.69
    * - ff_hot_lowres, -20 dBm, 1.0 GHz
      - 5.72
-     - 6.18
-     - +0.45
-     - 6.35
-     - +0.62
+     - 6.21
+     - +0.48
+     - 6.38
+     - +0.65
    * - ff_hot_lowres, -20 dBm, 1.7 GHz
      - 5.84
-     - 6.33
-     - +0.49
-     - 6.25
-     - +0.42
+     - 6.36
+     - +0.52
+     - 6.29
+     - +0.45
    * - ff_hot_lowres, -20 dBm, 2.5 GHz
      - 6.07
-     - 6.60
-     - +0.53
-     - 6.17
-     - +0.10
+     - 6.63
+     - +0.56
+     - 6.20
+     - +0.13
    * - tt, -10 dBm, 1.0 GHz
      - 4.18
-     - 3.96
-     - -0.21
-     - 4.15
-     - -0.03
+     - 3.53
+     - -0.65
+     - 3.71
+     - -0.47
    * - tt, -10 dBm, 1.7 GHz
      - 4.20
-     - 3.65
-     - -0.55
-     - 4.27
-     - +0.07
+     - 3.23
+     - -0.98
+     - 3.85
+     - -0.35
    * - tt, -10 dBm, 2.5 GHz
      - 4.24
-     - 3.40
-     - -0.84
-     - 4.42
-     - +0.18
+     - 2.99
+     - -1.25
+     - 4.01
+     - -0.23
 
 The plain DC form reads high by up to 16.3 dB at ss_hot, where the compensator's DC null is
 deepest. The common-source nodes take most of that away, which places most of the cells' fall of
-IIP3 with frequency at those nodes. At -20 dBm the corrected form is within
-0.68 dB at tt, ss_hot, ss_cold and ff_hot_lowres, but it reads 0.85 to 0.95 dB high at ff_cold,
-the size of the error that the earlier kernel with its drain taps held at vdd had there, and both
-DC forms hold the drains too. At -10 dBm it reads up to 0.84 dB low, and there the fifth-order
-polynomial itself misses a two-tone through the sampled DC transfer of cell 1 by 0.47 dB
+IIP3 with frequency at those nodes. At -20 dBm the corrected form is within 0.70 dB at tt,
+ss_hot, ss_cold and ff_hot_lowres, but it reads 0.87 to 0.98 dB high at ff_cold, the size of the
+error that the earlier kernel with its drain taps held at vdd had there, and both DC forms hold
+the drains too. At -10 dBm it reads 0.65 to 1.25 dB low, and there the fifth-order polynomial
+itself misses a two-tone through the sampled DC transfer of cell 1 by 0.47 dB
 (``model.fit_error_hi_db``, against at most 0.04 dB at -20 dBm). The model therefore keeps the
 cells' two-tone for its IIP3, and prints both DC forms beside it (Design review, R29).
 

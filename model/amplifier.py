@@ -157,13 +157,15 @@ class Amplifier:
         u1 = 2.0 * emf * a[:, index_1]
         u2 = 2.0 * emf * a[:, index_2]
 
-        # a side's drain current is half the differential one, leaving the tap
-        fundamental_1 = sum(z[k, index_1] * (-cell.gm * u1[k] / 2) for k, cell in enumerate(self.cells))
-        fundamental_2 = sum(z[k, index_2] * (-cell.gm * u2[k] / 2) for k, cell in enumerate(self.cells))
         if kernels is None:
-            products = [(cell.im3(u1[k], u2[k]), cell.im3(u2[k], u1[k])) for k, cell in enumerate(self.cells)]
-        else:
-            products = [(low.im3(u1[k], u2[k]), high.im3(u2[k], u1[k])) for k, (low, high) in enumerate(kernels)]
+            kernels = [(cell.dc_kernel, cell.dc_kernel) for cell in self.cells]
+
+        # a side's drain current is half the differential one, leaving the tap
+        fundamental_1 = sum(z[k, index_1] * (-cell.gm * u1[k] / 2) * low.compression(u1[k], u2[k])
+                            for k, (cell, (low, _)) in enumerate(zip(self.cells, kernels)))
+        fundamental_2 = sum(z[k, index_2] * (-cell.gm * u2[k] / 2) * high.compression(u2[k], u1[k])
+                            for k, (cell, (_, high)) in enumerate(zip(self.cells, kernels)))
+        products = [(low.im3(u1[k], u2[k]), high.im3(u2[k], u1[k])) for k, (low, high) in enumerate(kernels)]
         im3_lower = sum(z[k, lower] * (-products[k][0] / 2) for k in range(len(self.cells)))
         im3_upper = sum(z[k, upper] * (-products[k][1] / 2) for k in range(len(self.cells)))
         return {

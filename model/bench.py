@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -204,23 +205,22 @@ def interpolate(frequency, tones, values):
     return np.interp(frequency, tones, values.real) + 1j * np.interp(frequency, tones, values.imag)
 
 
-# each cell's gate phasors and Norton IM3 currents at one run. the pin current holds the cell's
-# own drain admittance working on the line's IM3 voltage at its tap, which the model's drain line
-# already holds, so that part is taken off
+# each cell's gate phasors and Norton currents at the tones and the IM3 products of one run. the
+# pin current holds the cell's own drain admittance working on the line's voltage at its tap,
+# which the model's drain line already holds, so that part is taken off
 def read_products(folder, frequency, cells, range_name, tone, step_db):
     plot = read_plot(folder / tone_file(range_name, tone, step_db))
     time = plot.finite("time")
-    lower_index = grid_index(frequency, tone - TONE_SPACING)
-    upper_index = grid_index(frequency, tone + 2 * TONE_SPACING)
+    frequencies = (tone, tone + TONE_SPACING, tone - TONE_SPACING, tone + 2 * TONE_SPACING)
+    indices = [grid_index(frequency, f) for f in frequencies]
     products = []
     for k, cell in enumerate(cells, start=1):
         drive = plot.finite(f"v(g{k}p)") - plot.finite(f"v(g{k}n)")
         current = plot.finite(f"i(vdrain{k}n)") - plot.finite(f"i(vdrain{k}p)")
         tap = plot.finite(f"v(t{k}p)") - plot.finite(f"v(t{k}n)")
-        lower_frequency, upper_frequency = tone - TONE_SPACING, tone + 2 * TONE_SPACING
-        lower = phasor(time, current, lower_frequency) - cell.drain[lower_index] * phasor(time, tap, lower_frequency)
-        upper = phasor(time, current, upper_frequency) - cell.drain[upper_index] * phasor(time, tap, upper_frequency)
-        products.append((phasor(time, drive, tone), phasor(time, drive, tone + TONE_SPACING), lower, upper))
+        norton = [phasor(time, current, f) - cell.drain[i] * phasor(time, tap, f)
+                  for f, i in zip(frequencies, indices)]
+        products.append((phasor(time, drive, frequencies[0]), phasor(time, drive, frequencies[1]), *norton))
     return products
 
 
@@ -231,9 +231,11 @@ def read_kernels(folder, frequency, pairs, cells, range_name):
     for tone in TONE_FREQUENCIES:
         first, second = (read_products(folder, frequency, cells, range_name, tone, step_db)
                          for step_db in LEVEL_STEPS)
-        for k, ((u1, u2, lower, upper), (v1, v2, lower_2, upper_2)) in enumerate(zip(first, second)):
-            fitted[k].append((fit_kernel((u1, u2, lower), (v1, v2, lower_2)),
-                              fit_kernel((u2, u1, upper), (v2, v1, upper_2))))
+        for k, (at_level, under_level) in enumerate(zip(first, second)):
+            u1, u2, tone_1, tone_2, lower, upper = at_level
+            v1, v2, tone_1b, tone_2b, lower_b, upper_b = under_level
+            fitted[k].append((fit_kernel((u1, u2, lower, tone_1), (v1, v2, lower_b, tone_1b)),
+                              fit_kernel((u2, u1, upper, tone_2), (v2, v1, upper_b, tone_2b))))
 
     tones = np.array(TONE_FREQUENCIES)
     kernels = {}
@@ -242,14 +244,15 @@ def read_kernels(folder, frequency, pairs, cells, range_name):
         for table in fitted:
             side = []
             for s in (0, 1):
-                k3 = interpolate(frequency[i], tones, [pair[s].k3 for pair in table])
-                k5 = interpolate(frequency[i], tones, [pair[s].k5 for pair in table])
-                side.append(Kernel(complex(k3), complex(k5)))
+                terms = [complex(interpolate(frequency[i], tones, [getattr(pair[s], name) for pair in table]))
+                         for name in ("k3", "k5", "m3")]
+                side.append(Kernel(*terms))
             kernels[i].append(tuple(side))
     return kernels
 
 
-# each cell's DC kernels with the second-order interaction at its pairs' common-source nodes
+# each cell's DC kernels with the second-order interaction at its pairs' common-source nodes. the
+# fundamental keeps the DC transfer's compression
 def read_source_kernels(folder, frequency, pairs, cells, sweeps, windows, range_name):
     ramp = read_plot(folder / f"source_ramp_{range_name}.raw")
     u = ramp.finite("v(vd)")
@@ -277,7 +280,7 @@ def read_source_kernels(folder, frequency, pairs, cells, sweeps, windows, range_
 
     kernels = {}
     for i, _ in pairs:
-        kernels[i] = [tuple(Kernel(cell.coefficients[3] + correction[i][s], cell.coefficients[5]) for s in (0, 1))
+        kernels[i] = [tuple(replace(cell.dc_kernel, k3=cell.coefficients[3] + correction[i][s]) for s in (0, 1))
                       for cell, correction in zip(cells, corrections)]
     return kernels
 

@@ -31,36 +31,65 @@ def fit_transfer(u, i, half_window):
 
 
 # third- and fifth-order kernels of a cell's IM3 at one tone pair, in the units of the transfer's
-# c3 and c5, so that a memoryless cell's kernels are exactly its c3 and c5
+# c3 and c5, so that a memoryless cell's kernels are exactly its c3 and c5. m3 and m5 scale the
+# fundamental against its linear term in the same way, relative to c1
 @dataclass(frozen=True)
 class Kernel:
     k3: complex
     k5: complex
+    m3: complex = 0.0
+    m5: complex = 0.0
 
     # weight of k5 against k3 for gate phasors u1 at f1 and u2 at f2, product at 2 f1 - f2
     @staticmethod
     def weight(u1, u2):
         return 1.25 * abs(u1) ** 2 + 1.875 * abs(u2) ** 2
 
+    # weights of m3 and m5 in the current at f1
+    @staticmethod
+    def fundamental_weights(u1, u2):
+        a, b = abs(u1) ** 2, abs(u2) ** 2
+        return 0.75 * a + 1.5 * b, 0.625 * a * a + 3.75 * a * b + 1.875 * b * b
+
     def im3(self, u1, u2):
         return u1 * u1 * np.conj(u2) * (0.75 * self.k3 + self.k5 * self.weight(u1, u2))
 
+    # current at f1 over its linear term
+    def compression(self, u1, u2):
+        w3, w5 = self.fundamental_weights(u1, u2)
+        return 1.0 + self.m3 * w3 + self.m5 * w5
+
+
+def check_tones(u1, u2, current, name):
+    if not (abs(u1) > 0 and abs(u2) > 0):
+        raise CellError("a two-tone with a zero tone has no kernel")
+    if not np.isfinite(current):
+        raise CellError(f"{name} of {current}")
+
 
 # kernels from one cell's product at 2 f1 - f2 at two tone levels, each given as (u1, u2, product)
+# or as (u1, u2, product, fundamental) with the current at f1. two levels cannot part the
+# fundamental's third and fifth order, so its compression is fitted as third order alone
 def fit_kernel(first, second):
-    ratios, weights = [], []
-    for u1, u2, product in (first, second):
-        if not (abs(u1) > 0 and abs(u2) > 0):
-            raise CellError("a two-tone with a zero tone has no kernel")
-        if not np.isfinite(product):
-            raise CellError(f"IM3 product of {product}")
+    ratios, weights, linear, compression = [], [], [], []
+    for run in (first, second):
+        u1, u2, product = run[:3]
+        check_tones(u1, u2, product, "IM3 product")
         ratios.append(product / (u1 * u1 * np.conj(u2)))
         weights.append(Kernel.weight(u1, u2))
+        if len(run) > 3:
+            check_tones(u1, u2, run[3], "fundamental")
+            linear.append(run[3] / u1)
+            compression.append(Kernel.fundamental_weights(u1, u2)[0])
     if abs(weights[0] - weights[1]) < 1e-3 * max(weights):
         raise CellError("the two tone levels are too close to part the third and fifth order")
     k5 = (ratios[0] - ratios[1]) / (weights[0] - weights[1])
     k3 = (ratios[0] - k5 * weights[0]) / 0.75
-    return Kernel(complex(k3), complex(k5))
+    m3 = 0.0
+    if len(linear) == 2:
+        slope = (linear[0] - linear[1]) / (compression[0] - compression[1])
+        m3 = slope / (linear[0] - slope * compression[0])
+    return Kernel(complex(k3), complex(k5), complex(m3))
 
 
 @dataclass
@@ -103,7 +132,10 @@ class Cell:
     # kernels of the DC transfer alone
     @property
     def dc_kernel(self):
-        return Kernel(self.coefficients[3], self.coefficients[5])
+        c1, c3, c5 = self.coefficients[1], self.coefficients[3], self.coefficients[5]
+        if c1 == 0:
+            raise CellError("a cell without g_m has no compression")
+        return Kernel(c3, c5, c3 / c1, c5 / c1)
 
     # differential current at 2 f1 - f2 of the DC transfer alone
     def im3(self, u1, u2):

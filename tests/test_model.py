@@ -60,9 +60,12 @@ def test_cubic_cell_gives_its_closed_form_iip3():
     result = amplifier(frequency, [linear_cell(frequency, gm, c3=c3)])
     tones = result.two_tone(1, 2, TONE_DBM)
 
-    # on a matched lossless line the differential gate voltage is the source's own amplitude
-    intercept_volts = math.sqrt(4 * gm / (3 * abs(c3)))
-    expected_dbm = 10 * math.log10(intercept_volts ** 2 / (2 * 100) / 1e-3)
+    # on a matched lossless line the differential gate voltage is the source's own amplitude, and
+    # the fundamental compresses by 9/4 c3 A^3
+    amplitude = tone_amplitude(TONE_DBM)
+    fundamental = gm * amplitude + 2.25 * c3 * amplitude ** 3
+    im3 = 0.75 * abs(c3) * amplitude ** 3
+    expected_dbm = TONE_DBM + 10 * math.log10(fundamental / im3)
     assert iip3_dbm(TONE_DBM, tones["fundamental"], tones["im3"]) == pytest.approx(expected_dbm, abs=0.01)
     assert tones["peak_swing"][0] == pytest.approx(2 * tone_amplitude(TONE_DBM), rel=1e-3)
 
@@ -207,6 +210,34 @@ def test_kernel_at_another_level_follows_the_polynomial():
     assert fitted.im3(v1, v2) == pytest.approx(polynomial_products(coefficients, v1, v2)[0], abs=1e-12)
 
 
+def polynomial_fundamental(coefficients, u1, u2):
+    points = 4096
+    phase = 2 * np.pi * np.arange(points) / points
+    u = np.real(u1 * np.exp(10j * phase) + u2 * np.exp(11j * phase))
+    return (2 * np.fft.fft(np.polynomial.polynomial.polyval(u, coefficients)) / points)[10]
+
+
+def test_dc_compression_follows_the_polynomial():
+    coefficients = [0.0, 0.025, 0.01, 0.03, -0.5, -2.2]
+    cell = Cell(coefficients=coefficients, gate=np.zeros(1), drain=np.zeros(1), noise=0.0)
+    u1, u2 = 0.2 * np.exp(0.4j), 0.15 * np.exp(-1.1j)
+    linear = 0.025 * u1 * cell.dc_kernel.compression(u1, u2)
+    assert linear == pytest.approx(polynomial_fundamental(coefficients, u1, u2), abs=1e-12)
+
+
+def test_kernel_fit_takes_the_compression_of_a_cubic_cell():
+    coefficients = [0.0, 0.025, 0.0, -0.4, 0.0, 0.0]
+    u1, u2 = 0.09 * np.exp(0.4j), 0.08 * np.exp(-1.1j)
+    runs = []
+    for scale in (1.0, 0.5):
+        v1, v2 = u1 * scale, u2 * scale
+        runs.append((v1, v2, polynomial_products(coefficients, v1, v2)[0],
+                     polynomial_fundamental(coefficients, v1, v2)))
+    fitted = fit_kernel(*runs)
+    assert fitted.m3 == pytest.approx(-0.4 / 0.025, rel=1e-9)
+    assert fitted.m5 == 0
+
+
 def test_kernel_fit_refuses_equal_levels():
     u1, u2 = 0.05, 0.05
     with pytest.raises(CellError, match="too close"):
@@ -220,7 +251,7 @@ def test_kernel_fit_refuses_a_zero_tone():
 
 def test_dc_kernel_is_the_transfer():
     cell = linear_cell(np.array([1e7]), 0.025, c3=0.03, c5=-2.2)
-    assert cell.dc_kernel == Kernel(0.03, -2.2)
+    assert cell.dc_kernel == Kernel(0.03, -2.2, 0.03 / 0.025, -2.2 / 0.025)
 
 
 def test_two_tone_with_dc_kernels_is_the_dc_form():

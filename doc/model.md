@@ -37,16 +37,25 @@ R = I_IM3 / (U1^2 conj(U2)) at its own weight W = 5/4 |U1|^2 + 15/8 |U2|^2, and 
 
     K5 = (R_a - R_b) / (W_a - W_b),    K3 = 4/3 (R_a - K5 W_a)
 
-The upper product at 2 f2 - f1 has its own kernels, with U1 and U2 exchanged. The kernels are
-fitted at lower tones of 0.5, 1.0, 1.5, 2.0 and 2.5 GHz and interpolated linearly between them
-(real and imaginary parts). Each cell's product reaches the load through z_k at its own
-frequency, so the products add with the phases that the two lines give them:
+The fundamental compresses in the same way. For a memoryless cell the current at f1 is
 
-    V_IM3 = -sum_k z_k(2 f1 - f2) I_IM3,k / 2
+    I_1,k = c1 U1 (1 + M3 (3/4 |U1|^2 + 3/2 |U2|^2) + M5 (5/8 |U1|^4 + 15/4 |U1|^2 |U2|^2 + 15/8 |U2|^4))
 
-The fundamental is taken from the linear term alone. The input IP3 is
-P + 10 log10(|V_fund| / |V_IM3|), with the larger of the two products. It is computed for f1 from
-0.5 to 2.5 GHz in 100 MHz steps, and `iip3_min_dbm` is the least value in the high range.
+with M3 = c3 / c1 and M5 = c5 / c1. From the cells' two-tone the model takes the ratio
+Y = I_1 / U1 at both levels and fits Y = Y0 (1 + M3 W1) with W1 = 3/4 |U1|^2 + 3/2 |U2|^2, so
+M3 = (Y_a - Y_b) / (Y0 (W1,a - W1,b)) and M5 = 0, because two levels cannot part the
+fundamental's third and fifth order. The linear term stays c1 U1, as in the gain.
+
+The upper product at 2 f2 - f1 and the upper tone have their own kernels, with U1 and U2
+exchanged. The kernels are fitted at lower tones of 0.5, 1.0, 1.5, 2.0 and 2.5 GHz and
+interpolated linearly between them (real and imaginary parts). Each cell's currents reach the load
+through z_k at their own frequencies, so they add with the phases that the two lines give them:
+
+    V_1 = -sum_k z_k(f1) I_1,k / 2,    V_IM3 = -sum_k z_k(2 f1 - f2) I_IM3,k / 2
+
+The input IP3 is P + 10 log10(|V_1| / |V_IM3|), with the fundamental the mean of both tones and
+the larger of the two products. It is computed for f1 from 0.5 to 2.5 GHz in 100 MHz steps, and
+`iip3_min_dbm` is the least value in the high range.
 
 ### DC form with the common-source nodes
 
@@ -59,8 +68,9 @@ its node is -a2^2 Z, so each pair p of cell k adds
     dK3 = s_p a2,p^2 (Z_p(0) - (2 Z_p(f1 - f2) + Z_p(2 f1)) / 3)
 
 to c3, with s_p = +1 for the main pair and -1 for the cross-coupled compensator, and
-Z(f1 - f2) = conj(Z(f2 - f1)). The fifth-order kernel stays c5. The bench prints this form as
-`iip3_source_*` and the plain DC form as `iip3_dc_*`. Neither sets a row.
+Z(f1 - f2) = conj(Z(f2 - f1)). The fifth-order kernel stays c5, and the fundamental compresses
+as the DC transfer's. The bench prints this form as `iip3_source_*` and the plain DC form as
+`iip3_dc_*`. Neither sets a row.
 
 ## Inputs from the core
 
@@ -126,9 +136,7 @@ The low range prints the same figures with `lo` in place of `hi`.
 
 Each cell's g_m is its DC value, so the phase lag of the cascode node and of the compensator's
 crossing is left out of the gain, and the transistor gain falls faster with frequency than the
-model's. The fundamental of the two-tone is linear, so the model does not compress. At -10 dBm per
-tone the transistors' tone gain at 1 GHz is 0.66 dB under its value at -20 dBm at typical, which
-alone puts the model's IIP3 about 0.3 dB high there. The cells' gates are driven by ideal sources
+model's. The fundamental's compression is fitted as third order alone. The cells' gates are driven by ideal sources
 in their two-tone, so the gate line's own IM3 voltage is not returned to the gates. The tap
 admittances are taken with every cell driven in phase, so coupling between cells through the core
 is not represented.
@@ -141,14 +149,14 @@ limit 0.5 dB, runs of `make model-twotone`, extracted core). Its noise figure at
 0.02 dB of the noise bench at every corner, and its S11 within 0.2 dB of the sp bench.
 
 Against the transistor two-tone of the whole amplifier (Records, Model against the two-tone), the
-model's IIP3 at -20 dBm per tone is within 0.54 dB at every locked corner and at ff_hot_lowres,
-and within 0.10 dB at ff_cold. It reads 0.60 to 0.67 dB high at typical with -10 dBm per tone.
-The DC form with the common-source nodes is within 0.68 dB at tt, ss_hot, ss_cold and
+model's IIP3 at -20 dBm per tone is within 0.53 dB at every locked corner and at ff_hot_lowres,
+and within 0.08 dB at ff_cold. It reads 0.18 to 0.28 dB high at typical with -10 dBm per tone.
+The DC form with the common-source nodes is within 0.70 dB at tt, ss_hot, ss_cold and
 ff_hot_lowres, and the plain DC form reads up to 16.3 dB high at ss_hot, where the compensator's
 DC null is deepest.
 
 The specification has the model take each cell's g_m, g_m' and g_m'' from DC sweeps. The model
 does so for the gain, the noise figure and both DC forms, but its IIP3 takes each cell's IM3 from
 the cells' two-tone, because that form is the closer one at ff_cold, where the DC form with the
-common-source nodes reads 0.85 to 0.95 dB high. This is a deviation from the specification's
+common-source nodes reads 0.87 to 0.98 dB high. This is a deviation from the specification's
 wording (Design review, R29).

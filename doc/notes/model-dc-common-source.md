@@ -5,8 +5,8 @@ current, and that current mixes back into the differential output. At RF the nod
 impedance at the tone spacing and at twice the tone, where its capacitance lowers it. The model
 bench corrects each cell's third-order DC term for this from the node's DC curvature on the
 ramp and its impedance from an AC current injection (`bench/model_source.sp`). At ss_hot the
-correction takes the DC form's error from +8.1 to +16.3 dB down to +0.10 to +0.44 dB, but the
-corrected form reads 0.85 to 0.95 dB high at ff_cold and up to 0.84 dB low at typical with
+correction takes the DC form's error from +8.1 to +16.3 dB down to +0.10 to +0.45 dB, but the
+corrected form reads 0.87 to 0.98 dB high at ff_cold and 0.65 to 1.25 dB low at typical with
 -10 dBm per tone (`make model-twotone`, extracted; Records, Model against the two-tone).
 
 Cause: not isolated. The ff_cold error has the size of the one that the earlier two-tone kernel

@@ -16,9 +16,12 @@ each tap to vdd put at about 0.3 dB at ff_cold.
 Fix: the cells' two-tone (`bench/model_tones.sp`) now drives each cell with its own tones from
 the model's gate line, at the bench's tone level and 6 dB under it, with the drain taps on the
 drain line, its tap wires, the board's output and 50 ohm loads. The model fits a third- and a
-fifth-order kernel from the two levels and takes the Norton product by removing the cell's drain
-admittance working on the tap's IM3 voltage. The tone level is the bench parameter `tone_dbm`,
-and the DC ramp was widened to -0.5 to 0.5 V for the swing of -10 dBm per tone. The model is now
-within 0.10 dB at ff_cold, 0.23 dB at ff_hot_lowres and 0.54 dB at the other locked corners at
--20 dBm, and 0.60 to 0.67 dB high at -10 dBm (`make model-twotone`, extracted; Records, Model
-against the two-tone).
+fifth-order kernel from the two levels, and the compression of each cell's fundamental, and
+takes the Norton currents by removing the cell's drain admittance working on the tap's voltage.
+The tone level is the bench parameter `tone_dbm`, and the DC ramp was widened to -0.5 to 0.5 V
+for the swing of -10 dBm per tone. The model is now within 0.08 dB at ff_cold, 0.26 dB at
+ff_hot_lowres and 0.53 dB at the other locked corners at -20 dBm, and 0.18 to 0.28 dB high at
+-10 dBm (`make model-twotone`, extracted; Records, Model against the two-tone). Before the
+fundamental's compression was added, the same case read 0.60 to 0.67 dB high, because the
+transistors' tone gain at 1 GHz falls by 0.66 dB from -20 to -10 dBm per tone (`tt_-20` and
+`tt_-10` of the two-tone) while the model's fundamental stayed linear.
