@@ -57,8 +57,8 @@ def tone_level():
         level = float(text)
     except ValueError:
         raise BenchError(f"tone level '{text}' is not a number of dBm")
-    if not -40.0 <= level <= -5.0:
-        raise BenchError(f"tone level of {level} dBm is outside -40 to -5 dBm")
+    if not -40.0 <= level <= -7.0:
+        raise BenchError(f"tone level of {level} dBm is outside -40 to -7 dBm")
     return level
 
 

@@ -332,7 +332,7 @@ def test_tone_level_from_the_bench_parameter(monkeypatch):
     assert tone_level() == -20.0
     monkeypatch.setenv("SIGNOFF_TONE_DBM", "-10")
     assert tone_level() == -10.0
-    for text in ("loud", "0"):
+    for text in ("loud", "-5"):
         monkeypatch.setenv("SIGNOFF_TONE_DBM", text)
         with pytest.raises(BenchError):
             tone_level()

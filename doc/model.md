@@ -110,8 +110,10 @@ cell's pairs and their common-source nodes from `spice/dda_cell.spice`.
 The command bench `model` of `signoff/dda.toml` runs the decks `bench/model_core.sp`,
 `bench/model_amp.sp`, `bench/model_source.sp` and `bench/model_tones.sp` through the corner's
 `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so it always reads the netlist that signoff checks
-against the schematic. The tone level is the bench parameter `tone_dbm`, -20 dBm unless set, and
-must lie from -40 to -5 dBm:
+against the schematic. The tone level is the bench parameter `tone_dbm`, -20 dBm unless set. It
+must lie from -40 to -7 dBm, because the two-tone peak of -7 dBm per tone, about 440 mV at
+ss_hot (scaled from 98 mV at -20 dBm in run `ss_hot_-20`), is the most that the ramp of -0.5 to
+0.5 V covers with margin:
 
     signoff sim signoff/dda.toml model --corner tt --at tone_dbm=-10
 
