@@ -80,11 +80,11 @@ as the DC transfer's. The bench prints this form as `iip3_source_*` and the plai
 | gate-tap and drain-tap admittance a side | AC run of 0.1 to 3 GHz in 50 MHz steps, 0.5 V a side on all gates (drains held), then on all drains (gates held) | shunt admittance at each tap |
 | differential drain-current noise of each cell | `.noise` at 1 GHz with the gates held | noise current at each drain tap |
 | gate and drain termination | AC run of one side's legs at each line's DC level, legs and size read from the line netlists | termination impedance of the corner |
-| IM3 current of each cell | transient two-tone at the tone level and 6 dB under it (below) | K3 and K5 of each cell |
+| currents of each cell at the tones and the IM3 products | transient two-tone at the tone level and 6 dB under it (below) | K3, K5 and M3 of each cell |
 | common-source node of each pair | the same ramp, then AC current injection at 1 kHz and from 50 MHz to 5.2 GHz, gates and drains held | b2, Z(0), Z(f) |
 
-The ramp covers the peak swing of -10 dBm per tone (294 mV at typical) and takes the place of a
-`.dc` sweep because the bias needs gmin stepping at every point of a sweep under
+The ramp covers the peak swing of -10 dBm per tone (294 mV at typical, run `tt_-10`) and takes
+the place of a `.dc` sweep because the bias needs gmin stepping at every point of a sweep under
 `ngbehavior=hsa` (note dc-sweep-gmin-stepping).
 
 In the cells' two-tone (`bench/model_tones.sp`) each cell's gates are driven about vg with its own
@@ -93,10 +93,10 @@ drain line of `spice/dda.spice` with the 30 fF tap wires, the board's output par
 loads. The upper tone starts in antiphase, so each drive rises from near zero. The record is 20 ns
 with at least 200 steps a period of the upper tone, and the phasors are read over the last 10 ns,
 one period of the spacing. A tap's pin current holds the cell's drain admittance working on the
-IM3 voltage of the line at that tap, which the model's drain line already holds, so the Norton
-product is
+line's voltage at that tap, which the model's drain line already holds, so the Norton current at
+each tone and product frequency f is
 
-    I_IM3,k = I_pin,k(2 f1 - f2) - Y_drain,k(2 f1 - f2) V_tap,k(2 f1 - f2)
+    I_k(f) = I_pin,k(f) - Y_drain,k(f) V_tap,k(f)
 
 The passive parts are read from the netlists by `model/parts.py`: the section inductances
 (`dda_lgate`, `dda_ldrain`) with the loss of `spice/dda_ind.spice` (Q = 10 at 2 GHz) and its
@@ -138,10 +138,10 @@ The low range prints the same figures with `lo` in place of `hi`.
 
 Each cell's g_m is its DC value, so the phase lag of the cascode node and of the compensator's
 crossing is left out of the gain, and the transistor gain falls faster with frequency than the
-model's. The fundamental's compression is fitted as third order alone. The cells' gates are driven by ideal sources
-in their two-tone, so the gate line's own IM3 voltage is not returned to the gates. The tap
-admittances are taken with every cell driven in phase, so coupling between cells through the core
-is not represented.
+model's. The fundamental's compression is fitted as third order alone. The cells' gates are
+driven by ideal sources in their two-tone, so the gate line's own IM3 voltage is not returned to
+the gates. The tap admittances are taken with every cell driven in phase, so coupling between
+cells through the core is not represented.
 
 ## Agreement
 
