@@ -7,7 +7,7 @@ VENV ?= $(HOME)/.cache/luglinedrive/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all venv typical build test pytest signoff tables sizing-check cell-sizing cell-mismatch startup-mismatch crossings ripple layout extract rc-extract rc-record antenna compare picture twotone twotone-corners diagram plots datasheet-table $(BENCHES) clean
+.PHONY: all venv typical build test pytest signoff tables sizing-check cell-sizing cell-mismatch startup-mismatch crossings ripple layout extract rc-extract rc-record antenna compare picture twotone twotone-corners compression compression-report supply-edge backpower diagram plots datasheet-table $(BENCHES) clean
 
 all: typical
 
@@ -175,6 +175,68 @@ twotone-corners: venv extract
 	signoff sim $(CONFIG) twotone -j $(TWOTONE_JOBS) --at tone_ghz=1.0,2.5 \
 	  --out build/twotone/corners > build/twotone/corners.log || { cat build/twotone/corners.log; exit 1; }
 	@grep "^twotone " build/twotone/corners.log
+
+# output compression at 1.0 and 2.5 GHz with the cells' peak device voltages, and the two-tone at
+# -20 dBm for the output intercept, one locked corner after another, recorded in doc/records.rst.
+# COMPRESSION_CORNERS reruns some corners alone, and compression-report reads every corner's logs
+COMPRESSION_CORNERS ?= tt ss_hot ss_cold ff_cold
+COMPRESSION_DBM := -25,-20,-10,-8,-7,-6,-5,-4,-3,-2,-1,0,1,2,3,4
+COMPRESSION_JOBS ?= 2
+
+compression: venv extract
+	@mkdir -p build/compression
+	@for corner in $(COMPRESSION_CORNERS); do \
+	  echo "compression at $$corner"; \
+	  log=build/compression/twotone.$$corner.log; \
+	  signoff sim $(CONFIG) twotone --corner $$corner -j $(COMPRESSION_JOBS) --at tone_ghz=1.0,2.5 \
+	    --out build/compression/twotone.$$corner > $$log || { cat $$log; exit 1; }; \
+	  log=build/compression/sweep.$$corner.log; \
+	  signoff sim $(CONFIG) compression --corner $$corner -j $(COMPRESSION_JOBS) --at tone_ghz=1.0,2.5 \
+	    --at tone_dbm=$(COMPRESSION_DBM) --out build/compression/sweep.$$corner > $$log || { cat $$log; exit 1; }; \
+	done
+	$(MAKE) --no-print-directory compression-report
+
+compression-report: venv
+	$(PYTHON) -m measure.compression --config $(CONFIG) --runs build/compression --plot doc/dda_p1db.png
+
+# supply edges for the rise-time rating, recorded in doc/records.rst: the cells' device voltages
+# over 2 us after fast edges and over 60 us after the fastest (supply_edge bench), and the
+# start-up after the same edges and after slow ramps (startup bench, without its mismatch rows),
+# one corner after another
+EDGE_CORNERS ?= tt ss_hot ss_cold ff_cold
+EDGE_NS ?= 10,20,50,100
+EDGE_LONG_NS ?= 10
+EDGE_RAMPS ?= 10n,20n,50n,10m
+EDGE_JOBS ?= 2
+
+supply-edge: venv extract
+	@mkdir -p build/supply_edge
+	@for corner in $(EDGE_CORNERS); do \
+	  log=build/supply_edge/edge.$$corner.log; \
+	  signoff sim $(CONFIG) supply_edge --corner $$corner -j $(EDGE_JOBS) --at edge_ns=$(EDGE_NS) \
+	    --out build/supply_edge/edge.$$corner > $$log || { cat $$log; exit 1; }; \
+	  grep "^supply_edge " $$log; \
+	  log=build/supply_edge/long.$$corner.log; \
+	  signoff sim $(CONFIG) supply_edge --corner $$corner -j $(EDGE_JOBS) --at edge_ns=$(EDGE_LONG_NS) \
+	    --at after_us=60 --at max_step_ps=1000 --out build/supply_edge/long.$$corner > $$log || { cat $$log; exit 1; }; \
+	  grep "^supply_edge " $$log; \
+	  log=build/supply_edge/startup.$$corner.log; \
+	  signoff sim $(CONFIG) startup --corner $$corner -j $(EDGE_JOBS) --samples 0 --at tramp=$(EDGE_RAMPS) \
+	    --out build/supply_edge/startup.$$corner > $$log || { cat $$log; exit 1; }; \
+	  grep "^startup " $$log; \
+	done
+
+# the range pin with vdd unpowered, recorded in doc/records.rst
+BACKPOWER_LEVELS ?= 0.3,0.5,1.8
+
+backpower: venv extract
+	@mkdir -p build/backpower
+	@for corner in $(EDGE_CORNERS); do \
+	  log=build/backpower/$$corner.log; \
+	  signoff sim $(CONFIG) backpower --corner $$corner --at level_v=$(BACKPOWER_LEVELS) \
+	    --out build/backpower/$$corner > $$log || { cat $$log; exit 1; }; \
+	  grep "^backpower " $$log; \
+	done
 
 # layout pictures for the docs, through klayout's own python ($PYTHON_EXE)
 PICTURE_PYTHON ?= $(or $(PYTHON_EXE),python3)

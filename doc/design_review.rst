@@ -331,9 +331,14 @@ in the failing cases come from the review's hand analysis and trial decks, not f
    * - R30
      - The datasheet gives no output compression point.
      - datasheet
-     - Open. A power sweep at every corner with P1dB, OIP3 and the peak device voltages is not run
-       yet.
-     - No run yet. Listed in ``signoff/pending``.
+     - A power sweep of one tone at 1.0 and 2.5 GHz at every locked corner, to 3 dB past
+       compression, with the two-tone at -20 dBm per tone for the OIP3 and the peak Vds, Vgs and
+       Vgd of every cascode, main and compensator device. The datasheet gives the output P1dB and
+       OIP3 (Output compression).
+     - ``make compression`` (Records, Output compression), extracted: output P1dB +3.03 dBm at
+       tt and 1.0 GHz, from -1.06 dBm (ss_cold, 2.5 GHz) to +3.70 dBm (ff_cold, 2.5 GHz); OIP3
+       +11.65 to +17.78 dBm; highest device voltage 1.52 V across a cascode at ff_cold, under the
+       kit's 1.95 V.
    * - R31, R32, R35
      - The plan's power-down: vg must be left high-impedance, the tails must ramp down over at
        least 100 ns, and the leakage must be judged at ff, 1.9 V, 85 C with the range pin low.

@@ -252,6 +252,22 @@ typical only.
 The schematic gives the same 107.4 mW at that crossing (`make crossings`). The crossings were run on the previous design, whose tiles shared one tail gate, and not again since; the present design draws 0.13 mA more at tt for the vg replica's own diode. The crossings run is
 kept in the Records document, section Crossings of the specification's ranges.
 
+## Supply rejection
+
+A sine of 10 mV amplitude on vdd, which feeds both the vdd pin and the output chokes, puts
+sidebands on the output around a 1 GHz tone of -20 dBm in the high range. The figures are taken
+at tt only.
+
+| Ripple frequency | Lower / upper sideband (dBc) | Ripple on the tail gates, segment A / B (mV) | Ripple of the current into vdd, outp and outn (mA) | Source |
+|---|---|---|---|---|
+| 1 MHz | -62.29 / -61.85 | 0.238 / 0.24 | 0.086 | extracted, `make ripple` |
+| 100 MHz | -61.63 / -61.67 | 0.080 / 0.922 | 0.161 | extracted, `make ripple` |
+
+At 100 MHz an RC filter on segment A's tail gates takes their ripple down, and segment B's tail
+gates, whose node is kept small for the range settle, set the sidebands. At 1 MHz the ripple
+enters through the bias itself as a small change of gain with the supply. The Records document
+gives the runs in section Supply rejection.
+
 ## Linearity
 
 The input IP3 is stated for two tones 100 MHz apart of -20 dBm available power each, in the high
@@ -291,6 +307,33 @@ mismatch moves all four cells of a draw together (Known limitations).
 The lowest sample over the crossings of the specification's ranges was +4.20 dBm on the previous design, whose tiles shared one tail gate, at ss, 1.7 V,
 -40 C with low resistors and capacitors (extracted, `make crossings CROSSING_VIEW=`). Mismatch is
 not in the two-tone or the model figures, which are taken without it.
+
+## Output compression
+
+The output figures are taken with one tone for the compression point and with two tones 100 MHz
+apart of -20 dBm each for the intercept, in the high range. The OIP3 is the two-tone's IIP3 plus
+its tone gain.
+
+| Parameter | Conditions | Min | Typ (tt) | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Output P1dB | 1.0 GHz | -0.59 (ss_cold) | 3.03 | 3.46 (ff_cold) | dBm | extracted, `make compression` |
+| Output P1dB | 2.5 GHz | -1.06 (ss_cold) | 2.81 | 3.70 (ff_cold) | dBm | extracted, `make compression` |
+| OIP3 | tones at 1.0 and 1.1 GHz | 13.48 (ff_cold) | 17.13 | 17.78 (ss_hot) | dBm | extracted, `make compression` |
+| OIP3 | tones at 2.5 and 2.6 GHz | 11.65 (ss_cold) | 16.84 | 16.84 (tt) | dBm | extracted, `make compression` |
+| Peak device voltage | any cascode, main or compensator device, up to 3 dB past the input P1dB | | 1.38 | 1.52 (ff_cold) | V | extracted, `make compression` |
+
+Min and max are taken over the four locked corners. The tail currents set the compression point,
+so it follows the bias current, which is least at ss_cold. Up to 3 dB past compression no
+device of the cells sees more than 1.52 V between any two of its drain, gate and source, against
+the 1.95 V operating range of the kit's 1.8 V nfet (SkyWater SKY130 PDK documentation, Device
+Details, section 1.8V NMOS FET). The corner-by-corner figures are in the Records document,
+section Output compression.
+
+![output power and gain against input power](dda_p1db.png)
+
+*Output power and gain of a 1 GHz tone at tt and at ss_cold, the corner of the lowest output P1dB,
+with the small-signal lines dotted and the 1 dB points marked. Extracted core, `make compression`,
+drawn by `measure/compression.py`.*
 
 ## Typical curves
 
