@@ -218,7 +218,7 @@ supply-edge: venv extract
 	  grep "^supply_edge " $$log; \
 	  log=build/supply_edge/long.$$corner.log; \
 	  signoff sim $(CONFIG) supply_edge --corner $$corner -j $(EDGE_JOBS) --at edge_ns=$(EDGE_LONG_NS) \
-	    --at after_us=60 --at max_step_ps=1000 --out build/supply_edge/long.$$corner > $$log || { cat $$log; exit 1; }; \
+	    --at after_us=60 --at step_ps=1000 --out build/supply_edge/long.$$corner > $$log || { cat $$log; exit 1; }; \
 	  grep "^supply_edge " $$log; \
 	  log=build/supply_edge/startup.$$corner.log; \
 	  signoff sim $(CONFIG) startup --corner $$corner -j $(EDGE_JOBS) --samples 0 --at tramp=$(EDGE_RAMPS) \

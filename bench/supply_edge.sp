@@ -4,10 +4,13 @@ dda supply edge through the chokes, with the cells' device voltages, high range
 
 * the chokes ring within the first microsecond, while the bias starts only as vg charges the
 * input DC blocks, tens of microseconds later. a long record with a coarse step covers that
-* (after_us=60 max_step_ps=1000)
-.param edge_ns=100 after_us=2 max_step_ps=100
-.csparam tstop={edge_ns*1e-9 + after_us*1e-6}
-.csparam step={min(edge_ns*1e-12*5, max_step_ps*1e-12)}
+* (after_us=60 step_ps=1000), and the breakpoints of the edge still hold the step down there
+.param edge_ns=100 after_us=2 step_ps=50
+
+* load_ohm a side, 50 as in the application circuit; a large value leaves the outputs unloaded
+.param load_ohm=50
+.csparam tstop={after_us*1e-6 + edge_ns*1e-9}
+.csparam step={step_ps*1e-12}
 
 vramp vdd 0 pwl(0 0 {edge_ns*1e-9} {vdd})
 xrange vdd range board_range
@@ -22,8 +25,8 @@ rsource_n sn 0 50
 xin sp sn inp inn board_in
 xdut inp inn outp outn range vdd_pin 0 dda
 xout outp_board outn_board loadp loadn vdd board_out
-rload_p loadp 0 50
-rload_n loadn 0 50
+rload_p loadp 0 {load_ohm}
+rload_n loadn 0 {load_ohm}
 
 .control
 * cell nets by their extracted names, as in the compression bench

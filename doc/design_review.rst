@@ -304,14 +304,20 @@ in the failing cases come from the review's hand analysis and trial decks, not f
        drain-to-well diode.
      - minor
      - The datasheet limits every control pin to vdd + 0.3 V (Absolute maximum ratings).
-     - The datasheet. No bench drives the pin with vdd off.
+     - ``make backpower`` (Records, Range pin with vdd unpowered), extracted: with vdd unpowered
+       the pin draws under 1 nA at 0.3 V at every locked corner, and 179 to 215 uA at 1.8 V
+       through 1 kohm, which lifts vdd to 0.46 to 0.55 V.
    * - R27
      - At ff_cold a 10 ns supply edge rings the chokes to 1.97 V across a cascode, and a 100 ns
        edge to 1.80 V.
      - minor
-     - The datasheet states a supply rise time of at least 100 ns.
-     - The datasheet; the start-up bench's 100 ns ramp at every corner shows the start-up at that
-       edge but reads no device voltage. The voltages are the review's.
+     - The datasheet states a supply rise time of at least 100 ns, which holds with the outputs
+       unloaded (design note *A fast supply edge overstresses the cascodes when the outputs are
+       unloaded*).
+     - ``make supply-edge`` (Records, Supply edges), extracted: with the application circuit's
+       loads at most 1.74 V on any cell device after edges of 10 to 100 ns at every locked
+       corner, and a start after 10 ns to 10 ms ramps (100 ms at tt). Unloaded at ff_cold, a
+       10 ns edge gives 2.55 V of cascode Vgd and a 100 ns edge 1.86 V (``--at load_ohm=1meg``).
    * - R28
      - The model's IIP3 kernel is taken at one tone level with the drain taps held ideally, so it
        reads high at ff_cold and at -10 dBm per tone.

@@ -1964,3 +1964,149 @@ the main and compensator pairs stay under 0.44 V of Vds.
 Each run of the compression bench took 20 to 40 s on a shared machine, and ``make compression``
 took about 45 minutes for its 8 two-tones and 128 compression runs, two at a time. Every run
 printed all its figures. The logs are in ``build/compression/``.
+
+Supply edges
+------------
+
+``make supply-edge`` runs two benches at each locked corner in turn, on the extracted
+``dda_core``. The supply edge bench (``signoff sim signoff/dda.toml supply_edge --corner CORNER
+--at edge_ns=10,20,50,100``) ramps vdd from 0 V in edge_ns and feeds both the vdd pin and the
+output chokes, with the board parts and loads of the application circuit, and takes the peak Vds,
+Vgs and Vgd of every cascode, main and compensator device over 2 us at a 50 ps step. The chokes
+ring within that time, but the bias starts only as vg charges the input DC blocks, so the same
+bench is run once more after a 10 ns edge over 60 us at a 1 ns step (``--at after_us=60 --at
+step_ps=1000``), which holds the cells' turn-on. The start-up bench (``signoff sim
+signoff/dda.toml startup --corner CORNER --samples 0 --at tramp=10n,20n,50n,10m``) reads the
+current into the amplifier's own pins 200 us after the same fast edges and after a 10 ms ramp.
+The limit is the 1.95 V of section Output compression.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Highest cascode Vds / Vgd, 10 to 100 ns edges, 2 us (V)
+     - Highest cascode Vds / Vgd, 10 ns edge, 60 us (V)
+     - Highest main or compensator Vds, 60 us (V)
+     - outp, highest (V)
+     - Current 60 us after a 10 ns edge (mA)
+     - Current 200 us after 10 ns, 20 ns, 50 ns and 10 ms ramps (mA)
+   * - tt
+     - 1.531 / 1.720
+     - 1.527 / 1.694
+     - 0.379
+     - 1.829
+     - 33.97
+     - 34.03 at every ramp
+   * - ss_hot
+     - 1.477 / 1.661
+     - 1.474 / 1.645
+     - 0.351
+     - 1.727
+     - 31.57
+     - 31.68 at every ramp
+   * - ss_cold
+     - 1.468 / 1.657
+     - 1.465 / 1.638
+     - 0.372
+     - 1.727
+     - 22.36
+     - 22.48 at every ramp
+   * - ff_cold
+     - 1.580 / 1.741
+     - 1.594 / 1.693
+     - 0.446
+     - 1.930
+     - 36.25
+     - 36.28 at every ramp
+
+The highest voltage on any device after a supply edge is 1.741 V, the Vgd of a cascode at
+ff_cold after a 100 ns edge. The drains follow vdd through the chokes at once while vcas still
+sits near 0.2 V, and the bias, and with it vcas, comes up over the next tens of microseconds as
+vg charges the 1 nF input blocks. A slower edge leaves vcas a little higher behind the drains, so
+the Vgd grows by 0.05 V from 10 to 100 ns. The Vgs of every device stays under 0.94 V. The
+outputs overshoot vdd by at most 30 mV, because the 10 nF output blocks and the 50 ohm loads damp
+the chokes. The start-up bench's start-up share stays under 1.5e-06 % after every ramp. At tt a
+100 ms ramp (``--at tramp=100m``) also starts, with 34.03 mA, and took 10 minutes against about
+a minute for the others, so it is left out of the target.
+
+The review's failing case, 1.97 V across a cascode and 2.31 V at outp after a 10 ns edge at
+ff_cold, is not reproduced with the application circuit's loads. With the outputs unloaded
+(``--at load_ohm=1meg``) the same edges give the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge, ff_cold, outputs unloaded
+     - 10 ns
+     - 20 ns
+     - 50 ns
+     - 100 ns
+   * - cascode Vds, highest (V)
+     - 2.376
+     - 1.619
+     - 1.687
+     - 1.609
+   * - cascode Vgd, highest (V)
+     - 2.547
+     - 1.842
+     - 1.888
+     - 1.855
+   * - outp, highest (V)
+     - 2.929
+     - 1.984
+     - 2.056
+     - 1.948
+
+Without the loads the chokes ring with the drain line's capacitance and the output blocks, and a
+10 ns edge puts 2.55 V between gate and drain of a cascode, over the limit. From 20 to 100 ns the
+peak stays between 1.84 and 1.89 V and does not fall steadily with the edge time, because the
+ringing depends on how the edge meets the period of the choke's resonance. The rise time is
+therefore rated at 100 ns, the slowest of these edges, and not at the 10 ns that the loaded
+outputs allow (``signoff sim signoff/dda.toml supply_edge --corner ff_cold --at
+edge_ns=10,20,50,100 --at load_ohm=1meg``, in two runs).
+
+The 2 us runs took about a minute each and the 60 us runs a few minutes, two at a time on a
+shared machine. Every run printed all its figures. The logs are in ``build/supply_edge/``.
+
+Range pin with vdd unpowered
+----------------------------
+
+``make backpower`` runs the back-power bench (``signoff sim signoff/dda.toml backpower --corner
+CORNER --at level_v=0.3,0.5,1.8``) at every locked corner on the extracted ``dda_core``. The
+supply is left unpowered, with 1 Mohm and 1 nF to ground for a regulator that is off and its
+decoupling, and the range pin is driven to level_v through the 1 kohm of the application circuit.
+The bench reads the pin current, the pin voltage and vdd, averaged over the last 10 us of 40 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pin current at 0.3 V (nA)
+     - Pin current at 0.5 V (nA)
+     - Pin current at 1.8 V (uA)
+     - vdd at 1.8 V (V)
+   * - tt
+     - 0.0068
+     - 0.99
+     - 197.7
+     - 0.502
+   * - ss_hot
+     - 0.33
+     - 38.3
+     - 215.3
+     - 0.545
+   * - ss_cold
+     - 0.0006
+     - 0.015
+     - 179.2
+     - 0.456
+   * - ff_cold
+     - 0.0011
+     - 0.015
+     - 179.1
+     - 0.456
+
+At 0.3 V over the unpowered supply the pull-up's drain-to-well diode carries under 1 nA at every
+corner and vdd stays under 1 uV. A pin driven to 1.8 V forward-biases it, and 179 to 215 uA then
+lift vdd to 0.46 to 0.55 V, where the bias and the range buffer draw the current. The design
+review's trial deck read 282 uA and 0.34 V on a rail of its own. Each run took under a minute.

@@ -123,13 +123,23 @@ sign-off locks. The specification covers 1.7 to 1.9 V and -40 to 85 C.
 | Parameter | Rating |
 |---|---|
 | range pin | vss - 0.3 V to vdd + 0.3 V, also while vdd is unpowered |
-| vdd rise time | at least 100 ns |
+| vdd rise time, 0 V to vdd | at least 100 ns |
 
-A range pin driven above vdd back-powers vdd through its pull-up's drain-to-well diode (about
-282 uA and 0.34 V on an unpowered vdd with the pin at 1.8 V through 1 kohm). A faster supply edge
-rings the output chokes: at ff_cold a 10 ns edge puts 1.97 V across a cascode and a 100 ns edge
-1.80 V. These figures come from the design review's runs on the extracted core (rows R26 and
-R27) and were not repeated here.
+A range pin driven above vdd forward-biases its pull-up's drain-to-well diode and back-powers
+vdd. With vdd unpowered and the pin at 0.3 V the pin draws under 1 nA at every locked corner,
+while a pin at 1.8 V through 1 kohm draws 179 to 215 uA and lifts vdd to 0.46 to 0.55 V
+(extracted, `make backpower`).
+
+A supply edge charges the drains through the output chokes while the bias, and with it the
+cascode gate, is still off. With the load of the application circuit the outputs overshoot vdd
+by at most 30 mV and no device of the cells sees more than 1.74 V after edges of 10 to 100 ns,
+and the amplifier starts after every one of them (extracted, `make supply-edge`). With the
+outputs unloaded the chokes ring: at ff_cold a 10 ns edge puts 2.55 V between the gate and the
+drain of a cascode, edges of 20 and 50 ns 1.84 and 1.89 V, and a 100 ns edge 1.86 V, against the
+1.95 V operating range of the 1.8 V devices (extracted, `signoff sim signoff/dda.toml
+supply_edge --corner ff_cold --at load_ohm=1meg`). The rise time is rated for that case. The slowest ramp simulated, 10 ms at every locked corner
+and 100 ms at tt, starts the amplifier (extracted, `make supply-edge` and the Records document,
+section Supply edges).
 
 ## Electrical characteristics
 
@@ -226,6 +236,8 @@ figures below are read 200 us after the end of a ramp or a dip.
 | Case | Corners and draws | Least current into vdd, outp and outn (mA) | Source |
 |---|---|---|---|
 | supply ramps of 100 ns, 10 us and 1 ms | locked corners, nominal | 22.5 | extracted, `signoff run signoff/dda.toml` |
+| supply ramps of 10, 20 and 50 ns and 10 ms | locked corners, nominal | 22.48 | extracted, `make supply-edge` |
+| 100 ms supply ramp | tt, nominal | 34.03 | extracted, `signoff sim signoff/dda.toml startup --corner tt --samples 0 --at tramp=100m` |
 | 1 ms supply ramp | ss_cold, 50 draws | 17.0 | extracted, `signoff run signoff/dda.toml` |
 | dip to 1.0 V for 1 us from a running state | ss_cold, 50 draws | 17.0 | extracted, `signoff run signoff/dda.toml` |
 | 1 ms and 10 ms ramps, dips to 1.0 V for 1 and 10 us and to 1.1 V for 10 us | ss_cold, 200 draws of seeds 2 and 3 | 16.41 | extracted, `make startup-mismatch`, previous design |
