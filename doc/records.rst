@@ -1881,9 +1881,9 @@ swing into the 25 ohm that each side of the drain line presents, and not by the 
 The constant-gm bias holds g_m over the corners but lets the current fall where the mobility is
 high, so ss_cold carries the least current (22.5 mA into the pins after start-up against 34.0 mA
 at tt, start-up row of ``signoff run signoff/dda.toml``) and compresses 3.6 dB earlier than tt,
-close to the 3.6 dB of that current ratio. The OIP3 lies 11.7 to 15.3 dB above the output P1dB,
-more than the 10 dB of a plain third-order curve, because the compensator cancels most of the
-third-order term at small drive.
+close to the 3.6 dB of that current ratio. The OIP3 lies 10.0 dB (ff_cold, 1.0 GHz) to 15.3 dB
+(ss_hot, 1.0 GHz) above the output P1dB. A plain third-order curve gives about 10 dB, and the
+compensator widens the gap where it cancels the third-order term best.
 
 The two-tones of this run are on the present design, with every tile on its own diodes. They
 read within 0.4 dB of the previous design's (section Two-tone of the whole amplifier), with the
@@ -1960,6 +1960,11 @@ valid), 1.95 V for Vds and Vgs. The same 1.95 V is applied to Vgd.
 The highest device voltage is 1.522 V across a cascode at ff_cold, 2.5 GHz, 0.43 V under the
 limit. The drain taps swing above vdd, to at most 2.21 V, but the cascodes take that swing, and
 the main and compensator pairs stay under 0.44 V of Vds.
+
+The record is settled and resolved. At ff_cold with a 2.5 GHz tone of 0 dBm, 3.6 dB past the
+input P1dB, a 1 ps step moves the output power by 0.0001 dB and a 90 ns record by 0.006 dB, and
+the highest cascode Vds by at most 1 mV (``signoff sim signoff/dda.toml compression --corner
+ff_cold --at tone_ghz=2.5 --at tone_dbm=0 --at step_ps=1,2 --at stop_ns=60,90``).
 
 Each run of the compression bench took 20 to 40 s on a shared machine, and ``make compression``
 took about 45 minutes for its 8 two-tones and 128 compression runs, two at a time. Every run

@@ -287,21 +287,21 @@ range.
 
 | Corner | Two-tone, 1.0 GHz (dBm) | Two-tone, 2.5 GHz (dBm) | Model, 1.0 / 2.5 GHz (dBm) | Model, least of 0.5 to 2.5 GHz (dBm) |
 |---|---|---|---|---|
-| tt | 9.23 | 8.99 | 9.47 / 9.03 | 9.03 |
-| ss_hot | 9.63 | 7.73 | 9.69 / 7.98 | 7.98 |
-| ss_cold | 5.74 | 4.41 | 5.99 / 4.86 | 4.86 |
-| ff_cold | 5.97 | 6.51 | 7.22 / 7.36 | 7.21 |
+| tt | 9.05 | 8.88 | 9.47 / 9.03 | 9.03 |
+| ss_hot | 9.67 | 7.88 | 9.69 / 7.98 | 7.98 |
+| ss_cold | 6.04 | 4.72 | 5.99 / 4.86 | 4.86 |
+| ff_cold | 5.93 | 6.38 | 7.22 / 7.36 | 7.21 |
 
 The model columns come from the amplifier model on the extracted core of the present design, with
 every tile on its own diodes (`signoff run signoff/dda.toml`), and the least of them is the
 specification's IIP3 row. The two-tone columns are transistor runs of the whole amplifier on the
-extracted core of the previous design, in which all tiles shared one tail gate (`make
-twotone-corners`, Records, section Two-tone of the whole amplifier), and were not run again for
-the present design. On that design the model agreed with the two-tone within 0.3 dB at tt, ss_hot
-and ss_cold and read 0.9 to 1.4 dB high at ff_cold. The lowest two-tone figure, +4.41 dBm at
+extracted core of the present design (`make compression`, Records, section Output compression),
+which read within 0.35 dB of the previous design's (`make twotone-corners`, Records, section
+Two-tone of the whole amplifier). The model agrees with them within 0.42 dB at tt, ss_hot and
+ss_cold and reads 0.98 to 1.29 dB high at ff_cold. The lowest two-tone figure, +4.72 dBm at
 ss_cold with tones at 2.5 and 2.6 GHz, is the one to design a system with. The IM3 does not grow
 at exactly 3 dB/dB, because the compensator leaves the fifth order a share of it: from -20 to
--30 dBm per tone the IIP3 moves by -2.4 to +1.8 dB in the same transistor two-tones.
+-30 dBm per tone the IIP3 moves by -2.3 to +1.4 dB in the same transistor two-tones.
 
 The cell IIP3 row of the table is taken at typical from a two-tone of -20 dBm per tone through
 each cell's measured DC transfer, for the worst cell and the worst of 10 mismatch samples. The
