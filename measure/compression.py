@@ -9,7 +9,8 @@ from matplotlib.figure import Figure
 
 from measure.config import ConfigError, corner_names, read_config
 
-# operating range of sky130_fd_pr__nfet_01v8 in the kit's device details (1.8V NMOS FET)
+# Vds and Vgs range of sky130_fd_pr__nfet_01v8 in the SkyWater SKY130 PDK documentation, Device
+# Details, section 1.8V NMOS FET (Operating Voltages where SPICE models are valid)
 LIMIT_V = 1.95
 PAST_P1DB_DB = 3.0
 SMALL_SIGNAL_DB = 0.05
