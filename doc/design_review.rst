@@ -304,14 +304,20 @@ in the failing cases come from the review's hand analysis and trial decks, not f
        drain-to-well diode.
      - minor
      - The datasheet limits every control pin to vdd + 0.3 V (Absolute maximum ratings).
-     - The datasheet. No bench drives the pin with vdd off.
+     - ``make backpower`` (Records, Range pin with vdd unpowered), extracted: with vdd unpowered
+       the pin draws under 1 nA at 0.3 V at every locked corner, and 179 to 215 uA at 1.8 V
+       through 1 kohm, which lifts vdd to 0.46 to 0.55 V.
    * - R27
      - At ff_cold a 10 ns supply edge rings the chokes to 1.97 V across a cascode, and a 100 ns
        edge to 1.80 V.
      - minor
-     - The datasheet states a supply rise time of at least 100 ns.
-     - The datasheet; the start-up bench's 100 ns ramp at every corner shows the start-up at that
-       edge but reads no device voltage. The voltages are the review's.
+     - The datasheet states a supply rise time of at least 100 ns, which holds with the outputs
+       unloaded (design note *A fast supply edge overstresses the cascodes when the outputs are
+       unloaded*).
+     - ``make supply-edge`` (Records, Supply edges), extracted: with the application circuit's
+       loads at most 1.74 V on any cell device after edges of 10 to 100 ns at every locked
+       corner, and a start after 10 ns to 10 ms ramps (100 ms at tt). Unloaded at ff_cold, a
+       10 ns edge gives 2.55 V of cascode Vgd and a 100 ns edge 1.86 V (``--at load_ohm=1meg``).
    * - R28
      - The model's IIP3 kernel is taken at one tone level with the drain taps held ideally, so it
        reads high at ff_cold and at -10 dBm per tone.
@@ -347,9 +353,14 @@ in the failing cases come from the review's hand analysis and trial decks, not f
    * - R30
      - The datasheet gives no output compression point.
      - datasheet
-     - Open. A power sweep at every corner with P1dB, OIP3 and the peak device voltages is not run
-       yet.
-     - No run yet. Listed in ``signoff/pending``.
+     - A power sweep of one tone at 1.0 and 2.5 GHz at every locked corner, to 3 dB past
+       compression, with the two-tone at -20 dBm per tone for the OIP3 and the peak Vds, Vgs and
+       Vgd of every cascode, main and compensator device. The datasheet gives the output P1dB and
+       OIP3 (Output compression).
+     - ``make compression`` (Records, Output compression), extracted: output P1dB +3.03 dBm at
+       tt and 1.0 GHz, from -1.06 dBm (ss_cold, 2.5 GHz) to +3.70 dBm (ff_cold, 2.5 GHz); OIP3
+       +11.65 to +17.78 dBm; highest device voltage 1.52 V across a cascode at ff_cold, under the
+       kit's 1.95 V.
    * - R31, R32, R35
      - The plan's power-down: vg must be left high-impedance, the tails must ramp down over at
        least 100 ns, and the leakage must be judged at ff, 1.9 V, 85 C with the range pin low.

@@ -1976,3 +1976,333 @@ bench). With xrfilt replaced by 1 ohm in a scratch copy, the sp bench gives 2.36
 and 3.57 and 8.09 at ss_cold, and the celltone bench 9.93 dBm, the previous design's figures. The
 model's least IIP3 moves by -0.14 to +0.45 dB over the corners, much of it from the tile diodes'
 0.5 to 0.8 % shift of the tail currents at the extreme corners (Bias at the locked corners).
+
+Output compression
+------------------
+
+``make compression`` runs two benches at each locked corner in turn, on the extracted
+``dda_core``: the two-tone bench with the lower tone at 1.0 and 2.5 GHz (``signoff sim
+signoff/dda.toml twotone --corner CORNER --at tone_ghz=1.0,2.5``) and the compression bench at
+the same two frequencies over 16 available input powers from -25 to +4 dBm (``signoff sim
+signoff/dda.toml compression --corner CORNER --at tone_ghz=1.0,2.5 --at tone_dbm=...``). Then
+``make compression-report`` (``measure/compression.py``) reads every corner's logs, prints the
+tables below and draws ``doc/dda_p1db.png``. ``COMPRESSION_CORNERS`` reruns some corners alone.
+
+The compression bench drives the high range with one tone from a 100 ohm differential source
+into 50 ohm loads a side, through the board parts of the transient bench. The tone rises under a
+2 ns raised-cosine envelope, so that a large tone leaves no net charge on the DC blocks, and the
+record runs 60 ns at a 2 ps step, because the cells' mean current rises with the drive and the
+drains recover from that step through the chokes in about 20 ns. The post script takes the tone
+of v(outp) - v(outn) and of the source EMF over the last 10 ns, and the input power is the
+available power of the source. The small-signal gain is the gain at -25 dBm, and the input P1dB
+is found by linear interpolation between the two powers around the 1 dB drop. The output P1dB is
+the input P1dB plus the small-signal gain less 1 dB. The OIP3 is the two-tone's IIP3 at -20 dBm
+per tone plus its own tone gain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tone (GHz)
+     - Small-signal gain (dB)
+     - Input P1dB (dBm)
+     - Output P1dB (dBm)
+     - IIP3 at -20 dBm (dBm)
+     - OIP3 (dBm)
+   * - tt
+     - 1.0
+     - 8.05
+     - -4.03
+     - 3.03
+     - 9.05
+     - 17.13
+   * - ss_hot
+     - 1.0
+     - 8.14
+     - -4.63
+     - 2.51
+     - 9.67
+     - 17.78
+   * - ss_cold
+     - 1.0
+     - 7.69
+     - -7.28
+     - -0.59
+     - 6.04
+     - 13.68
+   * - ff_cold
+     - 1.0
+     - 7.46
+     - -3.00
+     - 3.46
+     - 5.93
+     - 13.48
+   * - tt
+     - 2.5
+     - 7.95
+     - -4.15
+     - 2.81
+     - 8.88
+     - 16.84
+   * - ss_hot
+     - 2.5
+     - 7.30
+     - -4.41
+     - 1.89
+     - 7.88
+     - 15.13
+   * - ss_cold
+     - 2.5
+     - 7.02
+     - -7.08
+     - -1.06
+     - 4.72
+     - 11.65
+   * - ff_cold
+     - 2.5
+     - 8.28
+     - -3.58
+     - 3.70
+     - 6.38
+     - 14.74
+
+The output P1dB lies between -1.06 dBm (ss_cold, 2.5 GHz) and +3.70 dBm (ff_cold, 2.5 GHz), and
++3.03 dBm at typical at 1.0 GHz. Compression is set by the tail currents, which limit the current
+swing into the 25 ohm that each side of the drain line presents, and not by the drain headroom.
+The constant-gm bias holds g_m over the corners but lets the current fall where the mobility is
+high, so ss_cold carries the least current (22.5 mA into the pins after start-up against 34.0 mA
+at tt, start-up row of ``signoff run signoff/dda.toml``) and compresses 3.6 dB earlier than tt,
+close to the 3.6 dB of that current ratio. The OIP3 lies 10.0 dB (ff_cold, 1.0 GHz) to 15.3 dB
+(ss_hot, 1.0 GHz) above the output P1dB. A plain third-order curve gives about 10 dB, and the
+compensator widens the gap where it cancels the third-order term best.
+
+The two-tones of this run are on the present design, with every tile on its own diodes. They
+read within 0.4 dB of the previous design's (section Two-tone of the whole amplifier), with the
+lowest IIP3 +4.72 dBm at ss_cold with tones at 2.5 and 2.6 GHz. Their spread over windows,
+``iip3_spread_db``, is 0.011 to 0.037 dB, against at most 0.005 dB on the previous design, so the
+OIP3 is good to about 0.05 dB.
+
+The peak device voltages are taken over the whole record of every power up to the first power at
+least 3 dB past the input P1dB, which is -4 dBm at ss_cold, -1 dBm at tt and ss_hot and +1 or
+0 dBm at ff_cold. They cover both devices of every cascode, main and compensator pair in both
+segments of all four cells, as magnitudes of the drain, gate and source nodes of the extracted
+netlist. The limit is the operating range of sky130_fd_pr__nfet_01v8 in the SkyWater SKY130 PDK
+documentation, Device Details, section 1.8V NMOS FET (Operating Voltages where SPICE models are
+valid), 1.95 V for Vds and Vgs. The same 1.95 V is applied to Vgd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tone (GHz)
+     - Cascode Vds / Vgs / Vgd (V)
+     - Main pair Vds / Vgs / Vgd (V)
+     - Compensator Vds / Vgs / Vgd (V)
+     - Drain tap (V)
+   * - tt
+     - 1.0
+     - 1.378 / 0.912 / 0.621
+     - 0.423 / 1.048 / 0.841
+     - 0.277 / 0.882 / 0.694
+     - 2.095
+   * - ss_hot
+     - 1.0
+     - 1.265 / 0.940 / 0.484
+     - 0.424 / 1.073 / 0.865
+     - 0.268 / 0.895 / 0.717
+     - 1.995
+   * - ss_cold
+     - 1.0
+     - 1.352 / 0.925 / 0.539
+     - 0.318 / 1.029 / 0.867
+     - 0.207 / 0.907 / 0.762
+     - 1.903
+   * - ff_cold
+     - 1.0
+     - 1.512 / 0.855 / 0.782
+     - 0.411 / 1.036 / 0.853
+     - 0.278 / 0.876 / 0.727
+     - 2.197
+   * - tt
+     - 2.5
+     - 1.378 / 0.916 / 0.619
+     - 0.434 / 1.052 / 0.839
+     - 0.279 / 0.904 / 0.706
+     - 2.098
+   * - ss_hot
+     - 2.5
+     - 1.258 / 0.944 / 0.472
+     - 0.428 / 1.079 / 0.864
+     - 0.261 / 0.919 / 0.737
+     - 1.983
+   * - ss_cold
+     - 2.5
+     - 1.349 / 0.928 / 0.533
+     - 0.320 / 1.034 / 0.867
+     - 0.203 / 0.924 / 0.776
+     - 1.896
+   * - ff_cold
+     - 2.5
+     - 1.522 / 0.860 / 0.793
+     - 0.422 / 1.035 / 0.836
+     - 0.280 / 0.887 / 0.723
+     - 2.212
+
+The highest device voltage is 1.522 V across a cascode at ff_cold, 2.5 GHz, 0.43 V under the
+limit. The drain taps swing above vdd, to at most 2.21 V, but the cascodes take that swing, and
+the main and compensator pairs stay under 0.44 V of Vds.
+
+The record is settled and resolved. At ff_cold with a 2.5 GHz tone of 0 dBm, 3.6 dB past the
+input P1dB, a 1 ps step moves the output power by 0.0001 dB and a 90 ns record by 0.006 dB, and
+the highest cascode Vds by at most 1 mV (``signoff sim signoff/dda.toml compression --corner
+ff_cold --at tone_ghz=2.5 --at tone_dbm=0 --at step_ps=1,2 --at stop_ns=60,90``).
+
+Each run of the compression bench took 20 to 40 s on a shared machine, and ``make compression``
+took about 45 minutes for its 8 two-tones and 128 compression runs, two at a time. Every run
+printed all its figures. The logs are in ``build/compression/``.
+
+Supply edges
+------------
+
+``make supply-edge`` runs two benches at each locked corner in turn, on the extracted
+``dda_core``. The supply edge bench (``signoff sim signoff/dda.toml supply_edge --corner CORNER
+--at edge_ns=10,20,50,100``) ramps vdd from 0 V in edge_ns and feeds both the vdd pin and the
+output chokes, with the board parts and loads of the application circuit, and takes the peak Vds,
+Vgs and Vgd of every cascode, main and compensator device over 2 us at a 50 ps step. The chokes
+ring within that time, but the bias starts only as vg charges the input DC blocks, so the same
+bench is run once more after a 10 ns edge over 60 us at a 1 ns step (``--at after_us=60 --at
+step_ps=1000``), which holds the cells' turn-on. The start-up bench (``signoff sim
+signoff/dda.toml startup --corner CORNER --samples 0 --at tramp=10n,20n,50n,10m``) reads the
+current into the amplifier's own pins 200 us after the same fast edges and after a 10 ms ramp.
+The limit is the 1.95 V of section Output compression.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Highest cascode Vds / Vgd, 10 to 100 ns edges, 2 us (V)
+     - Highest cascode Vds / Vgd, 10 ns edge, 60 us (V)
+     - Highest main or compensator Vds, 60 us (V)
+     - outp, highest (V)
+     - Current 60 us after a 10 ns edge (mA)
+     - Current 200 us after 10 ns, 20 ns, 50 ns and 10 ms ramps (mA)
+   * - tt
+     - 1.531 / 1.720
+     - 1.527 / 1.694
+     - 0.379
+     - 1.829
+     - 33.97
+     - 34.03 at every ramp
+   * - ss_hot
+     - 1.477 / 1.661
+     - 1.474 / 1.645
+     - 0.351
+     - 1.727
+     - 31.57
+     - 31.68 at every ramp
+   * - ss_cold
+     - 1.468 / 1.657
+     - 1.465 / 1.638
+     - 0.372
+     - 1.727
+     - 22.36
+     - 22.48 at every ramp
+   * - ff_cold
+     - 1.580 / 1.741
+     - 1.594 / 1.693
+     - 0.446
+     - 1.930
+     - 36.25
+     - 36.28 at every ramp
+
+The highest voltage on any device after a supply edge is 1.741 V, the Vgd of a cascode at
+ff_cold after a 100 ns edge. The drains follow vdd through the chokes at once while vcas still
+sits near 0.2 V, and the bias, and with it vcas, comes up over the next tens of microseconds as
+vg charges the 1 nF input blocks. A slower edge leaves vcas a little higher behind the drains, so
+the Vgd grows by 0.05 V from 10 to 100 ns. The Vgs of every device stays under 0.94 V. The
+outputs overshoot vdd by at most 30 mV, because the 10 nF output blocks and the 50 ohm loads damp
+the chokes. The start-up bench's start-up share stays under 1.5e-06 % after every ramp. At tt a
+100 ms ramp (``--at tramp=100m``) also starts, with 34.03 mA, and took 10 minutes against about
+a minute for the others, so it is left out of the target.
+
+The review's failing case, 1.97 V across a cascode and 2.31 V at outp after a 10 ns edge at
+ff_cold, is not reproduced with the application circuit's loads. With the outputs unloaded
+(``--at load_ohm=1meg``) the same edges give the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge, ff_cold, outputs unloaded
+     - 10 ns
+     - 20 ns
+     - 50 ns
+     - 100 ns
+   * - cascode Vds, highest (V)
+     - 2.376
+     - 1.619
+     - 1.687
+     - 1.609
+   * - cascode Vgd, highest (V)
+     - 2.547
+     - 1.842
+     - 1.888
+     - 1.855
+   * - outp, highest (V)
+     - 2.929
+     - 1.984
+     - 2.056
+     - 1.948
+
+Without the loads the chokes ring with the drain line's capacitance and the output blocks, and a
+10 ns edge puts 2.55 V between gate and drain of a cascode, over the limit. From 20 to 100 ns the
+peak stays between 1.84 and 1.89 V and does not fall steadily with the edge time, because the
+ringing depends on how the edge meets the period of the choke's resonance. The rise time is
+therefore rated at 100 ns, the slowest of these edges, and not at the 10 ns that the loaded
+outputs allow (``signoff sim signoff/dda.toml supply_edge --corner ff_cold --at
+edge_ns=10,20,50,100 --at load_ohm=1meg``, in two runs).
+
+The 2 us runs took about a minute each and the 60 us runs a few minutes, two at a time on a
+shared machine. Every run printed all its figures. The logs are in ``build/supply_edge/``.
+
+Range pin with vdd unpowered
+----------------------------
+
+``make backpower`` runs the back-power bench (``signoff sim signoff/dda.toml backpower --corner
+CORNER --at level_v=0.3,0.5,1.8``) at every locked corner on the extracted ``dda_core``. The
+supply is left unpowered, with 1 Mohm and 1 nF to ground for a regulator that is off and its
+decoupling, and the range pin is driven to level_v through the 1 kohm of the application circuit.
+The bench reads the pin current, the pin voltage and vdd, averaged over the last 10 us of 40 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pin current at 0.3 V (nA)
+     - Pin current at 0.5 V (nA)
+     - Pin current at 1.8 V (uA)
+     - vdd at 1.8 V (V)
+   * - tt
+     - 0.0068
+     - 0.99
+     - 197.7
+     - 0.502
+   * - ss_hot
+     - 0.33
+     - 38.3
+     - 215.3
+     - 0.545
+   * - ss_cold
+     - 0.0006
+     - 0.015
+     - 179.2
+     - 0.456
+   * - ff_cold
+     - 0.0011
+     - 0.015
+     - 179.1
+     - 0.456
+
+At 0.3 V over the unpowered supply the pull-up's drain-to-well diode carries under 1 nA at every
+corner and vdd stays under 1 uV. A pin driven to 1.8 V forward-biases it, and 179 to 215 uA then
+lift vdd to 0.46 to 0.55 V, where the bias and the range buffer draw the current. The design
+review's trial deck read 282 uA and 0.34 V on a rail of its own. Each run took under a minute.

@@ -123,13 +123,23 @@ sign-off locks. The specification covers 1.7 to 1.9 V and -40 to 85 C.
 | Parameter | Rating |
 |---|---|
 | range pin | vss - 0.3 V to vdd + 0.3 V, also while vdd is unpowered |
-| vdd rise time | at least 100 ns |
+| vdd rise time, 0 V to vdd | at least 100 ns |
 
-A range pin driven above vdd back-powers vdd through its pull-up's drain-to-well diode (about
-282 uA and 0.34 V on an unpowered vdd with the pin at 1.8 V through 1 kohm). A faster supply edge
-rings the output chokes: at ff_cold a 10 ns edge puts 1.97 V across a cascode and a 100 ns edge
-1.80 V. These figures come from the design review's runs on the extracted core (rows R26 and
-R27) and were not repeated here.
+A range pin driven above vdd forward-biases its pull-up's drain-to-well diode and back-powers
+vdd. With vdd unpowered and the pin at 0.3 V the pin draws under 1 nA at every locked corner,
+while a pin at 1.8 V through 1 kohm draws 179 to 215 uA and lifts vdd to 0.46 to 0.55 V
+(extracted, `make backpower`).
+
+A supply edge charges the drains through the output chokes while the bias, and with it the
+cascode gate, is still off. With the load of the application circuit the outputs overshoot vdd
+by at most 30 mV and no device of the cells sees more than 1.74 V after edges of 10 to 100 ns,
+and the amplifier starts after every one of them (extracted, `make supply-edge`). With the
+outputs unloaded the chokes ring: at ff_cold a 10 ns edge puts 2.55 V between the gate and the
+drain of a cascode, edges of 20 and 50 ns 1.84 and 1.89 V, and a 100 ns edge 1.86 V, against the
+1.95 V operating range of the 1.8 V devices (extracted, `signoff sim signoff/dda.toml
+supply_edge --corner ff_cold --at load_ohm=1meg`). The rise time is rated for that case. The slowest ramp simulated, 10 ms at every locked corner
+and 100 ms at tt, starts the amplifier (extracted, `make supply-edge` and the Records document,
+section Supply edges).
 
 ## Electrical characteristics
 
@@ -226,6 +236,8 @@ figures below are read 200 us after the end of a ramp or a dip.
 | Case | Corners and draws | Least current into vdd, outp and outn (mA) | Source |
 |---|---|---|---|
 | supply ramps of 100 ns, 10 us and 1 ms | locked corners, nominal | 22.5 | extracted, `signoff run signoff/dda.toml` |
+| supply ramps of 10, 20 and 50 ns and 10 ms | locked corners, nominal | 22.48 | extracted, `make supply-edge` |
+| 100 ms supply ramp | tt, nominal | 34.03 | extracted, `signoff sim signoff/dda.toml startup --corner tt --samples 0 --at tramp=100m` |
 | 1 ms supply ramp | ss_cold, 50 draws | 17.0 | extracted, `signoff run signoff/dda.toml` |
 | dip to 1.0 V for 1 us from a running state | ss_cold, 50 draws | 17.0 | extracted, `signoff run signoff/dda.toml` |
 | 1 ms and 10 ms ramps, dips to 1.0 V for 1 and 10 us and to 1.1 V for 10 us | ss_cold, 200 draws of seeds 2 and 3 | 16.41 | extracted, `make startup-mismatch`, previous design |
@@ -252,6 +264,22 @@ typical only.
 The schematic gives the same 107.4 mW at that crossing (`make crossings`). The crossings were run on the previous design, whose tiles shared one tail gate, and not again since; the present design draws 0.13 mA more at tt for the vg replica's own diode. The crossings run is
 kept in the Records document, section Crossings of the specification's ranges.
 
+## Supply rejection
+
+A sine of 10 mV amplitude on vdd, which feeds both the vdd pin and the output chokes, puts
+sidebands on the output around a 1 GHz tone of -20 dBm in the high range. The figures are taken
+at tt only.
+
+| Ripple frequency | Lower / upper sideband (dBc) | Ripple on the tail gates, segment A / B (mV) | Ripple of the current into vdd, outp and outn (mA) | Source |
+|---|---|---|---|---|
+| 1 MHz | -62.29 / -61.85 | 0.238 / 0.24 | 0.086 | extracted, `make ripple` |
+| 100 MHz | -61.63 / -61.67 | 0.080 / 0.922 | 0.161 | extracted, `make ripple` |
+
+At 100 MHz an RC filter on segment A's tail gates takes their ripple down, and segment B's tail
+gates, whose node is kept small for the range settle, set the sidebands. At 1 MHz the ripple
+enters through the bias itself as a small change of gain with the supply. The Records document
+gives the runs in section Supply rejection.
+
 ## Linearity
 
 The input IP3 is stated for two tones 100 MHz apart of -20 dBm available power each, in the high
@@ -259,21 +287,21 @@ range.
 
 | Corner | Two-tone, 1.0 GHz (dBm) | Two-tone, 2.5 GHz (dBm) | Model, 1.0 / 2.5 GHz (dBm) | Model, least of 0.5 to 2.5 GHz (dBm) |
 |---|---|---|---|---|
-| tt | 9.23 | 8.99 | 9.47 / 9.03 | 9.03 |
-| ss_hot | 9.63 | 7.73 | 9.69 / 7.98 | 7.98 |
-| ss_cold | 5.74 | 4.41 | 5.99 / 4.86 | 4.86 |
-| ff_cold | 5.97 | 6.51 | 7.22 / 7.36 | 7.21 |
+| tt | 9.05 | 8.88 | 9.47 / 9.03 | 9.03 |
+| ss_hot | 9.67 | 7.88 | 9.69 / 7.98 | 7.98 |
+| ss_cold | 6.04 | 4.72 | 5.99 / 4.86 | 4.86 |
+| ff_cold | 5.93 | 6.38 | 7.22 / 7.36 | 7.21 |
 
 The model columns come from the amplifier model on the extracted core of the present design, with
 every tile on its own diodes (`signoff run signoff/dda.toml`), and the least of them is the
 specification's IIP3 row. The two-tone columns are transistor runs of the whole amplifier on the
-extracted core of the previous design, in which all tiles shared one tail gate (`make
-twotone-corners`, Records, section Two-tone of the whole amplifier), and were not run again for
-the present design. On that design the model agreed with the two-tone within 0.3 dB at tt, ss_hot
-and ss_cold and read 0.9 to 1.4 dB high at ff_cold. The lowest two-tone figure, +4.41 dBm at
+extracted core of the present design (`make compression`, Records, section Output compression),
+which read within 0.35 dB of the previous design's (`make twotone-corners`, Records, section
+Two-tone of the whole amplifier). The model agrees with them within 0.42 dB at tt, ss_hot and
+ss_cold and reads 0.98 to 1.29 dB high at ff_cold. The lowest two-tone figure, +4.72 dBm at
 ss_cold with tones at 2.5 and 2.6 GHz, is the one to design a system with. The IM3 does not grow
 at exactly 3 dB/dB, because the compensator leaves the fifth order a share of it: from -20 to
--30 dBm per tone the IIP3 moves by -2.4 to +1.8 dB in the same transistor two-tones.
+-30 dBm per tone the IIP3 moves by -2.3 to +1.4 dB in the same transistor two-tones.
 
 The cell IIP3 row of the table is taken at typical from a two-tone of -20 dBm per tone through
 each cell's measured DC transfer, for the worst cell and the worst of 10 mismatch samples. The
@@ -291,6 +319,33 @@ mismatch moves all four cells of a draw together (Known limitations).
 The lowest sample over the crossings of the specification's ranges was +4.20 dBm on the previous design, whose tiles shared one tail gate, at ss, 1.7 V,
 -40 C with low resistors and capacitors (extracted, `make crossings CROSSING_VIEW=`). Mismatch is
 not in the two-tone or the model figures, which are taken without it.
+
+## Output compression
+
+The output figures are taken with one tone for the compression point and with two tones 100 MHz
+apart of -20 dBm each for the intercept, in the high range. The OIP3 is the two-tone's IIP3 plus
+its tone gain.
+
+| Parameter | Conditions | Min | Typ (tt) | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Output P1dB | 1.0 GHz | -0.59 (ss_cold) | 3.03 | 3.46 (ff_cold) | dBm | extracted, `make compression` |
+| Output P1dB | 2.5 GHz | -1.06 (ss_cold) | 2.81 | 3.70 (ff_cold) | dBm | extracted, `make compression` |
+| OIP3 | tones at 1.0 and 1.1 GHz | 13.48 (ff_cold) | 17.13 | 17.78 (ss_hot) | dBm | extracted, `make compression` |
+| OIP3 | tones at 2.5 and 2.6 GHz | 11.65 (ss_cold) | 16.84 | 16.84 (tt) | dBm | extracted, `make compression` |
+| Peak device voltage | any cascode, main or compensator device, up to 3 dB past the input P1dB | | 1.38 | 1.52 (ff_cold) | V | extracted, `make compression` |
+
+Min and max are taken over the four locked corners. The tail currents set the compression point,
+so it follows the bias current, which is least at ss_cold. Up to 3 dB past compression no
+device of the cells sees more than 1.52 V between any two of its drain, gate and source, against
+the 1.95 V operating range of the kit's 1.8 V nfet (SkyWater SKY130 PDK documentation, Device
+Details, section 1.8V NMOS FET). The corner-by-corner figures are in the Records document,
+section Output compression.
+
+![output power and gain against input power](dda_p1db.png)
+
+*Output power and gain of a 1 GHz tone at tt and at ss_cold, the corner of the lowest output P1dB,
+with the small-signal lines dotted and the 1 dB points marked. Extracted core, `make compression`,
+drawn by `measure/compression.py`.*
 
 ## Typical curves
 
