@@ -360,7 +360,7 @@ in the failing cases come from the review's hand analysis and trial decks, not f
      - ``make compression`` (Records, Output compression), extracted: output P1dB +3.03 dBm at
        tt and 1.0 GHz, from -1.06 dBm (ss_cold, 2.5 GHz) to +3.70 dBm (ff_cold, 2.5 GHz); OIP3
        +11.65 to +17.78 dBm; highest device voltage 1.52 V across a cascode at ff_cold, under the
-       kit's 1.95 V.
+       1.95 V device-stress budget.
    * - R31, R32, R35
      - The plan's power-down: vg must be left high-impedance, the tails must ramp down over at
        least 100 ns, and the leakage must be judged at ff, 1.9 V, 85 C with the range pin low.

@@ -2086,9 +2086,10 @@ The peak device voltages are taken over the whole record of every power up to th
 least 3 dB past the input P1dB, which is -4 dBm at ss_cold, -1 dBm at tt and ss_hot and +1 or
 0 dBm at ff_cold. They cover both devices of every cascode, main and compensator pair in both
 segments of all four cells, as magnitudes of the drain, gate and source nodes of the extracted
-netlist. The limit is the operating range of sky130_fd_pr__nfet_01v8 in the SkyWater SKY130 PDK
-documentation, Device Details, section 1.8V NMOS FET (Operating Voltages where SPICE models are
-valid), 1.95 V for Vds and Vgs. The same 1.95 V is applied to Vgd.
+netlist. The limit is the device-stress budget of *Distributed driver amplifier: architecture*
+(section Budgets), 1.95 V for sky130_fd_pr__nfet_01v8, which is applied to Vds, Vgs and Vgd
+alike. The kit installed here carries no device documentation, so the figure is taken from the
+budget and was not read from the foundry's own tables.
 
 .. list-table::
    :header-rows: 1

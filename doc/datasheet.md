@@ -337,8 +337,8 @@ its tone gain.
 Min and max are taken over the four locked corners. The tail currents set the compression point,
 so it follows the bias current, which is least at ss_cold. Up to 3 dB past compression no
 device of the cells sees more than 1.52 V between any two of its drain, gate and source, against
-the 1.95 V operating range of the kit's 1.8 V nfet (SkyWater SKY130 PDK documentation, Device
-Details, section 1.8V NMOS FET). The corner-by-corner figures are in the Records document,
+the 1.95 V device-stress budget of the 1.8 V nfet (*Distributed driver amplifier: architecture*,
+section Budgets). The corner-by-corner figures are in the Records document,
 section Output compression.
 
 ![output power and gain against input power](dda_p1db.png)
