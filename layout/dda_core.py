@@ -54,6 +54,7 @@ KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A"
 TECH_LEF = KIT / "libs.ref" / "sky130_fd_sc_hd" / "techlef" / "sky130_fd_sc_hd__nom.tlef"
 WIRE_MODELS = KIT / "libs.tech" / "ngspice" / "sky130_fd_pr__model__r+c.model.spice"
 WIRE_CORNERS = KIT / "libs.tech" / "ngspice" / "r+c"
+MAGIC_TECH = KIT / "libs.tech" / "magic" / "sky130A.tech"
 
 # layer names of this script as the tech LEF spells them, and as the kit's wire models do
 LEF_NAMES = {"met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4",
@@ -119,6 +120,146 @@ def hot_factors():
             raise KitError(f"the kit's wire models give no {missing} for {layer}") from None
         factors[layer] = (temperature, corner)
     return factors
+
+
+# resistances of the gate path (ohm per square, or per cut): the tech LEF's layer, the kit's
+# wire-model parameter and Magic's extraction name of each, of which the largest typical value
+# is taken; the high corner takes the larger of the wire models' two high-resistance corners
+GATE_SOURCES = {
+    "poly": (None, "rp1", r"resist \(allpolynonres\)/active"),
+    "licon": (None, "rcp1", r"contact pc,xpc"),
+    "li1": ("li1", "rl1", None),
+    "mcon": ("mcon", "rcl1", None),
+    "met1": ("met1", "rm1", None),
+    "via1": ("via", "rcvia", None),
+    "met2": ("met2", "rm2", None),
+    "via2": ("via2", "rcvia2", None),
+    "met4": ("met4", "rm4", None),
+    "via3": ("via3", "rcvia3", None),
+}
+
+
+def lef_resistance(name, path=TECH_LEF):
+    block = re.search(rf"^LAYER {name}\s*$(.*?)^END {name}\s*$", path.read_text(), re.MULTILINE | re.DOTALL)
+    value = block and re.search(r"^\s*RESISTANCE (?:RPERSQ )?([0-9.]+)", block.group(1), re.MULTILINE)
+    if not value:
+        raise KitError(f"{path} gives no resistance for {name}")
+    return float(value.group(1))
+
+
+@cache
+def gate_values(corner="typical"):
+    """Sheet and cut resistances of the gate path, with where each was read."""
+    if corner == "typical":
+        models = [kit_parameters(WIRE_CORNERS / "res_typical__cap_typical.spice")]
+    else:
+        models = [kit_parameters(WIRE_CORNERS / name) for name in ("res_high__cap_high.spice", "res_high__cap_low.spice")]
+    magic = MAGIC_TECH.read_text() if corner == "typical" and MAGIC_TECH.is_file() else None
+    if corner == "typical" and magic is None:
+        raise KitError(f"no Magic tech file at {MAGIC_TECH}")
+    values = {}
+    for layer, (lef, model, extraction) in GATE_SOURCES.items():
+        found = [(model_values[model], "wire models") for model_values in models if model in model_values]
+        if not found:
+            raise KitError(f"the kit's wire models give no {model} for {layer}")
+        if corner == "typical" and lef:
+            found.append((lef_resistance(lef), "tech LEF"))
+        if magic is not None and extraction:
+            match = re.search(rf"^\s*{extraction}\s+([0-9]+)", magic, re.MULTILINE)
+            if not match:
+                raise KitError(f"{MAGIC_TECH} gives no {extraction}")
+            found.append((float(match.group(1)) / 1000, "Magic"))
+        values[layer] = max(found)
+    return values
+
+
+def cuts_in(lower, width, height):
+    """How many cuts via() puts from metal lower up into a box of this size."""
+    _, size, space, below, above = CUTS[lower]
+    margin = max(below, above)
+    return cut_count(width - 2 * margin, size, space) * cut_count(height - 2 * margin, size, space)
+
+
+def segment_resistance(sheet, ends, loads):
+    """Effective resistance of a strip fed at ends (one or two x positions) that delivers loads.
+
+    loads are (x, share of the tap's current). The figure is the power that the strip takes
+    over the square of the tap's current, so the strips of a tap add.
+    """
+    total = 0.0
+    for x, share in loads:
+        for x_other, share_other in loads:
+            if len(ends) == 2:
+                a, b = ends
+                low, high = sorted((x, x_other))
+                shared = (low - a) * (b - high) / (b - a)
+            else:
+                shared = min(abs(x - ends[0]), abs(x_other - ends[0]))
+            total += share * share_other * sheet * shared
+    return total
+
+
+def gate_resistance(gate, tap_length, corner="typical"):
+    """Drawn gate resistance of one tap, with its terms.
+
+    Every finger is fed from both ends, the south end through its neck, the bar, the bar's licons,
+    the met1 strip and the south track, the north end the same way through the gap mcons, the
+    risers and the north track. The tracks meet on the met4 tap, which runs on to the pin. With
+    rs and rn the south and north paths and rf the fingers of the tap in parallel, a distributed
+    finger fed from both ends takes a share i = (rn + rf / 2) / (rs + rn + rf) from the south,
+    and the tap is rs i + rf (i / 2 - 1 / 6) plus the met4 to the pin (rf / 12 when rs = rn = 0,
+    rs + rf / 3 when the north end is open).
+    """
+    values = {layer: value for layer, (value, _) in gate_values(corner).items()}
+    fingers, bars, l = gate["fingers"], gate["bars"], gate["l"]
+    poly = values["poly"]
+    finger = poly * gate["w"] / l / fingers
+    neck = poly * BAR_GAP / l / fingers
+    bar = poly * (BAR_LICON - BAR_GAP) / (LICON + LICON_SPACE) / fingers
+
+    def track(track_width, length, parallel=0.0):
+        sheet = 1 / (track_width / values["met2"] + parallel / values["met1"])
+        return sheet * length / 12
+
+    def stack(track_width):
+        return (values["via2"] / cuts_in("met2", GATE_STACK, track_width)
+                + values["via3"] / cuts_in("met3", GATE_STACK, track_width))
+
+    south, north = bars["south"], bars["north"]
+    strip = BAR_EDGE - (BAR_LICON - 0.08)
+    south_terms = {
+        "neck": neck,
+        "bar": bar,
+        "licons": values["licon"] / south["licons_over_islands"],
+        "mcons": values["mcon"] / south["mcons"],
+        "via1": values["via1"] / south["via1"],
+        "track": track(gate["south"].width, bars["length"], strip),
+        "via stack": stack(gate["south"].width),
+    }
+    gaps = bars["gap_positions"]
+    loads = [(x, 1 / fingers) for x in gate["finger_x"]]
+    pieces = [([gaps[0]], bars["start"], gaps[0])] + [([a, b], a, b) for a, b in zip(gaps, gaps[1:])]
+    pieces.append(([gaps[-1]], gaps[-1], bars["end"]))
+    li1 = sum(segment_resistance(values["li1"] / strip, feeds, [(x, share) for x, share in loads if low <= x <= high])
+              for feeds, low, high in pieces)
+    risers = len(gaps)
+    north_terms = {
+        "neck": neck,
+        "bar": bar,
+        "licons": values["licon"] / north["licons_over_islands"],
+        "li1": li1,
+        "mcons": values["mcon"] / north["mcons"],
+        "risers": (values["met1"] * north["riser"] / BAR_RISER + values["via1"] / (north["via1"] / risers)) / risers,
+        "track": track(gate["north"].width, gaps[-1] - gaps[0]),
+        "via stack": stack(gate["north"].width),
+        "met4 up": values["met4"] * (gate["north"].y - gate["south"].y) / GATE_TAP,
+    }
+    rs, rn = sum(south_terms.values()), sum(north_terms.values())
+    share = (rn + finger / 2) / (rs + rn + finger)
+    fed = rs * share + finger * (share / 2 - 1 / 6)
+    tap = values["met4"] * tap_length / GATE_TAP
+    return {"fingers": finger, "south": south_terms, "north": north_terms, "rs": rs, "rn": rn, "share": share,
+            "both ends": fed, "tap": tap, "total": fed + tap}
 
 
 # design currents (mA)
@@ -236,6 +377,10 @@ TAP_HEIGHT = 0.29
 TAP_GAP = 0.65  # room for the dummy heads between the diffusion and the tap strip
 DUMMY_LICON = 0.235  # licon.9 with psdm.5a, poly contact to p diffusion
 IMPLANT_MARGIN = 0.125
+BAR_GAP = POLY_ENDCAP  # gate bar from the diffusion
+BAR_LICON = DUMMY_LICON  # gate bar's licon row from the diffusion, licon.14 and licon.9
+BAR_EDGE = BAR_LICON + LICON + 0.08  # far edge of a gate bar
+BAR_RISER = 0.3  # met1 from a north gate bar to its track, between the S/D straps
 
 RES_HEAD = 2.16
 RES_SLOT = (0.19, 2.0)
@@ -397,6 +542,7 @@ class Row:
     tap: Tap | None = None
     well: tuple | None = None
     contacts: tuple = ()
+    bars: dict = field(default_factory=dict)
 
 
 def row_pitch(l):
@@ -423,7 +569,8 @@ def row_extent(device, islands, w, l, **options):
 
 def mos_row(cell, device, islands, w, l, x, y, sd_side="north", widths=None, currents=None,
             finger_currents=None, sd_order=None, gate_order=None, tap=True, tap_net=None, track_span=None,
-            island_pitches=2, tap_extend=1.2, dummies=True, strap=STRAP, first_tier=0, local_nets=()):
+            island_pitches=2, tap_extend=1.2, dummies=True, strap=STRAP, first_tier=0, local_nets=(),
+            gate_bars=False):
     """Multi-finger nfet or pfet row.
 
     islands is a list of [sd, gate, sd, ..., sd] net sequences. x is the centre of the
@@ -450,6 +597,16 @@ def mos_row(cell, device, islands, w, l, x, y, sd_side="north", widths=None, cur
     local_nets get no track. Their columns keep a met1 strap over the diffusion only (its
     y range is returned as Row.contacts), and a gate of a local net is strapped on met1 to
     the column of the same net beside it, which makes a diode of a one-column unit.
+
+    gate_bars contacts every finger at both ends, for a row of one gate net. A poly bar on
+    each side of the diffusion joins all the fingers, and a row of licons along it reaches a
+    li1 strip. On the gate side a met1 strip over the li1 drops via1 all along into the gate
+    track. On the S/D side the straps leave no room for met1 over the bar, so mcons sit only
+    in the gaps between islands, where met1 risers climb to a second gate track, the nearest
+    of the S/D side. The gaps get no dummy stripes, because stripes joined to the bars added
+    about 16 fF to each gate tap. Every finger sits beside a gap, so all keep the same poly
+    surroundings. Row.bars gives what the gate resistance needs, and
+    Row.tracks[net + ".far"] the S/D side's gate track.
     """
     widths = widths or {}
     currents = currents or {}
@@ -470,6 +627,7 @@ def mos_row(cell, device, islands, w, l, x, y, sd_side="north", widths=None, cur
     fingers_at = []
     gates = []
     dummy_positions = []
+    island_spans = []
     position = x
     for index, island in enumerate(islands):
         if len(island) % 2 == 0 or len(island) < 3:
@@ -490,15 +648,23 @@ def mos_row(cell, device, islands, w, l, x, y, sd_side="north", widths=None, cur
         end = position
         edge = LICON / 2 + DIFF_AROUND_LICON
         put("diff", start - edge, 0, end + edge, w)
+        island_spans.append((start - edge, end + edge))
         position += pitch * island_pitches
     last_column = columns[-1][0]
     dummy_positions.append(last_column + pitch)
     row_x0 = snap(x - pitch - l / 2)
     row_x1 = snap(last_column + pitch + l / 2)
 
+    if gate_bars and (len({net for _, net in gates}) != 1 or len(islands) < 2 or not (tap and dummies)
+                      or local_nets):
+        raise ValueError("gate bars need one gate net, gaps between islands, the tap strip and no local nets")
+
     # implant and well
+    # under gate bars the implant edge moves up to the tap's own margin, so that the S/D
+    # side's bar licons stay in n+ poly, 0.12 from the tap's psdm (licon.9)
     implant = "psdm" if pfet else "nsdm"
-    sd_implant_edge = (TAP_GAP / 2) if tap else IMPLANT_MARGIN
+    implant_split = TAP_GAP - IMPLANT_MARGIN if gate_bars else TAP_GAP / 2
+    sd_implant_edge = implant_split if tap else IMPLANT_MARGIN
     put(implant, x - LICON / 2 - DIFF_AROUND_LICON - IMPLANT_MARGIN, -IMPLANT_MARGIN,
         last_column + LICON / 2 + DIFF_AROUND_LICON + IMPLANT_MARGIN, w + sd_implant_edge)
 
@@ -523,7 +689,7 @@ def mos_row(cell, device, islands, w, l, x, y, sd_side="north", widths=None, cur
             v = mcon_low + i * 0.36
             put("mcon", cx - 0.085, v, cx + 0.085, v + 0.17)
 
-    # gate fingers, heads in one tier or, where neighbours would clash, two
+    # gate fingers, heads in one tier or, where neighbours would clash, two, or bars
     head_width = max(l, HEAD_MIN_WIDTH)
     tiers = 1 if pitch - head_width >= POLY_SPACE else 2
     if local_nets and tiers > 1:
@@ -531,7 +697,33 @@ def mos_row(cell, device, islands, w, l, x, y, sd_side="north", widths=None, cur
     head_licons = cut_count(head_width - 0.1, LICON, LICON_SPACE)
     head_mcons = cut_count(head_width - 0.1, 0.17, 0.19)
     lowest = 0
-    for index, (gx, net) in enumerate(gates):
+    bars = {}
+    if gate_bars:
+        gaps = dummy_positions[1:-1] if dummies else []
+        for gx, _ in gates:
+            put("poly", gx - l / 2, -BAR_EDGE, gx + l / 2, w + BAR_EDGE)
+        bar_x0, bar_x1 = gates[0][0] - l / 2, gates[-1][0] + l / 2
+        for near, far in ((-BAR_GAP, -BAR_EDGE), (w + BAR_GAP, w + BAR_EDGE)):
+            sign = 1 if far > 0 else -1
+            licon_near = near + sign * (BAR_LICON - BAR_GAP)
+            licon_far = licon_near + sign * LICON
+            put("poly", bar_x0, near, bar_x1, far)
+            count = cut_array_local(put, "licon", bar_x0 + 0.05, licon_near, bar_x1 - 0.05, licon_far,
+                                    LICON, LICON_SPACE)
+            span = count * (LICON + LICON_SPACE) - LICON_SPACE
+            licon_x0 = snap((bar_x0 + bar_x1 - span) / 2)
+            put("li1", licon_x0 - 0.08, near + sign * (BAR_LICON - BAR_GAP - 0.08), licon_x0 + span + 0.08, far)
+            bars["li1"] = (snap(licon_x0 - 0.08), snap(licon_x0 + span + 0.08))
+            put("npc", licon_x0 - 0.1, licon_near - sign * 0.1, licon_x0 + span + 0.1, licon_far + sign * 0.1)
+            pitch_licon = LICON + LICON_SPACE
+            centres = [licon_x0 + LICON / 2 + k * pitch_licon for k in range(count)]
+            over = sum(1 for c in centres
+                       if any(island_x0 <= c <= island_x1 for island_x0, island_x1 in island_spans))
+            bars["south" if sign < 0 else "north"] = {"licons": count, "licons_over_islands": over,
+                                                      "licon_row": (licon_near, licon_far)}
+        bars.update(fingers=len(gates), gaps=len(gaps), length=snap(bar_x1 - bar_x0), start=snap(bar_x0),
+                    end=snap(bar_x1), gap_positions=[snap(dx) for dx in gaps])
+    for index, (gx, net) in enumerate(gates if not gate_bars else []):
         tier = (index + first_tier) % tiers
         top = -(HEAD_GAP + tier * (HEAD_LENGTH + POLY_SPACE))
         bottom = top - HEAD_LENGTH
@@ -544,15 +736,17 @@ def mos_row(cell, device, islands, w, l, x, y, sd_side="north", widths=None, cur
         licon_half = (head_licons * 0.34 - 0.17) / 2
         put("li1", gx - licon_half, bottom, gx + licon_half, top)
         cut_array_local(put, "mcon", gx - licon_half, middle - 0.085, gx + licon_half, middle + 0.085, 0.17, 0.19)
-    npc_top = -(HEAD_GAP + (HEAD_LENGTH - LICON) / 2) + 0.1
-    npc_bottom = lowest + (HEAD_LENGTH - LICON) / 2 - 0.1
-    put("npc", gates[0][0] - head_width / 2 - 0.1, npc_top, gates[-1][0] + head_width / 2 + 0.1, npc_bottom)
+    if not gate_bars:
+        npc_top = -(HEAD_GAP + (HEAD_LENGTH - LICON) / 2) + 0.1
+        npc_bottom = lowest + (HEAD_LENGTH - LICON) / 2 - 0.1
+        put("npc", gates[0][0] - head_width / 2 - 0.1, npc_top, gates[-1][0] + head_width / 2 + 0.1, npc_bottom)
 
     # dummy stripes, tied through a head of their own to the tap strip's li1, so that they
     # never float (floating stripes also made the extracted netlist far slower to simulate)
     if dummies and not tap:
         raise ValueError("dummy stripes need the tap strip to tie them")
-    for dx in dummy_positions if dummies else []:
+    tied = [dummy_positions[0], dummy_positions[-1]] if gate_bars else dummy_positions
+    for dx in tied if dummies else []:
         licon_v = w + DUMMY_LICON
         put("poly", dx - l / 2, -POLY_ENDCAP, dx + l / 2, licon_v)
         put("poly", dx - HEAD_MIN_WIDTH / 2, licon_v - 0.08, dx + HEAD_MIN_WIDTH / 2, licon_v + LICON + 0.08)
@@ -569,7 +763,7 @@ def mos_row(cell, device, islands, w, l, x, y, sd_side="north", widths=None, cur
         left, right = row_x0 - tap_extend, row_x1 + tap_extend
         implant = "nsdm" if pfet else "psdm"
         strip_box = put("tap", left, tap_y, right, tap_y + TAP_HEIGHT)
-        put(implant, left - IMPLANT_MARGIN, tap_y - TAP_GAP / 2, right + IMPLANT_MARGIN,
+        put(implant, left - IMPLANT_MARGIN, w + implant_split, right + IMPLANT_MARGIN,
             tap_y + TAP_HEIGHT + IMPLANT_MARGIN)
         middle = tap_y + TAP_HEIGHT / 2
         put("li1", left, middle - LICON / 2, right, middle + LICON / 2)
@@ -600,7 +794,7 @@ def mos_row(cell, device, islands, w, l, x, y, sd_side="north", widths=None, cur
     head_mcon_half = (head_mcons * 0.36 - 0.19) / 2
     gate_half = max(STRAP / 2, head_mcon_half + 0.03)
 
-    def lay_tracks(order, start, direction, places, half, first_width=0.0):
+    def lay_tracks(order, start, direction, places, half, first_width=0.0, suffix=""):
         v = start
         for net in order:
             width = max(track_width(widths.get(net, 0), currents.get(net, 0)), first_width)
@@ -616,14 +810,21 @@ def mos_row(cell, device, islands, w, l, x, y, sd_side="north", widths=None, cur
             if direction < 0:
                 near, far = far, near
             box = put("met2", x0, near, x1, far)
-            tracks[net] = Track(net, "met2", snap((box[1] + box[3]) / 2), box[0], box[2], snap(box[3] - box[1]))
-            TABLE.carry(net, "met2", tracks[net].width, currents.get(net, 0))
+            tracks[net + suffix] = Track(net, "met2", snap((box[1] + box[3]) / 2), box[0], box[2],
+                                         snap(box[3] - box[1]))
+            TABLE.carry(net, "met2", tracks[net + suffix].width, currents.get(net, 0))
             v += direction * (width + TRACK_SPACE)
+        return v
 
     # the nearest gate track lies over the heads, so that net needs no straps
-    lay_tracks([n for n in sd_order if n in sd_nets and n not in local_nets], sd_start, 1, columns, strap / 2)
     gate_nets_ordered = [n for n in gate_order if n in gate_nets and n not in local_nets]
-    lay_tracks(gate_nets_ordered, -HEAD_GAP, -1, gates, gate_half, first_width=-HEAD_GAP - lowest)
+    if gate_bars:
+        far_places = [(dx, gate_nets[0]) for dx in bars["gap_positions"]]
+        sd_start = lay_tracks(gate_nets, sd_start, 1, far_places, BAR_RISER / 2, suffix=".far")
+        lay_tracks(gate_nets, -BAR_GAP, -1, gates, l / 2)
+    else:
+        lay_tracks(gate_nets_ordered, -HEAD_GAP, -1, gates, gate_half, first_width=-HEAD_GAP - lowest)
+    lay_tracks([n for n in sd_order if n in sd_nets and n not in local_nets], sd_start, 1, columns, strap / 2)
 
     def local(track):
         a = track.y0 - y if north else y + w - track.y1
@@ -646,7 +847,24 @@ def mos_row(cell, device, islands, w, l, x, y, sd_side="north", widths=None, cur
         cuts = cut_array_local(put, "via1", cx - strap / 2 + 0.055, low + 0.085, cx + strap / 2 - 0.055,
                                reach - 0.085, 0.15, 0.17)
         TABLE.carry(net, "via1", cuts, current)
-    for index, (gx, net) in enumerate(gates):
+    if gate_bars:
+        net = gate_nets[0]
+        x0, x1 = bars["li1"]
+        near, far = -(BAR_LICON - 0.08), -BAR_EDGE
+        bars["south"]["mcons"] = cut_array_local(put, "mcon", x0 + 0.08, -BAR_LICON, x1 - 0.08,
+                                                 -(BAR_LICON + LICON), 0.17, 0.19)
+        put("met1", x0, near, x1, far)
+        bars["south"]["via1"] = cut_array_local(put, "via1", x0 + 0.085, near - 0.085, x1 - 0.085, far + 0.085,
+                                                0.15, 0.17)
+        low, high = local(tracks[net + ".far"])
+        risers = []
+        for dx in bars["gap_positions"]:
+            put("mcon", dx - 0.085, w + BAR_LICON, dx + 0.085, w + BAR_LICON + LICON)
+            put("met1", dx - BAR_RISER / 2, w + BAR_LICON - 0.08, dx + BAR_RISER / 2, high)
+            risers.append(cut_array_local(put, "via1", dx - 0.075, low + 0.085, dx + 0.075, high - 0.085,
+                                          0.15, 0.17))
+        bars["north"].update(mcons=len(risers), via1=sum(risers), riser=snap(high - (w + BAR_LICON - 0.08)))
+    for index, (gx, net) in enumerate(gates if not gate_bars else []):
         tier = (index + first_tier) % tiers
         top = -(HEAD_GAP + tier * (HEAD_LENGTH + POLY_SPACE))
         bottom = top - HEAD_LENGTH
@@ -677,7 +895,7 @@ def mos_row(cell, device, islands, w, l, x, y, sd_side="north", widths=None, cur
         ys += [strip.box[1], strip.box[3]]
     box = (min(xs), min(ys), max(xs), max(ys))
     contacts = tuple(sorted((snap(to_y(strap_low)), snap(to_y(strap_high)))))
-    return Row(tracks, sd_nets, gate_nets, columns, gates, diffusion, box, strip, well, contacts)
+    return Row(tracks, sd_nets, gate_nets, columns, gates, diffusion, box, strip, well, contacts, bars)
 
 
 def cut_array_local(put, layer, x0, v0, x1, v1, size, space):
@@ -791,6 +1009,7 @@ class Tile:
     buses: dict
     row: tuple = ()  # x range of a tile's tail row
     drop: float = 0.0  # mV, rise of a block's vss reference over its pin
+    gate: dict = field(default_factory=dict)  # what gate_resistance() needs of a pair row
 
 
 TILE_WIDTH = 200.0
@@ -812,6 +1031,11 @@ CASCODE_WIDTHS = {"dp": 4.0, "dn": 4.0, "xp_a": 2.0, "xp_b": 2.0, "xn_a": 2.0, "
 SOURCE_LINKS = {"sm_a": (8, 28), "sm_b": (12, 32), "sc_a": (16,), "sc_b": (20,)}
 DRAIN_LINKS = {"a": (10, 22), "b": (14, 26)}
 CROSSOVER_OFFSET = 1.5
+
+# gate taps: met4 from the pin, and via stacks onto both gate tracks of a pair row, which must
+# clear the met3 links at 8 um and 20 um from the row's centre
+GATE_TAP = 2.0
+GATE_STACK = 4.0
 
 # mim bypasses, placed by the core beside each tile: lower left corners in the tile's frame
 BYPASS = 20.0
@@ -955,7 +1179,7 @@ def gain_cell(library, name="dda_cell", labels=True):
         span = {net: near for net in ("sm_a", "sm_b", "sc_a", "sc_b")}
         span.update({net: (first - 0.3, last + 0.3) for net in drains})
         return dict(sd_side="north", widths=widths, currents=currents, finger_currents=fingers,
-                    sd_order=["sm_a", "sm_b", "sc_a", "sc_b"] + drains, track_span=span)
+                    sd_order=["sm_a", "sm_b", "sc_a", "sc_b"] + drains, track_span=span, gate_bars=True)
 
     cascode_length = row_length(cascode_islands("p"), 0.15)
     cascode_west = snap(AXIS - AXIS_GAP / 2 - cascode_length)
@@ -981,8 +1205,7 @@ def gain_cell(library, name="dda_cell", labels=True):
     pair_y = snap(tail_row.box[3] + GATE_CLEARANCE + below)
     pairs = {
         "p": mos_row(cell, "nfet", pair_islands("p"), FINGER, 0.15, pair_west, pair_y, **pair_options("p")),
-        "n": mos_row(cell, "nfet", pair_islands("n"), FINGER, 0.15, pair_east, pair_y, first_tier=1,
-                     **pair_options("n")),
+        "n": mos_row(cell, "nfet", pair_islands("n"), FINGER, 0.15, pair_east, pair_y, **pair_options("n")),
     }
 
     below, above = row_extent("nfet", cascode_islands("p"), FINGER, 0.15, **cascode_options("p"))
@@ -1079,11 +1302,13 @@ def gain_cell(library, name="dda_cell", labels=True):
     # gate and drain taps on met4
     ports = {}
     for side, sign in (("p", -1), ("n", 1)):
-        gate = pairs[side].tracks["g" + side]
         gate_x = snap(AXIS + sign * (AXIS_GAP / 2 + pair_length / 2))
-        via_stack(cell, gate_x - 0.4, gate.y0, gate_x + 0.4, gate.y1, "met2", "met4")
-        rect(cell, "met4", gate_x - 0.4, 0, gate_x + 0.4, gate.y1)
-        box = port(cell, "g" + side, "met4", gate_x - 0.4, 0, gate_x + 0.4, 1.0, label=labels)
+        for key in ("g" + side, f"g{side}.far"):
+            track = pairs[side].tracks[key]
+            via_stack(cell, gate_x - GATE_STACK / 2, track.y0, gate_x + GATE_STACK / 2, track.y1, "met2", "met4")
+        far = pairs[side].tracks[f"g{side}.far"]
+        rect(cell, "met4", gate_x - GATE_TAP / 2, 0, gate_x + GATE_TAP / 2, far.y1)
+        box = port(cell, "g" + side, "met4", gate_x - GATE_TAP / 2, 0, gate_x + GATE_TAP / 2, 1.0, label=labels)
         ports["g" + side] = Pin("met4", box)
 
         drain = cascodes[side].tracks["d" + side]
@@ -1141,7 +1366,10 @@ def gain_cell(library, name="dda_cell", labels=True):
     ports["vbn_a"] = Pin("met2", port(cell, "vbn_a", "met2", vbn_a.x0, vbn_a.y0, vbn_a.x0 + 1.0, vbn_a.y1,
                                       label=labels))
 
-    return Tile(cell, TILE_WIDTH, height, ports, buses, (tail_row.diffusion[0], tail_row.diffusion[2]))
+    row = pairs["p"]
+    gate = {"fingers": len(row.gates), "w": FINGER, "l": 0.15, "bars": row.bars, "finger_x": [x for x, _ in row.gates],
+            "south": row.tracks["gp"], "north": row.tracks["gp.far"]}
+    return Tile(cell, TILE_WIDTH, height, ports, buses, (tail_row.diffusion[0], tail_row.diffusion[2]), gate=gate)
 
 
 # bias and range switch
@@ -1911,12 +2139,38 @@ def dda_core(library):
     for k in range(CELLS):
         port(core, f"vbn_a{k + 1}", "met2", *in_tile(k, tile.ports["vbn_a"].box))
         port(core, f"vbn_b{k + 1}", "met3", *in_tile(k, tile.ports["vbn_b"].box))
-    return core, drop
+    gate = {corner: gate_resistance(tile.gate, tiles_y + tile.gate["south"].y, corner) for corner in ("typical", "high")}
+    return core, drop, gate
+
+
+def simulated_rgate(path=Path(__file__).resolve().parent.parent / "spice" / "dda.spice"):
+    match = re.search(r"^\.param rgate=([0-9.]+)\s*$", path.read_text(), re.MULTILINE)
+    if not match:
+        raise ValueError(f"{path} gives no rgate")
+    return float(match.group(1))
+
+
+def gate_lines(gate):
+    typical = gate["typical"]
+
+    def terms(side):
+        return ", ".join(f"{name} {value:.2f}" for name, value in typical[side].items())
+
+    yield (f"gate resistance of a tap, typical: fingers {typical['fingers']:.2f} ohm in parallel, "
+           f"south {typical['rs']:.2f} ohm ({terms('south')})")
+    yield f"  north {typical['rn']:.2f} ohm ({terms('north')})"
+    yield (f"  both ends {typical['both ends']:.2f} ohm with {typical['share']:.3f} from the south, met4 to the pin "
+           f"{typical['tap']:.2f} ohm, {typical['total']:.2f} ohm in all; {gate['high']['total']:.2f} ohm at the "
+           f"wire models' high-resistance corner")
 
 
 def main():
     library = gdstk.Library()
-    _, drop = dda_core(library)
+    _, drop, gate = dda_core(library)
+    rgate = simulated_rgate()
+    if abs(rgate - gate["typical"]["total"]) > 0.05:
+        raise ValueError(f"rgate is {rgate:g} ohm in spice/dda.spice, but the drawing gives "
+                         f"{gate['typical']['total']:.2f} ohm a tap")
     output = Path(__file__).resolve().parent.parent / "build" / "gds" / "dda_core.gds"
     output.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(output)
@@ -1925,6 +2179,8 @@ def main():
     print("vss drop at 85 C and high metal resistance: "
           + ", ".join(f"{value:.2f} mV {term}" for term, value in drop.items())
           + f", {sum(drop.values()):.2f} mV in all against {VSS_DROP:g} mV")
+    for line in gate_lines(gate):
+        print(line)
 
 
 if __name__ == "__main__":

@@ -3,21 +3,31 @@
 .include spice/dda_gate_line.spice
 .include spice/dda_drain_line.spice
 
-* section inductances from the gatecap bench and the ripple at ss_hot and ff_cold: on the
-* extracted core a gate tap carries about 0.32 pF of cell, 0.1 pF of spiral ends and 30 fF of wire
-* (52 ohm), a drain tap 0.17 pF of cell with the same spiral ends and wire (57 ohm). these values
-* balance the two resistor corners' ripple, and leave tt falling 0.14 dB across the band.
-.param dda_lgate=1.2n dda_ldrain=1.0n
+* section inductances swept on the extracted core: a gate tap carries about 0.36 pF of cell,
+* 0.1 pF of spiral ends and 30 fF of wire (44 ohm), a drain tap 0.17 pF with the same ends and
+* wire (68 ohm). these values bring ss_hot and ff_cold to 1.31 and 1.33 dB of ripple and keep the
+* least gain at ss_cold at 6.81 dB. the drain line's higher impedance costs output match (S22
+* -9.5 dB at ff_cold, -12.8 dB with 1.1 nH drain sections).
+.param dda_lgate=0.955n dda_ldrain=1.4n
 
 .subckt dda inp inn outp outn range vdd vss
 
 xgate inp inn gt1p gt1n gt2p gt2n gt3p gt3n gt4p gt4n vg vss dda_gate_line lsection={dda_lgate}
 
 * gate resistance of each cell
-* extraction is capacitance only, so the cell's poly and strap resistance stays here as an estimate:
-* 48 fingers a side at 48 ohm/sq contacted at both ends (2.8 ohm), one poly contact a finger
-* (3 ohm) and about 2 ohm of strap
-.param rgate=8
+* extraction is capacitance only, so the drawn resistance from a gate pin to its 48 fingers stays
+* here. layout/dda_core.py computes it from the kit's typical sheet and cut resistances and stops
+* if this value differs. every finger is fed at both ends:
+*   fingers: 48.2 ohm/sq x 5 um / 0.15 um = 1607 ohm each, 33.47 ohm for 48 in parallel
+*   south end: necks 0.87 + bar 0.31 + 80 licons 1.90 + mcons 0.08 + via1 0.04 + met2 track 0.50
+*     + via2/via3 stack 0.68 = 4.39 ohm
+*   north end: necks 0.87 + bar 0.31 + 80 licons 1.90 + li1 strip 0.58 + 23 mcons 0.40
+*     + met1 risers 0.22 + met2 track 0.79 + stack 0.68 + met4 between the tracks 0.16 = 5.92 ohm
+*   share from the south i = (5.92 + 33.47 / 2) / (4.39 + 5.92 + 33.47) = 0.5175
+*   both ends: 4.39 i + 33.47 (i / 2 - 1 / 6) = 5.35 ohm
+*   met4 from the pin to the south track 0.86 ohm, 6.21 ohm in all
+* at the wire models' high-resistance corner the same sum gives 8.32 ohm
+.param rgate=6.21
 rgate1p gt1p g1p {rgate}
 rgate1n gt1n g1n {rgate}
 rgate2p gt2p g2p {rgate}

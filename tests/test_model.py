@@ -135,8 +135,8 @@ def test_noise_figure_of_lossless_line_with_noiseless_cells_is_from_terminations
 
 def test_parts_read_the_netlists():
     lines = read_lines()
-    assert lines.gate_section == pytest.approx(1.2e-9)
-    assert lines.drain_section == pytest.approx(1.0e-9)
+    assert lines.gate_section == pytest.approx(0.955e-9)
+    assert lines.drain_section == pytest.approx(1.4e-9)
     assert lines.coil_q == 10 and lines.q_frequency == pytest.approx(2e9)
     assert lines.substrate_farads == pytest.approx(50e-15) and lines.substrate_ohms == 20
     assert lines.input_block == pytest.approx(1e-9) and lines.output_block == pytest.approx(10e-9)
