@@ -45,12 +45,19 @@ rc-extract: extract
 	@echo "$(RC_NETLIST): $$(grep -c '^R' $(RC_NETLIST)) resistors, $$(grep -c '^X' $(RC_NETLIST)) devices"
 
 # dc currents and vss rise on the resistance extraction and on the capacitance-only netlist at
-# every corner of RC_CORNERS, recorded in doc/records.rst; 4 to 12 minutes a corner, so not in test.
+# every corner of RC_CORNERS, and the sp runs below, recorded in doc/records.rst; 4 to 12 minutes
+# a corner and more for the sp run on the resistance extraction, so not in test.
 # magic keeps one port node of all the vss pins, so the setup ties the others to ground from
 # magic's node positions (RC_MAGIC) and the drawing.
 RC_CORNERS ?= $(CORNER)
 RC_VIEWS := c:build/extracted/dda_core.merged.spice rc:$(RC_NETLIST)
 RC_MAGIC := build/signoff/extract_rc.extract.dda_core/cells/dda_core/rc
+
+# the sp bench's high range at RC_SP_CORNER, to check the drawn gate resistance: the
+# capacitance-only netlist with rgate at each value below, and the resistance extraction, which
+# draws its own gate resistance, with almost none at the taps
+RC_SP_CORNER ?= ss_hot
+RC_SP_RUNS ?= c:0.001 c:6.21 c:8.32 c:12 c:16 rc:0.001
 
 rc-record: venv rc-extract
 	@for corner in $(RC_CORNERS); do for view in $(RC_VIEWS); do \
@@ -62,6 +69,17 @@ rc-record: venv rc-extract
 	  echo "$$name netlist at $$corner: ngspice took $$(( $$(date +%s) - start )) s"; \
 	  $(PYTHON) -m measure.rc_record figures $$run || { tail -20 $$run/run.log; exit 1; }; \
 	done; done
+	@for entry in $(RC_SP_RUNS); do \
+	  name=$${entry%%:*}; ohms=$${entry#*:}; run=build/rc/sp.$$name.$(RC_SP_CORNER).$$ohms; \
+	  case $$name in c) netlist=build/extracted/dda_core.merged.spice;; rc) netlist=$(RC_NETLIST);; *) exit 1;; esac; \
+	  rm -rf $$run; $(PYTHON) -m measure.rc_record setup $$run $(RC_SP_CORNER) $$netlist \
+	    --layout build/gds/dda_core.gds --magic $(RC_MAGIC) > /dev/null || exit 1; \
+	  echo ".param rgate=$$ohms" > $$run/rgate.spice; \
+	  start=$$(date +%s); \
+	  (cd $$run && ngspice -b $(CURDIR)/bench/rc_sp.sp > run.log 2>&1) || { tail -20 $$run/run.log; exit 1; }; \
+	  echo "sp bench, high range, $$name netlist at $(RC_SP_CORNER) with rgate $$ohms ohm: ngspice took $$(( $$(date +%s) - start )) s"; \
+	  $(PYTHON) -m measure.rc_record sp $$run || { tail -20 $$run/run.log; exit 1; }; \
+	done
 
 # magic's antenna rules, which signoff does not run, on the flattened core
 antenna: layout
@@ -128,15 +146,21 @@ startup-mismatch: venv extract
 	exit $$status
 
 # each block's shortest bench at the crossings of the specification's ranges, recorded in doc/records.rst
+# a row missed here that signoff/pending lists is a figure of the record; any other failure stops
 CROSSINGS := ss_cold_lowres ff_hot_lowres ff_hot_highres ss_hot_1v9_lowres ff_cold_highres ff_hot_1v9_lowres
 CROSSING_BENCHES := bias trip cell sp tran startup power
-CROSSING_VIEW ?= --schematic
+# the lines are tuned on the extracted core, whose gate taps carry more than the schematic's
+CROSSING_VIEW ?=
 
 crossings: venv extract
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	  signoff sim bench/crossings.toml $$bench --corner $$corner $(CROSSING_VIEW) > build/crossings/$$bench.$$corner.log || exit 1; \
-	  grep -h "^$$bench \|^row" build/crossings/$$bench.$$corner.log; \
+	  log=build/crossings/$$bench.$$corner.log; \
+	  signoff sim bench/crossings.toml $$bench --corner $$corner $(CROSSING_VIEW) > $$log 2>&1 || { \
+	    missed=$$(sed -n 's/^row \([a-z0-9_]*\), missed.*/\1/p' $$log); \
+	    test -n "$$missed" && grep -q "^Not a sign-off" $$log || { cat $$log; exit 1; }; \
+	    for row in $$missed; do grep -q "^dda:spec:$$row " signoff/pending || { cat $$log; exit 1; }; done; }; \
+	  grep -h "^$$bench \|^row" $$log; \
 	done; done
 
 # supply rejection, recorded in doc/records.rst: 10 mV on vdd at 100 MHz and at 1 MHz under a

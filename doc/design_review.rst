@@ -260,11 +260,20 @@ in the failing cases come from the review's hand analysis and trial decks, not f
        against the 8 ohm rgate that every run uses. With rgate at 21 ohm, ripple_hi at ss_hot
        reads 1.604 dB against 1.5 dB.
      - blocks ripple_hi
-     - Open. Contacting the fingers at both ends, rgate computed from the drawing and the sections
-       re-tuned on it are not done yet.
-     - The 1.604 dB comes from the sp bench at the four corners with rgate set to 21 ohm in a
-       scratch copy of ``spice/dda.spice``, extracted (``signoff sim``, not kept). The signed-off
-       ``ripple_hi`` still uses 8 ohm (1.31 dB at ss_hot). Listed in ``signoff/pending``.
+     - Every pair finger runs into a poly bar at each end, and each bar reaches a gate track of its
+       own. The layout script computes the drawn rgate (6.21 ohm typical, 8.32 ohm at the
+       high-resistance wire corner) and refuses any other value in ``spice/dda.spice``, where the
+       arithmetic stands beside it. The sections were re-tuned on the extracted core to 0.955 nH
+       (gate) and 1.4 nH (drain).
+     - ``signoff sim signoff/dda.toml sp`` at each locked corner, extracted, with the drawn rgate:
+       ripple_hi 0.135 dB at tt, 1.313 dB at ss_hot, 1.029 dB at ss_cold and 1.332 dB at ff_cold,
+       least gain 6.81 dB at ss_cold (Records, Drawn gate resistance). The 0.2 dB margin sought
+       is not reached, because the bars add gate capacitance (design note *Gate bars and the
+       ripple*). ``make crossings`` on the extracted core holds every
+       locked row at the six crossings but the tt-only power row, as before, with ripple_hi at
+       most 1.32 dB (Records, Crossings of the specification's ranges). The sp run on Magic's resistance
+       extraction at ss_hot did not finish within 30 min, so the rgate arithmetic is not yet
+       checked against it (Records, Resistance extraction check).
    * - R21
      - All tiles mirror one vbn_a across a resistive vss, so the tile currents spread: by the
        review's estimate the model IIP3 at ss_cold falls to +2.80 dBm, and Magic's resistance

@@ -337,11 +337,146 @@ Crossings of the specification's ranges
 
 ``make crossings`` runs each block's shortest bench once at the crossings of the specification's
 ranges that the four locked corners leave out, through ``bench/crossings.toml`` (the locked rows
-and benches of ``signoff/dda.toml`` with six more corners). The first table is from the schematic
-of ``dda_core`` as it stood before the core was drawn, with wire estimates inside it
-(``CROSSING_VIEW=--schematic``, the default). The second is from the extracted core
-(``make crossings CROSSING_VIEW=``). The cell bench runs its 10 mismatch samples at every
-crossing, because the row asks for them.
+and benches of ``signoff/dda.toml`` with six more corners). It simulates the extracted core by
+default, and the schematic with ``CROSSING_VIEW=--schematic``. The cell and start-up benches run
+their mismatch samples at every crossing, because their rows ask for them. A missed row that
+``signoff/pending`` lists is recorded and does not stop the run.
+
+The present design, with the gate fingers contacted at both ends, the drawn rgate of 6.21 ohm and
+sections of 0.955 nH and 1.4 nH (Drawn gate resistance), from ``make crossings`` on the extracted
+core (27 min 52 s on one core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, extracted core, drawn rgate
+     - ss, 1.7 V, -40 C, low R and C
+     - ff, 1.7 V, 85 C, low R and C
+     - ff, 1.7 V, 85 C, high R and C
+     - ss, 1.9 V, 85 C, low R and C
+     - ff, 1.9 V, -40 C, high R and C
+     - ff, 1.9 V, 85 C, low R and C
+   * - reference current (uA)
+     - 119.7
+     - 179.8
+     - 122.0
+     - 166.5
+     - 88.1
+     - 191.4
+   * - vcas (V)
+     - 1.436
+     - 1.585
+     - 1.524
+     - 1.644
+     - 1.328
+     - 1.690
+   * - supply power, high range (mW)
+     - 57.8
+     - 89.1
+     - 60.5
+     - 93.5
+     - 46.1
+     - 107.5
+   * - least gain 0.1 to 3 GHz, high range (dB)
+     - 7.00
+     - 6.52
+     - 6.36
+     - 7.39
+     - 6.92
+     - 6.97
+   * - ripple 0.1 to 3 GHz, high range (dB)
+     - 1.31
+     - 0.90
+     - 1.32
+     - 1.00
+     - 0.89
+     - 0.93
+   * - range step at 1 GHz (dB)
+     - 5.93
+     - 5.74
+     - 5.78
+     - 5.93
+     - 5.87
+     - 5.75
+   * - S11, high / low range (dB)
+     - -23.7 / -28.7
+     - -21.6 / -30.5
+     - -14.2 / -16.6
+     - -22.3 / -32.9
+     - -14.9 / -17.7
+     - -21.7 / -30.7
+   * - Rollett K, high / low range
+     - 39 / 53
+     - 35 / 47
+     - 37 / 53
+     - 38 / 52
+     - 39 / 53
+     - 34 / 44
+   * - common-mode K, high / low range
+     - 1.30 / 1.55
+     - 1.36 / 1.66
+     - 2.42 / 3.07
+     - 1.37 / 1.56
+     - 2.70 / 3.19
+     - 1.55 / 1.84
+   * - transient gain at 1 GHz (dB)
+     - 7.29
+     - 6.72
+     - 7.45
+     - 7.61
+     - 7.64
+     - 7.17
+   * - least current after a supply ramp (mA)
+     - 34.0
+     - 52.4
+     - 35.6
+     - 49.2
+     - 24.3
+     - 56.6
+   * - least current after a ramp or dip, 50 mismatch draws (mA)
+     - 25.2
+     - 44.5
+     - 29.9
+     - 40.2
+     - 18.6
+     - 48.0
+   * - start-up trip margin (running over trip reference current)
+     - 9.38
+     - 19.68
+     - 13.33
+     - 18.98
+     - 4.15
+     - 17.31
+   * - worst cell IIP3 of 10 samples (dBm)
+     - 3.52
+     - 5.43
+     - 8.52
+     - 4.46
+     - 4.88
+     - 5.24
+   * - cell IIP3, mean less three sigma of 30 samples (dBm)
+     - 2.06
+     - 5.12
+     - 6.99
+     - 3.95
+     - 1.06
+     - 4.98
+
+
+Every locked row holds at every crossing, with two known exceptions. The supply power at ff,
+1.9 V and 85 C with low resistors is 107.5 mW, over the 100 mW that the specification sets at
+typical only, as in the earlier runs below, so the target ends with an error after its last
+bench. The cell yield row (mean less three sigma of 30
+draws) reads +2.06 dBm and +1.06 dBm at the two ss-like crossings, as at the locked ss_cold corner
+where it stands open in ``signoff/pending``. The worst ripple is 1.32 dB, at ff, 1.7 V, 85 C with
+high resistors. On the schematic the same lines give 1.55 dB at ss, 1.7 V, -40 C with low
+resistors (``signoff sim bench/crossings.toml sp --corner ss_cold_lowres --schematic``), because
+the schematic's gate taps lack the bars' wiring, and the schematic is no longer the view the lines
+are tuned for.
+
+The two tables below are earlier runs. The first is from the schematic of ``dda_core`` as it stood
+before the core was drawn, with wire estimates inside it. The second is from the extracted core
+with the gate fingers contacted at one end, the 8 ohm estimate and sections of 1.2 nH and 1.0 nH.
 
 .. list-table::
    :header-rows: 1
@@ -1670,6 +1805,199 @@ netlist. Every run printed all its figures. ss_cold and ss_hot were not run on t
 The kit's high and low resistance corners and the temperatures are computed for the two source
 paths, not simulated, and the drain side was estimated by hand from the drawing and not read from
 Magic's network.
+
+Drawn gate resistance
+---------------------
+
+Every gate finger of the pair rows runs into a poly bar at each end of the diffusion, and each
+bar reaches its own gate track (design note *Gate fingers contacted at one end*). The layout
+script (``make layout``) computes the resistance from a gate pin to the 48 fingers of its side
+and stops if ``rgate`` in ``spice/dda.spice`` differs from it by more than 0.05 ohm. Each sheet or
+cut value is the largest typical figure of the kit's tech LEF, its wire models
+(``res_typical__cap_typical``) and Magic's tech file. The high-resistance column takes the
+larger of the wire models' two high-resistance corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Typical (ohm)
+     - High resistance (ohm)
+   * - 48 fingers of 5 um by 0.15 um in parallel (48.2 and 55.8 ohm/sq)
+     - 33.47
+     - 38.75
+   * - south end: necks, bar, 80 licons, mcons, via1, met2 track, via2 and via3 stack
+     - 0.87, 0.31, 1.90, 0.08, 0.04, 0.50, 0.68 (4.39)
+     - 1.01, 0.36, 3.04, 0.20, 0.12, 0.58, 1.60 (6.92)
+   * - north end: necks, bar, 80 licons, li1 strip, 23 mcons, met1 risers, met2 track, via2 and
+       via3 stack, met4 between the tracks
+     - 0.87, 0.31, 1.90, 0.58, 0.40, 0.22, 0.79, 0.68, 0.16 (5.92)
+     - 1.01, 0.36, 3.04, 0.67, 0.98, 0.69, 0.91, 1.60, 0.19 (9.45)
+   * - fingers fed from both ends, share i from the south
+     - 5.35 (i = 0.518)
+     - 7.29 (i = 0.523)
+   * - met4 from the pin to the south track
+     - 0.86
+     - 1.02
+   * - tap in all
+     - 6.21
+     - 8.32
+
+With south and north paths rs and rn and the fingers rf in parallel, a distributed finger fed
+from both ends draws i = (rn + rf / 2) / (rs + rn + rf) of its current from the south, and the tap
+presents rs i + rf (i / 2 - 1 / 6). Every run uses the typical 6.21 ohm. The licons count only
+where they sit over an island, and the li1 strip of the north bar is taken as fed at each riser.
+
+Line re-tune
+~~~~~~~~~~~~
+
+The bars add gate wiring (361 fF a side at each gate tap at tt in the high range, against 322 fF
+with the one-end heads, gatecap bench, extracted), so the sections were re-tuned on the extracted
+core with the drawn rgate (design notes *Gate bars and the ripple* and *Section inductances after
+extraction*). They are now 0.955 nH on the gate line and 1.4 nH on the drain line. High range,
+0.1 to 3 GHz, ``signoff sim signoff/dda.toml sp --corner CORNER``, extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ripple_hi before (dB)
+     - ripple_hi after (dB)
+     - least gain before (dB)
+     - least gain after (dB)
+   * - tt
+     - 0.152
+     - 0.135
+     - 7.918
+     - 7.926
+   * - ss_hot
+     - 1.314
+     - 1.313
+     - 7.023
+     - 7.013
+   * - ss_cold
+     - 1.045
+     - 1.029
+     - 6.805
+     - 6.811
+   * - ff_cold
+     - 1.295
+     - 1.332
+     - 7.198
+     - 7.192
+
+Before is the one-end drawing with the 8 ohm estimate and 1.2 nH and 1.0 nH sections. With the
+drawing's own 21 ohm those sections gave 1.604 dB at ss_hot. After, the worst ripple is 1.332 dB
+at ff_cold, 0.168 dB inside the 1.5 dB limit, and the least gain stays at 6.81 dB (ss_cold). The
+0.2 dB margin that was sought is not reached. The smallest worst case of ss_hot and ff_cold in
+the sweeps is 1.32 dB, and keeping the least gain at 6.81 dB puts it at 1.33 dB.
+
+The other rows that the lines move, at the same runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - range step at 1 GHz (dB)
+     - 5.90
+     - 5.93
+     - 5.92
+     - 5.85
+   * - S11, high / low range (dB)
+     - -17.4 / -21.9
+     - -14.4 / -17.1
+     - -14.9 / -18.1
+     - -23.5 / -29.0
+   * - Rollett K, high / low range
+     - 35.8 / 50.4
+     - 39.9 / 61.7
+     - 41.7 / 64.2
+     - 37.5 / 43.8
+   * - abs(delta), high / low range
+     - 0.059 / 0.059
+     - 0.073 / 0.073
+     - 0.068 / 0.068
+     - 0.058 / 0.058
+   * - common-mode K, high / low range
+     - 1.73 / 2.03
+     - 2.45 / 2.97
+     - 2.45 / 2.98
+     - 1.63 / 1.85
+   * - S22, high range (dB, not judged)
+     - -11.7
+     - -14.1
+     - -13.2
+     - -9.5
+   * - transient gain at 1 GHz (dB, tran bench)
+     - 8.04
+     - 8.09
+     - 7.65
+     - 7.48
+
+The noise figure at ss_hot reads 7.19 dB (``signoff sim signoff/dda.toml noise --corner ss_hot``,
+extracted). ``signoff sim signoff/dda_core.toml cell --corner tt`` meets core_balance (+7.34 dBm
+worst of 10 samples), and DRC, LVS and the crossover fault of ``signoff/dda_core.toml`` pass when
+run one check at a time (``--only drc``, ``--only lvs``, ``--only faults``).
+
+Resistance extraction check
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make rc-record`` also runs ``bench/rc_sp.sp``, the sp bench's high range from 0.1 to 3 GHz in
+50 MHz steps, at ss_hot (``RC_SP_CORNER``). It runs on the capacitance-only merged netlist with
+rgate set to each value of ``RC_SP_RUNS``, and on Magic's resistance extraction with 1 mohm at
+the taps, since that netlist draws its own gate resistance. Each run prints the rgate it used,
+and the target fails if the figure is missing. On the capacitance-only netlist at ss_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - rgate (ohm)
+     - least gain (dB)
+     - ripple_hi (dB)
+     - gain at 1 GHz (dB)
+   * - 0.001
+     - 7.157
+     - 1.169
+     - 8.117
+   * - 6.21
+     - 7.013
+     - 1.313
+     - 8.089
+   * - 8.32
+     - 6.963
+     - 1.363
+     - 8.079
+   * - 12
+     - 6.873
+     - 1.452
+     - 8.062
+   * - 16
+     - 6.774
+     - 1.551
+     - 8.042
+
+The 6.21 ohm run repeats the sp bench's figures at ss_hot (7.013 dB and 1.313 dB), so the deck
+and its 50 MHz grid stand for the bench. The gain at 3 GHz falls by about 0.024 dB per ohm, so
+the resistance extraction's least gain gives its equivalent gate resistance. Note that Magic
+joins each finger's gate at one point, so it draws a finger as a lumped path rather than a line
+fed along its length, and it reads high by up to the difference between a quarter and a twelfth
+of a finger's resistance (5.6 ohm a tap).
+
+The run on the resistance extraction at ss_hot (``build/rc/sp.rc.ss_hot.0.001``) had not finished
+after 30 min on one core, still in its operating point, so the resistance extraction has given no
+check of the rgate arithmetic yet. The capacitance-only runs above took under a second each.
+
+The same run of the target repeated the DC record at tt on the present drawing (Magic's
+extraction of 187,386 resistors and 1,976 devices). The tiles draw 9.00, 9.15, 9.16 and 9.17 mA
+on the resistance extraction against 8.13 mA each on the capacitance-only netlist, the tails sit
+at most 4.00 mV over the bias's reference and xref's source 12.7 mV over the vss port, which is
+the extraction's source model that ``signoff/pending`` already lists (Source model of the
+resistance extraction). The DC ``.op`` on the resistance extraction took 1519 s, sharing the
+machine with other runs.
 
 Supply rejection
 ----------------

@@ -122,9 +122,9 @@ def hot_factors():
     return factors
 
 
-# resistances of the gate path (ohm per square, or per cut): the tech LEF's layer, the kit's
-# wire-model parameter and Magic's extraction name of each, of which the largest typical value
-# is taken; the high corner takes the larger of the wire models' two high-resistance corners
+# sheet and cut resistances of the gate path, by tech LEF layer, wire-model parameter and Magic
+# extraction name. The largest typical value is taken, and the high corner takes the larger of
+# the wire models' two high-resistance corners.
 GATE_SOURCES = {
     "poly": (None, "rp1", r"resist \(allpolynonres\)/active"),
     "licon": (None, "rcp1", r"contact pc,xpc"),

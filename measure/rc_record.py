@@ -6,7 +6,12 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+import numpy as np
+
 from measure.config import ConfigError, read_config
+from measure.post_sp import BAND, STEP_HZ, band_mask, point_index
+from measure.rawfile import RawFileError, read_plot
+from measure.sparams import db, from_plot, mixed_mode
 from measure.rc_pins import PinError, net_label, read_layout, read_port, read_positions, sheet_resistance, \
     tie_pins
 
@@ -371,6 +376,32 @@ def read_run(run, tiles):
     return read_figures((run / "run.log").read_text(), tiles, int(pins.read_text()))
 
 
+def sp_figures(run):
+    """High-range gain figures of a run of bench/rc_sp.sp, with the gate resistance it used."""
+    plot = read_plot(str(run / "sp_hi.raw"))
+    if plot.names[0] != "frequency" or not plot.is_complex:
+        raise RecordError(f"{run}/sp_hi.raw holds no complex frequency sweep")
+    frequency = np.real(plot.finite("frequency"))
+    sdd = mixed_mode(from_plot(plot))[0]
+    gain = db(sdd[:, 1, 0])
+    band = band_mask(frequency, *BAND)
+    figures = {
+        "gain_min_hi_db": gain[band].min(),
+        "ripple_hi_db": gain[band].max() - gain[band].min(),
+        "gain_1g_hi_db": gain[point_index(frequency, STEP_HZ)],
+        "gain_3g_hi_db": gain[point_index(frequency, BAND[1])],
+    }
+    matches = [FIGURE.match(line.strip()) for line in (run / "run.log").read_text().splitlines()]
+    printed = [match.group(2) for match in matches if match and match.group(1) == "rgate_ohm"]
+    try:
+        ohms = float(printed[0]) if len(printed) == 1 else math.nan
+    except ValueError:
+        ohms = math.nan
+    if not math.isfinite(ohms):
+        raise RecordError(f"{run}/run.log gives no single rgate_ohm")
+    return {"rgate_ohm": ohms, **figures}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m measure.rc_record")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -388,6 +419,8 @@ def main(argv=None):
     figures = commands.add_parser("figures", help="check and print the figures of a run")
     figures.add_argument("run", type=Path)
     figures.add_argument("--tiles", type=int, default=4)
+    sp = commands.add_parser("sp", help="print the gain figures of a run of bench/rc_sp.sp")
+    sp.add_argument("run", type=Path)
     arguments = parser.parse_args(argv)
 
     try:
@@ -395,10 +428,13 @@ def main(argv=None):
             for line in set_up(arguments.run, arguments.corner, arguments.netlist, arguments.config,
                                arguments.tiles, arguments.layout, arguments.magic, arguments.lef, arguments.pins):
                 print(line)
+        elif arguments.command == "sp":
+            for name, value in sp_figures(arguments.run).items():
+                print(f"{name} = {value:.6g}")
         else:
             for name, value in read_run(arguments.run, arguments.tiles).items():
                 print(f"{name} = {value:.6g}")
-    except (RecordError, PinError, ConfigError, OSError) as error:
+    except (RecordError, PinError, ConfigError, RawFileError, OSError) as error:
         print(f"rc_record: {error}", file=sys.stderr)
         return 1
     return 0

@@ -10,11 +10,7 @@
 * -9.5 dB at ff_cold, -12.8 dB with 1.1 nH drain sections).
 .param dda_lgate=0.955n dda_ldrain=1.4n
 
-.subckt dda inp inn outp outn range vdd vss
-
-xgate inp inn gt1p gt1n gt2p gt2n gt3p gt3n gt4p gt4n vg vss dda_gate_line lsection={dda_lgate}
-
-* gate resistance of each cell
+* drawn gate resistance of a tap
 * extraction is capacitance only, so the drawn resistance from a gate pin to its 48 fingers stays
 * here. layout/dda_core.py computes it from the kit's typical sheet and cut resistances and stops
 * if this value differs. every finger is fed at both ends:
@@ -26,8 +22,15 @@ xgate inp inn gt1p gt1n gt2p gt2n gt3p gt3n gt4p gt4n vg vss dda_gate_line lsect
 *   share from the south i = (5.92 + 33.47 / 2) / (4.39 + 5.92 + 33.47) = 0.5175
 *   both ends: 4.39 i + 33.47 (i / 2 - 1 / 6) = 5.35 ohm
 *   met4 from the pin to the south track 0.86 ohm, 6.21 ohm in all
-* at the wire models' high-resistance corner the same sum gives 8.32 ohm
+* at the wire models' high-resistance corner the same sum gives 8.32 ohm. the parameter sits
+* outside dda so that a bench can set it.
 .param rgate=6.21
+
+.subckt dda inp inn outp outn range vdd vss
+
+xgate inp inn gt1p gt1n gt2p gt2n gt3p gt3n gt4p gt4n vg vss dda_gate_line lsection={dda_lgate}
+
+* gate resistance of each cell
 rgate1p gt1p g1p {rgate}
 rgate1n gt1n g1n {rgate}
 rgate2p gt2p g2p {rgate}

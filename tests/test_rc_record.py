@@ -4,8 +4,8 @@ import pytest
 
 from conftest import CASES
 from measure.rc_pins import Box, Tie
-from measure.rc_record import RecordError, expected_figures, pick_nodes, probe_deck, read_figures, tie_lines, \
-    with_ties
+from measure.rc_record import RecordError, expected_figures, pick_nodes, probe_deck, read_figures, sp_figures, \
+    tie_lines, with_ties
 
 
 @pytest.fixture(scope="module")
@@ -171,3 +171,22 @@ def test_broken_figures_fail(broken):
         text += "tile3_ma = 1.0\n"
     with pytest.raises(RecordError, match="tile3_ma"):
         read_figures(text)
+
+
+def test_sp_figures_of_the_rc_network(sp_folder, tmp_path):
+    # the test network's shunt capacitance makes its gain fall across the band
+    (tmp_path / "sp_hi.raw").write_bytes((sp_folder / "sp_hi.raw").read_bytes())
+    (tmp_path / "run.log").write_text("rgate_ohm = 6.21\n")
+    figures = sp_figures(tmp_path)
+    assert figures["rgate_ohm"] == pytest.approx(6.21)
+    assert figures["gain_min_hi_db"] == pytest.approx(figures["gain_3g_hi_db"])
+    assert figures["gain_1g_hi_db"] > figures["gain_3g_hi_db"]
+    assert figures["ripple_hi_db"] > figures["gain_1g_hi_db"] - figures["gain_3g_hi_db"]
+
+
+@pytest.mark.parametrize("log", ["", "rgate_ohm = nan\n", "rgate_ohm = 1\nrgate_ohm = 2\n"])
+def test_sp_figures_need_one_gate_resistance(sp_folder, tmp_path, log):
+    (tmp_path / "sp_hi.raw").write_bytes((sp_folder / "sp_hi.raw").read_bytes())
+    (tmp_path / "run.log").write_text(log)
+    with pytest.raises(RecordError, match="rgate_ohm"):
+        sp_figures(tmp_path)
