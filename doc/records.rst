@@ -1939,7 +1939,9 @@ The other rows that the lines move, at the same runs:
      - 7.48
 
 The noise figure at ss_hot reads 7.19 dB (``signoff sim signoff/dda.toml noise --corner ss_hot``,
-extracted). ``signoff sim signoff/dda_core.toml cell --corner tt`` meets core_balance (+7.34 dBm
+extracted). The model bench (``signoff sim signoff/dda.toml model``, model on the extracted core)
+gives a least IIP3 of +9.48, +8.44, +5.38 and +6.80 dBm and a model_agreement of 0.033, 0.038,
+0.040 and 0.034 dB at tt, ss_hot, ss_cold and ff_cold. ``signoff sim signoff/dda_core.toml cell --corner tt`` meets core_balance (+7.34 dBm
 worst of 10 samples), and DRC, LVS and the crossover fault of ``signoff/dda_core.toml`` pass when
 run one check at a time (``--only drc``, ``--only lvs``, ``--only faults``).
 
