@@ -272,8 +272,9 @@ in the failing cases come from the review's hand analysis and trial decks, not f
        ripple*). ``make crossings`` on the extracted core holds every
        locked row at the six crossings but the tt-only power row, as before, with ripple_hi at
        most 1.32 dB (Records, Crossings of the specification's ranges). The sp run on Magic's resistance
-       extraction at ss_hot did not finish within 30 min, so the rgate arithmetic is not yet
-       checked against it (Records, Resistance extraction check).
+       extraction at ss_hot (``make rc-record``, 987 s) sits 1.28 dB low across the band through
+       the extraction's source model, so it gives no usable check of the arithmetic (Records,
+       Resistance extraction check).
    * - R21
      - All tiles mirror one vbn_a across a resistive vss, so the tile currents spread: by the
        review's estimate the model IIP3 at ss_cold falls to +2.80 dBm, and Magic's resistance

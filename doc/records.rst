@@ -1983,17 +1983,26 @@ and the target fails if the figure is missing. On the capacitance-only netlist a
      - 8.042
 
 The 6.21 ohm run repeats the sp bench's figures at ss_hot (7.013 dB and 1.313 dB), so the deck
-and its 50 MHz grid stand for the bench. The gain at 3 GHz falls by about 0.024 dB per ohm, so
-the resistance extraction's least gain gives its equivalent gate resistance. Note that Magic
+and its 50 MHz grid stand for the bench. The gain at 3 GHz falls by about 0.024 dB per ohm. Note that Magic
 joins each finger's gate at one point, so it draws a finger as a lumped path rather than a line
 fed along its length, and it reads high by up to the difference between a quarter and a twelfth
 of a finger's resistance (5.6 ohm a tap).
 
-The run on the resistance extraction at ss_hot (``build/rc/sp.rc.ss_hot.0.001``) had not finished
-after 30 min on one core, still in its operating point, so the resistance extraction has given no
-check of the rgate arithmetic yet. The capacitance-only runs above took under a second each.
+On the resistance extraction at ss_hot the run took 987 s on one core (its operating point
+about 14 min of it, through dynamic gmin stepping) and gives a least gain of 5.907 dB, a ripple
+of 1.136 dB and 6.838 dB at 1 GHz. The whole curve sits about 1.28 dB under the capacitance-only
+one, already at 0.1 GHz (7.04 against 8.32 dB), where the gate resistance moves nothing, so
+the operating point differs. This is the extraction's source model that ``signoff/pending``
+lists, in which Magic joins each finger's source at one point of its gate edge. The fall from
+1 to 3 GHz (0.93 dB) is also less than that of the capacitance-only netlist with no gate
+resistance at all (0.96 dB, against 1.08 dB at 6.21 ohm and about 0.019 dB more per ohm), so the
+run gives no usable check of the rgate arithmetic. The check rests on the arithmetic and on
+the capacitance-only sweep above.
 
-The same run of the target repeated the DC record at tt on the present drawing (Magic's
+The sp runs above come from ``make rc-record RC_CORNERS=`` (994 s), because the first run of the
+target set rgate ahead of ``spice/dda.spice``, which ngspice overrode, and its printed rgate
+showed it. That first run (``make rc-record RC_CORNERS=tt``) repeated the DC record at tt on the
+present drawing (Magic's
 extraction of 187,386 resistors and 1,976 devices). The tiles draw 9.00, 9.15, 9.16 and 9.17 mA
 on the resistance extraction against 8.13 mA each on the capacitance-only netlist, the tails sit
 at most 4.00 mV over the bias's reference and xref's source 12.7 mV over the vss port, which is
