@@ -28,7 +28,9 @@ vdrain3n d3n 0 {vdd}
 vdrain4p d4p 0 {vdd}
 vdrain4n d4n 0 {vdd}
 
-xcore g1p g1n g2p g2n g3p g3n g4p g4n d1p d1n d2p d2n d3p d3n d4p d4n vg range vdd 0 dda_core
+* enable held high through 1 kohm, as a controller drives it
+renable vdd enable 1k
+xcore g1p g1n g2p g2n g3p g3n g4p g4n d1p d1n d2p d2n d3p d3n d4p d4n vg range enable vdd 0 dda_core
 
 * the default reltol of 1e-3 leaves about 1 % error in g_m'' on a transient
 .options reltol=1e-6

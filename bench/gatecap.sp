@@ -34,7 +34,9 @@ vdrain3n d3n 0 dc {vdd} ac 0
 vdrain4p d4p 0 dc {vdd} ac 0
 vdrain4n d4n 0 dc {vdd} ac 0
 
-xcore g1p g1n g2p g2n g3p g3n g4p g4n d1p d1n d2p d2n d3p d3n d4p d4n vg range vdd 0 dda_core
+* enable held high through 1 kohm, as a controller drives it
+renable vdd enable 1k
+xcore g1p g1n g2p g2n g3p g3n g4p g4n d1p d1n d2p d2n d3p d3n d4p d4n vg range enable vdd 0 dda_core
 
 * spiral ends (2 x 50 fF) and wire (30 fF) that every tap adds on the line side
 .csparam line_extra=130f lgate={dda_lgate} ldrain={dda_ldrain}

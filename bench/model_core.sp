@@ -36,7 +36,9 @@ vdrain3n d3n 0 dc {vdd} ac 0
 vdrain4p d4p 0 dc {vdd} ac 0
 vdrain4n d4n 0 dc {vdd} ac 0
 
-xcore g1p g1n g2p g2n g3p g3n g4p g4n d1p d1n d2p d2n d3p d3n d4p d4n vg range vdd 0 dda_core
+* enable held high through 1 kohm, as a controller drives it
+renable vdd enable 1k
+xcore g1p g1n g2p g2n g3p g3n g4p g4n d1p d1n d2p d2n d3p d3n d4p d4n vg range enable vdd 0 dda_core
 
 * differential drain current of each cell as a voltage, 1 V/A, for the noise runs
 hsense1p idiff1 isense1 vdrain1p 1

@@ -29,7 +29,9 @@ vdrain3n d3n 0 {vdd}
 vdrain4p d4p 0 {vdd}
 vdrain4n d4n 0 {vdd}
 
-xcore gp gn gp gn gp gn gp gn d1p d1n d2p d2n d3p d3n d4p d4n vg range vdd 0 dda_core
+* enable held high through 1 kohm, as a controller drives it
+renable vdd enable 1k
+xcore gp gn gp gn gp gn gp gn d1p d1n d2p d2n d3p d3n d4p d4n vg range enable vdd 0 dda_core
 
 * the IM3 sits about 60 dB under the tones
 .options reltol=1e-5 vntol=1e-9 abstol=1e-15

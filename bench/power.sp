@@ -6,14 +6,16 @@ vsupply vdd 0 {vdd}
 
 * range pin open to 150 ns, then driven high, then low from 300 ns
 * the released driver sits low, so only the pull-up can hold an open pin high
-venable enable 0 pwl(0 0 150n 0 151n 1)
+vrelease release 0 pwl(0 0 150n 0 151n 1)
 vlevel level 0 pwl(0 0 150n 0 151n {vdd} 300n {vdd} 301n 0)
-xrange level enable range board_range_released
+xrange level release range board_range_released
 
 rsource_p sp 0 50
 rsource_n sn 0 50
 xin sp sn inp inn board_in
-xdut inp inn outp outn range vdd 0 dda
+* enable held high through 1 kohm, as a controller drives it
+xenable_pin vdd enable board_range
+xdut inp inn outp outn range enable vdd 0 dda
 xout outp outn loadp loadn vdd board_out
 rload_p loadp 0 50
 rload_n loadn 0 50

@@ -33,7 +33,9 @@ vdrain4n d4n 0 {vdd}
 * the deck's nets carry the port names, so probes.spice reaches a port node as v(vss). vground
 * holds magic's one vss port node, and core.spice ties the other vss pins to node 0 itself.
 vground vss 0 0
-xcore g1p g1n g2p g2n g3p g3n g4p g4n d1p d1n d2p d2n d3p d3n d4p d4n vg range vdd vss dda_core
+* enable held high through 1 kohm, as a controller drives it
+renable vdd enable 1k
+xcore g1p g1n g2p g2n g3p g3n g4p g4n d1p d1n d2p d2n d3p d3n d4p d4n vg range enable vdd vss dda_core
 
 .control
 op

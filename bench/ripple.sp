@@ -27,7 +27,9 @@ vsense_outp outp_board outp 0
 vsense_outn outn_board outn 0
 
 xin sp sn inp inn board_in
-xdut inp inn outp outn range vdd_pin 0 dda
+* enable held high through 1 kohm, as a controller drives it
+xenable_pin vdd_pin enable board_range
+xdut inp inn outp outn range enable vdd_pin 0 dda
 xout outp_board outn_board loadp loadn vdd board_out
 rload_p loadp 0 50
 rload_n loadn 0 50

@@ -13,7 +13,9 @@ vport3 loadp 0 dc 0 ac 1 portnum 3 z0 50
 vport4 loadn 0 dc 0 ac 1 portnum 4 z0 50
 
 xin srcp srcn inp inn board_in
-xdut inp inn outp outn range vdd 0 dda
+* enable held high through 1 kohm, as a controller drives it
+xenable_pin vdd enable board_range
+xdut inp inn outp outn range enable vdd 0 dda
 xout outp outn loadp loadn vdd board_out
 
 .control

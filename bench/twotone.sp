@@ -27,7 +27,9 @@ rsource_p srcp sp 50
 rsource_n srcn sn 50
 
 xin sp sn inp inn board_in
-xdut inp inn outp outn range vdd 0 dda
+* enable held high through 1 kohm, as a controller drives it
+xenable_pin vdd enable board_range
+xdut inp inn outp outn range enable vdd 0 dda
 xout outp outn loadp loadn vdd board_out
 rload_p loadp 0 50
 rload_n loadn 0 50

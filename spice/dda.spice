@@ -9,7 +9,7 @@
 * balance the two resistor corners' ripple, and leave tt falling 0.14 dB across the band.
 .param dda_lgate=1.2n dda_ldrain=1.0n
 
-.subckt dda inp inn outp outn range vdd vss
+.subckt dda inp inn outp outn range enable vdd vss
 
 xgate inp inn gt1p gt1n gt2p gt2n gt3p gt3n gt4p gt4n vg vss dda_gate_line lsection={dda_lgate}
 
@@ -27,7 +27,7 @@ rgate3n gt3n g3n {rgate}
 rgate4p gt4p g4p {rgate}
 rgate4n gt4n g4n {rgate}
 
-xcore g1p g1n g2p g2n g3p g3n g4p g4n d1p d1n d2p d2n d3p d3n d4p d4n vg range vdd vss dda_core
+xcore g1p g1n g2p g2n g3p g3n g4p g4n d1p d1n d2p d2n d3p d3n d4p d4n vg range enable vdd vss dda_core
 
 xdrain d1p d1n d2p d2n d3p d3n d4p d4n outp outn vss dda_drain_line lsection={dda_ldrain}
 

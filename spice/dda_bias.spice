@@ -1,4 +1,4 @@
-.subckt dda_bias vdd vss ia1 ia2 ia3 ia4 ib1 ib2 ib3 ib4 vg vcas start_source ref_top ref_drain
+.subckt dda_bias vdd vss ia1 ia2 ia3 ia4 ib1 ib2 ib3 ib4 vg vcas start_source ref_top ref_drain ramp loop_off loop_off_n
 
 * beta multiplier
 xref ref_drain ref_gate vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one 5 um finger of a main device, at its density with 118 uA at tt
@@ -29,8 +29,8 @@ xrcasc casc_low vss vss sky130_fd_pr__res_high_po w=0.69 l=40 $ puts ref_drain n
 * xpull and xinv turn sense into kick, which fires xstart, and xlift holds casc_gate up while
 * sense is low, so that the cascodes cannot starve the loop.
 xcopy sense pmos_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 1 unit, drawn in the mirror array
-xsink sense vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l = 20 falls in a bin that fails at ss
-xpull kick vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 to 2 uA
+xsink sense loop_off_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l = 20 falls in a bin that fails at ss
+xpull kick loop_off vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 to 2 uA
 xinv kick sense vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlift casc_gate sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 to 2 uA, as xpull
 * the source legs are four copies of xrdeg, so v(start_source) / (4 x the drop on xrmatch) is the
@@ -70,9 +70,26 @@ xp_vcas vcas pmos_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as
 * in 1.45 to 1.5 V. this keeps the main pair at least 0.11 V above vdsat at every corner and
 * xp_vcas saturated at ss_hot.
 xrcas vcas vg vss sky130_fd_pr__res_high_po w=0.69 l=21.5 $ vcas - vg is 0.29 V at tt
-xcas_rep vg vcas cas_source vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ holds the main replica at the vds of the cells
+xcas_rep rep_top vcas cas_source vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ holds the main replica at the vds of the cells
 xmain_rep cas_source vg tail_replica vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ main density, as xref
 xtail_rep tail_replica vbn_rep vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ tail density, about iref / 2
 xrtail tail_replica vss vss sky130_fd_pr__res_high_po w=1.41 l=19.5 $ 0.28 V at tt, 0.22 V at ss_cold
+
+* power-down
+* ramp takes the tile currents into the pull-downs first, so the chokes see a slow edge, and
+* loop_off then stops the loop and its start-up and opens the vg replica, so vg keeps its charge
+xdown_ia1 ia1 ramp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdown_ia2 ia2 ramp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdown_ia3 ia3 ramp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdown_ia4 ia4 ramp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdown_ib1 ib1 ramp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdown_ib2 ib2 ramp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdown_ib3 ib3 ramp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdown_ib4 ib4 ramp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xoff_pmos pmos_gate loop_off_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_ref ref_gate loop_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_kick kick loop_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_sense sense loop_off_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrep_switch vg loop_off_n rep_top vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 .ends dda_bias

@@ -1,9 +1,12 @@
-.subckt dda_range range vdd vss ib1 ib2 ib3 ib4 vbn_b1 vbn_b2 vbn_b3 vbn_b4
+.subckt dda_range range en_n vdd vss ib1 ib2 ib3 ib4 vbn_b1 vbn_b2 vbn_b3 vbn_b4
 
 * open-pin default
 * an open pin must select the high range, so a weak pfet holds it at vdd. a driver that pulls the
 * pin low through 1 kohm sees 2 to 4 mV of offset from it (range_low_v of the power bench).
-xpullup range vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpullup range en_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkeep1 range vss keep1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkeep2 keep1 vss keep2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkeep3 keep2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * range buffer
 xinv1_n range_n range vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
