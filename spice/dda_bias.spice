@@ -78,7 +78,7 @@ xrtail tail_replica vss vss sky130_fd_pr__res_high_po w=1.41 l=19.5 $ 0.28 V at 
 * power-down
 * ramp takes the tile currents into the pull-downs first, so the chokes see a slow edge, and
 * loop_off then stops the loop and its start-up and opens the vg replica, so vg keeps its charge
-xdown_ia1 ia1 ramp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdown_ia1 ia1 ramp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sinks a whole segment current at 0.1 V once ramp is high; l = 0.5 keeps its leakage off ia in use
 xdown_ia2 ia2 ramp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdown_ia3 ia3 ramp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdown_ia4 ia4 ramp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -86,10 +86,11 @@ xdown_ib1 ib1 ramp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.1
 xdown_ib2 ib2 ramp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdown_ib3 ib3 ramp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdown_ib4 ib4 ramp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the loop is held off from both ends, so that no leakage can keep it at a low state of its own
 xoff_pmos pmos_gate loop_off_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoff_ref ref_gate loop_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xoff_kick kick loop_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xoff_sense sense loop_off_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrep_switch vg loop_off_n rep_top vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xoff_kick kick loop_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ start-up held off while down; xpull is off then too
+xoff_sense sense loop_off_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sense held high, as when running, with xsink off
+xrep_switch vg loop_off_n rep_top vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ drops 0.16 to 0.41 V as a follower, which leaves xcas_rep 0.24 V or more and moves vg by at most 2.2 mV against a short (schematic op, locked corners)
 
 .ends dda_bias

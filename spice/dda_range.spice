@@ -3,6 +3,8 @@
 * open-pin default
 * an open pin must select the high range, so a weak pfet holds it at vdd. a driver that pulls the
 * pin low through 1 kohm sees 2 to 4 mV of offset from it (range_low_v of the power bench).
+* xpullup is off in power-down, where the keeper alone holds an open pin high with under 1 uA
+* into a pin held low (R35)
 xpullup range en_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkeep1 range vss keep1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkeep2 keep1 vss keep2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
