@@ -18,7 +18,9 @@ vsense_range range range_pin 0
 rsource_p sp 0 50
 rsource_n sn 0 50
 xin sp sn inp inn board_in
-xdut inp inn outp outn range_pin vdd 0 dda
+* enable held high through 1 kohm, as a controller drives it
+xenable_pin vdd enable board_range
+xdut inp inn outp outn range_pin enable vdd 0 dda
 xout outp outn loadp loadn vdd board_out
 rload_p loadp 0 50
 rload_n loadn 0 50

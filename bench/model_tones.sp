@@ -29,7 +29,9 @@ vupper4 drive4 lower4 dc 0 sin(0 {upper_v4} {tone_hz + 100e6} 0 0 {upper_deg4})
 esplit4p g4p vg drive4 0 0.5
 esplit4n g4n vg drive4 0 -0.5
 
-xcore g1p g1n g2p g2n g3p g3n g4p g4n d1p d1n d2p d2n d3p d3n d4p d4n vg range vdd 0 dda_core
+* enable held high through 1 kohm, as a controller drives it
+renable vdd enable 1k
+xcore g1p g1n g2p g2n g3p g3n g4p g4n d1p d1n d2p d2n d3p d3n d4p d4n vg range enable vdd 0 dda_core
 
 * drain taps on the drain line and the board's output, through the current probes
 vdrain1p d1p t1p 0
