@@ -839,7 +839,10 @@ def mos_row(cell, device, islands, w, l, x, y, sd_side="north", widths=None, cur
         TABLE.carry(net, "mcon", mcon_count, current)
         TABLE.carry(net, "met1", strap, current)
         if net in local_nets:
-            put("met1", cx - strap / 2, strap_low, cx + strap / 2, strap_high)
+            # a narrow finger's strap is stretched to met1's least area (met1.6)
+            short = 0.083 / strap - (strap_high - strap_low)
+            grow = short / 2 + 0.005 if short > 0 else 0.0
+            put("met1", cx - strap / 2, strap_low - grow, cx + strap / 2, strap_high + grow)
             continue
         low, high = local(tracks[net])
         reach = min(high, low + VIA_REACH)
@@ -1391,6 +1394,11 @@ OUTPUTS = ["ia1", "ia2", "ia3", "ia4", "ib1", "ib2", "ib3", "ib4", "vbn_rep"]
 OUTPUT_QUARTERS = 17
 MIRROR_ORDER = ["vdd", "pmos_gate", "ref_gate", "casc_gate", "vcas", "vg"] + OUTPUTS + ["sense"]
 
+# power-down lanes of the bias, south to north, and where the enable block's met4 drops land on them
+PD_LANES = ["ramp", "kick", "loop_off", "loop_off_n"]
+PD_DROPS = {"loop_off": 92.0, "loop_off_n": 96.0, "ramp": 100.0}
+PD_DROP_ROOM = 3.0
+
 
 def mirror_rows():
     """Drains of the north and south mirror rows, a quarter unit an entry, None for an empty quarter.
@@ -1534,8 +1542,14 @@ def power_frame(cell, width, height, vdd_low, labels=True, vss_current=0.0, vdd_
 
 # bias
 
-def bias_block(library, name="dda_bias", labels=True):
-    """Draw the bias into library. Returns the Tile and the met2 boxes of the nets that benches probe."""
+def bias_block(library, name="dda_bias", labels=True, drops=None):
+    """Draw the bias into library. Returns the Tile and the met2 boxes of the nets that benches probe.
+
+    drops maps each net that the enable block drives to the least x of its met4 drop, which lands
+    on that net's lane within PD_DROP_ROOM east of it. Tile.ports gives the met4 where each drop
+    leaves the north edge.
+    """
+    drops = drops or PD_DROPS
     cell = library.new_cell(name)
     TABLE.block = name
     risers = []
@@ -1545,12 +1559,14 @@ def bias_block(library, name="dda_bias", labels=True):
         cuts = via(cell, "met1", end[0], max(end[1], track.y0), end[2], min(end[3], track.y1))
         TABLE.carry(track.net, "via1", cuts, current)
 
-    # vertical plan, set by the three gate tracks of the replica row
-    rep_islands = [["casc_low", gate_side("casc_gate"), "casc_gate"],
-                   ["vg", "vcas", "cas_source", gate_side("vg"), "tail_replica"]]
-    rep_options = dict(sd_order=["casc_low", "casc_gate", "vg", "cas_source", "tail_replica"],
-                       gate_order=[gate_side("casc_gate"), "vcas", gate_side("vg")],
-                       currents={net: IREF for net in ("vg", "cas_source", "tail_replica")})
+    # vertical plan, set by the four gate tracks of the replica row. xrep_switch sits at its west
+    # end, so that the replica keeps its surroundings.
+    rep_islands = [["vg", "loop_off_n", "rep_top", "loop_off_n", "vg"],
+                   ["casc_low", gate_side("casc_gate"), "casc_gate"],
+                   ["rep_top", "vcas", "cas_source", gate_side("vg"), "tail_replica"]]
+    rep_options = dict(sd_order=["casc_low", "casc_gate", "vg", "rep_top", "cas_source", "tail_replica"],
+                       gate_order=[gate_side("casc_gate"), "vcas", gate_side("vg"), "loop_off_n"],
+                       currents={net: IREF for net in ("vg", "rep_top", "cas_source", "tail_replica")})
     row_base = snap(STRAP_WIDTH + 0.5 + row_depth("nfet", rep_islands, FINGER, 0.15, **rep_options))
     res_base = snap(row_base + 0.5)
     south_lanes = [snap(res_base + 0.4 + 0.68 * k) for k in range(3)]
@@ -1589,12 +1605,28 @@ def bias_block(library, name="dda_bias", labels=True):
     north = spanning_row(cell, "pfet", mirror_islands(north_quarters), FINGER, MIRROR_L, mirror_left, north_y,
                          track_span={"vcas": (mirror_left, width), "casc_gate": (2.0, mirror_right)},
                          **mirror_options)
-    pull = mos_row(cell, "pfet", [["vdd", "vss", "kick"]], 0.42, 8, pull_x, north_y, tap=False, dummies=False,
-                   widths={"vdd": LINK, "kick": LINK, "vss": LINK},
-                   track_span={net: (2.0, mirror_left - 0.5) for net in ("vdd", "vss", "kick")})
+    pull = mos_row(cell, "pfet", [["vdd", "loop_off", "kick"]], 0.42, 8, pull_x, north_y, tap=False, dummies=False,
+                   widths={"vdd": LINK, "kick": LINK, "loop_off": LINK},
+                   track_span={net: (2.0, mirror_left - 0.5) for net in ("vdd", "loop_off", "kick")})
     lift = mos_row(cell, "pfet", [["vdd", "sense", "casc_gate"]], 0.42, 8, pull_x, south_y, tap=False, dummies=False,
                    widths={"vdd": LINK, "casc_gate": LINK, "sense": LINK},
                    track_span={net: (2.0, mirror_left - 0.5) for net in ("vdd", "casc_gate", "sense")})
+
+    # xoff_pmos and xoff_sense in the west end of the n-well, between the mirror's pmos_gate and
+    # sense tracks
+    west_span = (2.0, mirror_left - 0.5)
+    holds = []
+    low = south.tracks["pmos_gate"].y1 + TRACK_SPACE
+    for drain, w, l in (("pmos_gate", 1, 0.15), ("sense", 0.42, 0.5)):
+        islands = [[drain, "loop_off_n", "vdd"]]
+        options = dict(tap=False, dummies=False, widths={net: LINK for net in islands[0]},
+                       track_span={net: west_span for net in islands[0]})
+        below, _ = row_extent("pfet", islands, w, l, **options)
+        holds.append(mos_row(cell, "pfet", islands, w, l, pull_x, snap(low + below), **options))
+        low = holds[-1].box[3] + TRACK_SPACE
+    if low > south.tracks["sense"].y0:
+        raise ValueError("the loop's hold devices do not fit under the mirror's sense track")
+
     ring_top = snap(north.box[3] + 0.6 + RING_WIDTH)
     nwell(cell, well_x0, well_bottom, well_x1, ring_top + WELL_MARGIN)
     tap_ring(cell, ring_x0, ring_bottom, ring_x1, ring_top, "n", width=RING_WIDTH)
@@ -1621,8 +1653,23 @@ def bias_block(library, name="dda_bias", labels=True):
     m2 = spanning_row(cell, "nfet", m2_islands, FINGER, 0.15, m1.tap.box[2] + 1.0, row_base,
                       sd_order=["ref_top", "deg_drain", "ref_gate", "pmos_gate"],
                       currents={net: IREF for net in ("ref_top", "deg_drain", "ref_gate", "pmos_gate")})
-    sink = spanning_row(cell, "nfet", [["vss", "vdd", "sense"]], 0.42, 15, m2.tap.box[2] + 1.0,
+    sink = spanning_row(cell, "nfet", [["vss", "loop_off_n", "sense"]], 0.42, 15, m2.tap.box[2] + 1.0,
                         row_base + FINGER - 0.42, tap_net="vss", dummies=False, sd_order=["vss", "sense"])
+
+    # power-down group east of xsink: the tail pull-downs, one row for each segment, then xoff_ref
+    # and xoff_kick. In the first part of a power-down every pull-down takes a whole segment current.
+    downs = []
+    left = sink.tap.box[2] + 1.0
+    for segment in ("ia", "ib"):
+        nets = [f"{segment}{k}" for k in range(1, CELLS + 1)]
+        islands = [[nets[k], "ramp", "vss", "ramp", nets[k + 1]] for k in (0, 2)]
+        downs.append(spanning_row(cell, "nfet", islands, 4, 0.5, left, row_base + 1, tap_net="vss",
+                                  widths={"vss": 1.0}, sd_order=["vss"] + nets,
+                                  currents={"vss": CELLS * OUTPUT, **{net: OUTPUT for net in nets}},
+                                  finger_currents={"vss": OUTPUT, **{net: OUTPUT for net in nets}}))
+        left = downs[-1].tap.box[2] + 1.0
+    off = spanning_row(cell, "nfet", [["ref_gate", "loop_off", "vss", "loop_off", "kick"]], 1, 0.15, left,
+                       row_base + 4, tap_net="vss", sd_order=["vss", "ref_gate", "kick"])
 
     # east nmos group under the end of the mirror: replicas, then the replica's own tile diode
     tail_islands = tail_diode("vbn_rep", gate_side("vbn_rep")) + [["vss", gate_side("vbn_rep"), "tail_replica"]]
@@ -1637,7 +1684,10 @@ def bias_block(library, name="dda_bias", labels=True):
                         finger_currents={"vss": IREF, "vbn_rep": OUTPUT / 2},
                         sd_order=["vss", "vbn_rep", "tail_replica"])
 
-    for west, east in ((inv_row, start_row), (m1, m2), (m2, sink), (rep, tail)):
+    if off.tap.box[2] + 1.0 > rep.tap.box[0]:
+        raise ValueError("the power-down group runs into the replica row")
+    for west, east in ((inv_row, start_row), (m1, m2), (m2, sink), (sink, downs[0]), (downs[0], downs[1]),
+                       (downs[1], off), (rep, tail)):
         tap_strip(cell, west.tap.box[2], east.tap.box[0], west.tap.box[1], "p", pads=False)
     deg_drain = m1.tracks["deg_drain"]
     rect(cell, "met2", deg_drain.x1 - 0.1, deg_drain.y0, m2.tracks["deg_drain"].x0 + 0.1, deg_drain.y1)
@@ -1729,18 +1779,58 @@ def bias_block(library, name="dda_bias", labels=True):
         tracks = [mirror.tracks[net], nmos.tracks[net]] + [nmos.tracks[other] for other in extra]
         riser(cell, risers, tracks, nmos.tap.box[0], nmos.tap.box[2], current=mirror_currents.get(net, 0.0))
 
-    # pull-up and xlift: vdd up, the vss gate down, kick to xinv and xstart, casc_gate to the north row
-    riser(cell, risers, [pull.tracks["vdd"], lift.tracks["vdd"]], 2.0, mirror_left, high=height)
-    riser(cell, risers, [pull.tracks["vss"]], 2.0, mirror_left, low=0)
-    for nmos in (inv_row, start_row):
-        riser(cell, risers, [pull.tracks["kick"], nmos.tracks["kick"]], nmos.tap.box[0], nmos.tap.box[2])
+    # power-down lanes over the resistor bank, under the n-well, from the west end to the replica row
+    lane_y = snap(max(top_lane.y1, max(row.box[3] for row in (rep, tail) + tuple(downs))) + TRACK_SPACE + LINK / 2)
+    pd_lanes = {}
+    for net in PD_LANES:
+        east = {"kick": off.tap.box[2], "loop_off": off.tap.box[2], "ramp": downs[1].tap.box[2]}.get(net, rep.tap.box[2])
+        west = drops[net] if net == "ramp" else 2.0
+        pd_lanes[net] = lane(cell, net, lane_y, west, east)
+        lane_y = snap(lane_y + LINK + TRACK_SPACE)
+    if lane_y - LINK / 2 > min(south.box[1], lift.box[1]):
+        raise ValueError("the power-down lanes run into the mirror rows")
+
+    # the enable block's drops: met4 from the north edge onto each lane
+    for net, x in drops.items():
+        lane_track = pd_lanes[net]
+        x = riser(cell, risers, [lane_track], x, x + PD_DROP_ROOM, low=lane_track.y0 - 0.1, high=lane_track.y1 + 0.1)
+        via(cell, "met3", x - RISER / 2, lane_track.y0, x + RISER / 2, lane_track.y1)
+        rect(cell, "met4", x - RISER / 2, lane_track.y0, x + RISER / 2, height)
+        ports[net] = Pin("met4", (snap(x - RISER / 2), snap(height - 1.0), snap(x + RISER / 2), height))
+
+    # pull-up and xlift: vdd up, the loop_off gate down, kick to xinv and xstart, casc_gate to the north row
+    riser(cell, risers, [pull.tracks["vdd"], lift.tracks["vdd"]] + [row.tracks["vdd"] for row in holds], 2.0,
+          mirror_left, high=height)
+    riser(cell, risers, [pull.tracks["loop_off"], pd_lanes["loop_off"]], 2.0, mirror_left)
+    riser(cell, risers, [pull.tracks["kick"], inv_row.tracks["kick"], pd_lanes["kick"]], inv_row.tap.box[0],
+          inv_row.tap.box[2])
+    riser(cell, risers, [pull.tracks["kick"], start_row.tracks["kick"]], start_row.tap.box[0], start_row.tap.box[2])
     riser(cell, risers, [north.tracks["casc_gate"], lift.tracks["casc_gate"]], 2.0, mirror_left)
 
-    # sense from the copy unit to xlift, xinv and xsink, and xsink's gate to the mirror's vdd track
+    # sense from the copy unit to xlift, xinv and xsink, and xsink's gate to its lane
     riser(cell, risers, [south.tracks["sense"], lift.tracks["sense"], inv_row.tracks["sense"]], inv_row.tap.box[0],
           inv_row.tap.box[2])
     riser(cell, risers, [south.tracks["sense"], sink.tracks["sense"]], sink.tap.box[0], sink.tap.box[2])
-    riser(cell, risers, [south.tracks["vdd"], sink.tracks["vdd"]], sink.tap.box[0], sink.tap.box[2])
+    riser(cell, risers, [sink.tracks["loop_off_n"], pd_lanes["loop_off_n"]], sink.tap.box[0], sink.tap.box[2])
+
+    # power-down group: hold devices, pull-downs and switches to their nets and lanes
+    holds_gate = [row.tracks["loop_off_n"] for row in holds]
+    riser(cell, risers, holds_gate + [pd_lanes["loop_off_n"]], 2.0, mirror_left)
+    for row, net in zip(holds, ("pmos_gate", "sense")):
+        riser(cell, risers, [row.tracks[net], south.tracks[net]], 2.0, mirror_left)
+    for row in downs:
+        riser(cell, risers, [row.tracks["ramp"], pd_lanes["ramp"]], row.tap.box[0], row.tap.box[2])
+        riser(cell, risers, [row.tracks["vss"]], row.tap.box[0], row.tap.box[2], low=0, current=CELLS * OUTPUT,
+              width=1.0)
+        for net in row.sd_nets:
+            if net != "vss":
+                riser(cell, risers, [row.tracks[net], south.tracks[net]], row.tap.box[0], row.tap.box[2],
+                      current=OUTPUT)
+    riser(cell, risers, [off.tracks["loop_off"], pd_lanes["loop_off"]], off.tap.box[0], off.tap.box[2])
+    riser(cell, risers, [off.tracks["kick"], pd_lanes["kick"]], off.tap.box[0], off.tap.box[2])
+    riser(cell, risers, [off.tracks["ref_gate"], south.tracks["ref_gate"]], off.tap.box[0], off.tap.box[2])
+    riser(cell, risers, [off.tracks["vss"]], off.tap.box[0], off.tap.box[2], low=0)
+    riser(cell, risers, [rep.tracks["loop_off_n"], pd_lanes["loop_off_n"]], rep.tap.box[0], rep.tap.box[2])
 
     # nmos rows to the vss strap and to the resistor lanes
     for nmos in (inv_row, m1, sink):
@@ -1841,7 +1931,8 @@ def range_block(library, name="dda_range", labels=True):
         lane_y[net] = snap(edge + LINK / 2)
         edge = snap(edge + LINK + 0.28)
 
-    # pmos band in its own n-well and n-tap ring, the pull-up at the east end
+    # pmos band in its own n-well and n-tap ring. The pin's pull-up and keeper are drawn in the
+    # enable block, beside the pin and en_n.
     well_bottom = snap(edge + 0.3)
     ring_bottom = snap(well_bottom + WELL_MARGIN)
     ring_x0 = snap(left - 0.5)
@@ -1851,12 +1942,10 @@ def range_block(library, name="dda_range", labels=True):
                                 reach=24 * riser_room, **switch_p_options)
     buffer_p_row = spanning_row(cell, "pfet", buffer_p, 2, 0.15, switch_p_row.tap.box[2] + 24 * riser_room + 1.0,
                                 pmos_base + 3, **buffer_p_options)
-    pull = spanning_row(cell, "pfet", [["vdd", "vss", "range"]], 0.42, 4, buffer_p_row.tap.box[2] + 1.0,
-                        pmos_base + FINGER - 0.42, tap_net="vdd", dummies=False, sd_order=["vdd", "range"])
-    pmos_rows = (switch_p_row, buffer_p_row, pull)
+    pmos_rows = (switch_p_row, buffer_p_row)
     for west, east in zip(pmos_rows, pmos_rows[1:]):
         tap_strip(cell, west.tap.box[2], east.tap.box[0], west.tap.box[1], "n", pads=False)
-    ring_x1 = snap(pull.tap.box[2] + RING_WIDTH)
+    ring_x1 = snap(buffer_p_row.tap.box[2] + RING_WIDTH)
     ring_top = snap(max(r.box[3] for r in pmos_rows) + 0.6 + RING_WIDTH)
     nwell(cell, ring_x0 - WELL_MARGIN, well_bottom, ring_x1 + WELL_MARGIN, ring_top + WELL_MARGIN)
     tap_ring(cell, ring_x0, ring_bottom, ring_x1, ring_top, "n", width=RING_WIDTH)
@@ -1878,7 +1967,7 @@ def range_block(library, name="dda_range", labels=True):
                       (switch_n_row, vbn_b + ib + ["dump_gate", "range_on", "range_n"]),
                       (buffer_n_row, ["range_n", "range_on", "range"] + vbn_b + ["dump_gate"]),
                       (switch_p_row, vbn_b + ib + ["dump_gate", "range_on", "range_n"]),
-                      (buffer_p_row, ["range_n", "range_on", "range"]), (pull, ["range"])):
+                      (buffer_p_row, ["range_n", "range_on", "range"])):
         for net in nets:
             tracks = [row.tracks[net], channel[net]]
             if gate_side(net) in row.tracks:
@@ -1888,9 +1977,7 @@ def range_block(library, name="dda_range", labels=True):
     for row in (dump_row, buffer_n_row):
         riser(cell, risers, [row.tracks["vss"]], row.tap.box[0], row.tap.box[2], low=0,
               current=CELLS * OUTPUT if row is dump_row else 0.0)
-    riser(cell, risers, [pull.tracks["vss"]], pull.tap.box[0], pull.tap.box[2], low=0)
-    for row in (buffer_p_row, pull):
-        riser(cell, risers, [row.tracks["vdd"]], row.tap.box[0], row.tap.box[2], high=height)
+    riser(cell, risers, [buffer_p_row.tracks["vdd"]], buffer_p_row.tap.box[0], buffer_p_row.tap.box[2], high=height)
 
     # antenna diode in the gap west of the nmos buffer, contacted to the lane itself. magic's
     # check missed it on the nmos buffer's own track, because at the met2 step it follows the
@@ -1921,6 +2008,181 @@ def antenna_diode(cell, x, track):
     rect(cell, "mcon", x - 0.085, track.y - 0.085, x + 0.085, track.y + 0.085)
     rect(cell, "met1", x - track.width / 2, track.y0, x + track.width / 2, track.y1)
     via(cell, "met1", x - track.width / 2, track.y0, x + track.width / 2, track.y1)
+
+
+# enable block
+
+RAMP_CAP = 35.0
+CAP_CLEARANCE = 1.6  # met3 of other nets from capm, over Magic's 1.34 (capm.11)
+
+
+def enable_block(library, width, height, range_y, drops, name="dda_enable", labels=True):
+    """Draw the enable input, the power-down timing and the range pin's weak devices.
+
+    The block fills the room west of the range switch and north of the bias, with the switch's
+    height. range_y is the centre of the switch's range lane, which the block carries from its
+    west edge round the ramp capacitor to its east edge, and drops maps loop_off, loop_off_n and
+    ramp to the x of the bias's met4 drops, which the block meets on its south edge.
+    """
+    cell = library.new_cell(name)
+    TABLE.block = name
+    risers = []
+
+    # ramp capacitor at the east end; nothing else may lie under it (capm.10)
+    cap_x = snap(width - RING_WIDTH - 1.9 - RAMP_CAP)
+    cap_y = snap((height - RAMP_CAP) / 2)
+    detour_x = snap(cap_x - 0.9)
+    limit = snap(cap_x - CAP_CLEARANCE - RISER)
+    if max(drops.values()) + RISER > limit:
+        raise ValueError("the bias's drops land under the ramp capacitor")
+
+    # channel of lanes, with range on the switch's range lane and enable beside it
+    channel_nets = ["enable", "en_n", "range", "en", "ramp", "loop_off_n", "loop_off"]
+    first = range_y - channel_nets.index("range") * (LINK + TRACK_SPACE)
+    lane_y = {net: snap(first + k * (LINK + TRACK_SPACE)) for k, net in enumerate(channel_nets)}
+
+    # row plans: inverters, ramp switch, loop inverter and the enable pull-down in the nmos band;
+    # inverters, ramp charger, range pull-up and keeper in the pmos band
+    nmos_plans = [
+        (1, 0.15, [["en_n", "enable", "vss", gate_side("en_n"), "en"], ["loop_off", "loop_off_n", "vss"]],
+         dict(sd_order=["vss", "en_n", "en", "loop_off"], gate_order=["enable", gate_side("en_n"), "loop_off_n"])),
+        (2, 0.15, [["ramp", "en", "vss"]], dict(sd_order=["vss", "ramp"])),
+        (0.42, 2, [["loop_off_n", "ramp", "vss"]], dict(sd_order=["vss", "loop_off_n"])),
+        (0.42, 8, [["enable", "vdd", "vss"]], dict(sd_order=["vss", "enable"], dummies=False)),
+    ]
+    pmos_plans = [
+        (2, 0.15, [["en_n", "enable", "vdd", gate_side("en_n"), "en"],
+                   ["loop_off_n", "ramp", "vdd", gate_side("loop_off_n"), "loop_off"]],
+         dict(sd_order=["vdd", "en_n", "en", "loop_off_n", "loop_off"],
+              gate_order=["enable", gate_side("en_n"), "ramp", gate_side("loop_off_n")])),
+        (0.42, 8, [["ramp", "en", "vdd"]], dict(sd_order=["vdd", "ramp"], dummies=False)),
+        (0.42, 4, [["vdd", "en_n", "range"]], dict(sd_order=["vdd", "range"], dummies=False)),
+        (0.42, 8, [["range", "vss", "keep1", "vss", "keep2", "vss", "vdd"]],
+         dict(sd_order=["vdd", "range"], dummies=False, local_nets=("keep1", "keep2"))),
+    ]
+
+    def compact(options, islands, x0, x1):
+        """Options of a long-channel row without tap strip or dummies, its tracks from x0 to x1."""
+        nets = {net for island in islands for net in island} - set(options.get("local_nets", ()))
+        return dict(options, tap=False, dummies=False, widths={net: LINK for net in nets},
+                    track_span={net: (x0, x1) for net in nets})
+
+    def band(device, plans, tap_net, top=None, bottom=None):
+        """Rows side by side from the west, diffusion tops aligned so that the tap strips join.
+
+        A row of long channels takes no tap strip, because its strip would reach a whole finger
+        beyond each end, and the well or substrate is tied by the rings and the other rows.
+        """
+        placed = []
+        left = 2.0
+        for w, l, islands, options in plans:
+            if options.get("dummies", True):
+                reach = snap(len({net for island in islands for net in island}) * (RISER + RISER_SPACE))
+                placed.append((w, l, islands, dict(options, tap_net=tap_net, reach=reach), left))
+                extent = row_length(islands, l) + 2 * (row_pitch(l) + TAP_EXTEND) + l + reach
+            else:
+                extent = row_length(islands, l) + 2.0
+                placed.append((w, l, islands, compact(options, islands, left, left + extent), left))
+            left = snap(left + extent + 1.0)
+        extents = [row_extent(device, islands, w, l, **dict({"widths": {net: LINK for island in islands
+                                                                         for net in island}},
+                                                             **{k: v for k, v in options.items() if k != "reach"}))
+                   for w, l, islands, options, _ in placed]
+        if top is not None:
+            diffusion_top = snap(top - max(above - w for (below, above), (w, *_) in zip(extents, placed)))
+        else:
+            diffusion_top = snap(bottom + max(below + w for (below, above), (w, *_) in zip(extents, placed)))
+        rows = []
+        for w, l, islands, options, x in placed:
+            if options.get("tap", True):
+                rows.append(spanning_row(cell, device, islands, w, l, x, snap(diffusion_top - w), **options))
+            else:
+                rows.append(mos_row(cell, device, islands, w, l, snap(x + 1.0), snap(diffusion_top - w), **options))
+                rows[-1].tap = Tap((x, 0, snap(x + row_length(islands, l) + 2.0), 0))
+        kind = "n" if device == "pfet" else "p"
+        tapped = [row for row, (*_, options, _) in zip(rows, placed) if options.get("tap", True)]
+        for west, east in zip(tapped, tapped[1:]):
+            tap_strip(cell, west.tap.box[2], east.tap.box[0], west.tap.box[1], kind, pads=False)
+        if max(row.tap.box[2] for row in rows) > limit:
+            raise ValueError(f"the enable block's {device} rows run under the ramp capacitor")
+        return rows
+
+    nmos_rows = band("nfet", nmos_plans, "vss", top=lane_y["enable"] - LINK / 2 - 0.6)
+    if min(row.box[1] for row in nmos_rows) < STRAP_WIDTH + 0.5:
+        raise ValueError("the enable block's nmos rows run into the vss strap")
+
+    # pmos band in its own n-well and n-tap ring, under the vdd strap
+    well_bottom = snap(lane_y["loop_off"] + LINK / 2 + 0.3)
+    ring_bottom = snap(well_bottom + WELL_MARGIN)
+    ring_x0 = 1.5
+    ring_top = snap(height - WELL_MARGIN - 0.5 - RING_WIDTH - 0.25)
+    pmos_rows = band("pfet", pmos_plans, "vdd", bottom=ring_bottom + RING_WIDTH + 0.8)
+    if max(row.box[3] for row in pmos_rows) + 0.6 > ring_top - RING_WIDTH:
+        raise ValueError("the enable block's pmos rows run into the vdd strap")
+    ring_x1 = snap(pmos_rows[-1].tap.box[2] + RING_WIDTH)
+    nwell(cell, ring_x0 - WELL_MARGIN, well_bottom, ring_x1 + WELL_MARGIN, ring_top + WELL_MARGIN)
+    tap_ring(cell, ring_x0, ring_bottom, ring_x1, ring_top, "n", width=RING_WIDTH)
+    via(cell, "met1", ring_x0, ring_top - RING_WIDTH, ring_x1, ring_top)
+    ports, buses = power_frame(cell, width, height, snap(ring_top - RING_WIDTH - 0.05), labels)
+
+    # lanes: enable from the west edge, range to the detour, the drops' nets on to their drops
+    rows_east = max(row.tap.box[2] for row in nmos_rows + pmos_rows)
+    channel = {}
+    for net in channel_nets:
+        x0 = 0 if net in ("enable", "range") else 2.0
+        x1 = detour_x + LINK / 2 if net == "range" else max(rows_east, drops.get(net, 0) + RISER)
+        channel[net] = lane(cell, net, lane_y[net], x0, x1)
+
+    # range round the capacitor: down past its west side, east under it, up its east side
+    detour_y = snap(STRAP_WIDTH + TRACK_SPACE + LINK / 2)
+    east_x = snap(width - 1.0)
+    range_lane = channel["range"]
+    rect(cell, "met2", detour_x - LINK / 2, detour_y - LINK / 2, detour_x + LINK / 2, range_lane.y1)
+    rect(cell, "met2", detour_x - LINK / 2, detour_y - LINK / 2, east_x + LINK / 2, detour_y + LINK / 2)
+    rect(cell, "met2", east_x - LINK / 2, detour_y - LINK / 2, east_x + LINK / 2, range_lane.y1)
+    ports["range.east"] = Pin("met2", rect(cell, "met2", east_x - LINK / 2, range_lane.y0, width, range_lane.y1))
+
+    # capacitor: bottom plate on the vss strap, top plate reached on met4 from the ramp drop
+    capacitor = mim_cap(cell, cap_x, cap_y, RAMP_CAP, RAMP_CAP)
+    rect(cell, "met3", capacitor.bottom[0], STRAP_WIDTH - 0.5, capacitor.bottom[2], capacitor.bottom[1])
+
+    # drops: a via stack on each lane and met4 down to the south edge, placed before the risers
+    for net, x in drops.items():
+        track = channel[net]
+        rect(cell, "met3", x - RISER / 2, track.y0 - 0.1, x + RISER / 2, track.y1 + 0.1)
+        via(cell, "met2", x - RISER / 2, track.y0, x + RISER / 2, track.y1)
+        via(cell, "met3", x - RISER / 2, track.y0, x + RISER / 2, track.y1)
+        rect(cell, "met4", x - RISER / 2, 0, x + RISER / 2, track.y1)
+        risers.append((x, RISER, track.y0 - 0.1, track.y1 + 0.1))
+        ports[net] = Pin("met4", (snap(x - RISER / 2), 0.0, snap(x + RISER / 2), 1.0))
+    ramp = channel["ramp"]
+    rect(cell, "met4", drops["ramp"] - RISER / 2, ramp.y0, capacitor.top[0] + 1.0, ramp.y1)
+
+    # rows to the channel and to the straps
+    joins = [(nmos_rows[0], ["en_n", "en", "loop_off", "enable", "loop_off_n"]), (nmos_rows[1], ["ramp", "en"]),
+             (nmos_rows[2], ["loop_off_n", "ramp"]), (nmos_rows[3], ["enable"]),
+             (pmos_rows[0], ["en_n", "en", "loop_off_n", "loop_off", "enable", "ramp"]),
+             (pmos_rows[1], ["ramp", "en"]), (pmos_rows[2], ["range", "en_n"]), (pmos_rows[3], ["range"])]
+    for row, nets in joins:
+        for net in nets:
+            tracks = [row.tracks[net], channel[net]]
+            if gate_side(net) in row.tracks:
+                tracks.append(row.tracks[gate_side(net)])
+            riser(cell, risers, tracks, row.tap.box[0], limit)
+    for row in nmos_rows:
+        riser(cell, risers, [row.tracks["vss"]], row.tap.box[0], row.tap.box[2], low=0)
+    for row in pmos_rows:
+        riser(cell, risers, [row.tracks["vdd"]], row.tap.box[0], row.tap.box[2], high=height)
+    riser(cell, risers, [nmos_rows[3].tracks["vdd"]], nmos_rows[3].tap.box[0], limit, high=height)
+    riser(cell, risers, [pmos_rows[3].tracks["vss"]], pmos_rows[3].tap.box[0], limit, low=0)
+
+    # antenna diode near the pin, contacted to the enable lane itself, as on the range pin
+    antenna_diode(cell, 3.0, channel["enable"])
+
+    for net in ("enable", "range"):
+        track = channel[net]
+        ports[net] = Pin("met2", port(cell, net, "met2", 0, track.y0, 1.0, track.y1, label=labels))
+    return Tile(cell, width, height, ports, buses)
 
 
 # core
@@ -1984,23 +2246,29 @@ def tile_vss_drop(row, bus, riser_length, factors):
 
 
 def dda_core(library):
-    """Place the bias, the range switch and four tiles, join them and label the core's pins."""
+    """Place the bias, the range switch, the enable block and four tiles, join them and label the core's pins."""
     tile = gain_cell(library, labels=False)
     bias, probes = bias_block(library, labels=False)
     switch = range_block(library, labels=False)
+    switch_x = snap(bias.width - switch.width)
+    switch_y = snap(bias.height + 1.5)
+    vdd_x = snap(switch_x - 6.0)
+    drops = {net: snap((bias.ports[net].box[0] + bias.ports[net].box[2]) / 2) for net in PD_DROPS}
+    enable = enable_block(library, snap(vdd_x - 1.5), switch.height, (switch.ports["range"].box[1]
+                                                                       + switch.ports["range"].box[3]) / 2,
+                          drops, labels=False)
     core = library.new_cell("dda_core")
     TABLE.block = "dda_core"
 
-    # placement: bias at the origin, range switch on it flush east, a riser channel, then the
-    # tiles north of a band of lanes
+    # placement: bias at the origin, range switch on it flush east with the enable block west of
+    # it, a riser channel, then the tiles north of a band of lanes
     band_y = {net: snap(BAND_BASE + LINK / 2 + BAND_PITCH * k) for k, net in enumerate(BAND_NETS)}
     tiles_y = snap(max(band_y.values()) + LINK / 2 + 0.6)
-    switch_x = snap(bias.width - switch.width)
-    switch_y = snap(bias.height + 1.5)
     riser_x = {net: snap(bias.width + 2.0 + CHANNEL_PITCH * k) for k, net in enumerate(CHANNEL_NETS)}
     tiles_x = snap(riser_x[CHANNEL_NETS[-1]] + 2.0)
     core.add(gdstk.Reference(bias.cell, (0, 0)))
     core.add(gdstk.Reference(switch.cell, (switch_x, switch_y)))
+    core.add(gdstk.Reference(enable.cell, (0, switch_y)))
     for k in range(CELLS):
         core.add(gdstk.Reference(tile.cell, (tiles_x + k * TILE_WIDTH, tiles_y)))
 
@@ -2051,11 +2319,17 @@ def dda_core(library):
             low = 0.0
         riser(core, placed, lanes, x - RISER / 2, x + RISER / 2, low=low, current=currents.get(net, 0.0))
 
-    # supplies of the bias and the range switch
+    # supplies of the bias, the range switch and the enable block. The enable block's vss strap
+    # passes under the vdd riser on met2 to the switch's.
     vdd = bias.buses["vdd"]
-    vdd_x = snap(switch_x - 6.0)
     rect(core, "met3", vdd_x - 1.0, bias.height - 1.0, vdd_x + 1.0, switch_y + switch.height)
     rect(core, "met3", vdd_x - 1.0, switch_pin("vdd")[1], switch_x + 1.0, switch_pin("vdd")[3])
+    rect(core, "met3", enable.width - 1.0, switch_pin("vdd")[1], vdd_x, switch_pin("vdd")[3])
+    rect(core, "met2", enable.width - 1.0, switch_y, switch_x + 1.0, switch_y + STRAP_WIDTH)
+
+    # the bias's power-down nets from the enable block on met4
+    for net, x in drops.items():
+        rect(core, "met4", x - RISER / 2, bias.height - 1.0, x + RISER / 2, switch_y + 1.0)
 
     # vss: a rail along the south edge and a riser into the first tile's bus join the bias's pin
     # to the tiles. They carry little while every pin is grounded, and are sized for a whole
@@ -2121,8 +2395,10 @@ def dda_core(library):
     port(core, "vss", "met3", east - 1.0, doubling[0], east, doubling[1])
     port(core, "vg", "met3", vg_x - RISER / 2, 0, vg_x + RISER / 2, 1.0)
     range_pin = switch_pin("range")
-    rect(core, "met2", 0, range_pin[1], range_pin[2], range_pin[3])
+    rect(core, "met2", enable.width - 1.0, range_pin[1], range_pin[2], range_pin[3])
     port(core, "range", "met2", 0, range_pin[1], 1.0, range_pin[3])
+    enable_pin = enable.ports["enable"].box
+    port(core, "enable", "met2", 0, switch_y + enable_pin[1], 1.0, switch_y + enable_pin[3])
     for k in range(CELLS):
         for name, pin in tile.ports.items():
             if name[0] in "gd" and len(name) == 2:
