@@ -23,7 +23,8 @@ segments, and the static range pin turns off segment B of all cells, which drops
 
   dda_bias (constant gm, start-up) --> ia1..ia4, ib1..ib4 (currents), vg, vcas
   range pin --> dda_range --> steers ib1..ib4     each tile: its own tail diodes and vss pin
-  drawn core dda_core = 4 cells + range switch + bias
+  enable pin --> dda_enable --> ramp, loop_off --> tail pull-downs and loop stop in dda_bias
+  drawn core dda_core = 4 cells + range switch + bias + enable block
 ```
 
 ## Results
@@ -83,8 +84,11 @@ SIGNOFF PASS is signed off. These items are open:
   overstates the source of the bias's one-finger reference device. The drawn resistances move
   the tiles by 0.06 %, and the tails sit at most 4.07 mV over the bias's reference against the
   10 mV rule (Records, Resistance extraction of the core; R21, R33);
-- the model's IIP3 at its tone level and its source, the output compression record and the
-  power-down mode of the plan are not built yet (R28 to R32, R35).
+- the model's IIP3 at its tone level and its source and the output compression record are not
+  built yet (R28 to R30). The power-down circuit is drawn, and its rows are met at tt on the
+  extracted core (leakage 0.46 uA with the range pin low, wake-up error 0.003 dB, off S11
+  -26.2 dB and S22 -13.6 dB, cascode Vds at most 1.34 V; `signoff sim signoff/dda.toml powerdown
+  --corner tt`). Its rows at the other corners wait for the next whole run (R31, R32, R35).
 
 Each tile now mirrors diodes of its own, fed as currents from the bias, and returns its current
 through a vss pin of its own, and every conductor that carries more than 0.1 mA is sized from the
@@ -99,17 +103,28 @@ Two-tone of the whole amplifier). The model read within 0.3 dB of it at tt, ss_h
 0.9 to 1.4 dB high at ff_cold.
 
 The drawn core alone passes its own configuration, `signoff run signoff/dda_core.toml`: zero DRC
-errors in Magic and in the KLayout deck, an LVS match of 167 devices and 20 ports, and the cell
-row on the extracted core (worst +7.47 dBm over 10 samples at tt). The project's own rows
+errors in Magic and in the KLayout deck, an LVS match, and the cell row on the extracted core
+(worst +7.47 dBm over 10 samples at tt). With the power-down circuit drawn, its drc and lvs checks
+(`--only drc,lvs`) give zero errors in both decks and a match of 197 devices and 21 ports, and
+`make antenna` reports no violation; the cell row was not rerun on that drawing. The project's own rows
 (common-mode K and |delta| in both ranges, segment A's tail gate across a range change, and the
 range pin left open) are met at every corner. `build/signoff/dda/spec/table.md` holds the whole
 table after a run and `build/compare/table.md` the comparison.
 
 ![layout of dda_core](doc/dda_core_layout.png)
 
-The core is 1009 um by 102 um: the bias with the range switch on it at the west end, a riser
-channel, and four gain-cell tiles at the 200 um section pitch, gate taps on the south edge and
-drain taps on the north edge. A band of met2 lanes under the tiles brings each tile its segment
+The core is 1009 um by 103 um: the bias at the west end with the enable block and the range
+switch side by side on it, a riser channel, and four gain-cell tiles at the 200 um section pitch,
+gate taps on the south edge and drain taps on the north edge. The range and enable pins are on the
+west edge, enable 1.36 um south of range. The enable block holds the pin's pull-down and antenna
+diode, the two buffers, the turn-off ramp and the loop-stop inverters, and also the range pin's
+pull-up and keeper, which en_n switches. The ramp capacitor (35 um by 35 um) sits at its east end
+over bare substrate, because the kit's capm rules allow no device edge or wiring edge below met3
+under the plate, and the range lane passes round it on met2. Its ramp, loop_off and loop_off_n reach the bias
+on three met4 drops. In the bias the eight tail pull-downs and xoff_ref and xoff_kick sit east of
+xsink, xoff_pmos and xoff_sense at the west end of the n-well, and xrep_switch at the west end of
+the replica row, and a band of met2 lanes under the n-well carries the power-down nets along the
+bias. A band of met2 lanes under the tiles brings each tile its segment
 currents and its segment B tail gate, and every tile has a vss pin of its own on the south edge,
 between its gate taps. One tile is shown below with the band under it, tails at the bottom, then
 the main and compensator pairs, the cascodes and the drain taps, with a MIM bypass of vcas (west)
@@ -123,7 +138,8 @@ and of vbn_a (east) beside it and segment A's filter resistor under the tail gat
 |---|---|---|
 | inp, inn | input | RF input, 100 ohm differential, at vg; the source must be AC-coupled (1 nF each) |
 | outp, outn | output | RF output, 100 ohm differential; supply enters here through off-chip chokes (1 uH, 1 ohm) and the load is AC-coupled (10 nF each) |
-| range | input | static CMOS level: high selects the high range, low the low range; a weak pull-up selects the high range when the pin is open, and an n+ diode protects its gates in manufacture |
+| range | input | static CMOS level: high selects the high range, low the low range; a weak pull-up selects the high range when the pin is open (in power-down a weaker keeper alone), and an n+ diode protects its gates in manufacture |
+| enable | input | CMOS level: high runs the amplifier, low powers it down; a weak pull-down holds an open pin low, and an n+ diode protects its gates in manufacture |
 | vdd | supply | 1.7 to 1.9 V |
 | vss | ground | substrate and sources |
 
@@ -173,7 +189,7 @@ datasheet's electrical table from the last `signoff run signoff/dda.toml`. CI ru
 
 | folder | contents |
 |---|---|
-| spice/ | one block a file: dda_cell, dda_bias, dda_range, dda_ind, dda_gate_line, dda_drain_line, dda_core, dda |
+| spice/ | one block a file: dda_cell, dda_bias, dda_range, dda_enable, dda_ind, dda_gate_line, dda_drain_line, dda_core, dda |
 | bench/ | ngspice testbenches, one for each family of rows, the board parts around the amplifier and the crossings configuration |
 | layout/ | the gdstk script of the core, the finger merge of its extraction, the extraction configurations (capacitance only, and resistance for the DC record), Magic's antenna check and the picture script |
 | sizing/ | gm/ID and fT tables and the compensator search (imports measure/) |

@@ -22,7 +22,11 @@ density, so the cancellation holds in both ranges. A constant-gm bias with its o
 circuit makes the tail, cascode and gate levels, so g_m follows 1/R of res_high_po over the
 corners.
 
-The drawn core (`dda_core`) contains the four cells, the bias and the range switch. The spirals,
+The enable pin powers the whole amplifier down between transmit slots. With enable low the bias
+loop, its start-up and every tail are off, while the line terminations keep the ports matched.
+
+The drawn core (`dda_core`) contains the four cells, the bias, the range switch and the enable
+block. The spirals,
 the line terminations and their bypasses stay schematic parts of `dda`.
 
 ![block diagram of dda](dda_block_diagram.png)
@@ -40,7 +44,8 @@ netlists (schematic). One line stands for both sides of each differential pair.*
   current and starts on supply ramps of 100 ns to 10 ms and after supply dips, under mismatch
 - Stable with Rollett K above 1 from 10 MHz to 10 GHz in both ranges, differential and common mode
 - Single supply of 1.7 to 1.9 V, -40 to 85 C
-- Drawn core of 1009 um by 102 um on SKY130, with the spirals placed outside it
+- Power-down pin that an open pin holds low, with the ports matched while the amplifier is off
+- Drawn core of 1009 um by 103 um on SKY130, with the spirals placed outside it
 
 ## Pins
 
@@ -50,19 +55,21 @@ netlists (schematic). One line stands for both sides of each differential pair.*
 |---|---|---|
 | inp, inn | input | RF input, 100 ohm differential. The pins sit at vg, so the source must be AC-coupled. |
 | outp, outn | output | RF output, 100 ohm differential. The supply of the cells enters here through off-chip chokes, so the load must be AC-coupled. |
-| range | input | Static CMOS level. High selects the high range and low the low range. A weak on-chip pull-up selects the high range when the pin is open. An n+ antenna diode to vss protects its gates in manufacture and is no ESD device. |
-| vdd | supply | 1.7 to 1.9 V, for the bias and the range switch, and through the chokes for the cells |
+| range | input | Static CMOS level. High selects the high range and low the low range. A weak on-chip pull-up selects the high range when the pin is open. In power-down the pull-up is off and a weaker keeper alone holds an open pin high. An n+ antenna diode to vss protects its gates in manufacture and is no ESD device. |
+| enable | input | CMOS level. High runs the amplifier and low powers it down. A weak on-chip pull-down holds an open pin low, so an open pin never transmits. An n+ antenna diode to vss protects its gates in manufacture and is no ESD device. |
+| vdd | supply | 1.7 to 1.9 V, for the bias, the range switch and the enable block, and through the chokes for the cells |
 | vss | ground | Sources and substrate |
 
 ### Drawn core (dda_core)
 
 | Pin | Layer | Edge | Description |
 |---|---|---|---|
-| g1p, g1n to g4p, g4n | met4 | south | Gate taps of cells 1 to 4, reached from the gate line through the estimated gate resistance (8 ohm) |
+| g1p, g1n to g4p, g4n | met4 | south | Gate taps of cells 1 to 4, reached from the gate line through the drawn gate resistance (6.21 ohm) |
 | d1p, d1n to d4p, d4n | met4 | north | Drain taps of cells 1 to 4, on the drain line |
 | vg | met3 | south | Gate bias from the bias block, to the centre tap of the gate termination |
-| range | met2 | west | Range pin, with its pull-up and antenna diode in the core |
-| vdd | met3 | west | Supply of the bias and the range switch |
+| range | met2 | west | Range pin, centred 76.97 um north of the south-west corner, with its pull-up, keeper and antenna diode in the core |
+| enable | met2 | west | Enable pin, centred 75.61 um north of the south-west corner and 1.36 um south of the range pin, with its pull-down and antenna diode in the core |
+| vdd | met3 | west | Supply of the bias, the range switch and the enable block |
 | vss | met3 | south and east | Ground and substrate: the bias's strap along the west end of the south edge, one pin between the gate taps of each cell, and the east end of the cells' bus. Every one must be grounded, because each cell returns its current through its own pin. |
 
 The bias nets start_source, ref_top and ref_drain and the tail gates of each cell, vbn_a1 to
