@@ -2028,7 +2028,7 @@ def enable_block(library, width, height, range_y, drops, name="dda_enable", labe
     TABLE.block = name
     risers = []
 
-    # ramp capacitor at the east end; nothing else may lie under it (capm.10)
+    # ramp capacitor at the east end, with nothing under it (capm.10)
     cap_x = snap(width - RING_WIDTH - 1.9 - RAMP_CAP)
     cap_y = snap((height - RAMP_CAP) / 2)
     detour_x = snap(cap_x - 0.9)
@@ -2041,8 +2041,8 @@ def enable_block(library, width, height, range_y, drops, name="dda_enable", labe
     first = range_y - channel_nets.index("range") * (LINK + TRACK_SPACE)
     lane_y = {net: snap(first + k * (LINK + TRACK_SPACE)) for k, net in enumerate(channel_nets)}
 
-    # row plans: inverters, ramp switch, loop inverter and the enable pull-down in the nmos band;
-    # inverters, ramp charger, range pull-up and keeper in the pmos band
+    # row plans: inverters, ramp switch, loop inverter and the enable pull-down in the nmos band,
+    # and inverters, ramp charger, range pull-up and keeper in the pmos band
     nmos_plans = [
         (1, 0.15, [["en_n", "enable", "vss", gate_side("en_n"), "en"], ["loop_off", "loop_off_n", "vss"]],
          dict(sd_order=["vss", "en_n", "en", "loop_off"], gate_order=["enable", gate_side("en_n"), "loop_off_n"])),
@@ -2133,7 +2133,7 @@ def enable_block(library, width, height, range_y, drops, name="dda_enable", labe
         x1 = detour_x + LINK / 2 if net == "range" else max(rows_east, drops.get(net, 0) + RISER)
         channel[net] = lane(cell, net, lane_y[net], x0, x1)
 
-    # range round the capacitor: down past its west side, east under it, up its east side
+    # range round the capacitor, down its west side, east along its south side and up its east side
     detour_y = snap(STRAP_WIDTH + TRACK_SPACE + LINK / 2)
     east_x = snap(width - 1.0)
     range_lane = channel["range"]

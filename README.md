@@ -85,10 +85,12 @@ SIGNOFF PASS is signed off. These items are open:
   the tiles by 0.06 %, and the tails sit at most 4.07 mV over the bias's reference against the
   10 mV rule (Records, Resistance extraction of the core; R21, R33);
 - the model's IIP3 at its tone level and its source and the output compression record are not
-  built yet (R28 to R30). The power-down circuit is drawn, and its rows are met at tt on the
-  extracted core (leakage 0.46 uA with the range pin low, wake-up error 0.003 dB, off S11
-  -26.2 dB and S22 -13.6 dB, cascode Vds at most 1.34 V; `signoff sim signoff/dda.toml powerdown
-  --corner tt`). Its rows at the other corners wait for the next whole run (R31, R32, R35).
+  built yet (R28 to R30). The power-down circuit is drawn, and on the extracted core its rows are
+  met at every locked corner in the clean run of `signoff run signoff/dda.toml --only faults`:
+  leakage at most 0.66 uA with the range pin low (ff_cold), wake-up error at most 0.008 dB, S11
+  with enable low at most -18.8 dB (ss_hot) and S22 at most -10.7 dB (ff_cold), and cascode Vds
+  at most 1.29 V after the falling edge and 1.45 V after the rising one. The planted fault
+  `pd_startup_held` is caught on the wake-up row (R31, R32, R35).
 
 Each tile now mirrors diodes of its own, fed as currents from the bias, and returns its current
 through a vss pin of its own, and every conductor that carries more than 0.1 mA is sized from the
