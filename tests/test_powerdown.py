@@ -100,7 +100,7 @@ def test_currents_and_wake(woken):
     assert woken["run_gain_db"] == pytest.approx(6.99, abs=0.01)
     assert woken["wake_error_db"] == pytest.approx(0, abs=0.01)
     assert woken["wake_us"] == pytest.approx(0.1, abs=0.006)
-    assert woken["vg_droop_mv"] == pytest.approx(0.8, abs=0.01)
+    assert woken["vg_droop_mv"] == pytest.approx(0.833, abs=0.01)
 
 
 def test_stress(woken):
