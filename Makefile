@@ -7,7 +7,7 @@ VENV ?= $(HOME)/.cache/luglinedrive/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all venv typical build test pytest signoff tables sizing-check cell-sizing cell-mismatch startup-mismatch crossings ripple layout extract rc-extract rc-record antenna compare picture twotone twotone-corners model-twotone compression compression-report supply-edge backpower diagram plots datasheet-table $(BENCHES) clean
+.PHONY: all venv typical build test pytest signoff tables sizing-check cell-sizing cell-mismatch startup-mismatch crossings ripple layout extract rc-extract rc-record antenna compare picture twotone twotone-corners model-twotone compression compression-report supply-edge backpower pd-sequences wakeup-plot diagram plots datasheet-table $(BENCHES) clean
 
 all: typical
 
@@ -148,7 +148,7 @@ startup-mismatch: venv extract
 # each block's shortest bench at the crossings of the specification's ranges, recorded in doc/records.rst
 # a row missed here that signoff/pending lists is a figure of the record; any other failure stops
 CROSSINGS := ss_cold_lowres ff_hot_lowres ff_hot_highres ss_hot_1v9_lowres ff_cold_highres ff_hot_1v9_lowres
-CROSSING_BENCHES := bias trip cell sp tran startup power
+CROSSING_BENCHES := bias trip cell sp tran startup power powerdown
 # the lines are tuned on the extracted core, whose gate taps carry more than the schematic's
 CROSSING_VIEW ?=
 
@@ -277,6 +277,24 @@ backpower: venv extract
 	    --out build/backpower/$$corner > $$log || { cat $$log; exit 1; }; \
 	  grep "^backpower " $$log; \
 	done
+
+# power-down records in doc/records.rst: the sequences that a user can make (enable during a supply
+# ramp, a range change while down, a supply dip while down) and the wake-up under mismatch at ss_cold
+PD_SAMPLES ?= 30
+
+pd-sequences: venv extract
+	@mkdir -p build/pdseq
+	@for sequence in 1 2 3; do log=build/pdseq/seq$$sequence.log; \
+	  signoff sim $(CONFIG) pdsequence --corner tt -j 1 --at sequence=$$sequence \
+	    --out build/pdseq/seq$$sequence > $$log || { cat $$log; exit 1; }; grep "^pdsequence " $$log; done
+	@log=build/pdseq/mismatch.log; \
+	signoff sim $(CONFIG) powerdown --corner ss_cold -j 2 --samples $(PD_SAMPLES) \
+	  --out build/pdseq/mismatch > $$log || { cat $$log; exit 1; }; grep "^powerdown \|^row" $$log
+
+# the datasheet's wake-up plot, from the powerdown bench at tt on the extracted core
+wakeup-plot: venv extract
+	signoff sim $(CONFIG) powerdown --corner tt --out build/wakeup
+	$(PYTHON) -m measure.wakeup_plot --run build/wakeup/spec/powerdown/tt --label "tt, extracted" --out doc/dda_wakeup.png
 
 # layout pictures for the docs, through klayout's own python ($PYTHON_EXE)
 PICTURE_PYTHON ?= $(or $(PYTHON_EXE),python3)

@@ -30,10 +30,13 @@ xin srcp srcn inp inn board_in
 xdut inp inn outp outn range enable vdd 0 dda
 xout outp outn loadp loadn vdd board_out
 
-* a pulse source of its own sets a breakpoint every 0.1 ns from just before the rising edge on,
-* because ngspice does not bound its step by a sine source and the 10 ms slot takes 1 us steps
-vstep step 0 pulse(0 1 {t_rise-50n} 0.1n 0.1n 0 0.2n)
-rstep step 0 1k
+* breakpoints every 2.5 ns through the first 4 us after the falling edge, and every 0.1 ns from
+* just before the rising edge on, because the 10 ms slot takes 1 us steps and ngspice bounds its
+* step by neither the tails' ramp nor a sine source. a pulse sets breakpoints only with a width
+vstep_off step_off 0 pulse(0 1 {t_fall} 2.5n 2.5n 2.5n 10n 400)
+rstep_off step_off 0 1k
+vstep_on step_on 0 pulse(0 1 {t_rise-50n} 0.1n 0.1n 0.1n 0.4n)
+rstep_on step_on 0 1k
 
 * gear, because the trapezoidal rule leaves the enable buffer's nodes ringing on the slot's 1 us
 * steps, which reads as several uA of supply current

@@ -123,3 +123,12 @@ def test_missing_cascode_source(tmp_path):
     assert result.returncode != 0
     assert "no source net of the cascode" in result.stderr
     assert result.stdout == ""
+
+
+def test_wakeup_plot(tmp_path):
+    from measure import wakeup_plot
+
+    folder = simulate(tmp_path)
+    path = tmp_path / "wakeup.png"
+    assert wakeup_plot.main(["--run", str(folder), "--label", "test record", "--out", str(path)]) == 0
+    assert 0 < path.stat().st_size <= wakeup_plot.MAX_BYTES
