@@ -16,6 +16,7 @@ WAKE_AT_S = 2e-6
 FINAL_S = 1e-6
 OFF_AVERAGE_S = 100e-6
 HALF_SUPPLY = 0.9
+THIN_S = 5e-12
 CASCODES = [(f"v(xdut.d{cell}{side})", f"x{side}_{segment}", cell)
             for cell in range(1, 5) for side in "pn" for segment in "ab"]
 
@@ -83,13 +84,18 @@ def wake(folder):
     plot = read_plot(os.path.join(folder, "powerdown.raw"))
     if plot.names[0] != "time":
         raise RawFileError("powerdown.raw: last plot is not a transient")
+    # where ngspice cuts its step it leaves points femtoseconds apart, on which the envelope's
+    # six-point interpolation blows up, so only the last point of each 5 ps is kept
     time = np.real(plot.finite("time"))
-    fall, rise = edges(time, plot.finite("v(enable)"))
-    supply = -plot.finite("i(vsupply)")
-    output = plot.finite("v(outp)") - plot.finite("v(outn)")
-    vg = plot.finite("v(xdut.vg)")
-    drains = np.max([plot.finite(drain) for drain, _, _ in CASCODES], axis=0)
-    vds = cascode_vds(plot)
+    bins = np.floor(time / THIN_S)
+    kept = np.append(np.diff(bins) > 0, True)
+    time = time[kept]
+    fall, rise = edges(time, plot.finite("v(enable)")[kept])
+    supply = -plot.finite("i(vsupply)")[kept]
+    output = (plot.finite("v(outp)") - plot.finite("v(outn)"))[kept]
+    vg = plot.finite("v(xdut.vg)")[kept]
+    drains = np.max([plot.finite(drain) for drain, _, _ in CASCODES], axis=0)[kept]
+    vds = cascode_vds(plot)[kept]
     off_window = (time >= fall) & (time < rise)
 
     run = average(time, supply, fall - 1e-6, fall)

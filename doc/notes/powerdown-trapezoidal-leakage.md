@@ -14,3 +14,10 @@ row does not see because it compares against a running gain taken in the same de
 
 Figures from `signoff sim signoff/dda.toml powerdown --corner tt --schematic --at off_ms=0.1`,
 with and without the option.
+
+A second reading fault of the same bench: on the extracted core at tt the envelope jumped by 29 dB
+for four windows 7.36 us after the rising edge, so the post script put the wake-up at 7.4 us. Where
+ngspice cuts its step it leaves a run of points femtoseconds apart, and the six-point
+interpolation of the envelope blows up on them. The post script now keeps one point in each 5 ps,
+and the same records read wake-up times of 0.16 to 0.29 us (`signoff run signoff/dda.toml`,
+extracted).
