@@ -371,17 +371,37 @@ in the failing cases come from the review's hand analysis and trial decks, not f
        tt and 1.0 GHz, from -1.06 dBm (ss_cold, 2.5 GHz) to +3.70 dBm (ff_cold, 2.5 GHz); OIP3
        +11.65 to +17.78 dBm; highest device voltage 1.52 V across a cascode at ff_cold, under the
        1.95 V device-stress budget.
-   * - R31, R32, R35
-     - The plan's power-down: vg must be left high-impedance, the tails must ramp down over at
-       least 100 ns, and the leakage must be judged at ff, 1.9 V, 85 C with the range pin low.
+   * - R31
+     - The vg replica is a diode from vg to vss whether the loop runs or not, so through a 1 ms
+       power-down it drains the 2 nF of input blocks and bypass to about 0.3 V, and the wake-up
+       waits 20 to 40 us for the bias to refill them.
      - blocks the power-down rows
-     - The enable pin and the power-down circuit are in the schematic and the drawn core. The
-       vg replica is opened by xrep_switch, a turn-off ramp on a 35 um MIM brings the tails down
-       through eight pull-downs before the loop stops, and the range pull-up is off in
-       power-down with a weak keeper left. The leakage at ff, 1.9 V, 85 C is not run yet.
-     - Power-down rows at every locked corner, extracted, in the clean run of ``signoff run
-       signoff/dda.toml --only faults``: leakage at most 0.66 uA, wake-up error at most 0.008 dB,
-       cascode Vds at most 1.45 V. The fault ``pd_startup_held`` is caught on pd_wakeup.
+     - xrep_switch opens the replica's drain with the loop, so vg floats in power-down and keeps
+       its charge. As a follower in the running state it moves vg by at most 2.2 mV against a
+       short (design note *Where the vg replica is opened*).
+     - ``pd_wakeup`` row at every locked corner after a 10 ms power-down, extracted: vg moves by at
+       most 3.5 mV over the slot, the gain 2 us after the edge is within 0.15 dB of its running
+       value, and within 1 dB after 0.16 to 0.29 us. Planted fault ``pd_startup_held`` is caught
+       on this row (wake-up error about 67 dB).
+   * - R32
+     - An abrupt power-down stops each choke's 15 to 18 mA in about 6 ns and drives the drains to
+       about 2.7 V, with 1.85 to 2.0 V across a cascode at ff_cold against 1.95 V.
+     - threatens device stress
+     - A weak pfet charges a 35 um square MIM when enable falls, and eight pull-downs on that ramp
+       take the supply current from 90 to 10 % in 0.28 to 0.90 us, starting 0.9 to 2.4 us after
+       the edge. The loop and its start-up stop only once the ramp has passed about 1.1 V.
+     - ``pd_stress_off`` and ``pd_stress_on`` rows at every locked corner, extracted, with 2.5 ns
+       breakpoints through the falling edge: at most 1.29 V across a cascode after the falling
+       edge (ss_cold) and 1.45 V after the rising one (ff_cold), against the 1.95 V budget.
+   * - R35
+     - With the range pin held low its pull-up draws 2 to 4 uA, and the tails leak about 3 uA at
+       ff and 85 C, a corner that the locked set leaves out.
+     - threatens the 10 uA row
+     - The range pull-up is gated off by enable, and an always-on keeper of three long pfets
+       holds an open pin high while the amplifier is down, with under 1 uA into a pin held low.
+     - ``pd_leakage`` row with the range pin low at every locked corner, extracted: 0.32 to 0.66
+       uA. The powerdown bench in the crossings record at ff, 1.9 V, 85 C with low resistors and
+       the range pin low (Records, Power-down).
    * - R33
      - A vss bus sized only for current density still drops about 160 mV across the core.
      - threatens cell_balance and iip3
