@@ -304,10 +304,11 @@ picture: layout
 	$(PICTURE_PYTHON) layout/picture.py build/gds/dda_core.gds doc/dda_cell_tile.png 1400 406 0 609 74
 
 # every row on the schematic and on the extracted core, side by side
-COMPARE_BENCHES := sp tran power startup cell noise settle
+COMPARE_BENCHES := sp tran power startup cell noise settle powerdown
 
-# a bench whose run misses only rows that signoff/pending lists still gives its figures; any
-# other failure stops the comparison
+# a bench whose run misses rows still gives its figures: on the extracted core only rows that
+# signoff/pending lists, on the schematic any row, because the lines are tuned on the extracted
+# gate taps and the schematic's misses are part of the comparison. any other failure stops it
 compare: venv extract
 	@rm -rf build/compare; mkdir -p build/compare/schematic build/compare/extracted
 	@for bench in $(COMPARE_BENCHES); do for view in schematic extracted; do \
@@ -315,8 +316,9 @@ compare: venv extract
 	  signoff sim $(CONFIG) $$bench $$(test $$view = schematic && echo --schematic) > $$log 2>&1 || { \
 	    missed=$$(sed -n 's/^row \([a-z0-9_]*\), missed.*/\1/p' $$log); \
 	    test -n "$$missed" && grep -q "^Not a sign-off" $$log || { cat $$log; exit 1; }; \
+	    if [ $$view = schematic ]; then echo "$$bench, schematic: missed rows: $$missed"; else \
 	    for row in $$missed; do grep -q "^dda:spec:$$row " signoff/pending || { cat $$log; exit 1; }; done; \
-	    echo "$$bench, $$view: missed rows listed in signoff/pending: $$missed"; }; \
+	    echo "$$bench, $$view: missed rows listed in signoff/pending: $$missed"; fi; }; \
 	  cp build/signoff/dda.sim.$$bench/spec/values.csv build/compare/$$view/$$bench.csv; \
 	done; done
 	$(PYTHON) -m measure.compare build/compare/schematic build/compare/extracted | tee build/compare/table.md

@@ -49,8 +49,9 @@ in the failing cases come from the review's hand analysis and trial decks, not f
        whole cell. The cell bench prints the residual ratio at each corner.
      - ``cell_balance`` with 10 mismatch samples at typical; ``make cell-mismatch`` at ss_cold and
        ff_cold, recorded in ``records.rst`` (worst +4.42 dBm at ss_cold, extracted; +4.3 dBm on
-       the schematic); the model's ``iip3`` row at every corner (least +4.50 dBm at ss_cold,
-       ``signoff run``, extracted core); the crossings run (row R12).
+       the schematic); the model's ``iip3`` row at every corner (least +5.30 dBm at ss_cold,
+       ``signoff run``, extracted core with the gate bars, the re-tuned lines and the power-down
+       circuit); the crossings run (row R12).
    * - R4
      - A start-up device that never lets go raises every mirrored current by about half and passes
        every row.
@@ -315,8 +316,8 @@ in the failing cases come from the review's hand analysis and trial decks, not f
      - minor
      - The datasheet limits every control pin to vdd + 0.3 V (Absolute maximum ratings).
      - ``make backpower`` (Records, Range pin with vdd unpowered), extracted: with vdd unpowered
-       the pin draws under 1 nA at 0.3 V at every locked corner, and 179 to 215 uA at 1.8 V
-       through 1 kohm, which lifts vdd to 0.46 to 0.55 V.
+       the pin draws under 1 nA at 0.3 V at every locked corner, and 186 to 225 uA at 1.8 V
+       through 1 kohm, which lifts vdd to 0.54 to 0.65 V (drawing with the power-down circuit).
    * - R27
      - At ff_cold a 10 ns supply edge rings the chokes to 1.97 V across a cascode, and a 100 ns
        edge to 1.80 V.

@@ -778,6 +778,13 @@ and the IIP3 is referred to it. The bench has no row, so it gates nothing, and
      - 4.98
      - 2.70
 
+The table above was run on the design whose tiles shared one tail gate. On the present design,
+with the gate fingers contacted at both ends, the re-tuned lines and the power-down circuit, the
+same ``make twotone-corners`` reads at 1.0 / 2.5 GHz +9.00 / +9.13 dBm at tt, +9.67 / +8.29 dBm at
+ss_hot, +6.22 / +5.33 dBm at ss_cold and +5.97 / +6.60 dBm at ff_cold, extracted. The lowest,
++5.33 dBm at ss_cold with the tones at 2.5 and 2.6 GHz, lies 0.03 dB above the model's least
+IIP3 at that corner (+5.30 dBm, ``signoff run signoff/dda.toml``).
+
 The lowest IIP3 at -20 dBm per tone is +4.41 dBm, at ss_cold with the tones at 2.5 and 2.6 GHz.
 At typical the tone gain at 1.0 GHz, 8.08 dB, is within 0.02 dB of the single-tone gain of the
 transient bench (8.06 dB, ``signoff sim signoff/dda.toml tran --corner tt``). The output IM3 falls
@@ -2622,27 +2629,134 @@ The bench reads the pin current, the pin voltage and vdd, averaged over the last
      - Pin current at 1.8 V (uA)
      - vdd at 1.8 V (V)
    * - tt
-     - 0.0068
-     - 0.99
-     - 197.7
-     - 0.502
+     - 0.010
+     - 1.69
+     - 206.2
+     - 0.594
    * - ss_hot
-     - 0.33
-     - 38.3
-     - 215.3
-     - 0.545
+     - 0.66
+     - 75.4
+     - 225.3
+     - 0.646
    * - ss_cold
-     - 0.0006
-     - 0.015
-     - 179.2
-     - 0.456
+     - 0.0009
+     - 0.011
+     - 185.7
+     - 0.538
    * - ff_cold
-     - 0.0011
-     - 0.015
-     - 179.1
-     - 0.456
+     - 0.0013
+     - 0.010
+     - 185.8
+     - 0.538
 
 At 0.3 V over the unpowered supply the pull-up's drain-to-well diode carries under 1 nA at every
-corner and vdd stays under 1 uV. A pin driven to 1.8 V forward-biases it, and 179 to 215 uA then
-lift vdd to 0.46 to 0.55 V, where the bias and the range buffer draw the current. The design
-review's trial deck read 282 uA and 0.34 V on a rail of its own. Each run took under a minute.
+corner and vdd stays under 2 uV. A pin driven to 1.8 V forward-biases it, and 186 to 225 uA then
+lift vdd to 0.54 to 0.65 V, where the bias and the range circuit draw the current. The figures
+are from the drawing with the power-down circuit. Before it the pin drew 179 to 215 uA and lifted vdd to 0.46 to 0.55 V. The design
+review's trial deck read 282 uA and 0.34 V on a rail of its own. Each run took under a minute
+(``signoff sim signoff/dda.toml backpower --corner CORNER --at level_v=0.3,0.5,1.8``, one corner
+after another).
+
+Power-down
+----------
+
+The powerdown bench (``bench/powerdown.sp``) first takes the mixed-mode S-parameters with enable
+held low, then runs a 40 ns record of a -20 dBm tone at 1 GHz for the running gain, then a
+transient in which enable falls at 2 us, stays low for 10 ms and rises again under the same tone.
+The leakage is the supply current over the last 100 us of the slot, and the wake-up error is the
+gain over four periods 2 us after the rising edge against the running gain. The range pin is
+held high through 1 kohm, and held low for the leakage row. Every figure below comes from
+``signoff run signoff/dda.toml`` on the extracted ``dda_core``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - supply current with enable low, range pin low (uA)
+     - 0.46
+     - 0.34
+     - 0.32
+     - 0.66
+   * - supply current with enable low, range pin high (uA)
+     - 0.0018
+     - 0.011
+     - 0.0002
+     - 0.0006
+   * - wake-up error 2 us after the edge (dB)
+     - 0.11
+     - 0.15
+     - 0.14
+     - 0.05
+   * - time to within 1 dB of the running gain (us)
+     - 0.21
+     - 0.29
+     - 0.26
+     - 0.16
+   * - vg change over the 10 ms slot (mV)
+     - +2.2
+     - +2.9
+     - +3.5
+     - +1.4
+   * - supply current 90 to 10 % after the falling edge (us)
+     - 1.45 to 1.97
+     - 2.26 to 3.15
+     - 2.36 to 2.71
+     - 0.93 to 1.22
+   * - S11 / S22 with enable low, worst from 0.1 to 3 GHz (dB)
+     - -26.2 / -13.6
+     - -18.8 / -17.3
+     - -20.5 / -16.2
+     - -24.1 / -10.7
+   * - forward / reverse isolation with enable low, least from 0.1 to 3 GHz (dB)
+     - 50.3 / 50.5
+     - 51.7 / 51.9
+     - 50.6 / 50.6
+     - 49.4 / 49.4
+   * - largest cascode Vds after the falling / rising edge (V)
+     - 1.15 / 1.34
+     - 1.04 / 1.23
+     - 1.29 / 1.34
+     - 1.29 / 1.45
+
+With the slow ramp the drains peak at 1.96 V after the falling edge and 1.92 V after the rising
+one (ff_cold), and no cascode comes near the 1.95 V budget. vg rises by a few mV over the slot,
+from the leakage of the devices left on its node, which was not traced further. The isolation with enable low is set by the coupling of
+the drawn lines' taps, and reads 77 to 85 dB on the schematic of the core. The transient takes
+1 us steps through the slot, with breakpoints every 2.5 ns for 4 us after the falling edge and
+every 0.1 ns from just before the rising edge, and ``method=gear`` (design note *Trapezoidal
+ringing read as power-down leakage*). Each run took about 8 minutes on the extracted core.
+
+The powerdown bench at ff, 1.9 V and 85 C with low resistors and the range pin low, the leakiest
+case of the plan (``signoff sim bench/crossings.toml powerdown --corner ff_hot_1v9_lowres
+--schematic --at range_level=0``, schematic), draws 0.92 uA with enable low, wakes to within 1 dB
+in 0.11 us and puts at most 1.14 V across a cascode. Its S22 with enable low, -8.46 dB, is the
+closest of any run to the -8 dB row. This crossing was not run on the extracted core.
+
+The sequences that a user can make were run once each on the extracted core at tt (``make
+pd-sequences``, ``signoff sim signoff/dda.toml pdsequence --corner tt --at sequence=N``). Each
+ends 120 us after its start and is judged on the supply current over its last 10 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sequence
+     - Supply current at the end (mA)
+     - vg at the end (V)
+   * - supply ramp of 10 us with enable toggled high, low, high and low on it, and high at 12 us
+     - 34.05
+     - 1.178
+   * - enable low at 5 us, range pin taken low at 20 us while down, enable high at 60 us
+     - 17.79 (low range)
+     - 1.178
+   * - enable low at 5 us, supply dip to 1.0 V for 1 us at 20 us while down, enable high at 60 us
+     - 34.05
+     - 1.178
+
+Each ends at the running current of its range (34.05 mA in the high range and 17.79 mA in the
+low range at tt, powerdown and power benches), so the range pin keeps its meaning while the
+amplifier is down, and neither a toggled enable on a ramping supply nor a dip while down leaves
+the bias dead.

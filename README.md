@@ -68,50 +68,66 @@ extracted core at every corner; it has no schematic column.
 | gain settling after a range edge, stretch (ns) | at most 20 | 9 | 8 | 11 | ss_cold |
 
 `signoff run signoff/dda_core.toml` ends in SIGNOFF PASS. `signoff run signoff/dda.toml` ends in
-SIGNOFF OPEN: every locked row and every project row but one is met at every corner and all four
-planted faults are caught, and the open row stands in `signoff/pending`. Only a last line of
-SIGNOFF PASS is signed off. These items are open:
+SIGNOFF OPEN: every locked row and every project row but one is met at every corner, the
+power-down rows included, and all four planted faults are caught, and the open row stands in
+`signoff/pending`. Only a last line of SIGNOFF PASS is signed off. These items are open:
 
 - the cell yield row. At ss_cold the mean less three sigma of the worst cell's IIP3 over 30
-  draws reads -0.87 dBm against +3 dBm, because the bias reference's threshold mismatch moves all
+  draws reads +0.64 dBm against +3 dBm, because the bias reference's threshold mismatch moves all
   four cells of a draw together. Three attempts reach at best +2.56 dBm on the schematic, and a
   reference free of mismatch +3.49 dBm (Records, Cell yield at ss_cold; design review R12);
-- the drawn gate resistance is about 21 ohm a tap against the simulated 8 ohm, and with 21 ohm
-  the ripple at ss_hot is 1.604 dB, over its 1.5 dB limit (sp bench with rgate raised in a
-  scratch copy, extracted, R20);
-- Magic's resistance extraction (`make rc-record`) reads the tiles 10.7 to 12.9 % above the
-  capacitance-only netlist at tt, because it joins each finger's source at one point and so
-  overstates the source of the bias's one-finger reference device. The drawn resistances move
-  the tiles by 0.06 %, and the tails sit at most 4.07 mV over the bias's reference against the
-  10 mV rule (Records, Resistance extraction of the core; R21, R33);
-- the model's IIP3 at its tone level and its source and the output compression record are not
-  built yet (R28 to R30). The power-down circuit is drawn, and on the extracted core its rows are
-  met at every locked corner in the clean run of `signoff run signoff/dda.toml --only faults`:
-  leakage at most 0.66 uA with the range pin low (ff_cold), wake-up error at most 0.008 dB, S11
-  with enable low at most -18.8 dB (ss_hot) and S22 at most -10.7 dB (ff_cold), and cascode Vds
-  at most 1.29 V after the falling edge and 1.45 V after the rising one. The planted fault
-  `pd_startup_held` is caught on the wake-up row (R31, R32, R35).
+- the ripple margin. With every gate finger contacted at both ends the drawn gate resistance is
+  6.21 ohm a tap, and the re-tuned lines (0.955 nH and 1.4 nH sections) hold the ripple at 1.33 dB
+  worst (ff_cold) against the 1.5 dB limit. The 0.2 dB margin that was sought is not reached in
+  three recorded attempts, because the gate bars add gate capacitance (Records, Drawn gate
+  resistance; R20);
+- Magic's resistance extraction (`make rc-record`) joins each finger's source at one point, so
+  it reads the tiles 10.7 to 12.9 % above the capacitance-only netlist and the sp bench 1.28 dB
+  low across the band, and it cannot check the gate resistance. The drawn resistances move the
+  tiles by 0.06 %, the tails sit at most 4.07 mV over the bias's reference against the 10 mV
+  rule, and the layout script computes each gate tap's resistance from the drawing and refuses a
+  different rgate (Records, Resistance extraction of the core and Drawn gate resistance; R21,
+  R33).
 
-Each tile now mirrors diodes of its own, fed as currents from the bias, and returns its current
+The enable pin powers the amplifier down to 0.32 to 0.66 uA with the range pin held low and
+0.011 uA or less with it high, keeps both ports matched (S11 at most -18.8 dB and S22 at most
+-10.7 dB with enable low), and wakes it to within 1 dB of its running gain 0.16 to 0.29 us after
+the rising edge following a 10 ms power-down. The tails ramp down over several hundred
+nanoseconds, so no cascode sees more than 1.45 V on either edge. The planted fault
+`pd_startup_held` is caught on the wake-up row (extracted, `signoff run signoff/dda.toml`;
+Records, Power-down; R31, R32, R35).
+
+The model's IIP3 is taken from a two-tone of the cells on the drain line at two levels, with
+third- and fifth-order kernels evaluated at each cell's own tones. It reads within 0.53 dB of the
+transistor two-tone of the whole amplifier in every recorded case at -20 dBm per tone, and within
+0.28 dB at -10 dBm (`make model-twotone`, extracted, run before the gate bars and the re-tune;
+Records, Model against the two-tone; doc/model.md).
+The specification's wording takes the cells' terms from DC sweeps. The DC form with each pair's
+common-source node, printed beside it, reads up to 0.98 dB high at ff_cold, so the two-tone form
+is kept, a deviation recorded in R29. On the present drawing the transistor two-tone reads
++9.00 dBm at tt and 1 GHz and +5.33 dBm at worst (ss_cold, 2.5 GHz), against the model's least
++5.30 dBm there (`make twotone-corners` and `signoff run signoff/dda.toml`, extracted).
+
+The output P1dB is +3.03 dBm at tt and 1 GHz, from -1.06 dBm (ss_cold, 2.5 GHz) to +3.70 dBm
+(ff_cold, 2.5 GHz), and the OIP3 of the -20 dBm two-tone is +11.65 to +17.78 dBm. Up to 3 dB past
+compression no device sees more than 1.52 V (`make compression`, extracted, run on the lines and
+gate before the re-tune and without the power-down circuit; Records, Output compression). A
+supply edge faster than 100 ns can ring an unloaded output past the device budget, so the
+datasheet rates the supply rise time (Records, Supply edges).
+
+Each tile mirrors diodes of its own, fed as currents from the bias, and returns its current
 through a vss pin of its own, and every conductor that carries more than 0.1 mA is sized from the
 kit's DC current limits (`make layout` prints the table). 10 mV of supply ripple at 100 MHz gives
 sidebands at -61.6 dBc around a -20 dBm tone at 1 GHz, and at 1 MHz -61.9 dBc (`make ripple`,
-extracted; Records, Supply rejection).
-
-The transistor two-tone of the whole amplifier at -20 dBm per tone (`make twotone-corners`,
-extracted) was last run on the previous design, in which all tiles shared one tail gate: +9.23 dBm
-at typical at 1.0 GHz and +4.41 dBm at worst, at ss_cold with tones at 2.5 and 2.6 GHz (Records,
-Two-tone of the whole amplifier). The model read within 0.3 dB of it at tt, ss_hot and ss_cold and
-0.9 to 1.4 dB high at ff_cold.
+extracted, before the gate bars; Records, Supply rejection).
 
 The drawn core alone passes its own configuration, `signoff run signoff/dda_core.toml`: zero DRC
-errors in Magic and in the KLayout deck, an LVS match, and the cell row on the extracted core
-(worst +7.47 dBm over 10 samples at tt). With the power-down circuit drawn, its drc and lvs checks
-(`--only drc,lvs`) give zero errors in both decks and a match of 197 devices and 21 ports, and
-`make antenna` reports no violation; the cell row was not rerun on that drawing. The project's own rows
-(common-mode K and |delta| in both ranges, segment A's tail gate across a range change, and the
-range pin left open) are met at every corner. `build/signoff/dda/spec/table.md` holds the whole
-table after a run and `build/compare/table.md` the comparison.
+errors in Magic and in the KLayout deck, an LVS match of 197 devices and 21 ports, the planted
+crossover fault caught, and the cell row on the extracted core. `make antenna` reports no
+violation. The project's own rows (common-mode K and |delta| in both ranges, segment A's tail
+gate across a range change, the range pin left open and the power-down rows) are met at every
+corner. `build/signoff/dda/spec/table.md` holds the whole table after a run and
+`build/compare/table.md` the comparison.
 
 ![layout of dda_core](doc/dda_core_layout.png)
 

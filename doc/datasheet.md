@@ -134,7 +134,7 @@ sign-off locks. The specification covers 1.7 to 1.9 V and -40 to 85 C.
 
 A range pin driven above vdd forward-biases its pull-up's drain-to-well diode and back-powers
 vdd. With vdd unpowered and the pin at 0.3 V the pin draws under 1 nA at every locked corner,
-while a pin at 1.8 V through 1 kohm draws 179 to 215 uA and lifts vdd to 0.46 to 0.55 V
+while a pin at 1.8 V through 1 kohm draws 186 to 225 uA and lifts vdd to 0.54 to 0.65 V
 (extracted, `make backpower`).
 
 A supply edge charges the drains through the output chokes while the bias, and with it the
@@ -166,66 +166,77 @@ names samples or sweeps.
 
 | Parameter | Conditions | Min | Typ (tt) | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| Transient gain | 1 GHz tone of -20 dBm, high range, tt only | 8.06 | 8.06 | 8.06 | dB | at least 5 | extracted, signoff run signoff/dda.toml |
-| Transient gain | 1 GHz tone of -20 dBm, high range | 7.48 | 8.06 | 8.14 | dB | at least 5 | extracted, signoff run signoff/dda.toml |
-| Differential gain, least | 0.1 to 3 GHz, high range | 6.81 | 7.92 | 7.92 | dB | at least 5 | extracted, signoff run signoff/dda.toml |
-| Gain ripple | 0.1 to 3 GHz, high range | 0.152 | 0.152 | 1.31 | dB | at most 1.5 | extracted, signoff run signoff/dda.toml |
-| Range step | high minus low range, 1 GHz | 5.87 | 5.91 | 5.94 | dB | 5 to 7 | extracted, signoff run signoff/dda.toml |
-| Input IP3, least | 0.5 to 2.5 GHz, high range, two tones of -20 dBm | 4.86 | 9.03 | 9.03 | dBm | at least 3 | model, signoff run signoff/dda.toml |
-| Input IP3 of the worst cell | two tones of -20 dBm through the cell's DC transfer, high range, worst of 10 mismatch samples at tt | 7.47 | 7.47 | 16.2 | dBm | at least 3 | extracted, signoff run signoff/dda.toml |
-| Differential S11, most | 0.1 to 3 GHz, high range | -24.6 | -24.6 | -18.1 | dB | at most -8 | extracted, signoff run signoff/dda.toml |
-| Differential S11, most | 0.1 to 3 GHz, low range | -22.3 | -22.3 | -16.9 | dB | at most -8 | extracted, signoff run signoff/dda.toml |
-| Rollett K, least | 10 MHz to 10 GHz, high range | 57.5 | 57.5 | 67.3 |  | at least 1 | extracted, signoff run signoff/dda.toml |
-| \|delta\|, most | 10 MHz to 10 GHz, high range | 0.0553 | 0.0582 | 0.0733 |  | at most 1 | extracted, signoff run signoff/dda.toml |
-| Rollett K, least | 10 MHz to 10 GHz, low range | 59.3 | 66.0 | 83.5 |  | at least 1 | extracted, signoff run signoff/dda.toml |
-| \|delta\|, most | 10 MHz to 10 GHz, low range | 0.0555 | 0.0584 | 0.0735 |  | at most 1 | extracted, signoff run signoff/dda.toml |
-| Current after start-up | into vdd, outp and outn, 200 us after a supply ramp, worst over tramp 100n, 10u, 1m | 22.5 | 34.0 | 36.3 | mA | at least 10 | extracted, signoff run signoff/dda.toml |
+| Transient gain | 1 GHz tone of -20 dBm, high range, tt only | 8.04 | 8.04 | 8.04 | dB | at least 5 | extracted, signoff run signoff/dda.toml |
+| Transient gain | 1 GHz tone of -20 dBm, high range | 7.48 | 8.04 | 8.10 | dB | at least 5 | extracted, signoff run signoff/dda.toml |
+| Differential gain, least | 0.1 to 3 GHz, high range | 6.81 | 7.93 | 7.93 | dB | at least 5 | extracted, signoff run signoff/dda.toml |
+| Gain ripple | 0.1 to 3 GHz, high range | 0.135 | 0.135 | 1.33 | dB | at most 1.5 | extracted, signoff run signoff/dda.toml |
+| Range step | high minus low range, 1 GHz | 5.85 | 5.90 | 5.93 | dB | 5 to 7 | extracted, signoff run signoff/dda.toml |
+| Input IP3, least | 0.5 to 2.5 GHz, high range, two tones of -20 dBm | 5.30 | 8.77 | 8.77 | dBm | at least 3 | model, signoff run signoff/dda.toml |
+| Input IP3 of the worst cell | two tones of -20 dBm through the cell's DC transfer, high range, worst of 10 mismatch samples at tt | 8.39 | 8.39 | 14.2 | dBm | at least 3 | extracted, signoff run signoff/dda.toml |
+| Differential S11, most | 0.1 to 3 GHz, high range | -23.5 | -17.4 | -14.4 | dB | at most -8 | extracted, signoff run signoff/dda.toml |
+| Differential S11, most | 0.1 to 3 GHz, low range | -29.0 | -21.9 | -17.1 | dB | at most -8 | extracted, signoff run signoff/dda.toml |
+| Rollett K, least | 10 MHz to 10 GHz, high range | 35.8 | 35.8 | 41.7 |  | at least 1 | extracted, signoff run signoff/dda.toml |
+| \|delta\|, most | 10 MHz to 10 GHz, high range | 0.0576 | 0.0589 | 0.0730 |  | at most 1 | extracted, signoff run signoff/dda.toml |
+| Rollett K, least | 10 MHz to 10 GHz, low range | 43.8 | 50.4 | 64.2 |  | at least 1 | extracted, signoff run signoff/dda.toml |
+| \|delta\|, most | 10 MHz to 10 GHz, low range | 0.0579 | 0.0592 | 0.0733 |  | at most 1 | extracted, signoff run signoff/dda.toml |
+| Current after start-up | into vdd, outp and outn, 200 us after a supply ramp, worst over tramp 100n, 10u, 1m | 22.5 | 34.1 | 36.3 | mA | at least 10 | extracted, signoff run signoff/dda.toml |
 | Start-up device current | share of the reference current, after a supply ramp, worst over tramp 100n, 10u, 1m | 1.55e-10 | 8.54e-08 | 1.43e-06 | % | at most 1 | extracted, signoff run signoff/dda.toml |
 | Supply power | high range, tt only | 61.3 | 61.3 | 61.3 | mW | at most 100 | extracted, signoff run signoff/dda.toml |
-| Model gain error | model minus transistors, magnitude, 1 GHz, high range | 0.0299 | 0.0299 | 0.0380 | dB | at most 0.5 | model, signoff run signoff/dda.toml |
-| Noise figure | 1 GHz, high range, estimated from .noise | 5.77 | 6.62 | 7.17 | dB | at most 8 (stretch) | extracted, signoff run signoff/dda.toml |
+| Model gain error | model minus transistors, magnitude, 1 GHz, high range | 0.0328 | 0.0328 | 0.0389 | dB | at most 0.5 | model, signoff run signoff/dda.toml |
+| Noise figure | 1 GHz, high range, estimated from .noise | 5.79 | 6.64 | 7.18 | dB | at most 8 (stretch) | extracted, signoff run signoff/dda.toml |
 | Gain settling after a range edge | to within 1 dB, 1 GHz tone | 7.00 | 8.00 | 11.0 | ns | at most 20 (stretch) | extracted, signoff run signoff/dda.toml |
-| Shift of segment A's tail gates with the range | low minus high range, largest of the four tiles | -0.0793 | -0.0344 | -0.0101 | mV | -0.5 to 0.5 (project) | extracted, signoff run signoff/dda.toml |
+| Shift of segment A's tail gates with the range | low minus high range, largest of the four tiles | -0.0782 | -0.0342 | -0.00980 | mV | -0.5 to 0.5 (project) | extracted, signoff run signoff/dda.toml |
 | Supply current shift, range pin open | against the pin driven high | 0 | 0 | 0 | % | -1 to 1 (project) | extracted, signoff run signoff/dda.toml |
-| Common-mode Rollett K, least | 10 MHz to 10 GHz, high range | 1.72 | 1.81 | 2.54 |  | at least 1 (project) | extracted, signoff run signoff/dda.toml |
+| supply current with enable low, over the last 100 us of a 10 ms power-down, range pin held low through 1 kohm (its leakiest state) | worst over range_level 0 | 0.323 | 0.459 | 0.661 | uA | at most 10 (project) | extracted, signoff run signoff/dda.toml |
+| gain of a 1 GHz tone 2 us after enable rises from a 10 ms power-down, against the gain before it, 1 nF input and 10 nF output blocks |  | 0.0495 | 0.107 | 0.151 | dB | at most 1 (project) | extracted, signoff run signoff/dda.toml |
+| differential S11 with enable low, most from 0.1 to 3 GHz |  | -26.2 | -26.2 | -18.8 | dB | at most -8 (project) | extracted, signoff run signoff/dda.toml |
+| differential S22 with enable low, most from 0.1 to 3 GHz |  | -17.3 | -13.6 | -10.7 | dB | at most -8 (project) | extracted, signoff run signoff/dda.toml |
+| largest drain-source voltage of any cascode from the falling enable edge to the end of the power-down, against the device-stress budget |  | 1.04 | 1.15 | 1.29 | V | at most 1.95 (project) | extracted, signoff run signoff/dda.toml |
+| largest drain-source voltage of any cascode in the 8 us after the rising enable edge, against the device-stress budget |  | 1.23 | 1.34 | 1.45 | V | at most 1.95 (project) | extracted, signoff run signoff/dda.toml |
+| Common-mode Rollett K, least | 10 MHz to 10 GHz, high range | 1.62 | 1.73 | 2.45 |  | at least 1 (project) | extracted, signoff run signoff/dda.toml |
 | Common-mode \|delta\|, most | 10 MHz to 10 GHz, high range | 0.955 | 0.962 | 0.964 |  | at most 1 (project) | extracted, signoff run signoff/dda.toml |
-| Common-mode Rollett K, least | 10 MHz to 10 GHz, low range | 1.95 | 2.12 | 3.10 |  | at least 1 (project) | extracted, signoff run signoff/dda.toml |
+| Common-mode Rollett K, least | 10 MHz to 10 GHz, low range | 1.84 | 2.03 | 2.98 |  | at least 1 (project) | extracted, signoff run signoff/dda.toml |
 | Common-mode \|delta\|, most | 10 MHz to 10 GHz, low range | 0.960 | 0.964 | 0.965 |  | at most 1 (project) | extracted, signoff run signoff/dda.toml |
-| Input IP3 of the worst cell, yield | two tones of -20 dBm through the cell's DC transfer, high range, judged on the mean less 3 sigma of 30 mismatch samples at ss_cold | -0.875 | not run | -0.875 | dBm | at least 3 (project) | extracted, signoff run signoff/dda.toml |
-| Current after start-up | into vdd, outp and outn, 200 us after a 1 ms supply ramp, worst of 50 mismatch samples at ss_cold | 17.0 | not run | 25.2 | mA | at least 10 (project) | extracted, signoff run signoff/dda.toml |
-| Start-up device current | share of the reference current, after a 1 ms supply ramp, worst of 50 mismatch samples at ss_cold | 1.04e-10 | not run | 2.59e-10 | % | at most 1 (project) | extracted, signoff run signoff/dda.toml |
-| Current after a supply dip | into vdd, outp and outn, 200 us after a dip to 1.0 V for 1 us, worst of 50 mismatch samples at ss_cold | 17.0 | not run | 25.2 | mA | at least 10 (project) | extracted, signoff run signoff/dda.toml |
-| Start-up device current | share of the reference current, after a dip to 1.0 V for 1 us, worst of 50 mismatch samples at ss_cold | 5.22e-06 | not run | 0.0614 | % | at most 1 (project) | extracted, signoff run signoff/dda.toml |
-| Differential gain | 1 GHz, high range | 7.48 | 8.08 | 8.17 | dB | none (not judged) | model, signoff run signoff/dda.toml |
-| Differential gain | 1 GHz, low range | 1.72 | 2.16 | 2.23 | dB | none (not judged) | model, signoff run signoff/dda.toml |
-| Differential gain | transistor AC run, 1 GHz, high range | 7.45 | 8.05 | 8.14 | dB | none (not judged) | extracted, transistors in the model bench, signoff run signoff/dda.toml |
-| Differential gain | transistor AC run, 1 GHz, low range | 1.58 | 2.13 | 2.19 | dB | none (not judged) | extracted, transistors in the model bench, signoff run signoff/dda.toml |
-| Differential gain, least | 0.1 to 3 GHz, high range | 7.08 | 8.07 | 8.07 | dB | none (not judged) | model, signoff run signoff/dda.toml |
-| Differential gain, least | 0.1 to 3 GHz, low range | 1.40 | 2.12 | 2.12 | dB | none (not judged) | model, signoff run signoff/dda.toml |
-| Gain ripple | 0.1 to 3 GHz, high range | 0.0300 | 0.0300 | 1.38 | dB | none (not judged) | model, signoff run signoff/dda.toml |
-| Gain ripple | 0.1 to 3 GHz, low range | 0.251 | 0.251 | 1.76 | dB | none (not judged) | model, signoff run signoff/dda.toml |
-| Differential S11, most | 0.1 to 3 GHz, high range | -24.6 | -24.6 | -18.1 | dB | none (not judged) | model, signoff run signoff/dda.toml |
-| Differential S11, most | 0.1 to 3 GHz, low range | -22.1 | -22.1 | -15.6 | dB | none (not judged) | model, signoff run signoff/dda.toml |
-| Noise figure | 1 GHz, high range | 5.76 | 6.61 | 7.16 | dB | none (not judged) | model, signoff run signoff/dda.toml |
-| Noise figure | 1 GHz, low range | 7.76 | 8.60 | 9.25 | dB | none (not judged) | model, signoff run signoff/dda.toml |
-| Input IP3 | tones at 1.0 and 1.1 GHz of -20 dBm, high range | 5.99 | 9.47 | 9.69 | dBm | none (not judged) | model, signoff run signoff/dda.toml |
-| Input IP3 | tones at 2.5 and 2.6 GHz of -20 dBm, high range | 4.86 | 9.03 | 9.03 | dBm | none (not judged) | model, signoff run signoff/dda.toml |
-| Input IP3, least | 0.5 to 2.5 GHz, low range, two tones of -20 dBm | 3.99 | 8.64 | 8.64 | dBm | none (not judged) | model, signoff run signoff/dda.toml |
-| Input IP3 from the cells' DC transfer alone, least | 0.5 to 2.5 GHz, high range, two tones of -20 dBm | 6.49 | 11.4 | 16.9 | dBm | none (not judged) | model, signoff run signoff/dda.toml |
+| Input IP3 of the worst cell, yield | two tones of -20 dBm through the cell's DC transfer, high range, judged on the mean less 3 sigma of 30 mismatch samples at ss_cold | 0.639 | not run | 0.639 | dBm | at least 3 (project) | extracted, signoff run signoff/dda.toml |
+| Current after start-up | into vdd, outp and outn, 200 us after a 1 ms supply ramp, worst of 50 mismatch samples at ss_cold | 18.9 | not run | 26.1 | mA | at least 10 (project) | extracted, signoff run signoff/dda.toml |
+| Start-up device current | share of the reference current, after a 1 ms supply ramp, worst of 50 mismatch samples at ss_cold | 8.58e-11 | not run | 2.60e-10 | % | at most 1 (project) | extracted, signoff run signoff/dda.toml |
+| Current after a supply dip | into vdd, outp and outn, 200 us after a dip to 1.0 V for 1 us, worst of 50 mismatch samples at ss_cold | 18.9 | not run | 26.1 | mA | at least 10 (project) | extracted, signoff run signoff/dda.toml |
+| Start-up device current | share of the reference current, after a dip to 1.0 V for 1 us, worst of 50 mismatch samples at ss_cold | 0.00792 | not run | 0.0435 | % | at most 1 (project) | extracted, signoff run signoff/dda.toml |
+| Differential gain | 1 GHz, high range | 7.49 | 8.06 | 8.13 | dB | none (not judged) | model, signoff run signoff/dda.toml |
+| Differential gain | 1 GHz, low range | 1.78 | 2.15 | 2.20 | dB | none (not judged) | model, signoff run signoff/dda.toml |
+| Differential gain | transistor AC run, 1 GHz, high range | 7.46 | 8.02 | 8.09 | dB | none (not judged) | extracted, transistors in the model bench, signoff run signoff/dda.toml |
+| Differential gain | transistor AC run, 1 GHz, low range | 1.61 | 2.13 | 2.16 | dB | none (not judged) | extracted, transistors in the model bench, signoff run signoff/dda.toml |
+| Differential gain, least | 0.1 to 3 GHz, high range | 7.10 | 8.04 | 8.04 | dB | none (not judged) | model, signoff run signoff/dda.toml |
+| Differential gain, least | 0.1 to 3 GHz, low range | 1.42 | 2.11 | 2.11 | dB | none (not judged) | model, signoff run signoff/dda.toml |
+| Gain ripple | 0.1 to 3 GHz, high range | 0.0916 | 0.0916 | 1.42 | dB | none (not judged) | model, signoff run signoff/dda.toml |
+| Gain ripple | 0.1 to 3 GHz, low range | 0.288 | 0.288 | 1.95 | dB | none (not judged) | model, signoff run signoff/dda.toml |
+| Differential S11, most | 0.1 to 3 GHz, high range | -23.6 | -17.5 | -14.4 | dB | none (not judged) | model, signoff run signoff/dda.toml |
+| Differential S11, most | 0.1 to 3 GHz, low range | -28.7 | -22.1 | -17.1 | dB | none (not judged) | model, signoff run signoff/dda.toml |
+| Noise figure | 1 GHz, high range | 5.77 | 6.63 | 7.17 | dB | none (not judged) | model, signoff run signoff/dda.toml |
+| Noise figure | 1 GHz, low range | 7.94 | 8.64 | 9.29 | dB | none (not judged) | model, signoff run signoff/dda.toml |
+| Input IP3 | tones at 1.0 and 1.1 GHz of -20 dBm, high range | 6.06 | 8.84 | 9.32 | dBm | none (not judged) | model, signoff run signoff/dda.toml |
+| Input IP3 | tones at 2.5 and 2.6 GHz of -20 dBm, high range | 5.30 | 8.79 | 8.79 | dBm | none (not judged) | model, signoff run signoff/dda.toml |
+| Input IP3, least | 0.5 to 2.5 GHz, low range, two tones of -20 dBm | 4.45 | 8.66 | 8.66 | dBm | none (not judged) | model, signoff run signoff/dda.toml |
+| Input IP3 from the cells' DC transfer alone, least | 0.5 to 2.5 GHz, high range, two tones of -20 dBm | 6.58 | 11.2 | 17.2 | dBm | none (not judged) | model, signoff run signoff/dda.toml |
 
 Not met in this run:
 
-- cell_yield: -0.8749886 dBm (at least 3) at ss_cold, 3sigma of 30 samples; 2 values from -0.87499
-  to 15.381, 1 outside
+- cell_yield: 0.6394403 dBm (at least 3) at ss_cold, 3sigma of 30 samples; 2 values from 0.63944 to
+  12.44, 1 outside
 
 Not in this table:
 
 - further figures of the model bench, printed in its log: model.gain_difference_hi_db,
-  model.iip3_min_hi_dbm, model.iip3_dc_1g_hi_dbm, model.iip3_dc_2g5_hi_dbm, model.swing_hi_mv,
+  model.iip3_min_hi_dbm, model.iip3_1g7_hi_dbm, model.iip3_dc_1g_hi_dbm, model.iip3_dc_1g7_hi_dbm,
+  model.iip3_dc_2g5_hi_dbm, model.iip3_source_min_hi_dbm, model.iip3_source_1g_hi_dbm,
+  model.iip3_source_1g7_hi_dbm, model.iip3_source_2g5_hi_dbm, model.swing_hi_mv,
   model.fit_error_hi_db, model.gm_hi_ms, model.gm2_hi_ms_per_v2, model.gm4_hi_ms_per_v4,
-  model.gain_difference_lo_db, model.iip3_1g_lo_dbm, model.iip3_2g5_lo_dbm,
-  model.iip3_dc_min_lo_dbm, model.iip3_dc_1g_lo_dbm, model.iip3_dc_2g5_lo_dbm, model.swing_lo_mv,
-  model.fit_error_lo_db, model.gm_lo_ms, model.gm2_lo_ms_per_v2, model.gm4_lo_ms_per_v4
+  model.gain_difference_lo_db, model.iip3_1g_lo_dbm, model.iip3_1g7_lo_dbm, model.iip3_2g5_lo_dbm,
+  model.iip3_dc_min_lo_dbm, model.iip3_dc_1g_lo_dbm, model.iip3_dc_1g7_lo_dbm,
+  model.iip3_dc_2g5_lo_dbm, model.iip3_source_min_lo_dbm, model.iip3_source_1g_lo_dbm,
+  model.iip3_source_1g7_lo_dbm, model.iip3_source_2g5_lo_dbm, model.swing_lo_mv,
+  model.fit_error_lo_db, model.gm_lo_ms, model.gm2_lo_ms_per_v2, model.gm4_lo_ms_per_v4,
+  model.tone_dbm
 
 <!-- end of the table generated by measure/datasheet_table.py -->
 
@@ -270,6 +281,41 @@ typical only.
 
 The schematic gives the same 107.4 mW at that crossing (`make crossings`). The crossings were run on the previous design, whose tiles shared one tail gate, and not again since; the present design draws 0.13 mA more at tt for the vg replica's own diode. The crossings run is
 kept in the Records document, section Crossings of the specification's ranges.
+
+## Power-down
+
+A low level on enable powers the amplifier down, and a high level runs it. An open pin is held
+low by a weak pull-down, so an unconnected amplifier stays off. On the falling edge the tail
+currents are ramped down over several hundred nanoseconds, so that the chokes' current does not
+drive the drains past the device budget, and then the bias loop and its start-up stop. vg is left
+floating, so the input blocks and the vg bypass keep their charge. On the rising edge the tails
+are released and the start-up fires as after a supply ramp. The line terminations stay in place,
+so both ports remain matched while the amplifier is off. The range pin keeps its meaning while
+the amplifier is down, and a change of range made then takes effect on the next rising edge.
+
+| Parameter | Min | Typ (tt) | Max | Source |
+|---|---|---|---|---|
+| Supply current with enable low, range pin high (uA) | 0.0002 | 0.0018 | 0.011 | extracted, `signoff run signoff/dda.toml` |
+| Supply current with enable low, range pin low through 1 kohm (uA) | 0.32 | 0.46 | 0.66 | extracted, `signoff run signoff/dda.toml` |
+| Wake-up, gain within 1 dB of its running value after a 10 ms power-down (us) | 0.16 | 0.21 | 0.29 | extracted, `signoff run signoff/dda.toml` |
+| Gain 2 us after the rising edge, against the running gain (dB) | | 0.11 | 0.15 | extracted, `signoff run signoff/dda.toml` |
+| Turn-off, supply current at 10 % of its running value after the falling edge (us) | 1.22 | 1.97 | 3.15 | extracted, `signoff run signoff/dda.toml` |
+| Differential S11 with enable low, 0.1 to 3 GHz (dB) | | -26.2 | -18.8 | extracted, `signoff run signoff/dda.toml` |
+| Differential S22 with enable low, 0.1 to 3 GHz (dB) | | -13.6 | -10.7 | extracted, `signoff run signoff/dda.toml` |
+| Forward and reverse isolation with enable low, 0.1 to 3 GHz (dB) | 49.4 | 50.3 | | extracted, `signoff run signoff/dda.toml` |
+| Largest cascode Vds on either enable edge (V) | | 1.34 | 1.45 | extracted, `signoff run signoff/dda.toml` |
+
+Min and max are taken over the four locked corners, with the recommended 1 nF input and 10 nF
+output blocks. The leakage is largest with the range pin held low, where the keeper that holds an
+open range pin high draws its current. The application's receive slots can be as long as 10 ms,
+which is the power-down that the wake-up figures follow. The Records document, section
+Power-down, gives the runs, the crossing at ff, 1.9 V and 85 C, the sequences of enable, range
+and supply that were run once and the wake-up under mismatch.
+
+![supply current and gain on the enable edges](dda_wakeup.png)
+
+*Gain of a 1 GHz tone after the rising edge, and supply current on both edges, at tt, drawn by
+`make wakeup-plot` (`measure/wakeup_plot.py`) from the powerdown bench on the extracted core.*
 
 ## Supply rejection
 
