@@ -2760,3 +2760,10 @@ Each ends at the running current of its range (34.05 mA in the high range and 17
 low range at tt, powerdown and power benches), so the range pin keeps its meaning while the
 amplifier is down, and neither a toggled enable on a ramping supply nor a dip while down leaves
 the bias dead.
+
+The wake-up under mismatch was run at ss_cold on the schematic (``signoff sim signoff/dda.toml
+powerdown --corner ss_cold --schematic --samples 30 --at off_ms=10``). The run was stopped after
+the first 10 of its 30 draws to free the machine, and the other 20 were not run. In each of the 10
+draws the amplifier woke to within 1 dB of its running gain in 0.160 to 0.163 us after the 10 ms
+power-down, the gain 2 us after the edge was within 0.12 dB of it, and the supply current came
+back to within 0.05 % of its own running value (19.54 to 23.33 mA across the draws).
