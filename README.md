@@ -34,37 +34,44 @@ signoff/dda.toml`, which simulates every bench on the extracted `dda_core` (Magi
 capacitance-only extraction of the drawn core, with its fingers merged by `make extract`). The
 schematic figures come from `make compare`, which repeats every bench with `signoff sim
 --schematic` on the schematic of `dda_core`, which has no wire-load estimates inside the core.
-Both keep the lines, the estimated gate resistance and the wire from each spiral to its core pin
-as schematic parts of `dda`. Worst is over the locked corners tt, ss_hot, ss_cold and ff_cold,
+Both keep the lines, the drawn gate resistance (6.21 ohm a tap, computed from the drawing) and the
+wire from each spiral to its core pin as schematic parts of `dda`. The lines are tuned on the
+extracted core's gate taps, so the schematic, with less capacitance on them, misses the ripple
+row at ff_cold. Worst is over the locked corners tt, ss_hot, ss_cold and ff_cold,
 over the three supply ramps for the start-up rows, over 10 mismatch samples at tt for the cell
-row, and over the draws at ss_cold for the project's mismatch rows. The model rows come from the
+row, and over the draws at ss_cold for the project's mismatch rows. The power-down leakage row
+holds the range pin low, its leakiest state. The model rows come from the
 amplifier model of `model/` (see `doc/model.md`), which the command bench `model` runs on the
 extracted core at every corner; it has no schematic column.
 
 | row | limit | schematic, worst | extracted, typical | extracted, worst | at |
 |---|---|---|---|---|---|
-| transient gain of a 1 GHz tone, high range (dB) | at least 5 | 7.50 | 8.06 | 7.48 | ff_cold |
-| least gain 0.1 to 3 GHz, high range (dB) | at least 5 | 7.00 | 7.92 | 6.81 | ss_cold |
-| gain ripple 0.1 to 3 GHz, high range (dB) | at most 1.5 | 1.40 | 0.15 | 1.31 | ss_hot |
-| range step at 1 GHz (dB) | 5 to 7 | 5.86 | 5.91 | 5.87 | ff_cold |
-| S11 0.1 to 3 GHz, high range (dB) | at most -8 | -18.2 | -24.6 | -18.1 | ss_hot |
-| S11 0.1 to 3 GHz, low range (dB) | at most -8 | -15.3 | -22.3 | -16.9 | ff_cold |
-| Rollett K 10 MHz to 10 GHz, high / low range | above 1 | 121 / 359 | 57 / 66 | 57 / 59 | tt / ff_cold |
-| \|delta\| 10 MHz to 10 GHz, high / low range | below 1 | 0.073 / 0.073 | 0.058 / 0.058 | 0.073 / 0.073 | ss_hot |
-| common-mode K, high / low range (project) | above 1 | 1.89 / 2.86 | 1.81 / 2.12 | 1.72 / 1.95 | ff_cold |
+| transient gain of a 1 GHz tone, high range (dB) | at least 5 | 7.54 | 8.04 | 7.48 | ff_cold |
+| least gain 0.1 to 3 GHz, high range (dB) | at least 5 | 7.20 | 7.93 | 6.81 | ss_cold |
+| gain ripple 0.1 to 3 GHz, high range (dB) | at most 1.5 | 1.59, missed | 0.14 | 1.33 | ff_cold |
+| range step at 1 GHz (dB) | 5 to 7 | 5.85 | 5.90 | 5.93 | ss_hot |
+| S11 0.1 to 3 GHz, high range (dB) | at most -8 | -17.5 | -17.4 | -14.4 | ss_hot |
+| S11 0.1 to 3 GHz, low range (dB) | at most -8 | -18.8 | -21.9 | -17.1 | ss_hot |
+| Rollett K 10 MHz to 10 GHz, high / low range | above 1 | 76 / 253 | 36 / 50 | 36 / 44 | tt / ff_cold |
+| \|delta\| 10 MHz to 10 GHz, high / low range | below 1 | 0.073 / 0.073 | 0.059 / 0.059 | 0.073 / 0.073 | ss_hot |
+| common-mode K, high / low range (project) | above 1 | 1.88 / 2.84 | 1.73 / 2.03 | 1.62 / 1.84 | ff_cold |
 | common-mode \|delta\|, high / low range (project) | below 1 | 0.964 / 0.966 | 0.962 / 0.964 | 0.964 / 0.965 | ss_cold / ss_hot |
-| cell IIP3 at -20 dBm per tone, 10 mismatch samples (dBm) | at least 3 | 6.47 | | 7.47 | tt |
-| cell IIP3, mean less 3 sigma of 30 draws at ss_cold (dBm) | at least 3 (project) | -0.74 | | -0.87 | ss_cold, open |
-| current into the amplifier's pins 200 us after a supply ramp (mA) | at least 10 | 22.5 | 34.0 | 22.5 | ss_cold |
-| start-up device current after the ramp (% of reference) | at most 1 | 1.4e-06 | | 1.4e-06 | ss_hot |
-| current 200 us after a 1 ms ramp, 50 draws at ss_cold (mA) | at least 10 (project) | 19.53 | | 16.99 | ss_cold |
-| current 200 us after a dip to 1.0 V for 1 us, 50 draws at ss_cold (mA) | at least 10 (project) | 19.53 | | 16.99 | ss_cold |
-| start-up device current after the dip, 50 draws at ss_cold (% of reference) | at most 1 (project) | 0.00097 | | 0.061 | ss_cold |
-| segment A's tail gates across a range change, largest tile (mV) | -0.5 to 0.5 (project) | -0.007 | -0.034 | -0.079 | ss_hot |
+| cell IIP3 at -20 dBm per tone, 10 mismatch samples (dBm) | at least 3 | 6.46 | | 8.39 | tt |
+| cell IIP3, mean less 3 sigma of 30 draws at ss_cold (dBm) | at least 3 (project) | -0.75 | | +0.64 | ss_cold, open |
+| current into the amplifier's pins 200 us after a supply ramp (mA) | at least 10 | 22.5 | 34.1 | 22.5 | ss_cold |
+| start-up device current after the ramp (% of reference) | at most 1 | 1.4e-06 | 8.5e-08 | 1.4e-06 | ss_hot |
+| current 200 us after a 1 ms ramp, 50 draws at ss_cold (mA) | at least 10 (project) | 19.55 | | 18.94 | ss_cold |
+| current 200 us after a dip to 1.0 V for 1 us, 50 draws at ss_cold (mA) | at least 10 (project) | 19.55 | | 18.94 | ss_cold |
+| start-up device current after the dip, 50 draws at ss_cold (% of reference) | at most 1 (project) | 0.0008 | | 0.043 | ss_cold |
+| segment A's tail gates across a range change, largest tile (mV) | -0.5 to 0.5 (project) | -0.007 | -0.034 | -0.078 | ss_hot |
 | supply power, high range (mW) | at most 100 | 61.3 | 61.3 | | tt |
-| model IIP3 0.5 to 2.5 GHz, high range (dBm) | at least 3 | | 9.03 | 4.86 | ss_cold |
+| supply current with enable low, range pin low (uA) | at most 10 (project) | 0.66 | 0.46 | 0.66 | ff_cold |
+| gain 2 us after enable rises from a 10 ms power-down, against the running gain (dB) | at most 1 (project) | 0.13 | 0.11 | 0.15 | ss_hot |
+| S11 / S22 0.1 to 3 GHz with enable low (dB) | at most -8 (project) | -17.1 / -8.07 | -26.2 / -13.6 | -18.8 / -10.7 | ss_hot / ff_cold |
+| largest cascode Vds after enable falls / rises (V) | at most 1.95 (project) | 1.34 / 1.45 | 1.15 / 1.34 | 1.29 / 1.45 | ss_cold / ff_cold |
+| model IIP3 0.5 to 2.5 GHz, high range (dBm) | at least 3 | | 8.77 | 5.30 | ss_cold |
 | model against transistors, gain at 1 GHz (dB) | at most 0.5 | | 0.03 | 0.04 | ss_cold |
-| noise figure at 1 GHz, stretch (dB) | at most 8 | 7.15 | 6.62 | 7.17 | ss_hot, from .noise |
+| noise figure at 1 GHz, stretch (dB) | at most 8 | 7.13 | 6.64 | 7.18 | ss_hot, from .noise |
 | gain settling after a range edge, stretch (ns) | at most 20 | 9 | 8 | 11 | ss_cold |
 
 `signoff run signoff/dda_core.toml` ends in SIGNOFF PASS. `signoff run signoff/dda.toml` ends in
