@@ -13,6 +13,7 @@ DPI = 100
 MAX_BYTES = 100_000
 BEFORE_S = 0.2e-6
 AFTER_S = 2e-6
+OFF_AFTER_S = 3.5e-6
 
 
 def curves(folder):
@@ -24,8 +25,8 @@ def curves(folder):
     starts, amplitude = envelope(time, output, rise, rise + AFTER_S + WINDOW_PERIODS / TONE_HZ)
     gain = 20 * np.log10(np.maximum(2 * amplitude / SOURCE_EMF, 1e-6))
     centres = starts + WINDOW_PERIODS / TONE_HZ / 2 - rise
-    off = (time >= fall - BEFORE_S) & (time <= fall + AFTER_S)
-    on = (time >= rise - BEFORE_S) & (time <= rise + AFTER_S)
+    off = (time >= fall - BEFORE_S) & (time <= fall + OFF_AFTER_S)
+    on = (time >= rise - BEFORE_S) & (time <= rise + OFF_AFTER_S)
     return (centres, gain), (time[off] - fall, supply[off]), (time[on] - rise, supply[on])
 
 

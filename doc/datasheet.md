@@ -315,7 +315,8 @@ and supply that were run once and the wake-up under mismatch.
 ![supply current and gain on the enable edges](dda_wakeup.png)
 
 *Gain of a 1 GHz tone after the rising edge, and supply current on both edges, at tt, drawn by
-`make wakeup-plot` (`measure/wakeup_plot.py`) from the powerdown bench on the extracted core.*
+`make wakeup-plot` (`measure/wakeup_plot.py`) from the powerdown bench on the extracted core. The
+plot in this sheet was drawn from the same bench's run in `signoff run signoff/dda.toml`.*
 
 ## Supply rejection
 
