@@ -322,7 +322,7 @@ plot in this sheet was drawn from the same bench's run in `signoff run signoff/d
 
 A sine of 10 mV amplitude on vdd, which feeds both the vdd pin and the output chokes, puts
 sidebands on the output around a 1 GHz tone of -20 dBm in the high range. The figures are taken
-at tt only.
+at tt only, on the drawing before the gate bars, the re-tuned lines and the power-down circuit.
 
 | Ripple frequency | Lower / upper sideband (dBc) | Ripple on the tail gates, segment A / B (mV) | Ripple of the current into vdd, outp and outn (mA) | Source |
 |---|---|---|---|---|
@@ -378,7 +378,8 @@ not in the two-tone or the model figures, which are taken without it.
 
 The output figures are taken with one tone for the compression point and with two tones 100 MHz
 apart of -20 dBm each for the intercept, in the high range. The OIP3 is the two-tone's IIP3 plus
-its tone gain.
+its tone gain. These runs were made on the drawing before the gate bars, the re-tuned lines and
+the power-down circuit, and were not repeated on the present one.
 
 | Parameter | Conditions | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -448,10 +449,15 @@ IIP3 row met on the extracted core alone.
 
 ## Known limitations
 
-- Gate resistance. The cells' gate fingers are contacted at one end, which gives about 21 ohm a
-  tap, while every simulation carries the 8 ohm estimate. With 21 ohm the gain ripple at ss_hot is
-  1.604 dB, over the 1.5 dB of the specification (sp testbench with rgate raised in a scratch
-  copy of `spice/dda.spice`, extracted core).
+- Gain ripple margin. Every gate finger is contacted at both ends, and the drawn gate resistance
+  of a tap is 6.21 ohm, computed from the drawing by the layout script. With the lines re-tuned
+  on it the ripple reads at most 1.33 dB (ff_cold, extracted, `signoff run signoff/dda.toml`),
+  inside the 1.5 dB of the specification but 0.03 dB short of the 0.2 dB margin sought, because
+  the gate bars add capacitance to each tap (Records, Drawn gate resistance). The lines are tuned
+  on the extracted core, and the schematic alone reads 1.59 dB at ff_cold.
+- Output match while off. With enable low the S22 at ff, 1.9 V and 85 C with low resistors reads
+  -8.46 dB on the schematic, 0.46 dB inside the -8 dB row; that crossing was not run on the
+  extracted core, where the locked corners read at most -10.7 dB.
 - Ground resistance between the tiles. Each cell mirrors diodes of its own and returns its
   current through a vss pin of its own, so a ground drop between the cells moves only headroom.
   The drop from the bias's reference to any cell's tails is estimated from the drawing at 3.9 mV
@@ -464,7 +470,7 @@ IIP3 row met on the extracted core alone.
   by 0.06 % (design review R21 and R33, design note *Resistance in the reference device's
   source*).
 - Cell IIP3 under mismatch. At ss_cold the mean less three sigma of the worst cell's IIP3 over 30
-  mismatch draws reads -0.87 dBm (`signoff run`, extracted), under the +3 dBm of the project's
+  mismatch draws reads +0.64 dBm (`signoff run`, extracted), under the +3 dBm of the project's
   yield row, and one draw in 100 of seed 2 reads +2.81 dBm (schematic). The four cells of a draw
   move together with the bias reference's threshold mismatch. The specification's cell row,
   judged on 10 draws at typical, is met (Records, Cell yield at ss_cold).
@@ -476,7 +482,7 @@ IIP3 row met on the extracted core alone.
   inductor with a series loss for a Q of 10 at 2 GHz and 50 fF through 20 ohm to the substrate at
   each end, after the kit's own spiral models.
 - Line terminations and their bypasses. The res_high_po terminations of both lines, the 20 pF
-  bypasses at vg and at the drain centre tap, the gate resistance estimate at each gate tap and
+  bypasses at vg and at the drain centre tap, the drawn gate resistance at each gate tap and
   30 fF of wire from each spiral to its core pin are schematic parts of `dda` and are not in the
   drawn core.
 - Pads and bond wires. The RF pins are simulated without pad or bond-wire parasitics.
