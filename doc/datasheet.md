@@ -277,9 +277,9 @@ typical only.
 | Condition | Supply power, high range (mW) | Source |
 |---|---|---|
 | tt, 1.8 V, 27 C | 61.3 | extracted, `signoff run signoff/dda.toml` |
-| ff, 1.9 V, 85 C, low resistors and capacitors | 107.4 | extracted, `make crossings CROSSING_VIEW=`, previous design |
+| ff, 1.9 V, 85 C, low resistors and capacitors | 107.5 | extracted, `make crossings`, drawing with the gate bars and before the power-down circuit |
 
-The schematic gives the same 107.4 mW at that crossing (`make crossings`). The crossings were run on the previous design, whose tiles shared one tail gate, and not again since; the present design draws 0.13 mA more at tt for the vg replica's own diode. The crossings run is
+The crossings were last run on the drawing with the gate bars and the re-tuned lines, before the power-down circuit was added, and not again since. The crossings run is
 kept in the Records document, section Crossings of the specification's ranges.
 
 ## Power-down
