@@ -12,6 +12,33 @@ METAL = [(60, 0, 65, 12), (75, 0, 80, 12), (50, 9, 100, 12)]
 PIECES = ["vss"] + [f"vss__label1xn{number}" for number in range(1, 11)] + ["vss__label1xt1"]
 PICKED = {"pieces": PIECES, "instances": 0}
 
+# a small extraction in Magic's formats, written here so that no extraction file is committed:
+# the core's ports, and the resistance extraction's nodes and one resistor
+PORTS_EXT = """timestamp 1626557169
+version 8.3
+tech sky130A
+style ngspice()
+scale 1000 1 500000
+port "label2x" 1 4000 200 4000 200 m2
+port "label1x" 2 1000 200 1000 200 m3
+"""
+NODES_EXT = """scale 1000 1 500000
+rnode "label1x" 0 0 1000 200 0
+rnode "label1x.n1" 0 0 5000 200 0
+rnode "label1x.n2" 0 0 7000 100 0
+rnode "label1x.t1" 0 0 6000 200 0
+rnode "label1x.n3" 0 0 12400 1720 0
+rnode "label1x.n4" 0 0 12600 1000 0
+rnode "label1x.n5" 0 0 14600 2100 0
+rnode "label1x.n6" 0 0 16400 2100 0
+rnode "label1x.n7" 0 0 13600 2100 0
+rnode "label1x.n8" 0 0 18000 2100 0
+rnode "label1x.n9" 0 0 11000 2100 0
+rnode "label1x.n10" 0 0 15400 1000 0
+rnode "label2x.n1" 0 0 4000 200 0
+resist "label1x" "label1x.n1" 0.5
+"""
+
 
 def draw(path, extra=(), labels=()):
     library = gdstk.Library()
@@ -32,7 +59,7 @@ def draw(path, extra=(), labels=()):
 
 def ties_of(path, pieces=PIECES, positions=None, port=(5.0, 1.0)):
     if positions is None:
-        positions = read_positions((CASES / "rc_pins.res.ext").read_text(), "label1x", "rc_pins.res.ext")
+        positions = read_positions(NODES_EXT, "label1x", "rc_pins.res.ext")
     layout = read_layout(path, "dda_core", "vss", 70)
     return tie_pins(layout, port, positions, pieces, "vss", 0.05)
 
@@ -68,11 +95,11 @@ def test_a_pin_on_the_end_of_a_bus_reaches_its_first_node(layout_file):
 
 
 def test_positions_and_port_follow_magic_scale():
-    positions = read_positions((CASES / "rc_pins.res.ext").read_text(), "label1x", "rc_pins.res.ext")
+    positions = read_positions(NODES_EXT, "label1x", "rc_pins.res.ext")
     assert positions[""] == pytest.approx((5.0, 1.0))
     assert positions["n3"] == pytest.approx((62.0, 8.6))
     assert "n1" in positions and len(positions) == 12
-    assert read_port((CASES / "rc_pins.ext").read_text(), "label1x", "rc_pins.ext") == pytest.approx((5.0, 1.0))
+    assert read_port(PORTS_EXT, "label1x", "rc_pins.ext") == pytest.approx((5.0, 1.0))
 
 
 def test_sheet_resistance_is_read_from_the_lef():
@@ -84,13 +111,13 @@ def test_sheet_resistance_is_read_from_the_lef():
 def test_located_from_the_files(layout_file, tmp_path):
     magic = tmp_path / "magic"
     magic.mkdir()
-    (magic / "flat.ext").write_text((CASES / "rc_pins.ext").read_text())
-    (magic / "flat.res.ext").write_text((CASES / "rc_pins.res.ext").read_text())
+    (magic / "flat.ext").write_text(PORTS_EXT)
+    (magic / "flat.res.ext").write_text(NODES_EXT)
     ties = locate_pins(PICKED, layout_file, magic, CASES / "rc_pins.lef", "dda_core", "vss")
     assert [tie.kind for tie in ties] == ["port", "direct", "riser", "riser"]
     with pytest.raises(ValueError, match="come from different extractions"):
         locate_pins({**PICKED, "instances": 3}, layout_file, magic, CASES / "rc_pins.lef", "dda_core", "vss")
-    (magic / "flat.ext").write_text((CASES / "rc_pins.ext").read_text().replace("1000 200 1000 200", "9000 200 9000 200"))
+    (magic / "flat.ext").write_text(PORTS_EXT.replace("1000 200 1000 200", "9000 200 9000 200"))
     with pytest.raises(ValueError, match="sits on none of the vss labels"):
         locate_pins(PICKED, layout_file, magic, CASES / "rc_pins.lef", "dda_core", "vss")
     (magic / "flat.res.ext").unlink()
@@ -110,7 +137,7 @@ def test_a_port_off_every_pin_fails(layout_file):
 
 
 def test_a_riser_with_no_node_near_fails(layout_file):
-    positions = read_positions((CASES / "rc_pins.res.ext").read_text(), "label1x", "rc_pins.res.ext")
+    positions = read_positions(NODES_EXT, "label1x", "rc_pins.res.ext")
     for key in ("n5", "n6"):
         del positions[key]
     pieces = [piece for piece in PIECES if not piece.endswith(("n5", "n6"))]
