@@ -390,7 +390,7 @@ in the failing cases come from the review's hand analysis and trial decks, not f
      - threatens device stress
      - A weak pfet charges a 35 um square MIM when enable falls, and eight pull-downs on that ramp
        take the supply current from 90 to 10 % in 0.28 to 0.90 us, starting 0.9 to 2.4 us after
-       the edge. The loop and its start-up stop only once the ramp has passed about 1.1 V.
+       the edge. The loop and its start-up stop only once the ramp has passed about 1.05 V (the inverter's trip point at tt).
      - ``pd_stress_off`` and ``pd_stress_on`` rows at every locked corner, extracted, with 2.5 ns
        breakpoints through the falling edge: at most 1.29 V across a cascode after the falling
        edge (ss_cold) and 1.45 V after the rising one (ff_cold), against the 1.95 V budget.

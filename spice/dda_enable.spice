@@ -22,7 +22,7 @@ xramp_n ramp en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 
 xramp_cap ramp vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
 * loop stop, after the tails are off
-* the first inverter's weak nfet puts its threshold near 1.1 V, above the pull-downs' range
+* the first inverter's weak nfet puts its threshold near 1.05 V at tt, above the pull-downs' range
 xinv3_n loop_off_n ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinv3_p loop_off_n ramp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinv4_n loop_off loop_off_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
