@@ -307,8 +307,11 @@ picture: layout
 COMPARE_BENCHES := sp tran power startup cell noise settle powerdown
 
 # a bench whose run misses rows still gives its figures: on the extracted core only rows that
-# signoff/pending lists, on the schematic any row, because the lines are tuned on the extracted
-# gate taps and the schematic's misses are part of the comparison. any other failure stops it
+# signoff/pending lists, on the schematic also the rows of SCHEMATIC_MISSES. any other failure
+# stops the comparison
+# the lines are tuned on the extracted gate taps, so the schematic misses ripple_hi at ff_cold
+SCHEMATIC_MISSES := ripple_hi
+
 compare: venv extract
 	@rm -rf build/compare; mkdir -p build/compare/schematic build/compare/extracted
 	@for bench in $(COMPARE_BENCHES); do for view in schematic extracted; do \
@@ -316,9 +319,9 @@ compare: venv extract
 	  signoff sim $(CONFIG) $$bench $$(test $$view = schematic && echo --schematic) > $$log 2>&1 || { \
 	    missed=$$(sed -n 's/^row \([a-z0-9_]*\), missed.*/\1/p' $$log); \
 	    test -n "$$missed" && grep -q "^Not a sign-off" $$log || { cat $$log; exit 1; }; \
-	    if [ $$view = schematic ]; then echo "$$bench, schematic: missed rows: $$missed"; else \
-	    for row in $$missed; do grep -q "^dda:spec:$$row " signoff/pending || { cat $$log; exit 1; }; done; \
-	    echo "$$bench, $$view: missed rows listed in signoff/pending: $$missed"; fi; }; \
+	    for row in $$missed; do grep -q "^dda:spec:$$row " signoff/pending || \
+	      { test $$view = schematic && echo " $(SCHEMATIC_MISSES) " | grep -q " $$row "; } || { cat $$log; exit 1; }; done; \
+	    echo "$$bench, $$view: missed rows, listed in signoff/pending or SCHEMATIC_MISSES: $$missed"; }; \
 	  cp build/signoff/dda.sim.$$bench/spec/values.csv build/compare/$$view/$$bench.csv; \
 	done; done
 	$(PYTHON) -m measure.compare build/compare/schematic build/compare/extracted | tee build/compare/table.md
