@@ -5,9 +5,10 @@ The plan was reviewed before design work began, by working concrete cases throug
 R10, S1, S2, S4 and S5), and read again later against the specification (row S3). The first circuit was
 then read as netlists and benches and run at the locked corners and the crossings (rows R11 to
 R18), and the drawn core was run with more mismatch samples than the locked rows use and through
-supply dips and Magic's antenna check (rows R19 to R30), and the revised plan was reviewed again
-(rows R31 to R35). Each row is one fault that could be shown, with the fix taken into the design
-and the test or run that covers it, or marked open where no fix is in the design yet. A run
+supply dips and Magic's antenna check (rows R19 to R30), the revised plan was reviewed again
+(rows R31 to R35), and the supply and ground that the stability rows assume were named (row
+R36). Each row is one fault that could be shown, with the fix taken into the design and the test
+or run that covers it, or marked open where no fix is in the design yet. A run
 that has not been made yet is marked as such, and its item stands in ``signoff/pending``. Figures
 in the failing cases come from the review's hand analysis and trial decks, not from this design.
 
@@ -420,3 +421,9 @@ in the failing cases come from the review's hand analysis and trial decks, not f
        (0.92 mV on vbn_b against 0.08 mV on vbn_a at 100 MHz, extracted).
      - ``make ripple`` with R25; ``range_settle`` at every corner (at most 11 ns, ss_cold,
        ``signoff run``, extracted).
+   * - R36
+     - Bond inductance in both vss and vdd, undecoupled at the core, makes the outputs oscillate
+       in common mode.
+     - threatens stability
+     - The datasheet asks for a low-impedance on-chip supply and ground.
+     - No run; the stability rows take both pins ideal.

@@ -165,8 +165,8 @@ and of vbn_a (east) beside it and segment A's filter resistor under the tail gat
 | outp, outn | output | RF output, 100 ohm differential; supply enters here through off-chip chokes (1 uH, 1 ohm) and the load is AC-coupled (10 nF each) |
 | range | input | static CMOS level: high selects the high range, low the low range; a weak pull-up selects the high range when the pin is open (in power-down a weaker keeper alone), and an n+ diode protects its gates in manufacture |
 | enable | input | CMOS level: high runs the amplifier, low powers it down; a weak pull-down holds an open pin low, and an n+ diode protects its gates in manufacture |
-| vdd | supply | 1.7 to 1.9 V |
-| vss | ground | substrate and sources |
+| vdd | supply | 1.7 to 1.9 V, on a low-impedance on-chip supply (datasheet, Not included) |
+| vss | ground | substrate and sources, on a low-impedance on-chip ground (datasheet, Not included) |
 
 ## Running
 

@@ -42,7 +42,8 @@ netlists (schematic). One line stands for both sides of each differential pair.*
   selects the high range when it is left open
 - Constant-gm bias with its own start-up and no external reference, which senses the bias loop's
   current and starts on supply ramps of 100 ns to 10 ms and after supply dips, under mismatch
-- Stable with Rollett K above 1 from 10 MHz to 10 GHz in both ranges, differential and common mode
+- Stable with Rollett K above 1 from 10 MHz to 10 GHz in both ranges, differential and common mode,
+  with vdd and vss on a low-impedance on-chip supply and ground
 - Single supply of 1.7 to 1.9 V, -40 to 85 C
 - Power-down pin that an open pin holds low, with the ports matched while the amplifier is off
 - Drawn core of 1009 um by 103 um on SKY130, with the spirals placed outside it
@@ -485,4 +486,7 @@ IIP3 row met on the extracted core alone.
   bypasses at vg and at the drain centre tap, the drawn gate resistance at each gate tap and
   30 fF of wire from each spiral to its core pin are schematic parts of `dda` and are not in the
   drawn core.
-- Pads and bond wires. The RF pins are simulated without pad or bond-wire parasitics.
+- Pads and bond wires. The RF, vdd and vss pins are simulated without pad or bond-wire
+  parasitics. Bond inductance in series with both vss and vdd, with no decoupling between them at
+  the core, was found to make the amplifier oscillate in common mode, so vdd and vss must reach the
+  core through a low-impedance on-chip supply and ground.
